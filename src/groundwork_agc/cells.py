@@ -1,0 +1,20 @@
+"""The library's cells at their three sizes"""
+
+from .layout.diff_pair import DiffPair
+from .layout.rings import Ring
+
+
+def library():
+    """Every primitive cell that make builds, by name."""
+    cells = [
+        Ring("ptap_ring_s", "p", 10, 10),
+        Ring("ptap_ring_m", "p", 30, 20),
+        Ring("ptap_ring_l", "p", 80, 40),
+        Ring("ntap_ring_s", "n", 10, 10),
+        Ring("ntap_ring_m", "n", 30, 20),
+        Ring("ntap_ring_l", "n", 80, 40),
+        DiffPair("diff_pair_s", fingers=4, w=2, l=0.5),
+        DiffPair("diff_pair_m", fingers=8, w=5, l=0.5),
+        DiffPair("diff_pair_l", fingers=16, w=5, l=1, rows=2),
+    ]
+    return {cell.name: cell for cell in cells}
