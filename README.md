@@ -1,0 +1,53 @@
+# groundwork-agc
+
+groundwork-agc is a Python library of parameterised SKY130 layout primitives, and a fast linear-in-dB automatic gain control loop built from them. The loop (a variable-gain amplifier, a peak detector and a gm-C integrator against a reference) sits behind a photodiode front end on a 3.3 V receiver. The primitives are drawn in Magic from Python, their netlists come from Jinja2 templates, and every cell is judged by the sign-off command `signoff`.
+
+## Setting up and checking
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | creates `.venv` with the pinned Python packages, then builds every layout (`build/mag`, `build/gds`) and netlist (`build/netlists`) from source |
+| `make check` | runs the tests (pytest), then `signoff run signoff/primitives.toml`, then prints the open rows of `signoff/pending` |
+
+`make check` fails when a test fails or when sign-off fails. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the list is printed after the run so that you can see what is still open.
+
+CI runs `.ci/run`, which installs the system packages, checks for the tools below, and calls `make` and `make check`.
+
+## Tools
+
+| Tool | Version | Used for |
+|---|---|---|
+| Magic | 8.3 | drawing layouts in batch from generated Tcl, GDS output |
+| Netgen | 1.5 | LVS, through `signoff` |
+| KLayout | 0.30 | DRC through `signoff`, and the Python module for reading GDS |
+| ngspice | 45 | benches |
+| `signoff` | 1.6 | DRC, LVS, extraction and the specification table; its last line decides |
+| Python | 3.11 | the package `groundwork_agc` |
+
+The SKY130 kit must be installed as `$PDK_ROOT/sky130A`. The generators refuse any other kit name. Python packages are pinned in `pyproject.toml` (Jinja2, NumPy, SciPy, spicelib, klayout and pytest); every one of them was served by the package registry, so nothing was replaced.
+
+## The primitives
+
+| Cell | What it is | Sizes |
+|---|---|---|
+| `ptap_ring` | closed ring of 5 V p-tap under contacted li and metal1 | 10x10, 30x20 and 80x40 um |
+| `ntap_ring` | the same in n-tap, in an n-well that covers the ring and its opening | 10x10, 30x20 and 80x40 um |
+| `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows |
+
+Each cell is named `CELL_s`, `CELL_m` or `CELL_l`. You can build one cell with `.venv/bin/python -m groundwork_agc.build diff_pair_m`. A new size is one line in `src/groundwork_agc/cells.py`.
+
+The pair's ports are `da db ga gb s vss`, in that order. Drains and gates of side A and side B, and the common source, are metal2 buses inside the ring; `vss` is the ring's metal1. Each side owns the same number of inner drain strips, each between two of its own gates. The gate and drain buses of each side have the same neighbours (source buses flank them), so the two sides carry the same wiring capacitance.
+
+Parameters are checked before anything is written. An off-grid width, an odd finger count, a finger count that cannot be placed ABBA, a length under 0.5 um or a kit other than `sky130A` stops the build with a message that names the cell and the parameter.
+
+## Sign-off
+
+`signoff/primitives.toml` lists the cells and the `pair_caps` bench, and includes the locked limits in `signoff/primitives.limits.toml`. The locked files under `signoff/` are copies and must not be edited. `signoff/pending` lists every row of the specification and every part of the plan that is not met yet, each with its reason; a row whose reason starts with `tool:` is one that `signoff` cannot judge as it should.
+
+The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF.
+
+## Documents
+
+The design review table is in `doc/design_review.rst`.
