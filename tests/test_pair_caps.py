@@ -1,0 +1,70 @@
+"""pair_caps bench against a hand calculation"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import need
+from groundwork_agc import cells, tech
+from groundwork_agc.measure.spice import run
+
+ROOT = Path(__file__).resolve().parents[1]
+EPS_OX = 3.9 * 8.854e-12
+
+
+def model_bin(w_um, l_um):
+    """toxe, dlc, cgso and cgsl of the nfet_g5v0d10v5 bin that holds W and L, read from the kit's models."""
+    path = tech.kit_path() / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    text = path.read_text()
+    start = text.index(".subckt  sky130_fd_pr__nfet_g5v0d10v5 ")
+    body = text[start:text.index(".ends", start)]
+    for card in re.split(r"(?m)^\.model ", body)[1:]:
+        flat = card.replace("\n+", " ")
+
+        def number(key):
+            match = re.search(rf"\b{key}\s*=\s*\{{?\s*([-+0-9.eE]+)", flat)
+            return float(match[1])
+        low, high = number("lmin") * 1e6, number("lmax") * 1e6
+        wlow, whigh = number("wmin") * 1e6, number("wmax") * 1e6
+        if low <= l_um < high and wlow <= w_um < whigh:
+            return {key: number(key) for key in ("toxe", "dlc", "cgso", "cgsl")}
+    raise AssertionError(f"no bin holds W={w_um} L={l_um}")
+
+
+def hand_gate_ff(w_um, l_um, fingers):
+    """Gate capacitance in strong inversion with the drain on the source: Cox W (L - 2 dlc) plus both overlaps."""
+    p = model_bin(w_um, l_um)
+    w, l = w_um * 1e-6, l_um * 1e-6
+    channel = EPS_OX / p["toxe"] * w * (l - 2 * p["dlc"])
+    overlap = 2 * w * (p["cgso"] + p["cgsl"])
+    return fingers * (channel + overlap) * 1e15
+
+
+def test_hand_formula_at_one_finger():
+    # 2.98 fF/um2 over 5 x 0.368 um plus 2 x 5 um x 0.32 fF/um: 8.68 fF
+    assert hand_gate_ff(5, 0.5, 1) == pytest.approx(8.68, abs=0.02)
+
+
+def test_medium_pair_gate_matches_hand_calculation(tmp_path):
+    need("ngspice")
+    library = cells.library()
+    netlists = []
+    for size in "sml":
+        pair = library[f"diff_pair_{size}"]
+        path = tmp_path / f"{pair.name}.spice"
+        path.write_text(pair.netlist())
+        netlists.append(path)
+    print("running pair_caps at tt on the template netlists", flush=True)
+    values = run(ROOT / "benches" / "pair_caps.sp", netlists, tmp_path / "run", corner="tt",
+                 expect=["c_ga_ff_m", "c_gb_ff_m", "gate_mismatch_pct", "drain_mismatch_pct"])
+    medium = library["diff_pair_m"]
+    hand = hand_gate_ff(medium.w, medium.l, medium.fingers)
+    simulated = values["c_ga_ff_m"][0]
+    print(f"medium pair gate A: {simulated:.2f} fF simulated, {hand:.2f} fF by hand")
+    assert simulated == pytest.approx(hand, rel=0.20)
+    assert values["c_gb_ff_m"][0] == pytest.approx(simulated, rel=1e-6)
+    assert len(values["gate_mismatch_pct"]) == len(values["drain_mismatch_pct"]) == 3
+    for size in "sml":
+        assert values[f"c_da_ff_{size}"][0] > 0
+        assert values[f"c_ga_ff_{size}"][0] > values[f"c_da_ff_{size}"][0]
