@@ -1,0 +1,290 @@
+=============
+Design review
+=============
+
+The loop and its primitives follow the plan in *groundwork-agc architecture*.
+Before any design work, three readers who had no part in it examined the plan
+against the requirements and reported thirteen findings. These are listed in
+*Design review of the architecture*, and the plan was changed for each of them
+without easing any limit. This page is where you look up how the design answers
+a finding and which bench or sign-off run shows the answer.
+
+Only the first cells of the primitive library exist today. These are
+``ptap_ring`` and ``ntap_ring`` at three sizes each and ``diff_pair`` at three
+sizes, judged by ``signoff run signoff/primitives.toml`` (DRC, LVS and
+extraction) with the ``pair_caps`` bench at tt, ss and ff. That run still ends
+OPEN, because LVS of a ring alone is a tool row and the other primitives are
+not built yet. A finding whose bench is marked *planned* concerns a block or
+bench that is not built yet, and its open row stays in the list of pending rows
+that ``make check`` prints.
+
+Findings of the design review
+-----------------------------
+
+The severities and the figures of the failing cases come from *Design review of
+the architecture*. The figures there are single-device ngspice operating points
+at tt unless a behavioural model is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 27 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - 1
+     - The VGA stage took its load current as the tail current less a PMOS
+       bleed.
+     - For the bleed to stay positive at x = -0.75, the load is left with 1/49
+       of the tail at x = +0.75. The input pair then needs a gm/Id of 2.3 /V
+       (Vgs of 1.43 V), and the tail node of stage 1 falls to 0.22 V. A mirror
+       error of 1 % shifts the load current by 21 to 31 % and the gain by 1 to
+       2 dB per stage. An error of 3.2 % turns the load off and locks the loop
+       at maximum gain.
+     - high
+     - Each stage is a gm-ratio stage. The input pair runs on a tail of
+       I0(1+x) and a diode-connected NMOS load pair on a separate tail of
+       I0(1-x), while common-mode feedback sets the PMOS loads. No current in
+       the stage is formed as a difference.
+     - Planned. The ``vga_ac`` bench at five corners and in Monte Carlo, and
+       the ``step`` bench started from each rail of Vctrl.
+   * - 2
+     - The control generator could not reach the planned x.
+     - With I0 R_C = 0.6 V and Vctrl at 1.65 ± 0.45 V, body effect and the
+       compression of the pair limit the simulated x to 0.53. Two stages then
+       give 20.5 dB, short of the 24 dB of ``gain_range``.
+     - high
+     - Three gm-ratio stages are used at x up to 0.55, which gives 31 dB. R_C
+       is sized from x(Vctrl) as simulated at all five corners, and the sinks
+       are of the wide-swing kind.
+     - Planned. ``range_db`` of the ``vga_ac`` bench at five corners.
+   * - 3
+     - The discharge resistor of the detector was returned to ground.
+     - The hold node sits near 1.4 V and, with tau_d = 50 ns, droops by
+       0.55 V within 25 ns. The carrier has an amplitude of 125 mV and falls
+       at 15.7 mV/ns, so the follower stays on and the ripple is 100 %. R_D C_H
+       is then no pole of the loop, and the damping figure and the
+       hold-capacitor fault had nothing to rest on.
+     - high
+     - The resistor is returned to the source of a zero-signal replica
+       follower. The decay then forms a pole toward zero amplitude.
+     - Planned. The ``pd_pole`` bench (``fp_mhz`` and the attack time), the
+       ``step`` bench and the entry of the hold-capacitor fault.
+   * - 4
+     - ABBA placement of single fingers gave the two drains unequal diffusion.
+     - Side A held both outer strips. The drain strips of A and B came to
+       2:1, 3:2 and 5:4 for the three sizes, a drain mismatch of about 30, 16
+       and 8 % against the 5 % of ``pair_drain_symmetry``. A dummy on the outer
+       drain strip would be tied to the rail and would not be a shorted device.
+     - high
+     - Each side is built of two-finger units (source, drain, source) that are
+       placed ABBA. The dummies share the outer source strip and have their
+       gates on the ring.
+     - Run exists. In ``signoff run signoff/primitives.toml`` of 2026-12-23
+       the ``pair_caps`` bench gave a worst ``drain_mismatch_pct`` of 0.24 %
+       (limit 5 %) and a worst ``gate_mismatch_pct`` of 0.41 % (limit 2 %)
+       over the three sizes at tt, ss and ff. LVS of ``diff_pair_s``,
+       ``diff_pair_m`` and ``diff_pair_l`` passes.
+   * - 5
+     - A full-wave detector took the offset of the VGA for signal.
+     - At 12.5 mV of input and a gain of 20, an input offset of 2.7 mV lowers
+       the settled level to 196 mV, while 200 mV of input settles at 247 mV.
+       The spread is then 2.0 dB. The medium pair has a sigma(dVt) of 3.7 mV,
+       and about 14 of 30 samples would fail ``settled_spread_mc``.
+     - high
+     - Each output has a half-wave detector with a separate hold. The OTA
+       compares the mean of the two holds with the reference replica, and the
+       offset cancels in that mean.
+     - Planned. The ``envelope`` bench with its 12.5 mV level, in the
+       30-sample Monte Carlo run.
+   * - 6
+     - The shorted-degeneration fault might flip no row, and nine sweep
+       points hide the error.
+     - In a behavioural sweep the faulted VGA shows 0.26 dB of error over the
+       central 20 dB and the clean one 0.42 dB. Nine points 112 mV apart put
+       one to three points in that window, and three symmetric points of an
+       odd curve fit with 0 dB of error.
+     - high
+     - The ``vga_ac`` bench steps Vctrl by 10 mV or less. The fault is
+       simulated before its entry is written. If no row flips, it stays a
+       listed miss and the design is not changed to make it flip.
+     - Planned. The point count of ``vga_ac`` in its test, and the simulation
+       record of the fault.
+   * - 7
+     - The hold-capacitor fault has little margin.
+     - With four times C_H, a behavioural model with the numbers of the plan
+       settles in 1.2 us at tt against the limit of 1 us.
+     - medium
+     - The fault entry is written only after the transistor loop has shown
+       the failure, and its margin is recorded with it.
+     - Planned. The fault entry with ``fails = spec:settling``.
+   * - 8
+     - The supply current grew with gain.
+     - With tails in proportion to (1+x), each stage draws 0.65 mA at
+       x = 0.63 and the loop 2.46 mA. At the top of Vctrl, with a reference
+       that is 17 % high at ff, the loop reaches 3.2 mA against the 3 mA row.
+     - medium
+     - The two tails of each stage add up to 2 I0, and the current does not
+       change with x. The ``envelope`` bench prints ``idd_ma`` at each level
+       and corner.
+     - Planned. ``idd_ma`` of the ``envelope`` bench at five corners and at
+       each level.
+   * - 9
+     - The envelope bench judged levels that lie outside the range of the VGA.
+     - Margin levels of 6.25 and 400 mV need 36 dB where the VGA has 34 dB. At
+       6.25 mV the output reaches only 198 mV, 2.04 dB low, and the spread
+       fails on that level alone.
+     - medium
+     - Only levels from 12.5 to 200 mV are judged, and both ends are among
+       them (three levels in the short form and nine in the long form). A level
+       outside that span is not judged.
+     - Planned. The ``envelope`` bench.
+   * - 10
+     - The estimate of CI time left out the fault runs and did not scale to
+       two cores.
+     - 15 minutes on 8 cores is 120 core-minutes, or 60 minutes on 2 cores.
+       The three loop faults add 15 simulations of their rows on top of that.
+     - medium
+     - The budget is 90 core-minutes for both configurations together with
+       every fault. Each short bench is timed on one thread, and its short form
+       is set from that time.
+     - The CI time recorded on each landing, held against the budget of 90
+       core-minutes. The table of bench times is planned.
+   * - 11
+     - THD at 1 MHz misses its stretch row by about 14 dB.
+     - At 1 MHz the peaks are 1 us apart, and the hold nodes fall almost to
+       zero between them. The model gives 0.21 V peak to peak of ripple on
+       Vctrl (0.7 VT) and a THD of -16 dB against the -30 dB of the row.
+     - medium
+     - No fix in the loop for now. The row is measured and printed as a
+       stretch row, and a ping-pong hold is left to a later study.
+     - Planned. The ``thd`` bench, and the open row
+       ``later:study:ping_pong_hold``.
+   * - 12
+     - A loop that starts with Vctrl at a rail might not recover.
+     - At power-on the integrator output can sit at 0 V, which is 1.65 V
+       below the centre and gives x = -1. With a subtracted load the stages
+       could also lock at zero load current.
+     - medium
+     - x is clamped at 0.75. The ``step`` bench starts the loop from each rail
+       and prints ``startup_us``.
+     - Planned. ``startup_us`` of the ``step`` bench at five corners.
+   * - 13
+     - The loop time constant assumed the ideal detector gain of 0.88 V/V.
+     - A first simulation of one half-wave follower detector at tt, made after
+       the review, gave 0.3 V/V at 125 mV with matched replica currents, or an
+       offset of 80 mV with a 20 uA replica. tau_L would then be about 430 ns,
+       and settling by (16) about 1 us.
+     - high
+     - The ``pd_pole`` bench prints the gain of the detector at the target
+       amplitude, and gm_I/C_I is set from that figure.
+     - Planned. ``gain`` of the ``pd_pole`` bench, and ``settle_us`` of the
+       ``step`` bench at five corners.
+
+Findings 1 and 5 were raised by more than one reader and finding 3 by all
+three. Finding 13 did not come from the review itself but from the first
+detector simulation that followed it. The design answers are described in the
+sections *The gain law*, *The detector*, *Loop dynamics*, *Start-up* and *THD
+at 1 MHz* of *groundwork-agc architecture*.
+
+Second review of the plan
+-------------------------
+
+A second reader went through *groundwork-agc architecture* together with the
+specification. Nothing was simulated in that review, and each case below is a
+hand argument until a bench settles it. Each case is kept as an open row until
+the block it concerns is built and judged.
+
+Case 1. The loop settles near three times its target level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 0
+   :widths: 20 80
+
+   * - Failing case
+     - The target is 125 mV on each side. The reference replica is a DC
+       follower, and a Vref of 125 mV moves its output by about 110 mV. With
+       matched currents the detector gives about 25 mV at an amplitude of
+       125 mV and 67 mV at 250 mV. The loop would then balance near 380 mV on
+       each side, which is 760 mV differential where 250 mV is wanted. An input
+       of 12.5 mV would need 35.6 dB to reach that level, and this gain lies
+       inside the clamp. Since no row limits ``level_mv``, ``settled_spread``
+       can still pass. A comparison offset of 10 mV moves the level by about
+       33 mV and drops out of the spread.
+   * - Status
+     - Not built yet. The detector and the loop do not exist.
+   * - Rule in the design
+     - Vref is set from the simulated output of the detector at an amplitude
+       of 125 mV. The project adds a row of its own that holds ``level_mv``
+       near 250 mV differential at each corner and in each mismatch sample.
+   * - Open row
+     - ``agc:spec:output_level`` in the list of pending rows.
+   * - Test or run
+     - Planned. ``gain`` of the ``pd_pole`` bench at the target amplitude,
+       and ``level_mv`` of the ``envelope`` bench at five corners and in the
+       30-sample Monte Carlo run.
+
+The shortest simulation that shows the case is one half-wave detector at tt,
+with ideal sources, as in *The detector* of *groundwork-agc architecture*: a
+follower W=10 L=0.5 with its gate at 2.3 V plus a 20 MHz carrier, 1 pF of hold
+with a 2 uA sink, 60 kOhm to a zero-signal replica with a 2 uA sink, and a
+reference replica whose gate sits 125 mV higher. The deck is
+``benches/studies/detector_level.sp``, run with the tt models on 2026-12-23
+(3 us, means over the last 1 us, drift under 0.011 mV between the last two
+microseconds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (mV)
+     - Hold less own replica (mV)
+     - Hold less reference replica (mV)
+     - Own replica rise (mV)
+   * - 62.5
+     - 7.2
+     - -96.9
+     - 2.7
+   * - 125
+     - 24.5
+     - -72.1
+     - 10.2
+   * - 250
+     - 67.1
+     - -2.7
+     - 37.0
+   * - 312.5
+     - 86.0
+     - 37.4
+     - 58.1
+   * - 375
+     - 101.0
+     - 80.6
+     - 86.4
+   * - 500
+     - 116.4
+     - 174.7
+     - 165.1
+
+The reference replica rises by 106.8 mV at a Vref of 125 mV, and the detector
+gives 24.5 mV at 125 mV and 67.1 mV at 250 mV, as the case says. The case holds
+in direction and the loop would not regulate at 125 mV a side. Its figure
+depends on what the integrator compares. Held against the detector output
+alone, the balance lies near 410 mV a side. The integrator compares the hold
+node with the reference replica's source, though, and that balance lies near
+254 mV a side (0.51 V differential), about twice the target. A Vref of about
+41 mV would put the balance at 125 mV in this arrangement, and the detector's
+slope there is 0.47 V/V.
+
+The run also shows a weakness that the case does not name. The discharge
+resistor feeds current into its replica's sink (0.41 uA at 125 mV and 1.9 uA
+at 500 mV of a 2 uA sink), so the replica's source rises with amplitude and is
+no fixed level. Two detectors that share one 2 uA replica would draw more than
+its sink at 250 mV, and that replica would cut off. The detector must give each
+replica a sink well above the largest resistor current, or size the
+reference from a replica loaded in the same way. This is listed as the open
+row ``miss:peak_replica_loading`` until the detector is built and its
+``pd_pole`` bench shows otherwise.

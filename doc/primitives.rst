@@ -1,0 +1,248 @@
+==========
+Primitives
+==========
+
+Every primitive is a Python class in ``groundwork_agc.layout``. Its constructor
+checks the parameters, ``netlist()`` renders the cell's template from
+``templates/``, and ``build()`` writes the Magic Tcl, runs Magic in batch and
+leaves ``build/mag/CELL.mag``, ``build/gds/CELL.gds`` and
+``build/netlists/CELL.spice``. Nothing is written when a parameter is refused
+or Magic fails. The cells that ``make`` builds are listed in
+``src/groundwork_agc/cells.py``.
+
+Guard rings
+-----------
+
+A ring is a closed loop of 5 V tap diffusion 0.41 um wide, with a row of
+contacts along each side, li over the contacts, and a metal1 loop over the li
+with mcons along each side. The n-tap ring sits in one n-well that covers the
+ring and its opening, so a PMOS device placed inside shares that well. The
+ring's net is labelled on its metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Outer size (um)
+     - Net
+   * - ``ptap_ring_s``, ``_m``, ``_l``
+     - 10 x 10, 30 x 20, 80 x 40
+     - ``vss``
+   * - ``ntap_ring_s``, ``_m``, ``_l``
+     - 10 x 10, 30 x 20, 80 x 40
+     - ``vdd``
+
+A ring alone holds no device, and ``signoff`` refuses its LVS for that reason.
+The ring is therefore judged by DRC on its own and by LVS inside every primitive
+that uses it, and the item stays as a ``tool:`` row in ``signoff/pending``.
+
+Differential pair
+-----------------
+
+The pair is built of two-finger units (source, drain, source) of
+``sky130_fd_pr__nfet_g5v0d10v5``. The units of side A and side B are placed
+ABBA along a row, and the two sides then own the same number of drain strips,
+each between two of its own gates. A dummy gate at each end of each row shares
+the outer source strip and has its gate tied to the ring on li, so it is a
+device with drain and source both on ``s``. The large pair has two rows that
+read ABBA, mirrored about shared drain buses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``da``, ``db``
+     - metal2
+     - drains of side A and side B
+   * - ``ga``, ``gb``
+     - metal2
+     - gates of side A and side B
+   * - ``s``
+     - metal2
+     - common source
+   * - ``vss``
+     - metal1
+     - p-tap ring and body
+
+Each unit's two gates are joined by a poly bar below the row with one poly
+contact under the drain strip. The gate buses of A and B lie between two source
+buses, and every gate stub runs past both gate buses with a via on its own, so
+both gates see the same wiring. A single row puts its drain buses between two
+source buses in the same way, and every drain strip runs past both drain buses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers a side
+     - W (um)
+     - L (um)
+     - Rows
+     - Area (um2)
+   * - ``diff_pair_s``
+     - 4
+     - 2
+     - 0.5
+     - 1
+     - 90.5
+   * - ``diff_pair_m``
+     - 8
+     - 5
+     - 0.5
+     - 1
+     - 195.3
+   * - ``diff_pair_l``
+     - 16
+     - 5
+     - 1
+     - 2
+     - 523.8
+
+The areas are the ``CELL.area_um2`` figures of ``signoff run
+signoff/primitives.toml`` in a clean clone under ``.ci/run`` on 2026-12-23.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Refused
+     - Message names
+   * - W or L off the 0.005 um grid
+     - the cell, the parameter and the grid
+   * - L under 0.5 um or W under 0.42 um
+     - the cell and the minimum
+   * - an odd finger count a side
+     - the two-finger unit
+   * - a unit count a side that ABBA cannot split evenly over the rows
+     - the count and the rows
+   * - a kit other than ``sky130A``, or a missing ``$PDK_ROOT``
+     - the kit name
+   * - a ring smaller than its contacts need
+     - the ring's size
+
+Pair capacitance
+----------------
+
+The ``pair_caps`` bench measures each terminal's capacitance from the AC
+current at 1 MHz with every other terminal held. The gates sit at 1.2 V. A gate
+is measured with the drains at 0 V, so the whole channel counts, and a drain is
+measured at 1.65 V in saturation. The mismatch is the difference of the two
+sides over their mean. The figures below come from the extracted netlists in
+``signoff run signoff/primitives.toml`` in a clean clone under ``.ci/run`` on
+2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Gate A (fF)
+     - Gate B (fF)
+     - Gate mismatch (%)
+     - Drain A (fF)
+     - Drain B (fF)
+     - Drain mismatch (%)
+   * - ``diff_pair_s``
+     - tt
+     - 17.88
+     - 17.81
+     - 0.41
+     - 7.23
+     - 7.24
+     - 0.24
+   * - ``diff_pair_s``
+     - ss
+     - 17.65
+     - 17.57
+     - 0.41
+     - 7.26
+     - 7.28
+     - 0.24
+   * - ``diff_pair_s``
+     - ff
+     - 18.13
+     - 18.06
+     - 0.40
+     - 7.18
+     - 7.20
+     - 0.24
+   * - ``diff_pair_m``
+     - tt
+     - 76.88
+     - 76.82
+     - 0.07
+     - 26.32
+     - 26.36
+     - 0.12
+   * - ``diff_pair_m``
+     - ss
+     - 75.72
+     - 75.67
+     - 0.08
+     - 26.47
+     - 26.50
+     - 0.12
+   * - ``diff_pair_m``
+     - ff
+     - 78.12
+     - 78.06
+     - 0.07
+     - 26.16
+     - 26.19
+     - 0.12
+   * - ``diff_pair_l``
+     - tt
+     - 278.13
+     - 278.27
+     - 0.05
+     - 46.18
+     - 46.12
+     - 0.13
+   * - ``diff_pair_l``
+     - ss
+     - 275.73
+     - 275.86
+     - 0.05
+     - 46.47
+     - 46.41
+     - 0.13
+   * - ``diff_pair_l``
+     - ff
+     - 280.71
+     - 280.85
+     - 0.05
+     - 45.86
+     - 45.80
+     - 0.13
+
+The limits are 2 % for the gates and 5 % for the drains. The remaining gate
+difference of the small pair is its coupling to ``vss`` (0.92 fF for gate A and
+0.85 fF for gate B in the extracted netlist), because only the outer A units
+stand next to the dummies.
+
+By hand, the medium pair's gate in strong inversion is Cox W (L - 2 DLC) plus
+both overlaps, 8 x (5.48 + 3.20) = 69.4 fF with TOXE, DLC, CGSO and CGSL of the
+kit's W=5 L=0.5 bin. The template netlist simulates to 67.0 fF at tt
+(``tests/test_pair_caps.py``, which holds the two within 20 %), and the
+extracted cell to 76.9 fF, the rest being poly over field and wiring.
+
+Bench times
+-----------
+
+Each bench is timed once on one thread. The time is that of one corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Netlists
+     - Time (s)
+   * - ``pair_caps``
+     - the three extracted pairs, tt
+     - 7.6
+
+Most of that time is spent loading the kit's models.

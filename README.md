@@ -50,4 +50,4 @@ The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`.
+The design review table is in `doc/design_review.rst`, and the primitives, their figures and the bench times are described in `doc/primitives.rst`.
