@@ -13,21 +13,16 @@ def test_pair_accepts_the_architecture_sizes():
     DiffPair("p_l", fingers=16, w=5, l=1, rows=2)
 
 
-def test_width_just_off_grid_is_refused():
-    with pytest.raises(tech.ParameterError, match="off the 0.005 um grid"):
-        DiffPair("p", fingers=4, w=2.003, l=0.5)
-    DiffPair("p", fingers=4, w=2.005, l=0.5)
-
-
-def test_length_just_under_minimum_is_refused():
-    with pytest.raises(tech.ParameterError, match="under the minimum of 0.5"):
-        DiffPair("p", fingers=4, w=2, l=0.495)
-
-
-def test_width_just_under_minimum_is_refused():
-    with pytest.raises(tech.ParameterError, match="under the minimum of 0.42"):
-        DiffPair("p", fingers=4, w=0.415, l=0.5)
-    DiffPair("p", fingers=4, w=0.42, l=0.5)
+@pytest.mark.parametrize("bad, good, message", [
+    ({"w": 2.003}, {"w": 2.005}, "off the 0.005 um grid"),
+    ({"l": 0.495}, {"l": 0.5}, "under the minimum of 0.5"),
+    ({"w": 0.415}, {"w": 0.42}, "under the minimum of 0.42"),
+])
+def test_size_just_past_a_limit_is_refused(bad, good, message):
+    sizes = {"fingers": 4, "w": 2, "l": 0.5}
+    with pytest.raises(tech.ParameterError, match=message):
+        DiffPair("p", **(sizes | bad))
+    DiffPair("p", **(sizes | good))
 
 
 def test_odd_finger_count_is_refused():

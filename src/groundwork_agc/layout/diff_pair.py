@@ -8,7 +8,7 @@ from .magic import Script
 from .rings import RING_LI_INSET, RING_WIDTH, draw_ring, label_ring
 from .shapes import licon_column, mcon_column, via1
 
-STRIP = tech.LICON + 2 * 0.06           # contacted source or drain strip between two gates
+STRIP = tech.LICON + 2 * (tech.LICON_TO_GATE + tech.GRID)   # contacted strip between two gates
 CONTACT_END = tech.LICON_DIFF_ENC_END   # contacts start this far inside the diffusion
 BAR_TOP = 0.25                          # gate bar below the diffusion, poly.4 with room for li
 BAR_HEIGHT = 0.30
@@ -93,169 +93,134 @@ class DiffPair(Primitive):
     # drawing
     def draw(self):
         s = Script(self.name)
-        w, l = self.w, self.l
+        w = self.w
         width = self.row_width()
         step = BUS + BUS_GAP
-        half_via = tech.VIA1_DRAWN / 2
 
         # source buses flank the gate buses, so both gates see the same neighbours
-        bus_y = {"s_inner": -(BAR_TOP + BAR_HEIGHT + BUS_FIRST)}
-        bus_y["ga"] = bus_y["s_inner"] - step
-        bus_y["gb"] = bus_y["ga"] - step
-        bus_y["s"] = bus_y["gb"] - step
+        gate_y = {"s_inner": -(BAR_TOP + BAR_HEIGHT + BUS_FIRST)}
+        gate_y["ga"] = gate_y["s_inner"] - step
+        gate_y["gb"] = gate_y["ga"] - step
+        gate_y["s"] = gate_y["gb"] - step
 
-        # drains: a single row gets source buses on both sides of its drain buses; two rows share
-        # the drain buses between them, which gives each the same neighbours by mirror symmetry
+        # a single row gets source buses on both sides of its drain buses; two rows share the
+        # drain buses between them, which gives each the same neighbours by mirror symmetry
         first = w + DRAIN_FIRST + BUS / 2
         if self.rows == 1:
             drain_y = {"s_low": first, "da": first + step, "db": first + 2 * step, "s_high": first + 3 * step}
         else:
             drain_y = {"da": first, "db": first + step}
-
-        # rows: the second is mirrored above the shared drain buses
         mirror_at = (w + drain_y["db"] + BUS / 2 + DRAIN_FIRST) / 2
 
-        def y_of(row, y):
+        def flip(row, y):
             return y if row == 0 else 2 * mirror_at - y
 
-        def box(layer, row, x1, y1, x2, y2):
-            s.rect(layer, x1, y_of(row, y1), x2, y_of(row, y2))
+        # buses reach the straps that join two rows
+        straps = {"ga": -STRAP_PITCH, "s": -2 * STRAP_PITCH, "gb": width + STRAP_PITCH}
+        bus_x1 = (straps["s"] if self.rows == 2 else 0) - tech.VIA1_DRAWN
+        bus_x2 = (width + 2 * STRAP_PITCH if self.rows == 2 else width) + tech.VIA1_DRAWN
 
-        left_strap = [-STRAP_PITCH, -2 * STRAP_PITCH]
-        right_strap = [width + STRAP_PITCH, width + 2 * STRAP_PITCH]
-        bus_x1 = (left_strap[-1] if self.rows == 2 else 0) - tech.VIA1_DRAWN
-        bus_x2 = (right_strap[-1] if self.rows == 2 else width) + tech.VIA1_DRAWN
-
+        # each row in its own coordinates, the second mirrored into place
+        dummy_pads = []
         for row in range(self.rows):
-            sides = ["dummy"] + [side for side in self.pattern(row) for _ in range(2)] + ["dummy"]
-
-            # diffusion and gates
-            box("mvndiff", row, 0, 0, width, w)
-            for index, side in enumerate(sides):
-                x = STRIP + index * self.pitch
-                box("poly", row, x, -BAR_TOP, x + l, w + tech.POLY_EXT_GATE)
-
-            # gate bars with a poly contact; dummies run to the ring on li
-            pad_y1, pad_y2 = -BAR_TOP - BAR_HEIGHT + 0.08, -BAR_TOP - 0.05
-            for index, side in enumerate(sides):
-                x = STRIP + index * self.pitch
-                if side == "dummy":
-                    box("poly", row, x, -BAR_TOP - BAR_HEIGHT, x + l, -BAR_TOP)
-                    centre = x + l / 2
-                    box("polycont", row, centre - tech.LICON / 2, pad_y1, centre + tech.LICON / 2, pad_y2)
-                    outward = -1000 if index == 0 else width + 1000
-                    box("locali", row, min(centre, outward), pad_y1, max(centre, outward), pad_y2)
-                    box("locali", row, centre - tech.LICON / 2 - tech.LI_ENC_END, pad_y1,
-                        centre + tech.LICON / 2 + tech.LI_ENC_END, pad_y2)
-                elif index % 2 == 1:
-                    box("poly", row, x, -BAR_TOP - BAR_HEIGHT, x + 2 * l + STRIP, -BAR_TOP)
-                    centre = x + l + STRIP / 2
-                    box("polycont", row, centre - tech.LICON / 2, pad_y1, centre + tech.LICON / 2, pad_y2)
-                    box("locali", row, centre - tech.LICON / 2 - tech.LI_ENC_END - 0.01, pad_y1,
-                        centre + tech.LICON / 2 + tech.LI_ENC_END + 0.01, pad_y2)
-                    box("viali", row, centre - tech.MCON / 2, pad_y1, centre + tech.MCON / 2, pad_y2)
-                    pad = tech.MCON / 2 + tech.M1_MCON_ENC_END
-                    box("metal1", row, centre - pad, pad_y1 - tech.M1_MCON_ENC_END, centre + pad,
-                        pad_y2 + tech.M1_MCON_ENC_END)
-                    # stub down past both gate buses, with a via on the side's own
-                    box("metal1", row, centre - STRIP_M1 / 2, bus_y["gb"] - half_via, centre + STRIP_M1 / 2, pad_y1)
-                    s_via(s, centre, y_of(row, bus_y["g" + side]))
-
-            # source and drain strips
-            roles = ["s", "s"] + [r for side in self.pattern(row) for r in ("d" + side, "s")] + ["s"]
-            for index, role in enumerate(roles):
-                x = index * self.pitch
-                cx = x + STRIP / 2
-                lo, hi = licon_column_row(s, row, y_of, x + (STRIP - tech.LICON) / 2, CONTACT_END, w - CONTACT_END)
-                box("locali", row, cx - tech.LICON / 2, lo - tech.LI_ENC_END, cx + tech.LICON / 2, hi + tech.LI_ENC_END)
-                m_lo, m_hi = mcon_column_row(s, row, y_of, cx - tech.MCON / 2, lo, hi)
-                top = m_hi + tech.M1_MCON_ENC_END
-                bottom = m_lo - tech.M1_MCON_ENC_END
-                if role == "s":
-                    box("metal1", row, cx - STRIP_M1 / 2, bus_y["s"], cx + STRIP_M1 / 2, top)
-                    s_via(s, cx, y_of(row, bus_y["s"]))
-                    s_via(s, cx, y_of(row, bus_y["s_inner"]))
-                    if self.rows == 1:
-                        box("metal1", row, cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, drain_y["s_high"])
-                        s_via(s, cx, drain_y["s_low"])
-                        s_via(s, cx, drain_y["s_high"])
-                elif self.rows == 1:
-                    # every drain strip runs past both drain buses, with a via on its own
-                    box("metal1", row, cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, drain_y["db"] + half_via)
-                    s_via(s, cx, drain_y[role])
-                else:
-                    box("metal1", row, cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, y_of(row, drain_y[role]))
-                    s_via(s, cx, drain_y[role])
-
-            # metal2 buses of this row
-            for y in bus_y.values():
-                box("metal2", row, bus_x1, y - BUS / 2, bus_x2, y + BUS / 2)
+            part = Script(self.name)
+            targets = {net: flip(row, y) for net, y in drain_y.items()}
+            pads = self._draw_row(part, gate_y, targets)
+            for r in part.rects:
+                s.rect(r.layer, r.x1, flip(row, r.y1), r.x2, flip(row, r.y2))
+            dummy_pads += [(x, *sorted((flip(row, y1), flip(row, y2)))) for x, y1, y2 in pads]
+            for y in gate_y.values():
+                s.rect("metal2", bus_x1, flip(row, y) - BUS / 2, bus_x2, flip(row, y) + BUS / 2)
         for y in drain_y.values():
             s.rect("metal2", bus_x1, y - BUS / 2, bus_x2, y + BUS / 2)
 
         # straps join the gate and source buses of two rows
         if self.rows == 2:
-            for x, net in ((left_strap[0], "ga"), (left_strap[1], "s"), (right_strap[0], "gb"), (right_strap[1], "s")):
-                y1, y2 = bus_y[net], y_of(1, bus_y[net])
+            for net, x in list(straps.items()) + [("s", width + 2 * STRAP_PITCH)]:
+                y1, y2 = gate_y[net], flip(1, gate_y[net])
                 s.rect("metal1", x - STRIP_M1 / 2, y1, x + STRIP_M1 / 2, y2)
-                s_via(s, x, y1)
-                s_via(s, x, y2)
+                via1(s, x, y1)
+                via1(s, x, y2)
 
-        # ring around everything drawn so far
-        x1, y1, x2, y2 = s.bbox([r.layer for r in s.rects if r.layer != "locali"])
-        ring = (x1 - CLEARANCE - RING_WIDTH, y1 - CLEARANCE - RING_WIDTH,
-                x2 + CLEARANCE + RING_WIDTH, y2 + CLEARANCE + RING_WIDTH)
-        ring = tuple(tech.snap(v) for v in ring)
-        self._clip_dummy_li(s, ring)
+        # ring around everything drawn so far; the dummy gates reach its li
+        x1, y1, x2, y2 = s.bbox()
+        ring = tuple(tech.snap(v) for v in (x1 - CLEARANCE - RING_WIDTH, y1 - CLEARANCE - RING_WIDTH,
+                                             x2 + CLEARANCE + RING_WIDTH, y2 + CLEARANCE + RING_WIDTH))
         draw_ring(s, "p", *ring)
+        reach = RING_LI_INSET + tech.LI_WIDTH
+        for x, y1, y2 in dummy_pads:
+            end = ring[0] + reach if x < width / 2 else ring[2] - reach
+            s.rect("locali", min(x, end), y1, max(x, end), y2)
 
         # ports
         for net in ("da", "db"):
-            y = drain_y[net]
-            s.port(net, "metal2", bus_x1, y - 0.1, bus_x1 + 0.2, y + 0.1)
+            s.port(net, "metal2", bus_x1, drain_y[net] - 0.1, bus_x1 + 0.2, drain_y[net] + 0.1)
         for net in ("ga", "gb", "s"):
-            y = bus_y[net]
-            s.port(net, "metal2", bus_x1, y - 0.1, bus_x1 + 0.2, y + 0.1)
+            s.port(net, "metal2", bus_x1, gate_y[net] - 0.1, bus_x1 + 0.2, gate_y[net] + 0.1)
         label_ring(s, "p", *ring)
         return s
 
-    @staticmethod
-    def _clip_dummy_li(script, ring):
-        """End each dummy's li inside the ring's li, which it joins."""
-        x1, _, x2, _ = ring
-        inner_left = x1 + RING_LI_INSET + 0.1
-        inner_right = x2 - RING_LI_INSET - 0.1
-        kept = []
-        for r in script.rects:
-            if r.layer == "locali" and (r.x1 < inner_left or r.x2 > inner_right):
-                r = type(r)(r.layer, max(r.x1, inner_left), r.y1, min(r.x2, inner_right), r.y2)
-            kept.append(r)
-        script.rects[:] = kept
+    def _draw_row(self, s, gate_y, drain_y):
+        """One row with its diffusion bottom at y = 0 and its gate bars below. Returns the dummies' pads."""
+        w, l = self.w, self.l
+        width = self.row_width()
+        half_via = tech.VIA1_DRAWN / 2
+        sides = ["dummy"] + [side for side in self.pattern(0) for _ in range(2)] + ["dummy"]
 
+        # diffusion and gates
+        s.rect("mvndiff", 0, 0, width, w)
+        for index in range(len(sides)):
+            x = STRIP + index * self.pitch
+            s.rect("poly", x, -BAR_TOP, x + l, w + tech.POLY_EXT_GATE)
 
-def s_via(script, x, y):
-    via1(script, x, y)
+        # gate bars with a poly contact; a unit's bar joins its two gates
+        pad_y1, pad_y2 = -BAR_TOP - BAR_HEIGHT + tech.LICON_POLY_ENC_END, -BAR_TOP - tech.LICON_POLY_ENC
+        dummy_pads = []
+        for index, side in enumerate(sides):
+            x = STRIP + index * self.pitch
+            if side == "dummy":
+                centre = x + l / 2
+                s.rect("poly", x, -BAR_TOP - BAR_HEIGHT, x + l, -BAR_TOP)
+                s.rect("polycont", centre - tech.LICON / 2, pad_y1, centre + tech.LICON / 2, pad_y2)
+                s.rect("locali", centre - tech.LICON / 2 - tech.LI_ENC_END, pad_y1,
+                       centre + tech.LICON / 2 + tech.LI_ENC_END, pad_y2)
+                dummy_pads.append((centre, pad_y1, pad_y2))
+            elif index % 2 == 1:
+                centre = x + l + STRIP / 2
+                s.rect("poly", x, -BAR_TOP - BAR_HEIGHT, x + 2 * l + STRIP, -BAR_TOP)
+                s.rect("polycont", centre - tech.LICON / 2, pad_y1, centre + tech.LICON / 2, pad_y2)
+                # li over the gate contact is widened to meet li.6
+                li_half = tech.snap_up(tech.LI_AREA / (pad_y2 - pad_y1) / 2) + tech.GRID
+                s.rect("locali", centre - li_half, pad_y1, centre + li_half, pad_y2)
+                s.rect("viali", centre - tech.MCON / 2, pad_y1, centre + tech.MCON / 2, pad_y2)
+                pad = tech.MCON / 2 + tech.M1_MCON_ENC_END
+                s.rect("metal1", centre - pad, pad_y1 - tech.M1_MCON_ENC_END, centre + pad, pad_y2 + tech.M1_MCON_ENC_END)
 
+                # stub past both gate buses, with a via on the side's own
+                s.rect("metal1", centre - STRIP_M1 / 2, gate_y["gb"] - half_via, centre + STRIP_M1 / 2, pad_y1)
+                via1(s, centre, gate_y["g" + side])
 
-def licon_column_row(script, row, y_of, x1, y1, y2):
-    """licon_column in row coordinates; returns the row-coordinate extent."""
-    start = len(script.rects)
-    lo, hi = licon_column(script, "mvndiffc", x1, y1, y2)
-    if row:
-        _mirror_from(script, start, y_of)
-    return lo, hi
-
-
-def mcon_column_row(script, row, y_of, x1, y1, y2):
-    start = len(script.rects)
-    lo, hi = mcon_column(script, x1, y1, y2)
-    if row:
-        _mirror_from(script, start, y_of)
-    return lo, hi
-
-
-def _mirror_from(script, start, y_of):
-    for i in range(start, len(script.rects)):
-        r = script.rects[i]
-        a, b = sorted((y_of(1, r.y1), y_of(1, r.y2)))
-        script.rects[i] = type(r)(r.layer, r.x1, a, r.x2, b)
+        # source and drain strips
+        roles = ["s", "s"] + [role for side in self.pattern(0) for role in ("d" + side, "s")] + ["s"]
+        for index, role in enumerate(roles):
+            cx = index * self.pitch + STRIP / 2
+            lo, hi = licon_column(s, "mvndiffc", cx - tech.LICON / 2, CONTACT_END, w - CONTACT_END)
+            s.rect("locali", cx - tech.LICON / 2, lo - tech.LI_ENC_END, cx + tech.LICON / 2, hi + tech.LI_ENC_END)
+            m_lo, m_hi = mcon_column(s, cx - tech.MCON / 2, lo, hi)
+            top, bottom = m_hi + tech.M1_MCON_ENC_END, m_lo - tech.M1_MCON_ENC_END
+            if role == "s":
+                s.rect("metal1", cx - STRIP_M1 / 2, gate_y["s"], cx + STRIP_M1 / 2, top)
+                via1(s, cx, gate_y["s"])
+                via1(s, cx, gate_y["s_inner"])
+                if "s_high" in drain_y:
+                    s.rect("metal1", cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, drain_y["s_high"])
+                    via1(s, cx, drain_y["s_low"])
+                    via1(s, cx, drain_y["s_high"])
+            elif "s_high" in drain_y:
+                # every drain strip runs past both drain buses, with a via on its own
+                s.rect("metal1", cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, drain_y["db"] + half_via)
+                via1(s, cx, drain_y[role])
+            else:
+                s.rect("metal1", cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, drain_y[role])
+                via1(s, cx, drain_y[role])
+        return dummy_pads

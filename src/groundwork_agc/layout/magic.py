@@ -1,6 +1,7 @@
 """Magic Tcl writer"""
 
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -33,6 +34,9 @@ class Label:
     layer: str
     rect: Rect
     port: int
+
+
+MAGIC_ERROR = re.compile(r"Unrecognized layer|Error parsing|invalid command name|not a valid layer", re.I)
 
 
 class MagicError(RuntimeError):
@@ -74,8 +78,7 @@ class Script:
     # Tcl
     def tcl(self):
         """The script, run in the folder that receives CELL.mag and CELL.gds."""
-        lines = ["units microns", "snap internal", f"cellname rename (UNNAMED) {self.cell}",
-                 f"load {self.cell} -silent", "select top cell", "erase *"]
+        lines = ["units microns", "snap internal", f"load {self.cell} -silent"]
 
         # paint, contacts last so that they are not painted over
         contacts = {"mvndiffc", "mvpdiffc", "mvpsubdiffcont", "mvnsubdiffcont", "polycont", "viali", "via1"}
@@ -89,8 +92,7 @@ class Script:
             lines.append(f"box {_micron(r.x1)} {_micron(r.y1)} {_micron(r.x2)} {_micron(r.y2)}")
             lines.append(f"label {label.text} c {label.layer}")
             lines.append(f"port make {label.port}")
-            lines.append("port use signal" if label.text not in ("vss", "vdd") else
-                         f"port use {'ground' if label.text == 'vss' else 'power'}")
+            lines.append({"vss": "port use ground", "vdd": "port use power"}.get(label.text, "port use signal"))
             lines.append("port class inout")
 
         lines += ["select top cell", f"save {self.cell}", f"gds write {self.cell}.gds", "quit -noprompt"]
@@ -122,6 +124,9 @@ def run_magic(script, build, timeout=300):
             raise MagicError(f"magic did not finish {script.cell} in {timeout} s") from None
         (scratch / "magic.out").write_text(done.stdout + done.stderr)
         mag, gds = scratch / f"{script.cell}.mag", scratch / f"{script.cell}.gds"
+        complaints = [line for line in (done.stdout + done.stderr).splitlines() if MAGIC_ERROR.search(line)]
+        if complaints:
+            raise MagicError(f"magic complained on {script.cell}: {'; '.join(complaints[:3])}")
         if done.returncode != 0 or not mag.is_file() or not gds.is_file() or gds.stat().st_size == 0:
             tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-15:])
             raise MagicError(f"magic failed on {script.cell} (exit {done.returncode}):\n{tail}")
