@@ -103,6 +103,156 @@ source buses in the same way, and every drain strip runs past both drain buses.
 The areas are the ``CELL.area_um2`` figures of ``signoff run
 signoff/primitives.toml`` in a clean clone under ``.ci/run`` on 2026-12-23.
 
+Current mirror
+--------------
+
+The mirror is a wide-swing cascode. The reference current enters the drain of
+the reference cascode (``iref``), and that node drives the gates of both mirror
+devices. The cascode gates take ``vcasc`` from outside, so one bias serves every
+mirror of a block. The mirror devices hold equal drain voltages, because both
+cascodes run at one current density, and the output needs only about two
+saturation voltages of headroom.
+
+The mirror devices stand in one row of two-finger units, two on the reference
+side (a) and two per unit of ratio on the output side (b), in a common-centroid
+order (``abba`` for 1:1, ``babbab`` for 1:2) with a dummy at each end. Their
+sources share strips on the rail. The cascodes stand in a second row in the
+same order, with the diffusion broken wherever the source net changes, and a
+dummy at each end on the outer source strip. The NMOS flavour sits in a p-tap
+ring on ``vss`` and the PMOS flavour in an n-tap ring on ``vdd``, which is also
+its source rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``iref``
+     - metal2
+     - reference input, the mirror gates
+   * - ``out``
+     - metal2
+     - output
+   * - ``vcasc``
+     - metal2
+     - cascode gates
+   * - ``vss`` or ``vdd``
+     - metal1
+     - ring, sources and body
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Finger W (um)
+     - Mirror L (um)
+     - Cascode L (um)
+     - Area 1:1 and 1:2, NMOS (um2)
+     - Area 1:1 and 1:2, PMOS (um2)
+   * - ``current_mirror_{n,p}{1,2}_s``
+     - 2
+     - 1
+     - 1
+     - 227.2, 304.2
+     - 234.9, 313.6
+   * - ``current_mirror_{n,p}{1,2}_m``
+     - 5
+     - 1
+     - 1
+     - 339.2, 454.4
+     - 348.3, 465.1
+   * - ``current_mirror_{n,p}{1,2}_l``
+     - 10
+     - 2
+     - 3
+     - 1089.2, 1493.0
+     - 1105.8, 1513.4
+
+The large mirrors' cascodes are 3 um long rather than 2 um. In the kit's ss
+models, a pfet_g5v0d10v5 with L from 1.5 to 2.5 um passes a large current to its
+body at 3 V across it (8.2 % of the drain current at W=10 L=2, Vsg = 1.6 V,
+against 0.04 % at L=3 and under 0.001 % at L=1, one device at ss in a scratch
+run on 2026-12-23). With 2 um cascodes the large PMOS mirror read 8.8 % high at
+3 V, and with 3 um cascodes it reads 0.12 %. The NMOS flavour takes the same
+length so that the two stay alike.
+
+The ``mirror_dc`` bench feeds each mirror 10 uA and sets ``vcasc`` 0.4 V beyond
+a diode copy of the reference side (four fingers). The output is swept over 0.6
+to 3.0 V from the rail, which covers a sink under a tail node near 0.6 V and a
+source into an NMOS diode near 1 V. The copy error is the worst departure from
+the ideal ratio over the sweep. The figures below come from ``signoff run
+signoff/primitives.toml`` on the extracted netlists on 2026-12-23. The 1:2
+mirrors read 2.0006 to 2.0045 times the reference at 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Corner
+     - n1
+     - n2
+     - p1
+     - p2
+   * - s
+     - tt
+     - 0.265
+     - 0.265
+     - 0.550
+     - 0.550
+   * - s
+     - ss
+     - 0.254
+     - 0.254
+     - 0.594
+     - 0.594
+   * - s
+     - ff
+     - 0.277
+     - 0.277
+     - 0.511
+     - 0.511
+   * - m
+     - tt
+     - 0.106
+     - 0.106
+     - 0.237
+     - 0.237
+   * - m
+     - ss
+     - 0.101
+     - 0.101
+     - 0.220
+     - 0.220
+   * - m
+     - ff
+     - 0.111
+     - 0.111
+     - 0.258
+     - 0.258
+   * - l
+     - tt
+     - 0.057
+     - 0.057
+     - 0.121
+     - 0.121
+   * - l
+     - ss
+     - 0.056
+     - 0.056
+     - 0.116
+     - 0.116
+   * - l
+     - ff
+     - 0.058
+     - 0.058
+     - 0.127
+     - 0.127
+
+The table gives ``copy_error_pct`` in percent against a limit of 1 %. A 1:2
+mirror shows the same relative error as its 1:1 twin, because its output
+devices run at the same current density.
+
 Parameters
 ----------
 
@@ -123,6 +273,8 @@ Parameters
      - the kit name
    * - a ring smaller than its contacts need
      - the ring's size
+   * - a mirror ratio other than 1:1 to 1:4, or one that is no whole number
+     - the ratio
 
 Pair capacitance
 ----------------
@@ -244,5 +396,8 @@ Each bench is timed once on one thread. The time is that of one corner.
    * - ``pair_caps``
      - the three extracted pairs, tt
      - 7.6
+   * - ``mirror_dc``
+     - the twelve extracted mirrors, tt
+     - 10.2
 
 Most of that time is spent loading the kit's models.

@@ -68,3 +68,24 @@ def test_medium_pair_gate_matches_hand_calculation(tmp_path):
     for size in "sml":
         assert values[f"c_da_ff_{size}"][0] > 0
         assert values[f"c_ga_ff_{size}"][0] > values[f"c_da_ff_{size}"][0]
+
+
+def fake_pair(name, gate_a, gate_b, drain_a, drain_b):
+    """A pair of plain capacitors in fF, so the bench's arithmetic can be checked by hand."""
+    return (f".subckt {name} da db ga gb s vss\ncga ga s {gate_a}f\ncgb gb s {gate_b}f\n"
+            f"cda da vss {drain_a}f\ncdb db vss {drain_b}f\nrs s vss 1meg\n.ends {name}\n")
+
+
+@pytest.mark.parametrize("caps", [(10, 11, 5, 5.5), (11, 10, 5.5, 5)])
+def test_mismatch_is_the_same_in_both_orders(tmp_path, caps):
+    # 1 fF in 10.5 fF mean and 0.5 fF in 5.25 fF mean: 9.524 % each way
+    need("ngspice")
+    path = tmp_path / "fake.spice"
+    path.write_text("".join(fake_pair(f"diff_pair_{size}", *caps) for size in "sml"))
+    values = run(ROOT / "benches" / "pair_caps.sp", [path], tmp_path / "run", corner="tt",
+                 expect=["gate_mismatch_pct", "drain_mismatch_pct"])
+    print("gate:", values["gate_mismatch_pct"], "drain:", values["drain_mismatch_pct"])
+    assert values["gate_mismatch_pct"] == pytest.approx([100 / 10.5] * 3, rel=1e-3)
+    assert values["drain_mismatch_pct"] == pytest.approx([100 / 10.5] * 3, rel=1e-3)
+    assert values["c_ga_ff_m"][0] == pytest.approx(caps[0], rel=1e-3)
+    assert values["c_db_ff_l"][0] == pytest.approx(caps[3], rel=1e-3)

@@ -1,5 +1,6 @@
 """The library's cells at their three sizes"""
 
+from .layout.current_mirror import CurrentMirror
 from .layout.diff_pair import DiffPair
 from .layout.rings import Ring
 
@@ -17,4 +18,10 @@ def library():
         DiffPair("diff_pair_m", fingers=8, w=5, l=0.5),
         DiffPair("diff_pair_l", fingers=16, w=5, l=1, rows=2),
     ]
+
+    # the large mirrors' cascodes are 3 um long; see the primitives guide for the reason
+    for size, w, l, cascode_l in (("s", 2, 1, 1), ("m", 5, 1, 1), ("l", 10, 2, 3)):
+        for flavour in ("n", "p"):
+            for ratio in (1, 2):
+                cells.append(CurrentMirror(f"current_mirror_{flavour}{ratio}_{size}", flavour, ratio, w, l, cascode_l))
     return {cell.name: cell for cell in cells}

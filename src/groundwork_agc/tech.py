@@ -8,12 +8,14 @@ GRID = 0.005
 
 # devices
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIN_LENGTH = 0.5          # poly.13, 5 V gate
 MIN_WIDTH = 0.42          # diff/tap.2, transistor width
 
 # diffusion and tap
 DIFF_TO_TAP_MV = 0.27     # diff/tap.3, MV diffusion to MV tap
 NWELL_ENC_MVTAP = 0.33    # diff/tap.19, n-well around an MV n-tap
+PDIFF_TO_NTAP_MV = 0.37   # diff/tap.15b, MV p-diffusion to MV n-tap
 
 # poly
 POLY_EXT_GATE = 0.13      # poly.8, end cap beyond diffusion

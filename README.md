@@ -34,9 +34,10 @@ The SKY130 kit must be installed as `$PDK_ROOT/sky130A`. The generators refuse a
 |---|---|---|
 | `ptap_ring` | closed ring of 5 V p-tap under contacted li and metal1 | 10x10, 30x20 and 80x40 um |
 | `ntap_ring` | the same in n-tap, in an n-well that covers the ring and its opening | 10x10, 30x20 and 80x40 um |
+| `current_mirror` | wide-swing cascoded mirror, NMOS (`n`) in a p-tap ring or PMOS (`p`) in an n-tap ring, ratio 1:1 or 1:2, common-centroid mirror row, dummies at every row end | W=2 L=1; W=5 L=1; W=10 L=2 with 3 um cascodes |
 | `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows |
 
-Each cell is named `CELL_s`, `CELL_m` or `CELL_l`. You can build one cell with `.venv/bin/python -m groundwork_agc.build diff_pair_m`. A new size is one line in `src/groundwork_agc/cells.py`.
+Each cell is named `CELL_s`, `CELL_m` or `CELL_l`; a mirror's name carries its flavour and ratio, as in `current_mirror_p2_m`. You can build one cell with `.venv/bin/python -m groundwork_agc.build diff_pair_m`. A new size is one line in `src/groundwork_agc/cells.py`.
 
 The pair's ports are `da db ga gb s vss`, in that order. Drains and gates of side A and side B, and the common source, are metal2 buses inside the ring; `vss` is the ring's metal1. Each side owns the same number of inner drain strips, each between two of its own gates. The gate and drain buses of each side have the same neighbours (source buses flank them), so the two sides carry the same wiring capacitance.
 
@@ -46,7 +47,7 @@ Parameters are checked before anything is written. An off-grid width, an odd fin
 
 `signoff/primitives.toml` lists the cells and the `pair_caps` bench, and includes the locked limits in `signoff/primitives.limits.toml`. The locked files under `signoff/` are copies and must not be edited. `signoff/pending` lists every row of the specification and every part of the plan that is not met yet, each with its reason; a row whose reason starts with `tool:` is one that `signoff` cannot judge as it should.
 
-The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF.
+The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF. The `mirror_dc` bench (`benches/mirror_dc.sp`) sweeps the output of the twelve mirrors and prints `copy_error_pct`, the worst departure from the ideal ratio, and `ratio_CODE`, the output over the reference at 1.8 V.
 
 ## Documents
 
