@@ -1,6 +1,7 @@
 """The library's cells at their three sizes"""
 
 from .layout.diff_pair import DiffPair
+from .layout.resistor_array import ResistorArray
 from .layout.rings import Ring
 
 
@@ -16,5 +17,8 @@ def library():
         DiffPair("diff_pair_s", fingers=4, w=2, l=0.5),
         DiffPair("diff_pair_m", fingers=8, w=5, l=0.5),
         DiffPair("diff_pair_l", fingers=16, w=5, l=1, rows=2),
+        ResistorArray("resistor_array_s", segments=4, w=0.69, l=5),
+        ResistorArray("resistor_array_m", segments=8, w=1.41, l=10),
+        ResistorArray("resistor_array_l", segments=12, w=1.41, l=20),
     ]
     return {cell.name: cell for cell in cells}

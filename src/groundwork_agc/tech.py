@@ -11,6 +11,16 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 MIN_LENGTH = 0.5          # poly.13, 5 V gate
 MIN_WIDTH = 0.42          # diff/tap.2, transistor width
 
+# precision poly resistor
+RESISTOR = "sky130_fd_pr__res_high_po"
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)   # the kit's fixed-width models
+RESISTOR_END = 2.16       # licon.1c, xpc end around its 2.0 um contact slot
+RESISTOR_MIN_LENGTH = 0.5  # lmin of the kit's res_high_po device
+RESISTOR_SPACE = 0.48     # poly.9, resistor to other poly and to tap
+
+# Magic extracts res_high_po with L = body + 0.16 um, the 0.08 um of POLYRES that reaches into each end
+RESISTOR_EXTRACTED_EXTRA = 0.16
+
 # diffusion and tap
 DIFF_TO_TAP_MV = 0.27     # diff/tap.3, MV diffusion to MV tap
 NWELL_ENC_MVTAP = 0.33    # diff/tap.19, n-well around an MV n-tap

@@ -1,0 +1,41 @@
+res_dc: resistance of each section of the three resistor array sizes and their ratio
+* Each section carries 10 uA from a1 or b1 into its other end, which is grounded with vss.
+
+ia_s 0 a1_s dc 10u
+ib_s 0 b1_s dc 10u
+xs a1_s 0 b1_s 0 0 resistor_array_s
+
+ia_m 0 a1_m dc 10u
+ib_m 0 b1_m dc 10u
+xm a1_m 0 b1_m 0 0 resistor_array_m
+
+ia_l 0 a1_l dc 10u
+ib_l 0 b1_l dc 10u
+xl a1_l 0 b1_l 0 0 resistor_array_l
+
+.control
+op
+
+* section resistance in ohms from the voltage at 10 uA
+let r_a_s = v(a1_s) / 10e-6
+let r_b_s = v(b1_s) / 10e-6
+let r_a_m = v(a1_m) / 10e-6
+let r_b_m = v(b1_m) / 10e-6
+let r_a_l = v(a1_l) / 10e-6
+let r_b_l = v(b1_l) / 10e-6
+
+* each size's figures
+let ratio_s = 100 * abs(r_a_s / r_b_s - 1)
+echo "r_a_ohm_s = $&r_a_s"
+echo "r_b_ohm_s = $&r_b_s"
+echo "ratio_error_pct = $&ratio_s"
+let ratio_m = 100 * abs(r_a_m / r_b_m - 1)
+echo "r_a_ohm_m = $&r_a_m"
+echo "r_b_ohm_m = $&r_b_m"
+echo "ratio_error_pct = $&ratio_m"
+let ratio_l = 100 * abs(r_a_l / r_b_l - 1)
+echo "r_a_ohm_l = $&r_a_l"
+echo "r_b_ohm_l = $&r_b_l"
+echo "ratio_error_pct = $&ratio_l"
+.endc
+.end
