@@ -1,0 +1,269 @@
+"""Resistor array parameters, netlist, layout and resistance"""
+
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from conftest import need
+from groundwork_agc import cells, tech
+from groundwork_agc.layout.resistor_array import ResistorArray, model_name, pack
+from groundwork_agc.measure.spice import run
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SIZES = {"resistor_array_s": (4, 0.69, 5), "resistor_array_m": (8, 1.41, 10), "resistor_array_l": (12, 1.41, 20)}
+GDS = {"tap": (65, 44), "poly": (66, 20), "met1_label": (68, 5), "met2_label": (69, 5)}
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def chains(found, side):
+    """Segments along each path from SIDE1 to SIDE2, passing only through nets of two segment ends."""
+    ends = Counter(net for device in found for net in device[1:3])
+    paths = []
+    for start in [d for d in found if f"{side}1" in d[1:3]]:
+        device, net, count = start, start[1] if start[2] == f"{side}1" else start[2], 1
+        while net != f"{side}2":
+            assert ends[net] == 2, f"net {net} of a {side} chain joins {ends[net]} segment ends"
+            device = next(d for d in found if d is not device and net in d[1:3])
+            net = device[1] if device[2] == net else device[2]
+            count += 1
+        paths.append(count)
+    return sorted(paths)
+
+
+# parameters
+def test_array_accepts_the_architecture_sizes():
+    for name, (segments, w, l) in SIZES.items():
+        ResistorArray(name, segments=segments, w=w, l=l)
+    ResistorArray("r", segments=4, w=0.35, l=5, join="parallel")
+    ResistorArray("r", segments=4, w=5.73, l=5)
+
+
+@pytest.mark.parametrize("bad, good, message", [
+    ({"w": 0.695}, {"w": 0.69}, "not a standard res_high_po width"),
+    ({"w": 1.4}, {"w": 1.41}, "not a standard res_high_po width"),
+    ({"l": 5.003}, {"l": 5.005}, "off the 0.005 um grid"),
+    ({"l": 0.495}, {"l": 0.5}, "under the minimum of 0.5"),
+    ({"segments": 2}, {"segments": 4}, "at least 4"),
+    ({"segments": 5}, {"segments": 8}, "is odd"),
+    ({"segments": 6}, {"segments": 8}, "cannot be placed ABBA"),
+    ({"join": "star"}, {"join": "parallel"}, "neither 'series' nor 'parallel'"),
+])
+def test_value_just_past_a_limit_is_refused(bad, good, message):
+    sizes = {"segments": 4, "w": 0.69, "l": 5}
+    with pytest.raises(tech.ParameterError, match=message):
+        ResistorArray("r", **(sizes | bad))
+    ResistorArray("r", **(sizes | good))
+
+
+def test_garbled_parameters_are_refused():
+    for bad in ({"segments": "8"}, {"segments": True}, {"w": "0.69"}, {"l": None}):
+        with pytest.raises(tech.ParameterError):
+            ResistorArray("r", **({"segments": 8, "w": 0.69, "l": 5} | bad))
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(tech.KitError, match="nokit"):
+        ResistorArray("r", segments=4, w=0.69, l=5, kit="nokit")
+
+
+def test_refused_array_writes_nothing(tmp_path):
+    for bad in ({"w": 0.7}, {"segments": 6}, {"kit": "nokit"}):
+        with pytest.raises((tech.ParameterError, tech.KitError)):
+            ResistorArray("r", **({"segments": 4, "w": 0.69, "l": 5} | bad)).build(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+# template
+def test_library_holds_the_three_sizes():
+    library = cells.library()
+    for name, (segments, w, l) in SIZES.items():
+        array = library[name]
+        assert (array.segments, array.w, array.l, array.join) == (segments, w, l, "series")
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_template_lists_one_device_per_segment(name):
+    array = cells.library()[name]
+    text = array.netlist()
+    found = devices(text)
+    print(name, len(found), "devices")
+    assert text.splitlines()[3] == f".subckt {name} a1 a2 b1 b2 vss"
+    assert len(found) == array.segments + 2
+    dummies = [d for d in found if d[0].startswith("Xdum")]
+    assert [found[0], found[-1]] == dummies
+    for d in dummies:
+        assert d[1:4] == ["vss", "vss", "vss"]
+    for d in found:
+        assert d[3] == "vss"
+        assert d[4] == model_name(array.w)
+        assert d[5:] == [f"L={round(array.l + 0.16, 3)}"]
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def test_model_names_follow_the_width():
+    assert [model_name(w) for w in tech.RESISTOR_WIDTHS] == [
+        f"sky130_fd_pr__res_high_po_{suffix}" for suffix in ("0p35", "0p69", "1p41", "2p85", "5p73")]
+    models = (tech.kit_path() / "libs.tech" / "combined" / "rescap" / "sky130_fd_pr__model__res.model.spice").read_text()
+    for w in tech.RESISTOR_WIDTHS:
+        assert f".subckt {model_name(w)} r0 r1 sub mult=1 l=1" in models
+
+
+@pytest.mark.parametrize("segments", [4, 8, 12])
+def test_series_and_parallel_joins(segments):
+    series = devices(ResistorArray("r", segments=segments, w=1.41, l=10).netlist())
+    parallel = devices(ResistorArray("r", segments=segments, w=1.41, l=10, join="parallel").netlist())
+    per_side = segments // 2
+    for side in "ab":
+        assert chains(series, side) == [per_side]
+        assert chains(parallel, side) == [1] * per_side
+        assert {tuple(d[1:3]) for d in parallel if d[0][1] == side} == {(f"{side}1", f"{side}2")}
+
+
+@pytest.mark.parametrize("segments", [4, 8, 12])
+def test_sections_share_one_centroid(segments):
+    found = ResistorArray("r", segments=segments, w=1.41, l=10).devices()
+    place = {side: [d.index for d in found if d.side == side] for side in "ab"}
+    assert len(place["a"]) == len(place["b"]) == segments // 2
+    assert sum(place["a"]) == sum(place["b"])
+    assert found[0].side == found[-1].side == "dummy"
+
+
+def test_tracks_are_shared_only_by_spans_apart():
+    assert pack([(0, 1), (2, 3), (0.5, 2.5)], 0.2) == [0, 0, 1]
+    assert pack([(0.5, 2.5), (0, 1), (2, 3)], 0.2) == [0, 1, 1]
+    assert pack([(0, 1), (1.1, 2)], 0.2) == [0, 1]
+
+
+# layout
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_layout_draws_the_template_devices(name):
+    array = cells.library()[name]
+    script = array.draw()
+    bodies = [r for r in script.rects if r.layer == "xhrpoly"]
+    ends = [r for r in script.rects if r.layer == "xpc"]
+    assert len(bodies) == len(devices(array.netlist()))
+    assert {(b.width, b.height) for b in bodies} == {(array.w, array.l)}
+    assert len(ends) == 2 * len(bodies)
+    assert {(e.width, e.height) for e in ends} == {(array.w, tech.RESISTOR_END)}
+    for body in bodies:
+        assert sum(1 for e in ends if e.x1 == body.x1 and e.y2 == body.y1) == 1
+        assert sum(1 for e in ends if e.x1 == body.x1 and e.y1 == body.y2) == 1
+
+
+def extract(folder, name):
+    """Magic's own netlist of build/mag/NAME.mag, written in a scratch folder."""
+    work = folder / f"extract_{name}"
+    work.mkdir()
+    (work / f"{name}.mag").write_bytes((folder / "mag" / f"{name}.mag").read_bytes())
+    (work / "extract.tcl").write_text(f"load {name}\nextract all\next2spice lvs\next2spice\nquit -noprompt\n")
+    rc = tech.kit_path() / "libs.tech" / "magic" / f"{tech.KIT}.magicrc"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=work,
+                   env=dict(os.environ, HOME=str(work)), capture_output=True, text=True, timeout=300,
+                   stdin=subprocess.DEVNULL, check=True)
+    return (work / f"{name}.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    need("magic")
+    folder = tmp_path_factory.mktemp("build")
+    for array in (cells.library()["resistor_array_s"], ResistorArray("array_parallel", 8, 0.69, 5, "parallel")):
+        print("building", array.name, flush=True)
+        array.build(folder)
+    return folder
+
+
+def read(folder, name):
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / f"{name}.gds"))
+    return layout, layout.top_cell()
+
+
+def test_array_gds_has_every_port_on_metal(built):
+    layout, top = read(built, "resistor_array_s")
+    assert top.name == "resistor_array_s"
+    texts = {}
+    for name, layer in (("met1", GDS["met1_label"]), ("met2", GDS["met2_label"])):
+        for shape in top.shapes(layout.layer(*layer)).each():
+            texts[shape.text.string] = name
+    print("ports:", texts)
+    assert texts == {"a1": "met2", "a2": "met2", "b1": "met2", "b2": "met2", "vss": "met1"}
+    assert (built / "netlists" / "resistor_array_s.spice").is_file()
+
+
+def test_array_ring_is_one_closed_loop_around_the_segments(built):
+    layout, top = read(built, "resistor_array_s")
+    loops = db.Region(top.begin_shapes_rec(layout.layer(*GDS["tap"]))).merged()
+    assert loops.count() == 1 and next(loops.each()).holes() == 1
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*GDS["poly"]))).bbox()
+    inner = loops.bbox().enlarged(-int(round((0.41 + tech.RESISTOR_SPACE) / layout.dbu)))
+    assert inner.contains(poly.p1) and inner.contains(poly.p2)
+
+
+@pytest.mark.parametrize("name", ["resistor_array_s", "array_parallel"])
+def test_extracted_layout_joins_as_the_template(built, name):
+    template = devices((built / "netlists" / f"{name}.spice").read_text())
+    extracted = devices(extract(built, name))
+    print(name, "extracted:", [" ".join(d) for d in extracted])
+    assert sorted(d[4:] for d in extracted) == sorted([d[4], d[5].lower()] for d in template)
+    assert sum(1 for d in extracted if d[1:4] == ["vss"] * 3) == 2
+    for side in "ab":
+        assert chains(extracted, side) == chains(template, side)
+
+
+# resistance
+def kit_figure(path, pattern):
+    match = re.search(pattern, path.read_text())
+    assert match, f"{pattern} is not in {path}"
+    return float(match[1])
+
+
+def test_ten_square_section_matches_the_sheet_resistance(tmp_path):
+    need("ngspice")
+    # two segments of 1.41 x 7.05 um in series make 10 drawn squares
+    array = ResistorArray("res_section", segments=4, w=1.41, l=7.05)
+    netlist = tmp_path / "res_section.spice"
+    netlist.write_text(array.netlist())
+    print("running res_section at tt on the template netlist", flush=True)
+    values = run(CASES / "res_section.sp", [netlist], tmp_path / "run", corner="tt", expect=["r_section_ohm"])
+    simulated = values["r_section_ohm"][0]
+
+    # The body's sheet resistance comes from continuous/parameters_res_nom.spice, which tt reads. The end
+    # resistance is rhead_ps (ohm um) of continuous/models_resistors.spice, one head per segment, over W.
+    combined = tech.kit_path() / "libs.tech" / "combined" / "continuous"
+    sheet = kit_figure(combined / "parameters_res_nom.spice", r"sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{([0-9.]+)")
+    head = kit_figure(combined / "models_resistors.spice", r"rhead_ps\s*=\s*([0-9.]+)")
+    squares = 2 * array.l / array.w
+    hand = sheet * squares + 2 * head / array.w
+    print(f"10-square section: {simulated:.0f} ohm simulated, {hand:.0f} ohm by hand "
+          f"({sheet} ohm/sq x {squares:g} + 2 heads of {head / array.w:.0f} ohm)")
+    assert squares == pytest.approx(10)
+    assert simulated == pytest.approx(hand, rel=0.10)
+
+
+def test_res_dc_prints_every_figure_on_the_template_netlists(tmp_path):
+    need("ngspice")
+    library = cells.library()
+    netlists = []
+    for name in sorted(SIZES):
+        path = tmp_path / f"{name}.spice"
+        path.write_text(library[name].netlist())
+        netlists.append(path)
+    print("running res_dc at tt on the template netlists", flush=True)
+    values = run(ROOT / "benches" / "res_dc.sp", netlists, tmp_path / "run", corner="tt",
+                 expect=["ratio_error_pct", "r_a_ohm_s", "r_b_ohm_l"])
+    print(values)
+    assert len(values["ratio_error_pct"]) == 3
+    assert all(value < 1e-6 for value in values["ratio_error_pct"])
+    assert values["r_a_ohm_s"][0] < values["r_a_ohm_m"][0] < values["r_a_ohm_l"][0]
+    for size in "sml":
+        assert values[f"r_a_ohm_{size}"][0] == pytest.approx(values[f"r_b_ohm_{size}"][0], rel=1e-9)
