@@ -230,6 +230,151 @@ kit's W=5 L=0.5 bin. The template netlist simulates to 67.0 fF at tt
 (``tests/test_pair_caps.py``, which holds the two within 20 %), and the
 extracted cell to 76.9 fF, the rest being poly over field and wiring.
 
+Resistor array
+--------------
+
+The array is a row of ``sky130_fd_pr__res_high_po`` segments of one standard
+width, split into two sections A and B with the same number of segments. The
+segments are placed ABBA, repeated along the row, so both sections share one
+centroid. A dummy segment at each end of the row has both ends tied to the
+ring's metal1, and its body sits on ``vss`` like every other segment, so it is a
+shorted device that LVS drops. Each segment is an ``xhrpoly`` body between two
+``xpc`` ends 2.16 um long, with li, mcons and metal1 over each end. The row sits
+in a p-tap ring at least 0.48 um clear of the poly (poly.9).
+
+Within each section the segments are joined in series or in parallel, chosen by
+the ``join`` parameter (series by default). A series section runs from ``a1`` to
+``a2`` turning at alternate ends, so both of its ports are at the bottom of the
+row. A parallel section has ``a1`` at the bottom and ``a2`` at the top. The
+joins are metal2 buses on the tracks nearest the segment ends, and the ports are
+full-width metal2 buses outside them. Every segment end reaches its bus on a
+metal1 stub with one via1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``a1``, ``a2``
+     - metal2
+     - ends of section A
+   * - ``b1``, ``b2``
+     - metal2
+     - ends of section B
+   * - ``vss``
+     - metal1
+     - p-tap ring, every segment's body and both dummies
+
+The template lists one device per segment with the model of its width, such as
+``sky130_fd_pr__res_high_po_1p41``, and L as Magic extracts it. Magic adds
+0.16 um to the drawn body and gives no W for these fixed-width models, so the
+template gives L alone. A 10 um body appears as ``L=10.16``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Segments
+     - W (um)
+     - L drawn (um)
+     - Join
+     - Area (um2)
+   * - ``resistor_array_s``
+     - 4
+     - 0.69
+     - 5
+     - series
+     - 128.6
+   * - ``resistor_array_m``
+     - 8
+     - 1.41
+     - 10
+     - series
+     - 427.0
+   * - ``resistor_array_l``
+     - 12
+     - 1.41
+     - 20
+     - series
+     - 865.4
+
+The constructor refuses a width other than 0.35, 0.69, 1.41, 2.85 or 5.73 um, a
+length off the 0.005 um grid or under 0.5 um (the kit's lmin for res_high_po),
+a segment count that is odd, under 4 or no multiple of 4 (ABBA needs an even
+count a section), a join other than ``series`` or ``parallel``, and a kit other
+than ``sky130A``.
+
+The ``res_dc`` bench drives 10 uA into ``a1`` and into ``b1`` of each size,
+with ``a2``, ``b2`` and ``vss`` on ground, and prints each section's resistance
+and ``ratio_error_pct``, which is ``100 * abs(R_A / R_B - 1)``. The figures below come
+from the extracted netlists, with wire resistance, in ``signoff run
+signoff/primitives.toml`` on 2026-12-23. The limit is 0.5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - R_A (ohm)
+     - R_B (ohm)
+     - Ratio error (%)
+   * - ``resistor_array_s``
+     - tt
+     - 6001.05
+     - 6001.71
+     - 0.0109
+   * - ``resistor_array_s``
+     - ss
+     - 6705.64
+     - 6706.29
+     - 0.0098
+   * - ``resistor_array_s``
+     - ff
+     - 5226.37
+     - 5227.03
+     - 0.0125
+   * - ``resistor_array_m``
+     - tt
+     - 10578
+     - 10578
+     - 0.0005
+   * - ``resistor_array_m``
+     - ss
+     - 11924.4
+     - 11924.5
+     - 0.0005
+   * - ``resistor_array_m``
+     - ff
+     - 9121.27
+     - 9121.32
+     - 0.0006
+   * - ``resistor_array_l``
+     - tt
+     - 29680.8
+     - 29680.9
+     - 0.0002
+   * - ``resistor_array_l``
+     - ss
+     - 33492
+     - 33492
+     - 0.0002
+   * - ``resistor_array_l``
+     - ff
+     - 25547.6
+     - 25547.6
+     - 0.0002
+
+The two sections differ only in their wiring, because every segment has the
+same size.
+
+By hand, a section of two 1.41 x 7.05 um segments is 10 squares at the kit's
+325 ohm/sq, plus one head of 345.8 ohm um over W for each segment, 3741 ohm.
+The template netlist simulates to 3877 ohm at tt
+(``tests/test_resistor_array.py``, which holds the two within 10 %). The model
+counts each body 0.407 um longer than drawn (the 0.16 um of the extracted L and
+its own 0.247 um) and spreads each head over 0.156 um more than W.
+
 Bench times
 -----------
 
@@ -244,5 +389,8 @@ Each bench is timed once on one thread. The time is that of one corner.
    * - ``pair_caps``
      - the three extracted pairs, tt
      - 7.6
+   * - ``res_dc``
+     - the three extracted arrays, tt
+     - 4.5
 
 Most of that time is spent loading the kit's models.

@@ -28,11 +28,12 @@ def chains(found, side):
     """Segments along each path from SIDE1 to SIDE2, passing only through nets of two segment ends."""
     ends = Counter(net for device in found for net in device[1:3])
     paths = []
-    for start in [d for d in found if f"{side}1" in d[1:3]]:
-        device, net, count = start, start[1] if start[2] == f"{side}1" else start[2], 1
+    for first in [device for device in found if f"{side}1" in device[1:3]]:
+        device, count = first, 1
+        net = first[1] if first[2] == f"{side}1" else first[2]
         while net != f"{side}2":
             assert ends[net] == 2, f"net {net} of a {side} chain joins {ends[net]} segment ends"
-            device = next(d for d in found if d is not device and net in d[1:3])
+            device = next(other for other in found if other is not device and net in other[1:3])
             net = device[1] if device[2] == net else device[2]
             count += 1
         paths.append(count)
@@ -98,14 +99,14 @@ def test_template_lists_one_device_per_segment(name):
     print(name, len(found), "devices")
     assert text.splitlines()[3] == f".subckt {name} a1 a2 b1 b2 vss"
     assert len(found) == array.segments + 2
-    dummies = [d for d in found if d[0].startswith("Xdum")]
+    dummies = [device for device in found if device[0].startswith("Xdum")]
     assert [found[0], found[-1]] == dummies
-    for d in dummies:
-        assert d[1:4] == ["vss", "vss", "vss"]
-    for d in found:
-        assert d[3] == "vss"
-        assert d[4] == model_name(array.w)
-        assert d[5:] == [f"L={round(array.l + 0.16, 3)}"]
+    for device in dummies:
+        assert device[1:4] == ["vss", "vss", "vss"]
+    for device in found:
+        assert device[3] == "vss"
+        assert device[4] == model_name(array.w)
+        assert device[5:] == [f"L={round(array.l + 0.16, 3)}"]
     assert not re.search(r"\bm\s*=", text, re.I)
 
 
@@ -125,13 +126,13 @@ def test_series_and_parallel_joins(segments):
     for side in "ab":
         assert chains(series, side) == [per_side]
         assert chains(parallel, side) == [1] * per_side
-        assert {tuple(d[1:3]) for d in parallel if d[0][1] == side} == {(f"{side}1", f"{side}2")}
+        assert {tuple(device[1:3]) for device in parallel if device[0][1] == side} == {(f"{side}1", f"{side}2")}
 
 
 @pytest.mark.parametrize("segments", [4, 8, 12])
 def test_sections_share_one_centroid(segments):
     found = ResistorArray("r", segments=segments, w=1.41, l=10).devices()
-    place = {side: [d.index for d in found if d.side == side] for side in "ab"}
+    place = {side: [device.index for device in found if device.side == side] for side in "ab"}
     assert len(place["a"]) == len(place["b"]) == segments // 2
     assert sum(place["a"]) == sum(place["b"])
     assert found[0].side == found[-1].side == "dummy"
@@ -213,9 +214,9 @@ def test_array_ring_is_one_closed_loop_around_the_segments(built):
 def test_extracted_layout_joins_as_the_template(built, name):
     template = devices((built / "netlists" / f"{name}.spice").read_text())
     extracted = devices(extract(built, name))
-    print(name, "extracted:", [" ".join(d) for d in extracted])
-    assert sorted(d[4:] for d in extracted) == sorted([d[4], d[5].lower()] for d in template)
-    assert sum(1 for d in extracted if d[1:4] == ["vss"] * 3) == 2
+    print(name, "extracted:", [" ".join(device) for device in extracted])
+    assert sorted(device[4:] for device in extracted) == sorted([device[4], device[5].lower()] for device in template)
+    assert sum(1 for device in extracted if device[1:4] == ["vss"] * 3) == 2
     for side in "ab":
         assert chains(extracted, side) == chains(template, side)
 

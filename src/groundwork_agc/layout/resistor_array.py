@@ -88,12 +88,12 @@ class ResistorArray(Primitive):
         if self.join == "parallel":
             return [(f"{side}1", f"{side}2")] * count
         # a chain from side1 to side2 that turns at alternate ends, so both ports land at the bottom
-        nets = [f"{side}1"] + [f"{side}_join{k}" for k in range(1, count)] + [f"{side}2"]
-        ends = []
-        for k in range(count):
-            entry, leave = nets[k], nets[k + 1]
-            ends.append((entry, leave) if k % 2 == 0 else (leave, entry))
-        return ends
+        nets = [f"{side}1"] + [f"{side}_join{number}" for number in range(1, count)] + [f"{side}2"]
+        found = []
+        for place in range(count):
+            entry, leave = nets[place], nets[place + 1]
+            found.append((entry, leave) if place % 2 == 0 else (leave, entry))
+        return found
 
     def devices(self):
         row = ["dummy"] + list(self.pattern()) + ["dummy"]
@@ -116,7 +116,7 @@ class ResistorArray(Primitive):
 
     # drawing
     def draw(self):
-        s = Script(self.name)
+        script = Script(self.name)
         w, l = self.w, self.l
         devices = self.devices()
         end_y = {"bottom": (-tech.RESISTOR_END, 0.0), "top": (l, l + tech.RESISTOR_END)}
@@ -127,15 +127,15 @@ class ResistorArray(Primitive):
         for segment in devices:
             x1 = segment.index * self.pitch
             x2 = x1 + w
-            s.rect("xhrpoly", x1, 0, x2, l)
+            script.rect("xhrpoly", x1, 0, x2, l)
             for end, (y1, y2) in end_y.items():
-                s.rect("locali", x1, y1, x2, y2)
-                s.rect("xpc", x1, y1, x2, y2)
-                s.rect("metal1", x1, y1, x2, y2)
+                script.rect("locali", x1, y1, x2, y2)
+                script.rect("xpc", x1, y1, x2, y2)
+                script.rect("metal1", x1, y1, x2, y2)
                 inset = tech.M1_MCON_ENC_END
-                for cx in spread(x1 + inset, x2 - inset, tech.MCON, tech.MCON_SPACE):
-                    for cy in spread(y1 + inset, y2 - inset, tech.MCON, tech.MCON_SPACE):
-                        s.rect("viali", cx, cy, cx + tech.MCON, cy + tech.MCON)
+                for x in spread(x1 + inset, x2 - inset, tech.MCON, tech.MCON_SPACE):
+                    for y in spread(y1 + inset, y2 - inset, tech.MCON, tech.MCON_SPACE):
+                        script.rect("viali", x, y, x + tech.MCON, y + tech.MCON)
                 if segment.side == "dummy":
                     dummy_ends.append((x1, x2, y1, y2))
                 else:
@@ -157,28 +157,28 @@ class ResistorArray(Primitive):
             edge, outward = (end_y[end][0], -1) if end == "bottom" else (end_y[end][1], 1)
             for net, (bus_x1, bus_x2) in spans.items():
                 y = edge + outward * (BUS_FIRST + BUS / 2 + tracks[net] * (BUS + BUS_GAP))
-                s.rect("metal2", bus_x1, y - BUS / 2, bus_x2, y + BUS / 2)
-                for cx in nets[net]:
-                    s.rect("metal1", cx - STUB / 2, min(y, edge), cx + STUB / 2, max(y, edge))
-                    via1(s, cx, y)
+                script.rect("metal2", bus_x1, y - BUS / 2, bus_x2, y + BUS / 2)
+                for centre in nets[net]:
+                    script.rect("metal1", centre - STUB / 2, min(y, edge), centre + STUB / 2, max(y, edge))
+                    via1(script, centre, y)
                 if net in PORTS:
                     labels[net] = (bus_x1, y)
 
         # ring around everything drawn so far; the dummies' ends reach its metal1 sideways
-        x1, y1, x2, y2 = s.bbox()
-        ring = tuple(tech.snap(v) for v in (x1 - CLEARANCE - RING_WIDTH, y1 - CLEARANCE - RING_WIDTH,
+        x1, y1, x2, y2 = script.bbox()
+        ring = tuple(tech.snap(value) for value in (x1 - CLEARANCE - RING_WIDTH, y1 - CLEARANCE - RING_WIDTH,
                                              x2 + CLEARANCE + RING_WIDTH, y2 + CLEARANCE + RING_WIDTH))
-        draw_ring(s, "p", *ring)
+        draw_ring(script, "p", *ring)
         middle = (ring[0] + ring[2]) / 2
         for end_x1, end_x2, end_y1, end_y2 in dummy_ends:
             if end_x1 < middle:
-                s.rect("metal1", ring[0] + RING_WIDTH / 2, end_y1, end_x2, end_y2)
+                script.rect("metal1", ring[0] + RING_WIDTH / 2, end_y1, end_x2, end_y2)
             else:
-                s.rect("metal1", end_x1, end_y1, ring[2] - RING_WIDTH / 2, end_y2)
+                script.rect("metal1", end_x1, end_y1, ring[2] - RING_WIDTH / 2, end_y2)
 
         # ports
         for net in PORTS:
             bus_x1, y = labels[net]
-            s.port(net, "metal2", bus_x1, y - 0.1, bus_x1 + 0.2, y + 0.1)
-        label_ring(s, "p", *ring)
-        return s
+            script.port(net, "metal2", bus_x1, y - 0.1, bus_x1 + 0.2, y + 0.1)
+        label_ring(script, "p", *ring)
+        return script

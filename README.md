@@ -35,6 +35,7 @@ The SKY130 kit must be installed as `$PDK_ROOT/sky130A`. The generators refuse a
 | `ptap_ring` | closed ring of 5 V p-tap under contacted li and metal1 | 10x10, 30x20 and 80x40 um |
 | `ntap_ring` | the same in n-tap, in an n-well that covers the ring and its opening | 10x10, 30x20 and 80x40 um |
 | `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows |
+| `resistor_array` | two equal sections of res_high_po segments placed ABBA and joined in series or in parallel, with a dummy at each end, inside a p-tap ring | 4 segments of 0.69x5 um, 8 of 1.41x10 and 12 of 1.41x20 |
 
 Each cell is named `CELL_s`, `CELL_m` or `CELL_l`. You can build one cell with `.venv/bin/python -m groundwork_agc.build diff_pair_m`. A new size is one line in `src/groundwork_agc/cells.py`.
 
@@ -44,7 +45,7 @@ Parameters are checked before anything is written. An off-grid width, an odd fin
 
 ## Sign-off
 
-`signoff/primitives.toml` lists the cells and the `pair_caps` bench, and includes the locked limits in `signoff/primitives.limits.toml`. The locked files under `signoff/` are copies and must not be edited. `signoff/pending` lists every row of the specification and every part of the plan that is not met yet, each with its reason; a row whose reason starts with `tool:` is one that `signoff` cannot judge as it should.
+`signoff/primitives.toml` lists the cells and the `pair_caps` and `res_dc` benches, and includes the locked limits in `signoff/primitives.limits.toml`. The locked files under `signoff/` are copies and must not be edited. `signoff/pending` lists every row of the specification and every part of the plan that is not met yet, each with its reason; a row whose reason starts with `tool:` is one that `signoff` cannot judge as it should.
 
 The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF.
 
