@@ -18,7 +18,7 @@ RESISTOR_END = 2.16       # licon.1c, xpc end around its 2.0 um contact slot
 RESISTOR_MIN_LENGTH = 0.5  # lmin of the kit's res_high_po device
 RESISTOR_SPACE = 0.48     # poly.9, resistor to other poly and to tap
 
-# Magic extracts res_high_po with L = body + 0.16 um, the 0.08 um of POLYRES that reaches into each end
+# Magic extracts res_high_po with L = body + 0.16 um, the length of its POLYRES, which reaches 0.08 um into each end
 RESISTOR_EXTRACTED_EXTRA = 0.16
 
 # diffusion and tap
