@@ -9,14 +9,14 @@ against the requirements and reported thirteen findings. These are listed in
 without easing any limit. This page is where you look up how the design answers
 a finding and which bench or sign-off run shows the answer.
 
-Only the first cells of the primitive library exist today. These are
-``ptap_ring`` and ``ntap_ring`` at three sizes each and ``diff_pair`` at three
-sizes, judged by ``signoff run signoff/primitives.toml`` (DRC, LVS and
-extraction) with the ``pair_caps`` bench at tt, ss and ff. That run still ends
-OPEN, because LVS of a ring alone is a tool row and the other primitives are
-not built yet. A finding whose bench is marked *planned* concerns a block or
-bench that is not built yet, and its open row stays in the list of pending rows
-that ``make check`` prints.
+Only the primitive library exists today, and only part of it. The rings, the
+differential pair, the cascoded current mirror and the resistor array are built
+at three sizes each and judged by ``signoff run signoff/primitives.toml`` (DRC,
+LVS and extraction) with the ``pair_caps``, ``mirror_dc`` and ``res_dc`` benches
+at tt, ss and ff. That run still ends OPEN, because LVS of a ring alone is a
+tool row and the MiM array is not built yet. A finding whose bench is marked
+*planned* concerns a block or bench that is not built yet, and its open row
+stays in the list of pending rows that ``make check`` prints.
 
 Findings of the design review
 -----------------------------
