@@ -2,11 +2,12 @@
 
 PYTHON ?= python3
 VENV := .venv
-PY := $(VENV)/bin/python
+# the package is taken from this tree, also in a copy that sign-off makes to plant a fault
+PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts check test signoff clean
+.PHONY: all layouts check check-structure test clean
 
 all: layouts
 
@@ -23,9 +24,14 @@ layouts: $(VENV)/installed
 test: $(VENV)/installed
 	$(PY) -m pytest -q
 
-# tests, then sign-off; the open list is printed whatever the verdict
+# guard rings and dummies of every built primitive
+check-structure: $(VENV)/installed
+	$(PY) -m groundwork_agc.structure $(sort $(wildcard $(BUILD)/gds/*.gds))
+
+# tests, structure and sign-off; the open list is printed whatever the verdict
 check: layouts
 	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory check-structure
 	@status=0; signoff run signoff/primitives.toml || status=$$?; \
 	echo; echo "Open rows (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status

@@ -253,6 +253,43 @@ The table gives ``copy_error_pct`` in percent against a limit of 1 %. A 1:2
 mirror shows the same relative error as its 1:1 twin, because its output
 devices run at the same current density.
 
+Structure check
+---------------
+
+DRC and LVS do not notice a missing guard ring or a missing dummy, because LVS
+treats taps as wires and matches a shorted dummy or none. The structure check
+reads each GDS with KLayout, extracts its connectivity from diffusion to metal4,
+and fails with the cell and the feature named when one of these holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Meaning
+   * - guard ring missing or open
+     - a tap shape forms no closed loop, or a cell with devices has no ring
+   * - no closed metal1 loop, no contacts
+     - the tap loop lacks its metal1 loop, its licons or its mcons
+   * - lies outside its guard ring
+     - a transistor, resistor body or MiM unit is not at least 0.3 um inside a
+       ring's opening
+   * - row of transistors lacks a dummy
+     - the gate at an end of a row (gates that share one vertical span) is not
+       on the ring's net
+   * - row of resistors lacks a dummy
+     - a resistor body at an end of a row does not have both ends on the ring's
+       net
+   * - MiM unit on the array's edge is no dummy
+     - a unit on the outline of the array does not have both plates on the
+       ring's net
+
+You run it with ``make check-structure``, which checks every GDS under
+``build/gds``; ``make check`` runs it after the tests. Three planted faults in
+``tests/faults/`` show that the check and DRC catch what they should: a ring
+generator that leaves out one side, a row generator that leaves out the right
+dummy, and fingers drawn 0.01 um too close to their contacts. ``signoff run``
+plants each in a copy of the project and fails unless it is caught.
+
 Parameters
 ----------
 

@@ -6,13 +6,9 @@ from .. import tech
 from .cell import Primitive, check_length
 from .magic import Script
 from .rings import RING_LI_INSET, RING_WIDTH, draw_ring, label_ring
-from .shapes import licon_column, mcon_column, via1
+from .rows import BAR_HEIGHT, BAR_TOP, PAD_Y1, STRIP, STRIP_M1, Row
+from .shapes import via1
 
-STRIP = tech.LICON + 2 * (tech.LICON_TO_GATE + tech.GRID)   # contacted strip between two gates
-CONTACT_END = tech.LICON_DIFF_ENC_END   # contacts start this far inside the diffusion
-BAR_TOP = 0.25                          # gate bar below the diffusion, poly.4 with room for li
-BAR_HEIGHT = 0.30
-STRIP_M1 = tech.MCON + 2 * tech.M1_MCON_ENC
 BUS = 0.30                              # metal2 bus width
 BUS_GAP = 0.20
 BUS_FIRST = 0.45                        # first gate bus below the bar
@@ -162,53 +158,19 @@ class DiffPair(Primitive):
 
     def _draw_row(self, s, gate_y, drain_y):
         """One row with its diffusion bottom at y = 0 and its gate bars below. Returns the dummies' pads."""
-        w, l = self.w, self.l
-        width = self.row_width()
         half_via = tech.VIA1_DRAWN / 2
-        sides = ["dummy"] + [side for side in self.pattern(0) for _ in range(2)] + ["dummy"]
+        row = Row("n", self.pattern(0), {"a": "s", "b": "s"}, {"a": "da", "b": "db"}, self.w, self.l)
+        strips, gates, dummy_pads = row.draw(s)
 
-        # diffusion and gates
-        s.rect("mvndiff", 0, 0, width, w)
-        for index in range(len(sides)):
-            x = STRIP + index * self.pitch
-            s.rect("poly", x, -BAR_TOP, x + l, w + tech.POLY_EXT_GATE)
+        # gate stubs past both gate buses, with a via on the side's own
+        for gate in gates:
+            s.rect("metal1", gate.x - STRIP_M1 / 2, gate_y["gb"] - half_via, gate.x + STRIP_M1 / 2, PAD_Y1 - tech.M1_MCON_ENC_END)
+            via1(s, gate.x, gate_y["g" + gate.side])
 
-        # gate bars with a poly contact; a unit's bar joins its two gates
-        pad_y1, pad_y2 = -BAR_TOP - BAR_HEIGHT + tech.LICON_POLY_ENC_END, -BAR_TOP - tech.LICON_POLY_ENC
-        dummy_pads = []
-        for index, side in enumerate(sides):
-            x = STRIP + index * self.pitch
-            if side == "dummy":
-                centre = x + l / 2
-                s.rect("poly", x, -BAR_TOP - BAR_HEIGHT, x + l, -BAR_TOP)
-                s.rect("polycont", centre - tech.LICON / 2, pad_y1, centre + tech.LICON / 2, pad_y2)
-                s.rect("locali", centre - tech.LICON / 2 - tech.LI_ENC_END, pad_y1,
-                       centre + tech.LICON / 2 + tech.LI_ENC_END, pad_y2)
-                dummy_pads.append((centre, pad_y1, pad_y2))
-            elif index % 2 == 1:
-                centre = x + l + STRIP / 2
-                s.rect("poly", x, -BAR_TOP - BAR_HEIGHT, x + 2 * l + STRIP, -BAR_TOP)
-                s.rect("polycont", centre - tech.LICON / 2, pad_y1, centre + tech.LICON / 2, pad_y2)
-                # li over the gate contact is widened to meet li.6
-                li_half = tech.snap_up(tech.LI_AREA / (pad_y2 - pad_y1) / 2) + tech.GRID
-                s.rect("locali", centre - li_half, pad_y1, centre + li_half, pad_y2)
-                s.rect("viali", centre - tech.MCON / 2, pad_y1, centre + tech.MCON / 2, pad_y2)
-                pad = tech.MCON / 2 + tech.M1_MCON_ENC_END
-                s.rect("metal1", centre - pad, pad_y1 - tech.M1_MCON_ENC_END, centre + pad, pad_y2 + tech.M1_MCON_ENC_END)
-
-                # stub past both gate buses, with a via on the side's own
-                s.rect("metal1", centre - STRIP_M1 / 2, gate_y["gb"] - half_via, centre + STRIP_M1 / 2, pad_y1)
-                via1(s, centre, gate_y["g" + side])
-
-        # source and drain strips
-        roles = ["s", "s"] + [role for side in self.pattern(0) for role in ("d" + side, "s")] + ["s"]
-        for index, role in enumerate(roles):
-            cx = index * self.pitch + STRIP / 2
-            lo, hi = licon_column(s, "mvndiffc", cx - tech.LICON / 2, CONTACT_END, w - CONTACT_END)
-            s.rect("locali", cx - tech.LICON / 2, lo - tech.LI_ENC_END, cx + tech.LICON / 2, hi + tech.LI_ENC_END)
-            m_lo, m_hi = mcon_column(s, cx - tech.MCON / 2, lo, hi)
-            top, bottom = m_hi + tech.M1_MCON_ENC_END, m_lo - tech.M1_MCON_ENC_END
-            if role == "s":
+        # source and drain strips to their buses
+        for strip in strips:
+            cx, top, bottom = strip.x, strip.top, strip.bottom
+            if strip.net == "s":
                 s.rect("metal1", cx - STRIP_M1 / 2, gate_y["s"], cx + STRIP_M1 / 2, top)
                 via1(s, cx, gate_y["s"])
                 via1(s, cx, gate_y["s_inner"])
@@ -219,8 +181,8 @@ class DiffPair(Primitive):
             elif "s_high" in drain_y:
                 # every drain strip runs past both drain buses, with a via on its own
                 s.rect("metal1", cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, drain_y["db"] + half_via)
-                via1(s, cx, drain_y[role])
+                via1(s, cx, drain_y[strip.net])
             else:
-                s.rect("metal1", cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, drain_y[role])
-                via1(s, cx, drain_y[role])
+                s.rect("metal1", cx - STRIP_M1 / 2, bottom, cx + STRIP_M1 / 2, drain_y[strip.net])
+                via1(s, cx, drain_y[strip.net])
         return dummy_pads

@@ -9,9 +9,9 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv` with the pinned Python packages, then builds every layout (`build/mag`, `build/gds`) and netlist (`build/netlists`) from source |
-| `make check` | runs the tests (pytest), then `signoff run signoff/primitives.toml`, then prints the open rows of `signoff/pending` |
+| `make check` | runs the tests (pytest), the structure check (`make check-structure`), then `signoff run signoff/primitives.toml`, then prints the open rows of `signoff/pending` |
 
-`make check` fails when a test fails or when sign-off fails. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the list is printed after the run so that you can see what is still open.
+`make check` fails when a test fails, when the structure check finds a missing guard ring or dummy, or when sign-off fails. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the list is printed after the run so that you can see what is still open.
 
 CI runs `.ci/run`, which installs the system packages, checks for the tools below, and calls `make` and `make check`.
 
