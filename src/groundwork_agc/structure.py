@@ -120,9 +120,10 @@ def rings(cell):
             findings.append(Finding(cell.name, f"guard ring at {cell.um(polygon.bbox())} has no closed metal1 loop"))
         elif contacts == 0 or mcons == 0:
             findings.append(Finding(cell.name, f"guard ring at {cell.um(polygon.bbox())} has no contacts"))
-        tap_box = next(iter(loop.each())).bbox()
-        found.append((polygon.bbox(), opening, cell.net("tap", db.Box(tap_box.left, tap_box.bottom,
-                                                                          tap_box.left + 1, tap_box.bottom + 1))))
+        # the ring's net, probed just inside its lower left corner
+        corner = polygon.bbox().p1
+        probe = db.Box(corner.x + 20, corner.y + 20, corner.x + 22, corner.y + 22)
+        found.append((polygon.bbox(), opening, cell.net("tap", probe)))
     return found, findings
 
 
