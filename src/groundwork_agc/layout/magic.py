@@ -81,7 +81,8 @@ class Script:
         lines = ["units microns", "snap internal", f"load {self.cell} -silent"]
 
         # paint, contacts last so that they are not painted over
-        contacts = {"mvndiffc", "mvpdiffc", "mvpsubdiffcont", "mvnsubdiffcont", "polycont", "viali", "via1"}
+        contacts = {"mvndiffc", "mvpdiffc", "mvpsubdiffcont", "mvnsubdiffcont", "polycont", "viali", "via1",
+                    "via2", "via3", "via4", "mimcapcontact"}
         for shape in sorted(self.rects, key=lambda r: r.layer in contacts):
             lines.append(f"box {_micron(shape.x1)} {_micron(shape.y1)} {_micron(shape.x2)} {_micron(shape.y2)}")
             lines.append(f"paint {shape.layer}")
