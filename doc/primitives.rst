@@ -275,6 +275,8 @@ Parameters
      - the ring's size
    * - a mirror ratio other than 1:1 to 1:4, or one that is no whole number
      - the ratio
+   * - a MiM grid that is not square, has an odd side or is under 2 x 2
+     - the grid and what the two sections need
 
 Pair capacitance
 ----------------
@@ -527,6 +529,150 @@ The template netlist simulates to 3877 ohm at tt
 counts each body 0.407 um longer than drawn (the 0.16 um of the extracted L and
 its own 0.247 um) and spreads each head over 0.156 um more than W.
 
+MiM array
+---------
+
+The array is a square grid of ``sky130_fd_pr__cap_mim_m3_1`` units, each a
+square ``mimcap`` on metal3 with a ``mimcapcontact`` band to its metal4 top
+plate. The active units form sections A and B in a checkerboard, so both
+sections hold the same number of units and share the centre of the grid as
+their centroid. One ring of dummy units surrounds them. The active units sit on
+one metal3 sheet, the common bottom plate ``b``. The dummies sit on a metal3
+frame of their own, each top plate is tied to that frame through via3 on its
+outer side, and the frame reaches the p-tap ring's metal1 at all four corners,
+so every dummy has both plates on ``vss``. Every gap between units of the three
+sizes is 1.6 um, because Magic's capm.11 check keeps another net's metal3
+1.34 um from a mimcap and each plate reaches 0.2 um past its unit.
+
+Each active row carries two metal5 straps, one over the upper half of the row
+for A and one over the lower half for B, and each unit lands on its own
+section's strap with one via4. The A straps run from a metal4 bus left of the
+dummies across the whole row, and the B straps from a bus on the right. The
+wiring of B is that of A turned half a turn about the centre of the array, so
+both sections see the same bottom plate, dummies and ring. The bottom plate
+leaves through the middle column gap on metal2, to a metal3 pad below the frame
+and to another above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``ta``, ``tb``
+     - metal4
+     - top plates of section A and section B
+   * - ``b``
+     - metal3
+     - common bottom plate
+   * - ``vss``
+     - metal1
+     - p-tap ring, and both plates of every dummy
+
+The template lists one device per unit, top plate first, with W and L as Magic
+extracts them. Magic's W and L of a mimcap that is not square need not follow
+its sides, so the constructor takes one side length and every unit is square.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Active units
+     - Unit (um)
+     - Dummies
+     - Area (um2)
+   * - ``mim_array_s``
+     - 2 x 2
+     - 5 x 5
+     - 12
+     - 994.2
+   * - ``mim_array_m``
+     - 4 x 4
+     - 5 x 5
+     - 20
+     - 2001.0
+   * - ``mim_array_l``
+     - 6 x 6
+     - 8 x 8
+     - 28
+     - 6713.1
+
+The constructor refuses a unit side off the 0.005 um grid or under 1 um
+(capm.1), an active grid that is not square, has an odd side or is smaller than
+2 x 2, and a kit other than ``sky130A``.
+
+The ``mim_caps`` bench drives 1 MHz into ``ta`` and then into ``tb`` of each
+size, with the other top plate, ``b`` and ``vss`` held at 0 V. It prints each
+section's capacitance and ``ratio_error_pct``, the difference of C_A and C_B
+over their mean in percent. The figures below come from the extracted netlists
+in ``signoff run signoff/primitives.toml`` on 2026-12-23. The limit is 0.5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - C_A (fF)
+     - C_B (fF)
+     - Ratio error (%)
+   * - ``mim_array_s``
+     - tt
+     - 125.481
+     - 125.481
+     - 0
+   * - ``mim_array_s``
+     - ss
+     - 142.086
+     - 142.086
+     - 0
+   * - ``mim_array_s``
+     - ff
+     - 110.36
+     - 110.36
+     - 0
+   * - ``mim_array_m``
+     - tt
+     - 495.132
+     - 495.132
+     - 0
+   * - ``mim_array_m``
+     - ss
+     - 561.551
+     - 561.551
+     - 0
+   * - ``mim_array_m``
+     - ff
+     - 434.647
+     - 434.647
+     - 0
+   * - ``mim_array_l``
+     - tt
+     - 2673.86
+     - 2673.86
+     - 0
+   * - ``mim_array_l``
+     - ss
+     - 3011.37
+     - 3011.37
+     - 0
+   * - ``mim_array_l``
+     - ff
+     - 2361.5
+     - 2361.5
+     - 0
+
+The ratio error is zero because the two sections are drawn alike and Magic's
+extraction then finds the same wiring capacitance for each. It shows no
+gradient or edge mismatch on the wafer, which the checkerboard and the dummies
+are there to reduce. The wiring is a large part of each section in the small
+array. Of its 125.5 fF at tt, 106.1 fF are the two units, and the extracted
+netlist adds 5.9 fF to ``b``, 6.6 fF to ``vss`` and 6.9 fF to the other
+section.
+
+By hand, a 5 x 5 um unit is 2 fF/um2 times its area, 50 fF. The template's unit
+simulates to 53.05 fF at tt (``tests/test_mim_array.py``, which holds the two
+within 15 %), because the kit's model widens each side by 0.15 um.
+
 Bench times
 -----------
 
@@ -547,5 +693,8 @@ Each bench is timed once on one thread. The time is that of one corner.
    * - ``res_dc``
      - the three extracted arrays, tt
      - 4.5
+   * - ``mim_caps``
+     - the three extracted MiM arrays, tt
+     - 4.8
 
 Most of that time is spent loading the kit's models.

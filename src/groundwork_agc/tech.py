@@ -22,23 +22,17 @@ RESISTOR_SPACE = 0.48     # poly.9, resistor to other poly and to tap
 # Magic extracts res_high_po with L = body + 0.16 um, the length of its POLYRES, which reaches 0.08 um into each end
 RESISTOR_EXTRACTED_EXTRA = 0.16
 
-# MiM capacitor, with Magic's drawn sizes where a contact carries its enclosure
+# MiM capacitor
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MIM_MIN_WIDTH = 1.0       # capm.1
-MIM_M3_ENC = 0.14         # capm.3
-MIM_CONTACT_ENC = 0.08    # capm.4 less via3.4
-MIM_TO_VIA3 = 0.08        # capm.5 less via3.4
-MIM_TO_VIA2 = 0.10        # capm.8 less via2.4
-MIM_TO_OTHER_M3 = 1.34    # capm.11 as Magic checks it, capm.2b plus capm.3
 MIM_AREA_CAP = 2.0e-15    # F/um2, camimc of the kit's typical corner
 
-# upper vias and metals
+# upper vias, drawn as Magic draws them with their enclosure, and metals
 VIA2_DRAWN = 0.28         # via2.1a and via2.4
 VIA2_M2_ENC_END = 0.045   # via2.4a less via2.4
 VIA3_DRAWN = 0.32         # via3.1 and via3.4
 VIA4_DRAWN = 1.18         # via4.1 and via4.4
 VIA4_M5_ENC = 0.12        # met5.3 less via4.4
-M2_WIDTH = 0.14           # met2.1
 M3_SPACE_WIDE = 0.4       # met3.3d, next to metal3 over 3 um wide
 M4_SPACE_WIDE = 0.4       # met4.5b, next to metal4 over 3 um wide
 M5_WIDTH = 1.6            # met5.1

@@ -23,12 +23,13 @@ BUS = 1.6                   # metal4 bus of a section beside the array
 # dummy ties, top plate to the frame through via3 just outside the mimcap
 TIE_SPACE = 0.3
 TIE_VIA_SPACE = 0.2
-TIE_OVERLAP = 0.08            # metal4 past the via3 row
+TIE_OVERLAP = 0.08          # metal4 past the via3 row
 FRAME_OUT = 0.8             # frame metal3 past the dummies' outer edges
 
 # bottom plate pads outside the frame
 PAD_WIDTH = 1.0
 PAD_HEIGHT = 0.8
+PAD_CLEARANCE = 1.4         # from the dummies' mimcaps, over capm.11
 STUB = 0.5                  # metal2 width under the frame
 CORNER_TAB = 0.5            # metal1 from the ring's inner corner to its via1
 
@@ -151,8 +152,9 @@ class MimArray(Primitive):
         left = min(r.x1 for r in script.rects if r.layer == "metal4")
         bus_x2 = left - tech.M4_SPACE_WIDE
         bus_x1 = bus_x2 - BUS
-        rows = [row * pitch + half for row in range(1, n + 1)]
-        low, high = rows[0] + STRAP_OFFSET - tech.M5_WIDTH / 2, rows[-1] + STRAP_OFFSET + tech.M5_WIDTH / 2
+        centre_rows = [row * pitch + half for row in range(1, n + 1)]
+        low = centre_rows[0] + STRAP_OFFSET - tech.M5_WIDTH / 2
+        high = centre_rows[-1] + STRAP_OFFSET + tech.M5_WIDTH / 2
         script.rect("metal4", bus_x1, low, bus_x2, high)
         script.rect("metal4", span - bus_x2, span - high, span - bus_x1, span - low)
 
@@ -160,7 +162,7 @@ class MimArray(Primitive):
         # copies of each other and see the same bottom plate and dummies.
         reach_end = max(half, via4 + tech.VIA4_M5_ENC)
         far = n * pitch + half + reach_end
-        for y in rows:
+        for y in centre_rows:
             ya, yb = y + STRAP_OFFSET, y - STRAP_OFFSET
             script.rect("metal5", bus_x1, ya - tech.M5_WIDTH / 2, far, ya + tech.M5_WIDTH / 2)
             script.rect("metal5", span - far, yb - tech.M5_WIDTH / 2, span - bus_x1, yb + tech.M5_WIDTH / 2)
@@ -174,18 +176,17 @@ class MimArray(Primitive):
 
         # b leaves through the middle gap to a pad below the frame, and by the same path above it
         middle = (n // 2) * pitch + unit + (pitch - unit) / 2
-        pad_top = -max(tech.MIM_TO_OTHER_M3 + 0.06, FRAME_OUT + tech.M3_SPACE_WIDE)
+        pad_top = -max(PAD_CLEARANCE, FRAME_OUT + tech.M3_SPACE_WIDE)
         pad_y = pad_top - PAD_HEIGHT / 2
         sheet_y = pitch + MARGIN + tech.VIA2_DRAWN / 2
-        for flip in (False, True):
-            def y_of(value):
-                return span - value if flip else value
-            script.rect("metal3", middle - PAD_WIDTH / 2, y_of(pad_top - PAD_HEIGHT), middle + PAD_WIDTH / 2,
-                        y_of(pad_top))
-            reach_y = tech.VIA2_DRAWN / 2 + tech.VIA2_M2_ENC_END
-            script.rect("metal2", middle - STUB / 2, y_of(pad_y - reach_y), middle + STUB / 2, y_of(sheet_y + reach_y))
-            for y in (pad_y, sheet_y):
-                self.via2(script, middle, y_of(y))
+        landing = tech.VIA2_DRAWN / 2 + tech.VIA2_M2_ENC_END
+        for turned in (False, True):
+            pad = (pad_top - PAD_HEIGHT, pad_top, pad_y, sheet_y, pad_y - landing, sheet_y + landing)
+            bottom, top, pad_via, sheet_via, stub_low, stub_high = (span - y if turned else y for y in pad)
+            script.rect("metal3", middle - PAD_WIDTH / 2, bottom, middle + PAD_WIDTH / 2, top)
+            script.rect("metal2", middle - STUB / 2, stub_low, middle + STUB / 2, stub_high)
+            self.via2(script, middle, pad_via)
+            self.via2(script, middle, sheet_via)
 
         # p-tap ring around everything
         x1, y1, x2, y2 = script.bbox()
@@ -198,8 +199,8 @@ class MimArray(Primitive):
         via1 = tech.VIA1_DRAWN / 2
         for flip_x in (False, True):
             for flip_y in (False, True):
-                def at(x, y):
-                    return (span - x if flip_x else x, span - y if flip_y else y)
+                frame_x = span - corner if flip_x else corner
+                frame_y = span - corner if flip_y else corner
                 ring_x = ring[2] - RING_WIDTH if flip_x else ring[0] + RING_WIDTH
                 ring_y = ring[3] - RING_WIDTH if flip_y else ring[1] + RING_WIDTH
                 inward_x, inward_y = (-1 if flip_x else 1), (-1 if flip_y else 1)
@@ -208,7 +209,6 @@ class MimArray(Primitive):
                 script.rect("metal1", ring_x - inward_x * RING_WIDTH / 2, ring_y - inward_y * RING_WIDTH / 2,
                             ring_x + inward_x * CORNER_TAB, ring_y + inward_y * CORNER_TAB)
                 script.rect("via1", via_x - via1, via_y - via1, via_x + via1, via_y + via1)
-                frame_x, frame_y = at(corner, corner)
                 script.rect("metal2", via_x - inward_x * (via1 + 0.05), via_y - inward_y * (via1 + 0.05),
                             frame_x + inward_x * (tech.VIA2_DRAWN / 2 + tech.VIA2_M2_ENC_END),
                             frame_y + inward_y * (tech.VIA2_DRAWN / 2 + tech.VIA2_M2_ENC_END))
