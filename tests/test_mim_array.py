@@ -132,6 +132,22 @@ def test_layout_draws_the_template_units(name):
         assert landings == expected, unit
 
 
+@pytest.mark.parametrize("unit", [1, 1.005, 3.135, 5.005])
+def test_small_and_odd_units_draw_whole_straps_and_vias(unit):
+    # a side of an odd number of grid steps has its centre half a step low
+    script = MimArray("c", rows=4, columns=4, unit=unit).draw()
+    caps = [r for r in script.rects if r.layer == "mimcap"]
+    straps = [r for r in script.rects if r.layer == "metal5"]
+    enclosure = tech.VIA4_M5_ENC - 1e-9
+    assert {(c.width, c.height) for c in caps} == {(unit, unit)}
+    assert {s.height for s in straps} == {tech.M5_WIDTH}
+    vias = [r for r in script.rects if r.layer == "via4"]
+    assert {(v.width, v.height) for v in vias} == {(tech.VIA4_DRAWN, tech.VIA4_DRAWN)}
+    for via in vias:
+        assert any(s.x1 <= via.x1 - enclosure and via.x2 + enclosure <= s.x2 and s.y1 <= via.y1 - enclosure
+                   and via.y2 + enclosure <= s.y2 for s in straps), via
+
+
 def extract(folder, name):
     """Magic's own netlist of build/mag/NAME.mag, written in a scratch folder."""
     work = folder / f"extract_{name}"

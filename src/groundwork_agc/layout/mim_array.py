@@ -44,6 +44,10 @@ class Unit:
     column: int  # counted from the left dummy column
 
 
+def grid_floor(value):
+    return round(int(value / tech.GRID + 1e-6) * tech.GRID, 3)
+
+
 def check_count(name, what, value):
     if isinstance(value, bool) or not isinstance(value, int):
         raise tech.ParameterError(f"{name}: {what} must be a whole number, not {value!r}")
@@ -107,7 +111,9 @@ class MimArray(Primitive):
     def draw(self):
         script = Script(self.name)
         n, unit, pitch, span = self.rows, self.unit, self.pitch, self.span
-        half = unit / 2
+        # A unit side that is an odd number of grid steps has no centre on the grid, so its centre is taken
+        # half a step low and everything drawn about it stays on the grid.
+        half = grid_floor(unit / 2)
         via4 = tech.VIA4_DRAWN / 2
 
         # units: mimcap, a contact band between the two strap landings, metal4 plate over both landings
@@ -119,7 +125,7 @@ class MimArray(Primitive):
         for device in self.devices():
             x, y = device.column * pitch + half, device.row * pitch + half
             centres[device] = (x, y)
-            script.rect("mimcap", x - half, y - half, x + half, y + half)
+            script.rect("mimcap", x - half, y - half, x - half + unit, y - half + unit)
             script.rect("mimcapcontact", x - contact_x, y - contact_y, x + contact_x, y + contact_y)
             script.rect("metal4", x - plate_x, y - plate_y, x + plate_x, y + plate_y)
 
@@ -135,14 +141,14 @@ class MimArray(Primitive):
                 continue
             if device.row in (0, n + 1):
                 outward = -1 if device.row == 0 else 1
-                edge = y + outward * half
+                edge = y - half if device.row == 0 else y - half + unit
                 script.rect("metal4", x - plate_x, y, x + plate_x, edge + outward * reach)
                 for cut in spread(x - plate_x + 0.1, x + plate_x - 0.1, tech.VIA3_DRAWN, TIE_VIA_SPACE):
                     near = edge + outward * TIE_SPACE
                     script.rect("via3", cut, near, cut + tech.VIA3_DRAWN, near + outward * tech.VIA3_DRAWN)
             else:
                 outward = -1 if device.column == 0 else 1
-                edge = x + outward * half
+                edge = x - half if device.column == 0 else x - half + unit
                 script.rect("metal4", x, y - plate_y, edge + outward * reach, y + plate_y)
                 for cut in spread(y - plate_y + 0.1, y + plate_y - 0.1, tech.VIA3_DRAWN, TIE_VIA_SPACE):
                     near = edge + outward * TIE_SPACE
@@ -160,8 +166,7 @@ class MimArray(Primitive):
 
         # Each section's straps run from its bus across the whole active row, so A and B are turned
         # copies of each other and see the same bottom plate and dummies.
-        reach_end = max(half, via4 + tech.VIA4_M5_ENC)
-        far = n * pitch + half + reach_end
+        far = n * pitch + max(unit, unit - half + via4 + tech.VIA4_M5_ENC)
         for y in centre_rows:
             ya, yb = y + STRAP_OFFSET, y - STRAP_OFFSET
             script.rect("metal5", bus_x1, ya - tech.M5_WIDTH / 2, far, ya + tech.M5_WIDTH / 2)
@@ -175,7 +180,7 @@ class MimArray(Primitive):
                 self.via4(script, x, y - STRAP_OFFSET)
 
         # b leaves through the middle gap to a pad below the frame, and by the same path above it
-        middle = (n // 2) * pitch + unit + (pitch - unit) / 2
+        middle = (n // 2) * pitch + unit + grid_floor((pitch - unit) / 2)
         pad_top = -max(PAD_CLEARANCE, FRAME_OUT + tech.M3_SPACE_WIDE)
         pad_y = pad_top - PAD_HEIGHT / 2
         sheet_y = pitch + MARGIN + tech.VIA2_DRAWN / 2
