@@ -11,7 +11,8 @@ import klayout.db as db
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "poly_res": (66, 13),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44),
 }
 CLEARANCE = 0.3           # device to the inner edge of its ring
 
@@ -78,11 +79,11 @@ class Layout:
             shapes[name] = region
 
         # conductors and the cuts between them
-        for name in ("sd", "tap", "poly_wire", "li", "met1", "met2", "met3", "met4", "capm"):
+        for name in ("sd", "tap", "poly_wire", "li", "met1", "met2", "met3", "met4", "met5", "capm"):
             l2n.connect(shapes[name])
         for lower, cut, upper in (("sd", "licon", "li"), ("tap", "licon", "li"), ("poly_wire", "licon", "li"),
                                   ("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"),
-                                  ("met3", "via3_wire", "met4"), ("capm", "capm_via", "met4")):
+                                  ("met3", "via3_wire", "met4"), ("capm", "capm_via", "met4"), ("met4", "via4", "met5")):
             l2n.connect(shapes[lower], shapes[cut])
             l2n.connect(shapes[cut], shapes[upper])
         l2n.connect(shapes["poly_wire"], shapes["gate"])
