@@ -43,13 +43,15 @@ Each cell is named `CELL_s`, `CELL_m` or `CELL_l`; a mirror's name carries its f
 
 The pair's ports are `da db ga gb s vss`, in that order. Drains and gates of side A and side B, and the common source, are metal2 buses inside the ring; `vss` is the ring's metal1. Each side owns the same number of inner drain strips, each between two of its own gates. The gate and drain buses of each side have the same neighbours (source buses flank them), so the two sides carry the same wiring capacitance.
 
-Parameters are checked before anything is written. An off-grid width, an odd finger count, a finger count that cannot be placed ABBA, a length under 0.5 um or a kit other than `sky130A` stops the build with a message that names the cell and the parameter.
+Parameters are checked before anything is written. An off-grid size, a size under the kit's minimum, a count that cannot be placed in common centroid, a ratio the layout cannot place, a resistor width that is not one of res_high_po's standard widths or a kit other than `sky130A` stops the build with a message that names the cell and the parameter.
 
 ## Sign-off
 
 `signoff/primitives.toml` lists the cells and the `pair_caps`, `mirror_dc`, `res_dc` and `mim_caps` benches, and includes the locked limits in `signoff/primitives.limits.toml`. The locked files under `signoff/` are copies and must not be edited. `signoff/pending` lists every row of the specification and every part of the plan that is not met yet, each with its reason; a row whose reason starts with `tool:` is one that `signoff` cannot judge as it should.
 
-The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF. The `mirror_dc` bench (`benches/mirror_dc.sp`) sweeps the output of the twelve mirrors and prints `copy_error_pct`, the worst departure from the ideal ratio, and `ratio_CODE`, the output over the reference at 1.8 V.
+The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF. The `mirror_dc` bench (`benches/mirror_dc.sp`) sweeps the output of the twelve mirrors and prints `copy_error_pct`, the worst departure from the ideal ratio, and `ratio_CODE`, the output over the reference at 1.8 V. The `res_dc` and `mim_caps` benches print `ratio_error_pct`, the difference of the two sections over their mean, for each size.
+
+The configuration also lists three planted faults, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project: a guard ring without one side and a row without its right dummy, which the structure check must report, and fingers drawn too close to their contacts, which DRC must report.
 
 ## Documents
 
