@@ -9,3 +9,21 @@ def need(tool):
     """A test that needs TOOL fails when it is missing, never skips."""
     if shutil.which(tool) is None:
         pytest.fail(f"{tool} is not on PATH")
+
+
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+
+def port_labels(gds):
+    """{label text: metal} of the top cell's port labels in a GDS file."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = {}
+    for metal, (layer, datatype) in LABELS.items():
+        index = layout.find_layer(layer, datatype)
+        if index is not None:
+            for shape in top.shapes(index).each():
+                found[shape.text.string] = metal
+    return top.name, found

@@ -5,7 +5,7 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import need
+from conftest import need, port_labels
 from groundwork_agc import cells
 from groundwork_agc.layout.diff_pair import DiffPair
 from groundwork_agc.layout.rings import Ring
@@ -100,12 +100,8 @@ def read(folder, name):
 
 
 def test_pair_gds_has_every_port_on_metal(built):
-    layout, top = read(built, "diff_pair_s")
-    assert top.name == "diff_pair_s"
-    texts = {}
-    for name, layer in (("met1", GDS["met1_label"]), ("met2", GDS["met2_label"])):
-        for shape in top.shapes(layout.layer(*layer)).each():
-            texts[shape.text.string] = name
+    name, texts = port_labels(built / "gds" / "diff_pair_s.gds")
+    assert name == "diff_pair_s"
     assert texts == {"da": "met2", "db": "met2", "ga": "met2", "gb": "met2", "s": "met2", "vss": "met1"}
     assert (built / "netlists" / "diff_pair_s.spice").is_file()
     assert (built / "mag" / "diff_pair_s.mag").is_file()

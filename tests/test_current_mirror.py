@@ -3,10 +3,9 @@
 import re
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from conftest import need
+from conftest import need, port_labels
 from groundwork_agc import cells, tech
 from groundwork_agc.layout.current_mirror import CurrentMirror, pattern
 from groundwork_agc.measure.spice import run
@@ -87,13 +86,7 @@ def test_mirror_gds_has_every_port_on_metal(tmp_path):
     mirror = cells.library()["current_mirror_p2_s"]
     print("building", mirror.name, flush=True)
     mirror.build(tmp_path)
-    layout = db.Layout()
-    layout.read(str(tmp_path / "gds" / f"{mirror.name}.gds"))
-    top = layout.top_cell()
-    texts = {}
-    for name, layer in (("met1", (68, 5)), ("met2", (69, 5))):
-        for shape in top.shapes(layout.layer(*layer)).each():
-            texts[shape.text.string] = name
+    _, texts = port_labels(tmp_path / "gds" / f"{mirror.name}.gds")
     assert texts == {"iref": "met2", "out": "met2", "vcasc": "met2", "vdd": "met1"}
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import need
+from conftest import need, port_labels
 from groundwork_agc import cells, tech
 from groundwork_agc.layout.mim_array import STRAP_OFFSET, MimArray
 from groundwork_agc.measure.spice import run
@@ -177,12 +177,8 @@ def read(folder, name):
 
 
 def test_array_gds_has_every_port_on_metal(built):
-    layout, top = read(built, "mim_array_s")
-    assert top.name == "mim_array_s"
-    texts = {}
-    for name, layer in (("met1", GDS["met1_label"]), ("met3", GDS["met3_label"]), ("met4", GDS["met4_label"])):
-        for shape in top.shapes(layout.layer(*layer)).each():
-            texts[shape.text.string] = name
+    name, texts = port_labels(built / "gds" / "mim_array_s.gds")
+    assert name == "mim_array_s"
     print("ports:", texts)
     assert texts == {"ta": "met4", "tb": "met4", "b": "met3", "vss": "met1"}
     assert (built / "netlists" / "mim_array_s.spice").is_file()

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import need
+from conftest import need, port_labels
 from groundwork_agc import cells, tech
 from groundwork_agc.layout.resistor_array import ResistorArray, model_name, pack
 from groundwork_agc.measure.spice import run
@@ -190,12 +190,8 @@ def read(folder, name):
 
 
 def test_array_gds_has_every_port_on_metal(built):
-    layout, top = read(built, "resistor_array_s")
-    assert top.name == "resistor_array_s"
-    texts = {}
-    for name, layer in (("met1", GDS["met1_label"]), ("met2", GDS["met2_label"])):
-        for shape in top.shapes(layout.layer(*layer)).each():
-            texts[shape.text.string] = name
+    name, texts = port_labels(built / "gds" / "resistor_array_s.gds")
+    assert name == "resistor_array_s"
     print("ports:", texts)
     assert texts == {"a1": "met2", "a2": "met2", "b1": "met2", "b2": "met2", "vss": "met1"}
     assert (built / "netlists" / "resistor_array_s.spice").is_file()
