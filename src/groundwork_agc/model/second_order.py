@@ -1,0 +1,95 @@
+"""Second-order loop"""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from ..measure.settling import FRACTION, NotSettled
+from .settling import integrate
+
+ATOL = 1e-12
+
+
+# detector pole on the input envelope (11)
+def _denominator(loop, k, omega_p, times):
+    """w/w0 after the step, with w = exp(-Vctrl/VT)."""
+    rate = 1 / loop.tau
+    r = omega_p * loop.tau
+    times = np.asarray(times, dtype=float)
+    # the two exponentials merge when the detector pole meets 1/tau
+    if math.isclose(r, 1.0, rel_tol=1e-6):
+        return (1 + k) - k * (1 + rate * times) * np.exp(-rate * times)
+    return (1 + k) - k / (1 - r) * np.exp(-omega_p * times) + k * r / (1 - r) * np.exp(-rate * times)
+
+
+def control_closed(loop, k, omega_p, times):
+    """Control voltage after the step (13), derived from (11) with w = exp(-Vctrl/VT)."""
+    return loop.settled - loop.vt * np.log(_denominator(loop, k, omega_p, times))
+
+
+def envelope_closed(loop, k, omega_p, times):
+    """VGA output envelope after the step."""
+    return loop.vref * (1 + k) / _denominator(loop, k, omega_p, times)
+
+
+def detector_closed(loop, k, omega_p, times):
+    """Input of the gm-C filter, the VGA gain times the filtered input envelope."""
+    filtered = (1 + k) - k * np.exp(-omega_p * np.asarray(times, dtype=float))
+    return loop.vref * filtered / _denominator(loop, k, omega_p, times)
+
+
+def settling_closed(loop, k, omega_p, strict=False):
+    """Settling time of the closed form, by brentq on its monotonic envelope."""
+    band = FRACTION * loop.vref * (1 if strict else abs(k))
+    if abs(k) * loop.vref <= band:
+        return 0.0
+
+    def distance(t):
+        return abs(envelope_closed(loop, k, omega_p, t) - loop.vref) - band
+
+    scale = loop.tau + 1 / omega_p
+    end = scale
+    while distance(end) > 0:
+        end *= 2
+        if end > 1e6 * scale:
+            raise NotSettled(f"no settling within {end:.3g} s at k = {k}")
+    return brentq(distance, 0.0, end, xtol=1e-12 * scale, rtol=1e-14)
+
+
+def step_input_pole(loop, k, omega_p, end=None):
+    """The same system integrated numerically, the pole as a state on the input envelope."""
+    amplitude = loop.a * (1 + k)
+
+    def rhs(t, y):
+        gain = loop.alpha * math.exp(y[0] / loop.vt)
+        return [loop.omega_gm * (loop.vref - gain * y[1]), omega_p * (amplitude - y[1])]
+
+    def envelope(y):
+        return amplitude * loop.alpha * math.exp(y[0] / loop.vt)
+
+    end = end or 30 * (loop.tau + 1 / omega_p) + 5 * loop.tau * math.log(1 + abs(k) / (1 + k))
+    return integrate(rhs, [loop.settled, loop.a], end, envelope, loop.vref,
+                     [abs(k) * loop.vref, loop.vref], [ATOL, ATOL * loop.a], min(loop.tau, 1 / omega_p))
+
+
+# detector pole on the VGA output, inside the loop
+def step_in_loop(loop, k, omega_p, end=None):
+    """Numerical loop with the pole between detector and gm-C filter: dense solution and settling times."""
+    amplitude = loop.a * (1 + k)
+
+    def rhs(t, y):
+        output = amplitude * loop.alpha * math.exp(y[0] / loop.vt)
+        return [loop.omega_gm * (loop.vref - y[1]), omega_p * (output - y[1])]
+
+    def envelope(y):
+        return amplitude * loop.alpha * math.exp(y[0] / loop.vt)
+
+    end = end or 80 / omega_p + 40 * loop.tau
+    return integrate(rhs, [loop.settled, loop.vref], end, envelope, loop.vref,
+                     [abs(k) * loop.vref, loop.vref], [ATOL, ATOL], min(loop.tau, 1 / omega_p))
+
+
+def damping(loop, omega_p):
+    """Small-signal damping of the in-loop form, 0.5 sqrt(tau_L/tau_d)."""
+    return 0.5 * math.sqrt(loop.tau * omega_p)
