@@ -7,9 +7,9 @@ PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts check check-structure test clean
+.PHONY: all layouts model check check-structure test clean
 
-all: layouts
+all: layouts model
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +20,10 @@ $(VENV)/installed: pyproject.toml
 # every layout and netlist, from source
 layouts: $(VENV)/installed
 	$(PY) -m groundwork_agc.build --build $(BUILD) --jobs $(JOBS)
+
+# model settling curves against the B-source peer, written to doc/
+model: $(VENV)/installed
+	$(PY) -m groundwork_agc.model.report --doc doc --build $(BUILD)/model --jobs $(JOBS)
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

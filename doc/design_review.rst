@@ -120,7 +120,9 @@ at tt unless a behavioural model is named.
      - medium
      - The fault entry is written only after the transistor loop has shown
        the failure, and its margin is recorded with it.
-     - Planned. The fault entry with ``fails = spec:settling``.
+     - Planned. The fault entry with ``fails = spec:settling``. The in-loop
+       form of the loop model gives 0.49 us at k = 9 with tau_d of 60 ns and
+       1.64 us with 240 ns (``doc/model.rst``, ``make model`` on 2026-12-23).
    * - 8
      - The supply current grew with gain.
      - With tails in proportion to (1+x), each stage draws 0.65 mA at

@@ -85,7 +85,7 @@ def step_in_loop(loop, k, omega_p, end=None):
     def envelope(y):
         return amplitude * loop.alpha * math.exp(y[0] / loop.vt)
 
-    end = end or 80 / omega_p + 40 * loop.tau
+    end = end or 40 / omega_p + 40 * loop.tau
     return integrate(rhs, [loop.settled, loop.vref], end, envelope, loop.vref,
                      [abs(k) * loop.vref, loop.vref], [ATOL, ATOL], min(loop.tau, 1 / omega_p))
 

@@ -8,7 +8,8 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` with the pinned Python packages, then builds every layout (`build/mag`, `build/gds`) and netlist (`build/netlists`) from source |
+| `make` | creates `.venv` with the pinned Python packages, then builds every layout (`build/mag`, `build/gds`) and netlist (`build/netlists`) from source, and the model report |
+| `make model` | solves the loop model, runs the B-source peer in ngspice and writes the settling table and plot of the paper's Fig. 5 (`doc/model_fig5.csv`, `doc/model_fig5.svg`, `doc/model_results.rst`) |
 | `make check` | runs the tests (pytest), the structure check (`make check-structure`), then `signoff run signoff/primitives.toml`, then prints the open rows of `signoff/pending` |
 
 `make check` fails when a test fails, when the structure check finds a missing guard ring or dummy, or when sign-off fails. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the list is printed after the run so that you can see what is still open.
@@ -22,7 +23,7 @@ CI runs `.ci/run`, which installs the system packages, checks for the tools belo
 | Magic | 8.3 | drawing layouts in batch from generated Tcl, GDS output |
 | Netgen | 1.5 | LVS, through `signoff` |
 | KLayout | 0.30 | DRC through `signoff`, and the Python module for reading GDS |
-| ngspice | 45 | benches |
+| ngspice | 45 | benches, and the B-source peer of the loop model |
 | `signoff` | 1.6 | DRC, LVS, extraction and the specification table; its last line decides |
 | Python | 3.11 | the package `groundwork_agc` |
 
@@ -52,4 +53,4 @@ The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`, and the primitives, their figures and the bench times are described in `doc/primitives.rst`.
+The design review table is in `doc/design_review.rst`, and the primitives, their figures and the bench times are described in `doc/primitives.rst`. The loop model, its derivation and its comparison with the B-source peer are in `doc/model.rst`.
