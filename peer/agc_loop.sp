@@ -1,6 +1,7 @@
 B-source linear-in-dB AGC loop, the peer of groundwork_agc.model
-* second = 0 first order, 1 with the detector pole
-* inloop = 1 the pole filters the detected VGA output, 0 it filters the detected input envelope (paper eq. 11)
+* second = 0 is the first order and 1 adds the detector pole wp (rad/s). With inloop = 1 the pole
+* filters the detected VGA output, with 0 the detected input envelope as in eq. (11) of the paper.
+* The paper gives omega_c = 2 GHz, taken here as wc = 2e9 rad/s.
 .param k=9 wp=2.5e7 second=1 inloop=1
 .param vt=0.6 vref=0.24 gm=1m cint=2p alpha=0.1 ai=1m wc=2e9
 .param t0=2n tstop=1u tmax=0.05n

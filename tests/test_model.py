@@ -67,8 +67,8 @@ def test_step_against_14_15_and_16(k):
     envelope_error = np.max(np.abs(envelope / first_order.step_envelope_closed(PAPER, k, times) - 1))
     by_16 = first_order.settling_closed(PAPER, k)
     by_15 = first_order.settling_strict_closed(PAPER, k)
-    print(f"k = {k}: settling {loose * 1e9:.4f} ns, (16) {by_16 * 1e9:.4f} ns; strict {strict * 1e9:.4f} ns, "
-          f"from (15) {by_15 * 1e9:.4f} ns; worst errors {control_error:.1e} (14), {envelope_error:.1e} (15)")
+    print(f"k = {k}: settling {loose * 1e9:.4f} ns, (16) {by_16 * 1e9:.4f} ns, strict {strict * 1e9:.4f} ns, "
+          f"from (15) {by_15 * 1e9:.4f} ns, worst errors {control_error:.1e} (14), {envelope_error:.1e} (15)")
     assert control_error < 1e-4
     assert envelope_error < 1e-4
     assert loose == pytest.approx(by_16, rel=1e-4)
@@ -118,8 +118,8 @@ def test_second_order_brentq_against_integration(ratio, k):
     times = np.linspace(0, solution.t[-1], 501)
     control = solution.sol(times)[0]
     error = np.max(np.abs(control / second_order.control_closed(PAPER, k, omega_p, times) - 1))
-    print(f"1/{ratio}, k = {k}: brentq {closed * 1e9:.3f} ns, integrated {loose * 1e9:.3f} ns; "
-          f"strict {closed_strict * 1e9:.3f} and {strict * 1e9:.3f} ns; worst control error {error:.1e}")
+    print(f"1/{ratio}, k = {k}: brentq {closed * 1e9:.3f} ns, integrated {loose * 1e9:.3f} ns, "
+          f"strict {closed_strict * 1e9:.3f} and {strict * 1e9:.3f} ns, worst control error {error:.1e}")
     assert loose == pytest.approx(closed, rel=1e-4)
     assert strict == pytest.approx(closed_strict, rel=1e-4)
     assert error < 1e-4
@@ -181,7 +181,7 @@ def test_peer_in_loop_against_the_model_at_one_twentieth(tmp_path, k):
     omega_p = PAPER.omega_gm / 20
     loose, strict = peer.run(k, "loop", omega_p, tmp_path)
     model, model_strict = second_order.step_in_loop(PAPER, k, omega_p)[1]
-    print(f"in loop 1/20, k = {k}: peer {loose * 1e9:.2f} ns, model {model * 1e9:.2f} ns; "
+    print(f"in loop 1/20, k = {k}: peer {loose * 1e9:.2f} ns, model {model * 1e9:.2f} ns, "
           f"strict {strict * 1e9:.2f} and {model_strict * 1e9:.2f} ns")
     assert loose == pytest.approx(model, rel=0.02)
     assert strict == pytest.approx(model_strict, rel=0.02)

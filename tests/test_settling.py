@@ -95,7 +95,7 @@ def test_entry_too_near_the_end_of_the_record_fails():
 # steps up and down
 @pytest.mark.parametrize("k", [9.0, -0.9])
 def test_first_order_step_against_the_hand_formula(k):
-    # eq. (15) sampled every 10 ps; k = 9 steps the envelope up, k = -0.9 down
+    # eq. (15) sampled every 10 ps, where k = 9 steps the envelope up and k = -0.9 down
     start = 2e-9
     time = np.arange(0, 200e-9, 1e-11)
     after = np.clip(time - start, 0, None)

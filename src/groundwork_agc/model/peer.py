@@ -16,7 +16,7 @@ START = 2e-9
 
 
 def with_params(text, values):
-    """TEXT with each named .param value replaced; every name must already be set by a .param line."""
+    """TEXT with the value of each named .param replaced. Every name must be set by exactly one .param line."""
     lines = text.splitlines()
     for name, value in values.items():
         pattern = re.compile(rf"(?<=\s){re.escape(name)}\s*=\s*\S+")
@@ -38,7 +38,7 @@ def duration(loop, form, omega_p):
 
 
 def run(k, form, omega_p, folder, loop=PAPER, step=None, deck=DECK, timeout=120):
-    """One batch ngspice run of the peer on one thread; settling times by (16) and strict, in seconds."""
+    """One batch ngspice run of the peer on one thread. Returns the settling times by (16) and strict, in seconds."""
     if form not in FORMS:
         raise SimError(f"unknown peer form {form!r}")
     second, inloop = FORMS[form]

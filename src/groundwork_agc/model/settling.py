@@ -6,13 +6,13 @@ from scipy.integrate import solve_ivp
 from ..measure.settling import FRACTION, NotSettled
 
 # The loop equations are not stiff at these parameters, and DOP853 at rtol 1e-9 is about
-# twenty times faster than Radau for the same settling times.
+# thirty times faster than Radau for the same settling times.
 METHOD = "DOP853"
 RTOL = 1e-9
 
 
 def integrate(rhs, state, end, envelope, final, sizes, atol, scale):
-    """Solve RHS from STATE at t = 0 to END; for each band size, the last time ENVELOPE(state) enters final +/- 1%.
+    """Solve RHS from STATE at t = 0 to END, and find the last time ENVELOPE(state) enters final +/- 1% of each size.
 
     SCALE is the shortest time constant of the loop. Returns the dense solution and one settling time per size.
     """
