@@ -52,6 +52,26 @@ def wrap(deck_text, includes, corner, vdd=3.3):
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
 
 
+def batch(deck, folder, timeout=900):
+    """Run the deck already written at FOLDER/DECK in batch on one thread. Returns its standard output."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SimError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimError(f"ngspice did not finish {deck} in {timeout} s") from None
+    text = done.stdout + done.stderr
+    (folder / "run.out").write_text(text)
+    found = errors(text)
+    if done.returncode != 0 or found:
+        raise SimError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(found[:3])}")
+    return done.stdout
+
+
 def run(deck, includes, folder, corner="tt", expect=(), timeout=900):
     """Run DECK at CORNER in FOLDER on one thread and return its figures; every name in EXPECT must be printed."""
     deck, folder = Path(deck), Path(folder)
@@ -61,23 +81,8 @@ def run(deck, includes, folder, corner="tt", expect=(), timeout=900):
         if not Path(path).is_file():
             raise SimError(f"no netlist at {path}")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    wrapped = folder / deck.name
-    wrapped.write_text(wrap(deck.read_text(), includes, corner))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", wrapped.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SimError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimError(f"ngspice did not finish {deck.name} in {timeout} s") from None
-    text = done.stdout + done.stderr
-    (folder / "run.out").write_text(text)
-    found = errors(text)
-    if done.returncode != 0 or found:
-        raise SimError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(found[:3])}")
-    values = figures(done.stdout)
+    (folder / deck.name).write_text(wrap(deck.read_text(), includes, corner))
+    values = figures(batch(deck.name, folder, timeout))
     missing = [name for name in expect if name not in values]
     if missing:
         raise SimError(f"{deck.name} printed no {', '.join(missing)}")

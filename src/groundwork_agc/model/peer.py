@@ -1,13 +1,10 @@
 """B-source peer runs"""
 
-import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 from ..measure.settling import FRACTION, read_waveform, settling_time
-from ..measure.spice import SimError, errors
+from ..measure.spice import SimError, batch
 from . import PAPER
 
 DECK = Path(__file__).resolve().parents[3] / "peer" / "agc_loop.sp"
@@ -52,23 +49,10 @@ def run(k, form, omega_p, folder, loop=PAPER, step=None, deck=DECK, timeout=120)
               "t0": START, "tstop": START + length, "tmax": step}
 
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     (folder / deck.name).write_text(with_params(deck.read_text(), values))
     waveform = folder / "envelope.txt"
     waveform.unlink(missing_ok=True)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SimError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimError(f"ngspice did not finish the peer in {timeout} s") from None
-    text = done.stdout + done.stderr
-    (folder / "run.out").write_text(text)
-    found = errors(text)
-    if done.returncode != 0 or found:
-        raise SimError(f"ngspice failed on the peer (exit {done.returncode}): {'; '.join(found[:3])}")
+    batch(deck.name, folder, timeout)
 
     time, envelope = read_waveform(waveform)
     hold = length / 10
