@@ -27,3 +27,15 @@ def port_labels(gds):
             for shape in top.shapes(index).each():
                 found[shape.text.string] = metal
     return top.name, found
+
+
+def template_netlists(folder, names):
+    """Write the template netlist of each named cell into FOLDER and return the paths."""
+    from groundwork_agc import cells
+    library = cells.library()
+    paths = []
+    for name in names:
+        path = folder / f"{name}.spice"
+        path.write_text(library[name].netlist())
+        paths.append(path)
+    return paths

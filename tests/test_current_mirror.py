@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import need, port_labels
+from conftest import need, port_labels, template_netlists
 from groundwork_agc import cells, tech
 from groundwork_agc.layout.current_mirror import CurrentMirror, pattern
 from groundwork_agc.measure.spice import run
@@ -94,11 +94,7 @@ def test_mirror_gds_has_every_port_on_metal(tmp_path):
 def mirror_dc(tmp_path_factory):
     need("ngspice")
     folder = tmp_path_factory.mktemp("mirror_dc")
-    netlists = []
-    for name in MIRRORS:
-        path = folder / f"{name}.spice"
-        path.write_text(cells.library()[name].netlist())
-        netlists.append(path)
+    netlists = template_netlists(folder, MIRRORS)
     print("running mirror_dc at tt on the template netlists", flush=True)
     return run(ROOT / "benches" / "mirror_dc.sp", netlists, folder / "run", corner="tt", expect=["copy_error_pct"])
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import need, port_labels
+from conftest import need, port_labels, template_netlists
 from groundwork_agc import cells, tech
 from groundwork_agc.layout.mim_array import STRAP_OFFSET, MimArray
 from groundwork_agc.measure.spice import run
@@ -220,12 +220,7 @@ def test_one_unit_matches_the_area_capacitance(tmp_path):
 
 def test_mim_caps_prints_every_figure_on_the_template_netlists(tmp_path):
     need("ngspice")
-    library = cells.library()
-    netlists = []
-    for name in sorted(SIZES):
-        path = tmp_path / f"{name}.spice"
-        path.write_text(library[name].netlist())
-        netlists.append(path)
+    netlists = template_netlists(tmp_path, sorted(SIZES))
     print("running mim_caps at tt on the template netlists", flush=True)
     values = run(ROOT / "benches" / "mim_caps.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["ratio_error_pct", "c_a_ff_s", "c_b_ff_l"])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import need
+from conftest import need, template_netlists
 from groundwork_agc import cells, tech
 from groundwork_agc.measure.spice import run
 
@@ -49,12 +49,7 @@ def test_hand_formula_at_one_finger():
 def test_medium_pair_gate_matches_hand_calculation(tmp_path):
     need("ngspice")
     library = cells.library()
-    netlists = []
-    for size in "sml":
-        pair = library[f"diff_pair_{size}"]
-        path = tmp_path / f"{pair.name}.spice"
-        path.write_text(pair.netlist())
-        netlists.append(path)
+    netlists = template_netlists(tmp_path, [f"diff_pair_{size}" for size in "sml"])
     print("running pair_caps at tt on the template netlists", flush=True)
     values = run(ROOT / "benches" / "pair_caps.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["c_ga_ff_m", "c_gb_ff_m", "gate_mismatch_pct", "drain_mismatch_pct"])

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import need, port_labels
+from conftest import need, port_labels, template_netlists
 from groundwork_agc import cells, tech
 from groundwork_agc.layout.resistor_array import ResistorArray, model_name, pack
 from groundwork_agc.measure.spice import run
@@ -249,12 +249,7 @@ def test_ten_square_section_matches_the_sheet_resistance(tmp_path):
 
 def test_res_dc_prints_every_figure_on_the_template_netlists(tmp_path):
     need("ngspice")
-    library = cells.library()
-    netlists = []
-    for name in sorted(SIZES):
-        path = tmp_path / f"{name}.spice"
-        path.write_text(library[name].netlist())
-        netlists.append(path)
+    netlists = template_netlists(tmp_path, sorted(SIZES))
     print("running res_dc at tt on the template netlists", flush=True)
     values = run(ROOT / "benches" / "res_dc.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["ratio_error_pct", "r_a_ohm_s", "r_b_ohm_l"])

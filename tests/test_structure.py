@@ -5,7 +5,7 @@ import pytest
 
 from conftest import need
 from groundwork_agc import cells
-from groundwork_agc.structure import LAYERS, Layout, StructureError, check, check_cell, main
+from groundwork_agc.structure import LAYERS, Layout, StructureError, check, main
 
 
 @pytest.fixture(scope="module")
