@@ -9,14 +9,15 @@ against the requirements and reported thirteen findings. These are listed in
 without easing any limit. This page is where you look up how the design answers
 a finding and which bench or sign-off run shows the answer.
 
-Only the primitive library exists today. The rings, the differential pair, the
-cascoded current mirror, the resistor array and the MiM array are built at three
-sizes each and judged by ``signoff run signoff/primitives.toml`` (DRC, LVS and
-extraction) with the ``pair_caps``, ``mirror_dc``, ``res_dc`` and ``mim_caps``
-benches at tt, ss and ff. That run still ends OPEN, because LVS of a ring alone
-is a tool row. A finding whose bench is marked
-*planned* concerns a block or bench that is not built yet, and its open row
-stays in the list of pending rows that ``make check`` prints.
+The primitive library and the loop model exist today, and the transistor
+loop does not. The rings, the differential pair, the cascoded current mirror,
+the resistor array and the MiM array are built at three sizes each and judged
+by ``signoff run signoff/primitives.toml`` (DRC, LVS and extraction) with the
+``pair_caps``, ``mirror_dc``, ``res_dc`` and ``mim_caps`` benches at tt, ss and
+ff. That run ends OPEN, because LVS of a ring alone is a tool row. A finding
+whose bench is marked *planned* concerns a block or bench that is not built
+yet, and its open row stays in the list of pending rows that ``make check``
+prints.
 
 Findings of the design review
 -----------------------------
