@@ -1,4 +1,4 @@
-res_dc: resistance of each section of the three resistor array sizes and their ratio
+res_dc: resistance of each section of the resistor arrays and their ratio
 * Each section carries 10 uA from a1 or b1 into its other end, which is grounded with vss.
 * The ratio error is the difference of the two sections over their mean.
 
@@ -14,6 +14,11 @@ ia_l 0 a1_l dc 10u
 ib_l 0 b1_l dc 10u
 xl a1_l 0 b1_l 0 0 resistor_array_l
 
+* the medium array with its segments in parallel
+ia_pm 0 a1_pm dc 10u
+ib_pm 0 b1_pm dc 10u
+xpm a1_pm 0 b1_pm 0 0 resistor_array_pm
+
 .control
 op
 
@@ -24,6 +29,8 @@ let r_a_m = v(a1_m) / 10e-6
 let r_b_m = v(b1_m) / 10e-6
 let r_a_l = v(a1_l) / 10e-6
 let r_b_l = v(b1_l) / 10e-6
+let r_a_pm = v(a1_pm) / 10e-6
+let r_b_pm = v(b1_pm) / 10e-6
 
 * each size's figures
 let ratio_s = 100 * abs(r_a_s - r_b_s) / ((r_a_s + r_b_s) / 2)
@@ -38,5 +45,9 @@ let ratio_l = 100 * abs(r_a_l - r_b_l) / ((r_a_l + r_b_l) / 2)
 echo "r_a_ohm_l = $&r_a_l"
 echo "r_b_ohm_l = $&r_b_l"
 echo "ratio_error_pct = $&ratio_l"
+let ratio_pm = 100 * abs(r_a_pm - r_b_pm) / ((r_a_pm + r_b_pm) / 2)
+echo "r_a_ohm_pm = $&r_a_pm"
+echo "r_b_ohm_pm = $&r_b_pm"
+echo "ratio_error_pct = $&ratio_pm"
 .endc
 .end

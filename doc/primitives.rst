@@ -489,6 +489,15 @@ template gives L alone. A 10 um body appears as ``L=10.16``.
      - 20
      - series
      - 865.4
+   * - ``resistor_array_pm``
+     - 8
+     - 1.41
+     - 10
+     - parallel
+     - 385.8
+
+The parallel medium array is signed off beside the three sizes, so that LVS
+also judges the parallel joining.
 
 The constructor refuses a width other than 0.35, 0.69, 1.41, 2.85 or 5.73 um, a
 length off the 0.005 um grid or under 0.5 um (the kit's lmin for res_high_po),
@@ -555,9 +564,25 @@ signoff/primitives.toml`` on 2026-12-23. The limit is 0.5 %.
      - 25547.6
      - 25547.6
      - 0.0002
+   * - ``resistor_array_pm``
+     - tt
+     - 663.09
+     - 663.62
+     - 0.080
+   * - ``resistor_array_pm``
+     - ss
+     - 747.25
+     - 747.78
+     - 0.071
+   * - ``resistor_array_pm``
+     - ff
+     - 572.05
+     - 572.58
+     - 0.093
 
 The two sections differ only in their wiring, because every segment has the
-same size.
+same size. In the parallel array the wiring is a larger share of a much smaller
+resistance, which is why its error is the largest.
 
 By hand, a section of two 1.41 x 7.05 um segments is 10 squares at the kit's
 325 ohm/sq, plus one head of 345.8 ohm um over W for each segment, 3741 ohm.

@@ -39,3 +39,11 @@ def template_netlists(folder, names):
         path.write_text(library[name].netlist())
         paths.append(path)
     return paths
+
+
+def read_gds(folder, name):
+    """The layout and top cell of build folder FOLDER's gds/NAME.gds."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / f"{name}.gds"))
+    return layout, layout.top_cell()

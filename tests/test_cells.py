@@ -5,7 +5,7 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import need, port_labels
+from conftest import need, port_labels, read_gds
 from groundwork_agc import cells
 from groundwork_agc.layout.diff_pair import DiffPair
 from groundwork_agc.layout.rings import Ring
@@ -93,12 +93,6 @@ def built(tmp_path_factory):
     return folder
 
 
-def read(folder, name):
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / f"{name}.gds"))
-    return layout, layout.top_cell()
-
-
 def test_pair_gds_has_every_port_on_metal(built):
     name, texts = port_labels(built / "gds" / "diff_pair_s.gds")
     assert name == "diff_pair_s"
@@ -108,7 +102,7 @@ def test_pair_gds_has_every_port_on_metal(built):
 
 
 def test_pair_ring_is_one_closed_loop_around_the_devices(built):
-    layout, top = read(built, "diff_pair_s")
+    layout, top = read_gds(built, "diff_pair_s")
     loops = closed_loops(layout, top, GDS["tap"])
     assert len(loops) == 1 and loops[0][0] == 1
     ring = loops[0][1]
@@ -118,7 +112,7 @@ def test_pair_ring_is_one_closed_loop_around_the_devices(built):
 
 
 def test_ntap_ring_sits_in_one_nwell(built):
-    layout, top = read(built, "ring_n")
+    layout, top = read_gds(built, "ring_n")
     loops = closed_loops(layout, top, GDS["tap"])
     assert len(loops) == 1 and loops[0][0] == 1
     wells = closed_loops(layout, top, GDS["nwell"])

@@ -1,14 +1,12 @@
 """MiM array parameters, netlist, layout and capacitance"""
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import need, port_labels, template_netlists
+from conftest import need, port_labels, read_gds, template_netlists
 from groundwork_agc import cells, tech
 from groundwork_agc.layout.mim_array import STRAP_OFFSET, MimArray
 from groundwork_agc.measure.spice import run
@@ -148,19 +146,6 @@ def test_small_and_odd_units_draw_whole_straps_and_vias(unit):
                    and via.y2 + enclosure <= s.y2 for s in straps), via
 
 
-def extract(folder, name):
-    """Magic's own netlist of build/mag/NAME.mag, written in a scratch folder."""
-    work = folder / f"extract_{name}"
-    work.mkdir()
-    (work / f"{name}.mag").write_bytes((folder / "mag" / f"{name}.mag").read_bytes())
-    (work / "extract.tcl").write_text(f"load {name}\nextract all\next2spice lvs\next2spice\nquit -noprompt\n")
-    rc = tech.kit_path() / "libs.tech" / "magic" / f"{tech.KIT}.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=work,
-                   env=dict(os.environ, HOME=str(work)), capture_output=True, text=True, timeout=300,
-                   stdin=subprocess.DEVNULL, check=True)
-    return (work / f"{name}.spice").read_text()
-
-
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     need("magic")
@@ -168,12 +153,6 @@ def built(tmp_path_factory):
     print("building mim_array_s", flush=True)
     cells.library()["mim_array_s"].build(folder)
     return folder
-
-
-def read(folder, name):
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / f"{name}.gds"))
-    return layout, layout.top_cell()
 
 
 def test_array_gds_has_every_port_on_metal(built):
@@ -185,21 +164,13 @@ def test_array_gds_has_every_port_on_metal(built):
 
 
 def test_array_ring_is_one_closed_loop_around_the_units(built):
-    layout, top = read(built, "mim_array_s")
+    layout, top = read_gds(built, "mim_array_s")
     loops = db.Region(top.begin_shapes_rec(layout.layer(*GDS["tap"]))).merged()
     assert loops.count() == 1 and next(loops.each()).holes() == 1
     caps = db.Region(top.begin_shapes_rec(layout.layer(*GDS["capm"]))).merged()
     assert caps.count() == 16
     inner = loops.bbox().enlarged(-int(round((0.41 + tech.RING_CLEARANCE) / layout.dbu)))
     assert inner.contains(caps.bbox().p1) and inner.contains(caps.bbox().p2)
-
-
-def test_extracted_layout_joins_as_the_template(built):
-    template = devices((built / "netlists" / "mim_array_s.spice").read_text())
-    extracted = devices(extract(built, "mim_array_s"))
-    print("extracted:", [" ".join(device) for device in extracted])
-    assert sorted(device[1:] for device in extracted) == sorted(
-        device[1:4] + [device[5].lower(), device[4].lower()] for device in template)
 
 
 # capacitance

@@ -1,15 +1,13 @@
 """Resistor array parameters, netlist, layout and resistance"""
 
-import os
 import re
-import subprocess
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import need, port_labels, template_netlists
+from conftest import need, port_labels, read_gds, template_netlists
 from groundwork_agc import cells, tech
 from groundwork_agc.layout.resistor_array import ResistorArray, model_name, pack
 from groundwork_agc.measure.spice import run
@@ -84,11 +82,13 @@ def test_refused_array_writes_nothing(tmp_path):
 
 
 # template
-def test_library_holds_the_three_sizes():
+def test_library_holds_the_three_sizes_and_a_parallel_array():
     library = cells.library()
     for name, (segments, w, l) in SIZES.items():
         array = library[name]
         assert (array.segments, array.w, array.l, array.join) == (segments, w, l, "series")
+    parallel = library["resistor_array_pm"]
+    assert (parallel.segments, parallel.w, parallel.l, parallel.join) == (8, 1.41, 10, "parallel")
 
 
 @pytest.mark.parametrize("name", sorted(SIZES))
@@ -160,33 +160,13 @@ def test_layout_draws_the_template_devices(name):
         assert sum(1 for e in ends if e.x1 == body.x1 and e.y1 == body.y2) == 1
 
 
-def extract(folder, name):
-    """Magic's own netlist of build/mag/NAME.mag, written in a scratch folder."""
-    work = folder / f"extract_{name}"
-    work.mkdir()
-    (work / f"{name}.mag").write_bytes((folder / "mag" / f"{name}.mag").read_bytes())
-    (work / "extract.tcl").write_text(f"load {name}\nextract all\next2spice lvs\next2spice\nquit -noprompt\n")
-    rc = tech.kit_path() / "libs.tech" / "magic" / f"{tech.KIT}.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=work,
-                   env=dict(os.environ, HOME=str(work)), capture_output=True, text=True, timeout=300,
-                   stdin=subprocess.DEVNULL, check=True)
-    return (work / f"{name}.spice").read_text()
-
-
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     need("magic")
     folder = tmp_path_factory.mktemp("build")
-    for array in (cells.library()["resistor_array_s"], ResistorArray("array_parallel", 8, 0.69, 5, "parallel")):
-        print("building", array.name, flush=True)
-        array.build(folder)
+    print("building resistor_array_s", flush=True)
+    cells.library()["resistor_array_s"].build(folder)
     return folder
-
-
-def read(folder, name):
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / f"{name}.gds"))
-    return layout, layout.top_cell()
 
 
 def test_array_gds_has_every_port_on_metal(built):
@@ -198,23 +178,12 @@ def test_array_gds_has_every_port_on_metal(built):
 
 
 def test_array_ring_is_one_closed_loop_around_the_segments(built):
-    layout, top = read(built, "resistor_array_s")
+    layout, top = read_gds(built, "resistor_array_s")
     loops = db.Region(top.begin_shapes_rec(layout.layer(*GDS["tap"]))).merged()
     assert loops.count() == 1 and next(loops.each()).holes() == 1
     poly = db.Region(top.begin_shapes_rec(layout.layer(*GDS["poly"]))).bbox()
     inner = loops.bbox().enlarged(-int(round((0.41 + tech.RESISTOR_SPACE) / layout.dbu)))
     assert inner.contains(poly.p1) and inner.contains(poly.p2)
-
-
-@pytest.mark.parametrize("name", ["resistor_array_s", "array_parallel"])
-def test_extracted_layout_joins_as_the_template(built, name):
-    template = devices((built / "netlists" / f"{name}.spice").read_text())
-    extracted = devices(extract(built, name))
-    print(name, "extracted:", [" ".join(device) for device in extracted])
-    assert sorted(device[4:] for device in extracted) == sorted([device[4], device[5].lower()] for device in template)
-    assert sum(1 for device in extracted if device[1:4] == ["vss"] * 3) == 2
-    for side in "ab":
-        assert chains(extracted, side) == chains(template, side)
 
 
 # resistance
@@ -249,12 +218,13 @@ def test_ten_square_section_matches_the_sheet_resistance(tmp_path):
 
 def test_res_dc_prints_every_figure_on_the_template_netlists(tmp_path):
     need("ngspice")
-    netlists = template_netlists(tmp_path, sorted(SIZES))
+    netlists = template_netlists(tmp_path, sorted(SIZES) + ["resistor_array_pm"])
     print("running res_dc at tt on the template netlists", flush=True)
     values = run(ROOT / "benches" / "res_dc.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["ratio_error_pct", "r_a_ohm_s", "r_b_ohm_l"])
     print(values)
-    assert len(values["ratio_error_pct"]) == 3
+    assert len(values["ratio_error_pct"]) == 4
+    assert values["r_a_ohm_pm"][0] < values["r_a_ohm_m"][0] / 10
     assert all(value < 1e-6 for value in values["ratio_error_pct"])
     assert values["r_a_ohm_s"][0] < values["r_a_ohm_m"][0] < values["r_a_ohm_l"][0]
     for size in "sml":
@@ -272,8 +242,8 @@ def test_ratio_error_is_the_same_in_both_orders(tmp_path, sections):
     # 10 ohm in a mean of 1005 ohm: 0.995 % either way
     need("ngspice")
     path = tmp_path / "fake.spice"
-    path.write_text("".join(fake_array(f"resistor_array_{size}", *sections) for size in "sml"))
+    path.write_text("".join(fake_array(f"resistor_array_{size}", *sections) for size in ("s", "m", "l", "pm")))
     values = run(ROOT / "benches" / "res_dc.sp", [path], tmp_path / "run", corner="tt", expect=["ratio_error_pct"])
     print("ratio_error_pct:", values["ratio_error_pct"])
-    assert values["ratio_error_pct"] == pytest.approx([100 * 10 / 1005] * 3, rel=1e-4)
+    assert values["ratio_error_pct"] == pytest.approx([100 * 10 / 1005] * 4, rel=1e-4)
     assert values["r_a_ohm_m"][0] == pytest.approx(sections[0], rel=1e-6)

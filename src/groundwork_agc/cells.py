@@ -22,6 +22,7 @@ def library():
         ResistorArray("resistor_array_s", segments=4, w=0.69, l=5),
         ResistorArray("resistor_array_m", segments=8, w=1.41, l=10),
         ResistorArray("resistor_array_l", segments=12, w=1.41, l=20),
+        ResistorArray("resistor_array_pm", segments=8, w=1.41, l=10, join="parallel"),
         MimArray("mim_array_s", rows=2, columns=2, unit=5),
         MimArray("mim_array_m", rows=4, columns=4, unit=5),
         MimArray("mim_array_l", rows=6, columns=6, unit=8),
