@@ -139,6 +139,50 @@ vshift_p2_l diode_p2_l casc_p2_l dc 0.4
 vout_p2_l out_p2_l sweep_p dc 0
 xp2_l ref_p2_l out_p2_l casc_p2_l vdd current_mirror_p2_l
 
+* current_mirror_n4_m
+iref_n4_m vdd ref_n4_m 10u
+ibias_n4_m vdd diode_n4_m 10u
+xdiode_n4_m_1 diode_n4_m diode_n4_m 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+xdiode_n4_m_2 diode_n4_m diode_n4_m 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+xdiode_n4_m_3 diode_n4_m diode_n4_m 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+xdiode_n4_m_4 diode_n4_m diode_n4_m 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1
+vshift_n4_m casc_n4_m diode_n4_m dc 0.4
+vout_n4_m out_n4_m sweep dc 0
+xn4_m ref_n4_m out_n4_m casc_n4_m 0 current_mirror_n4_m
+
+* current_mirror_p4_m
+iref_p4_m ref_p4_m 0 10u
+ibias_p4_m diode_p4_m 0 10u
+xdiode_p4_m_1 diode_p4_m diode_p4_m vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+xdiode_p4_m_2 diode_p4_m diode_p4_m vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+xdiode_p4_m_3 diode_p4_m diode_p4_m vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+xdiode_p4_m_4 diode_p4_m diode_p4_m vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+vshift_p4_m diode_p4_m casc_p4_m dc 0.4
+vout_p4_m out_p4_m sweep_p dc 0
+xp4_m ref_p4_m out_p4_m casc_p4_m vdd current_mirror_p4_m
+
+* current_mirror_n4_w
+iref_n4_w vdd ref_n4_w 10u
+ibias_n4_w vdd diode_n4_w 10u
+xdiode_n4_w_1 diode_n4_w diode_n4_w 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1
+xdiode_n4_w_2 diode_n4_w diode_n4_w 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1
+xdiode_n4_w_3 diode_n4_w diode_n4_w 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1
+xdiode_n4_w_4 diode_n4_w diode_n4_w 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1
+vshift_n4_w casc_n4_w diode_n4_w dc 0.4
+vout_n4_w out_n4_w sweep dc 0
+xn4_w ref_n4_w out_n4_w casc_n4_w 0 current_mirror_n4_w
+
+* current_mirror_n2_c
+iref_n2_c vdd ref_n2_c 10u
+ibias_n2_c vdd diode_n2_c 10u
+xdiode_n2_c_1 diode_n2_c diode_n2_c 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4.6 L=1
+xdiode_n2_c_2 diode_n2_c diode_n2_c 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4.6 L=1
+xdiode_n2_c_3 diode_n2_c diode_n2_c 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4.6 L=1
+xdiode_n2_c_4 diode_n2_c diode_n2_c 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4.6 L=1
+vshift_n2_c casc_n2_c diode_n2_c dc 0.4
+vout_n2_c out_n2_c sweep dc 0
+xn2_c ref_n2_c out_n2_c casc_n2_c 0 current_mirror_n2_c
+
 .control
 dc vsweep 0.6 3.0 0.05
 
@@ -155,6 +199,10 @@ let error_n1_l = vecmax(100 * abs(abs(i(vout_n1_l)) / 1e-5 - 1))
 let error_n2_l = vecmax(100 * abs(abs(i(vout_n2_l)) / 2e-5 - 1))
 let error_p1_l = vecmax(100 * abs(abs(i(vout_p1_l)) / 1e-5 - 1))
 let error_p2_l = vecmax(100 * abs(abs(i(vout_p2_l)) / 2e-5 - 1))
+let error_n4_m = vecmax(100 * abs(abs(i(vout_n4_m)) / 4e-5 - 1))
+let error_p4_m = vecmax(100 * abs(abs(i(vout_p4_m)) / 4e-5 - 1))
+let error_n4_w = vecmax(100 * abs(abs(i(vout_n4_w)) / 4e-5 - 1))
+let error_n2_c = vecmax(100 * abs(abs(i(vout_n2_c)) / 2e-5 - 1))
 
 * output over reference at 1.8 V from the rail
 let ratio_n1_s = abs(i(vout_n1_s)[24]) / 1e-5
@@ -169,6 +217,10 @@ let ratio_n1_l = abs(i(vout_n1_l)[24]) / 1e-5
 let ratio_n2_l = abs(i(vout_n2_l)[24]) / 1e-5
 let ratio_p1_l = abs(i(vout_p1_l)[24]) / 1e-5
 let ratio_p2_l = abs(i(vout_p2_l)[24]) / 1e-5
+let ratio_n4_m = abs(i(vout_n4_m)[24]) / 1e-5
+let ratio_p4_m = abs(i(vout_p4_m)[24]) / 1e-5
+let ratio_n4_w = abs(i(vout_n4_w)[24]) / 1e-5
+let ratio_n2_c = abs(i(vout_n2_c)[24]) / 1e-5
 
 echo "copy_error_pct_n1_s = $&error_n1_s"
 echo "copy_error_pct = $&error_n1_s"
@@ -206,5 +258,17 @@ echo "ratio_p1_l = $&ratio_p1_l"
 echo "copy_error_pct_p2_l = $&error_p2_l"
 echo "copy_error_pct = $&error_p2_l"
 echo "ratio_p2_l = $&ratio_p2_l"
+echo "copy_error_pct_n4_m = $&error_n4_m"
+echo "copy_error_pct = $&error_n4_m"
+echo "ratio_n4_m = $&ratio_n4_m"
+echo "copy_error_pct_p4_m = $&error_p4_m"
+echo "copy_error_pct = $&error_p4_m"
+echo "ratio_p4_m = $&ratio_p4_m"
+echo "copy_error_pct_n4_w = $&error_n4_w"
+echo "copy_error_pct = $&error_n4_w"
+echo "ratio_n4_w = $&ratio_n4_w"
+echo "copy_error_pct_n2_c = $&error_n2_c"
+echo "copy_error_pct = $&error_n2_c"
+echo "ratio_n2_c = $&ratio_n2_c"
 .endc
 .end

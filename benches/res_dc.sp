@@ -19,6 +19,16 @@ ia_pm 0 a1_pm dc 10u
 ib_pm 0 b1_pm dc 10u
 xpm a1_pm 0 b1_pm 0 0 resistor_array_pm
 
+* the wide segments
+ia_w 0 a1_w dc 10u
+ib_w 0 b1_w dc 10u
+xw a1_w 0 b1_w 0 0 resistor_array_w
+
+* the narrow segments in series
+ia_n 0 a1_n dc 10u
+ib_n 0 b1_n dc 10u
+xn a1_n 0 b1_n 0 0 resistor_array_n
+
 .control
 op
 
@@ -31,6 +41,10 @@ let r_a_l = v(a1_l) / 10e-6
 let r_b_l = v(b1_l) / 10e-6
 let r_a_pm = v(a1_pm) / 10e-6
 let r_b_pm = v(b1_pm) / 10e-6
+let r_a_w = v(a1_w) / 10e-6
+let r_b_w = v(b1_w) / 10e-6
+let r_a_n = v(a1_n) / 10e-6
+let r_b_n = v(b1_n) / 10e-6
 
 * each size's figures
 let ratio_s = 100 * abs(r_a_s - r_b_s) / ((r_a_s + r_b_s) / 2)
@@ -49,5 +63,13 @@ let ratio_pm = 100 * abs(r_a_pm - r_b_pm) / ((r_a_pm + r_b_pm) / 2)
 echo "r_a_ohm_pm = $&r_a_pm"
 echo "r_b_ohm_pm = $&r_b_pm"
 echo "ratio_error_pct = $&ratio_pm"
+let ratio_w = 100 * abs(r_a_w - r_b_w) / ((r_a_w + r_b_w) / 2)
+echo "r_a_ohm_w = $&r_a_w"
+echo "r_b_ohm_w = $&r_b_w"
+echo "ratio_error_pct = $&ratio_w"
+let ratio_n = 100 * abs(r_a_n - r_b_n) / ((r_a_n + r_b_n) / 2)
+echo "r_a_ohm_n = $&r_a_n"
+echo "r_b_ohm_n = $&r_b_n"
+echo "ratio_error_pct = $&ratio_n"
 .endc
 .end

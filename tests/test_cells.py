@@ -22,7 +22,7 @@ def test_library_has_three_sizes_of_each_cell():
     names = sorted(cells.library())
     print("cells:", " ".join(names))
     for base in ("ptap_ring", "ntap_ring", "diff_pair"):
-        assert [n for n in names if n.startswith(base)] == [f"{base}_{z}" for z in "lms"]
+        assert [n for n in names if re.fullmatch(f"{base}_[a-z]", n)] == [f"{base}_{z}" for z in "lms"]
 
 
 @pytest.mark.parametrize("name", ["diff_pair_s", "diff_pair_m", "diff_pair_l"])

@@ -18,9 +18,11 @@ def devices(text):
     return [line.split() for line in text.splitlines() if line.startswith("X")]
 
 
-def test_twelve_mirrors_are_built():
-    assert len(MIRRORS) == 12
-    assert {name[len("current_mirror_"):-2] for name in MIRRORS} == {"n1", "n2", "p1", "p2"}
+def test_every_mirror_of_the_three_sizes_is_built():
+    base = [name for name in MIRRORS if name[-2:] in ("_s", "_m", "_l") and name[-3] in "12"]
+    assert len(base) == 12
+    assert {name[len("current_mirror_"):-2] for name in base} == {"n1", "n2", "p1", "p2"}
+    print("mirrors:", " ".join(MIRRORS))
 
 
 @pytest.mark.parametrize("ratio", [1, 2, 3, 4])
@@ -105,7 +107,7 @@ def test_output_follows_the_ratio(mirror_dc):
         ratio = int(code[1])
         print(f"{name}: out/ref = {mirror_dc[f'ratio_{code}'][0]:.4f}")
         assert mirror_dc[f"ratio_{code}"][0] == pytest.approx(ratio, rel=0.02)
-    assert len(mirror_dc["copy_error_pct"]) == 12
+    assert len(mirror_dc["copy_error_pct"]) == len(MIRRORS)
 
 
 def fake_mirror(name, ratio, rail, slope, offset):
@@ -126,8 +128,9 @@ def fake_mirror(name, ratio, rail, slope, offset):
 def test_worst_error_is_found_at_either_end(tmp_path, slope, offset, worst):
     need("ngspice")
     path = tmp_path / "fake.spice"
-    path.write_text("".join(fake_mirror(name, int(name[-3]), "0" if name[-4] == "n" else "vdd", slope, offset)
-                            for name in MIRRORS))
+    codes = [name[len("current_mirror_"):] for name in MIRRORS]
+    path.write_text("".join(fake_mirror(name, int(code[1]), "0" if code[0] == "n" else "vdd", slope, offset)
+                            for name, code in zip(MIRRORS, codes)))
     values = run(ROOT / "benches" / "mirror_dc.sp", [path], tmp_path / "run", corner="tt", expect=["copy_error_pct"])
     print("copy_error_pct:", values["copy_error_pct"])
-    assert values["copy_error_pct"] == pytest.approx([worst] * 12, rel=1e-3)
+    assert values["copy_error_pct"] == pytest.approx([worst] * len(MIRRORS), rel=1e-3)

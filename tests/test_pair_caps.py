@@ -49,7 +49,7 @@ def test_hand_formula_at_one_finger():
 def test_medium_pair_gate_matches_hand_calculation(tmp_path):
     need("ngspice")
     library = cells.library()
-    netlists = template_netlists(tmp_path, [f"diff_pair_{size}" for size in "sml"])
+    netlists = template_netlists(tmp_path, [f"diff_pair_{size}" for size in ("s", "m", "l", "split")])
     print("running pair_caps at tt on the template netlists", flush=True)
     values = run(ROOT / "benches" / "pair_caps.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["c_ga_ff_m", "c_gb_ff_m", "gate_mismatch_pct", "drain_mismatch_pct"])
@@ -59,16 +59,19 @@ def test_medium_pair_gate_matches_hand_calculation(tmp_path):
     print(f"medium pair gate A: {simulated:.2f} fF simulated, {hand:.2f} fF by hand")
     assert simulated == pytest.approx(hand, rel=0.20)
     assert values["c_gb_ff_m"][0] == pytest.approx(simulated, rel=1e-6)
-    assert len(values["gate_mismatch_pct"]) == len(values["drain_mismatch_pct"]) == 3
-    for size in "sml":
+    assert len(values["gate_mismatch_pct"]) == len(values["drain_mismatch_pct"]) == 4
+    for size in ("s", "m", "l", "split"):
         assert values[f"c_da_ff_{size}"][0] > 0
         assert values[f"c_ga_ff_{size}"][0] > values[f"c_da_ff_{size}"][0]
 
 
-def fake_pair(name, gate_a, gate_b, drain_a, drain_b):
+def fake_pair(name, gate_a, gate_b, drain_a, drain_b, split=False):
     """A pair of plain capacitors in fF, so the bench's arithmetic can be checked by hand."""
-    return (f".subckt {name} da db ga gb s vss\ncga ga s {gate_a}f\ncgb gb s {gate_b}f\n"
-            f"cda da vss {drain_a}f\ncdb db vss {drain_b}f\nrs s vss 1meg\n.ends {name}\n")
+    sources = ("sa", "sb") if split else ("s", "s")
+    ports = "da db ga gb sa sb vss" if split else "da db ga gb s vss"
+    holds = "".join(f"r{net} {net} vss 1meg\n" for net in dict.fromkeys(sources))
+    return (f".subckt {name} {ports}\ncga ga {sources[0]} {gate_a}f\ncgb gb {sources[1]} {gate_b}f\n"
+            f"cda da vss {drain_a}f\ncdb db vss {drain_b}f\n{holds}.ends {name}\n")
 
 
 @pytest.mark.parametrize("caps", [(10, 11, 5, 5.5), (11, 10, 5.5, 5)])
@@ -76,11 +79,12 @@ def test_mismatch_is_the_same_in_both_orders(tmp_path, caps):
     # 1 fF in 10.5 fF mean and 0.5 fF in 5.25 fF mean: 9.524 % each way
     need("ngspice")
     path = tmp_path / "fake.spice"
-    path.write_text("".join(fake_pair(f"diff_pair_{size}", *caps) for size in "sml"))
+    path.write_text("".join(fake_pair(f"diff_pair_{size}", *caps) for size in "sml")
+                    + fake_pair("diff_pair_split", *caps, split=True))
     values = run(ROOT / "benches" / "pair_caps.sp", [path], tmp_path / "run", corner="tt",
                  expect=["gate_mismatch_pct", "drain_mismatch_pct"])
     print("gate:", values["gate_mismatch_pct"], "drain:", values["drain_mismatch_pct"])
-    assert values["gate_mismatch_pct"] == pytest.approx([100 / 10.5] * 3, rel=1e-3)
-    assert values["drain_mismatch_pct"] == pytest.approx([100 / 10.5] * 3, rel=1e-3)
+    assert values["gate_mismatch_pct"] == pytest.approx([100 / 10.5] * 4, rel=1e-3)
+    assert values["drain_mismatch_pct"] == pytest.approx([100 / 10.5] * 4, rel=1e-3)
     assert values["c_ga_ff_m"][0] == pytest.approx(caps[0], rel=1e-3)
     assert values["c_db_ff_l"][0] == pytest.approx(caps[3], rel=1e-3)

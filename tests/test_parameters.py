@@ -50,6 +50,14 @@ def test_garbled_parameters_are_refused():
         DiffPair("Bad-Name", fingers=8, w=2, l=0.5)
 
 
+def test_source_choice_is_checked():
+    DiffPair("p", fingers=4, w=2, l=0.5, sources="split")
+    with pytest.raises(tech.ParameterError, match="'common' or 'split'"):
+        DiffPair("p", fingers=4, w=2, l=0.5, sources="bogus")
+    with pytest.raises(tech.ParameterError, match="one row"):
+        DiffPair("p", fingers=8, w=2, l=0.5, rows=2, sources="split")
+
+
 def test_unknown_kit_is_refused():
     with pytest.raises(tech.KitError, match="nokit"):
         DiffPair("p", fingers=4, w=2, l=0.5, kit="nokit")

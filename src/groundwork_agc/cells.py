@@ -19,10 +19,13 @@ def library():
         DiffPair("diff_pair_s", fingers=4, w=2, l=0.5),
         DiffPair("diff_pair_m", fingers=8, w=5, l=0.5),
         DiffPair("diff_pair_l", fingers=16, w=5, l=1, rows=2),
+        DiffPair("diff_pair_split", fingers=4, w=7.5, l=0.5, sources="split"),
         ResistorArray("resistor_array_s", segments=4, w=0.69, l=5),
         ResistorArray("resistor_array_m", segments=8, w=1.41, l=10),
         ResistorArray("resistor_array_l", segments=12, w=1.41, l=20),
         ResistorArray("resistor_array_pm", segments=8, w=1.41, l=10, join="parallel"),
+        ResistorArray("resistor_array_w", segments=4, w=2.85, l=5),
+        ResistorArray("resistor_array_n", segments=4, w=0.35, l=40),
         MimArray("mim_array_s", rows=2, columns=2, unit=5),
         MimArray("mim_array_m", rows=4, columns=4, unit=5),
         MimArray("mim_array_l", rows=6, columns=6, unit=8),
@@ -33,4 +36,12 @@ def library():
         for flavour in ("n", "p"):
             for ratio in (1, 2):
                 cells.append(CurrentMirror(f"current_mirror_{flavour}{ratio}_{size}", flavour, ratio, w, l, cascode_l))
+
+    # sizes and ratios that the VGA adds: w is the medium mirror twice as wide, c a little narrower
+    cells += [
+        CurrentMirror("current_mirror_n4_m", "n", 4, 5, 1),
+        CurrentMirror("current_mirror_p4_m", "p", 4, 5, 1),
+        CurrentMirror("current_mirror_n4_w", "n", 4, 10, 1),
+        CurrentMirror("current_mirror_n2_c", "n", 2, 4.6, 1),
+    ]
     return {cell.name: cell for cell in cells}
