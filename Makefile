@@ -7,7 +7,7 @@ PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts model check check-structure test clean
+.PHONY: all layouts model vga-table check check-structure test clean
 
 all: layouts model
 
@@ -25,6 +25,10 @@ layouts: $(VENV)/installed
 model: $(VENV)/installed
 	$(PY) -m groundwork_agc.model.report --doc doc --build $(BUILD)/model --jobs $(JOBS)
 
+# the stage's gain and x against Vctrl at tt, for the VGA guide
+vga-table: layouts
+	$(PY) -m groundwork_agc.measure.vga_stage $(BUILD)/vga_table --run tt --vdd 3.3 --build $(BUILD) --table doc/vga_stage_sweep.csv
+
 test: $(VENV)/installed
 	$(PY) -m pytest -q
 
@@ -32,11 +36,12 @@ test: $(VENV)/installed
 check-structure: $(VENV)/installed
 	$(PY) -m groundwork_agc.structure $(sort $(wildcard $(BUILD)/gds/*.gds))
 
-# tests, structure and sign-off; the open list is printed whatever the verdict
+# tests, structure and sign-off of the primitives and of the loop; the open list is printed whatever the verdict
 check: layouts
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory check-structure
 	@status=0; signoff run signoff/primitives.toml || status=$$?; \
+	signoff run signoff/agc.toml || status=$$?; \
 	echo; echo "Open rows (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 

@@ -9,8 +9,10 @@ against the requirements and reported thirteen findings. These are listed in
 without easing any limit. This page is where you look up how the design answers
 a finding and which bench or sign-off run shows the answer.
 
-The primitive library and the loop model exist today, and the transistor
-loop does not. The rings, the differential pair, the cascoded current mirror,
+The primitive library, the loop model and the first blocks of the VGA (bias,
+control generator and stage, as schematics) exist today, and the rest of the
+transistor loop does not. The VGA blocks are judged by ``signoff run
+signoff/agc.toml`` with the ``vga_stage`` bench at five corners. The rings, the differential pair, the cascoded current mirror,
 the resistor array and the MiM array are built at three sizes each and judged
 by ``signoff run signoff/primitives.toml`` (DRC, LVS and extraction) with the
 ``pair_caps``, ``mirror_dc``, ``res_dc`` and ``mim_caps`` benches at tt, ss and
@@ -50,8 +52,13 @@ at tt unless a behavioural model is named.
        I0(1+x) and a diode-connected NMOS load pair on a separate tail of
        I0(1-x), while common-mode feedback sets the PMOS loads. No current in
        the stage is formed as a difference.
-     - Planned. The ``vga_ac`` bench at five corners and in Monte Carlo, and
-       the ``step`` bench started from each rail of Vctrl.
+     - Run exists for the stage. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic) the ``vga_stage`` bench
+       shows the stage at x of 0.69 (both rails of Vctrl) with its load tail
+       at 0.31 I0 or more, and gains of -7.7 to -7.5 dB and 8.5 to 9.1 dB
+       there at five corners. ``tests/test_blocks.py`` holds every block to
+       primitive instances, so no current is formed by a subtraction.
+       Planned: ``vga_ac`` in Monte Carlo and the ``step`` bench from each
+       rail.
    * - 2
      - The control generator could not reach the planned x.
      - With I0 R_C = 0.6 V and Vctrl at 1.65 ± 0.45 V, body effect and the
@@ -61,7 +68,11 @@ at tt unless a behavioural model is named.
      - Three gm-ratio stages are used at x up to 0.55, which gives 31 dB. R_C
        is sized from x(Vctrl) as simulated at all five corners, and the sinks
        are of the wide-swing kind.
-     - Planned. ``range_db`` of the ``vga_ac`` bench at five corners.
+     - Run exists for one stage. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic) x reaches -0.60 to -0.65 at
+       1.2 V and 0.61 to 0.66 at 2.1 V, and one stage spans 12.7 to 15.4 dB
+       over 1.2 to 2.1 V at five corners (three stages 38 to 46 dB). The
+       project's row ``vga_stage_range`` holds 10.3 dB. Planned:
+       ``range_db`` of the ``vga_ac`` bench.
    * - 3
      - The discharge resistor of the detector was returned to ground.
      - The hold node sits near 1.4 V and, with tau_d = 50 ns, droops by
@@ -134,8 +145,10 @@ at tt unless a behavioural model is named.
      - The two tails of each stage add up to 2 I0, and the current does not
        change with x. The ``envelope`` bench prints ``idd_ma`` at each level
        and corner.
-     - Planned. ``idd_ma`` of the ``envelope`` bench at five corners and at
-       each level.
+     - Run exists for the stage. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic) the stage draws 0.314 to
+       0.316 mA at both rails of Vctrl at five corners, and moves by under
+       1 uA from rail to rail. Planned: ``idd_ma`` of the ``envelope`` bench
+       at five corners and at each level.
    * - 9
      - The envelope bench judged levels that lie outside the range of the VGA.
      - Margin levels of 6.25 and 400 mV need 36 dB where the VGA has 34 dB. At
@@ -193,6 +206,76 @@ three. Finding 13 did not come from the review itself but from the first
 detector simulation that followed it. The design answers are described in the
 sections *The gain law*, *The detector*, *Loop dynamics*, *Start-up* and *THD
 at 1 MHz* of *groundwork-agc architecture*.
+
+Review of the release 0.2 plan
+------------------------------
+
+The plan for the transistor loop was reviewed once more, by hand figures and a
+behavioural model, before release 0.2 was started. These findings are listed in
+*Design review of the architecture*, section *Release 0.2 plan*. Only finding 14
+concerns a block that is built today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 28 7 23 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - 14
+     - Degeneration lowers the VGA's top gain below what the 12.5 mV input
+       needs.
+     - At gm R_S/2 = 0.5 an equal-pair stage loses 4.4 dB at x = 0.75, so three
+       stages top out near 24 dB where 26 dB is needed.
+     - high
+     - The input pair (30 um a side) is 3.75 times wider than the load pair
+       (8 um), with R_S of about 750 ohm. The output stage is to give 12 dB or
+       less, and the VGA must span -1 dB or lower to +29 dB or higher.
+     - Run exists for one stage. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic) one stage gives 7.0 to 8.5 dB
+       at 2.1 V and -6.9 to -5.7 dB at 1.2 V at five corners, which leaves
+       the output stage between 7.9 dB (ss) and 16.1 dB. The hand figure of the
+       gain at x = 0 is in ``tests/test_vga_hand.py``. Planned: ``vga_ac`` span
+       and bandwidth at the highest gain.
+   * - 15
+     - The integrator winds past the clamp with no signal.
+     - Given in the review.
+     - medium
+     - An output clamp on the integrator, and Vctrl preset by ``.ic``.
+     - Planned. ``startup_us`` of the ``step`` bench and a long ``envelope``
+       run at tt.
+   * - 16
+     - A shared-source OTA input does not form the mean of two unequal hold
+       nodes.
+     - Given in the review.
+     - high
+     - One degenerated half-transconductor for each hold node.
+     - Planned. The ``offset`` bench with 150 mV between the hold nodes.
+   * - 17
+     - The detectors' convex law turns VGA offset into a level error.
+     - Given in the review.
+     - high
+     - The first stage is sized for an input-referred VGA offset sigma of
+       1.5 mV or less.
+     - Planned. ``offset_mv`` of the ``vga_offset`` bench in 30 samples.
+   * - 18
+     - The offset budget counted only the OTA's input pair.
+     - Given in the review.
+     - medium
+     - A comparison offset sigma of 3 mV or less in total.
+     - Planned. ``offset_mv`` of the ``offset`` bench in 30 samples.
+   * - 19
+     - CI runs past 90 core-minutes.
+     - Given in the review.
+     - high
+     - Short forms of the loop benches, each timed on one thread.
+     - The time of each sign-off run on each landing.
+       ``signoff run signoff/agc.toml`` took 6.8 core-minutes on 2026-12-23.
+
+The failing cases of findings 15 to 19 are not repeated here, because their
+blocks are not built yet.
 
 Second review of the plan
 -------------------------

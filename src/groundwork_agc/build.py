@@ -4,7 +4,7 @@ import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cells, tech
+from . import blocks, cells, tech
 from .layout.magic import MagicError
 
 
@@ -16,16 +16,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     library = cells.library()
+    library.update(blocks.blocks())
     unknown = [name for name in args.names if name not in library]
     if unknown:
         print(f"unknown cell(s): {' '.join(unknown)}", file=sys.stderr)
         return 2
     chosen = [library[name] for name in (args.names or library)]
 
-    # one Magic per cell
+    # one Magic per cell; a block writes its netlist only
     def one(cell):
-        gds = cell.build(args.build)
-        print(f"built {cell.name}: {gds}", flush=True)
+        view = cell.build(args.build)
+        print(f"built {cell.name}: {view}", flush=True)
 
     failed = 0
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:

@@ -52,10 +52,16 @@ def wrap(deck_text, includes, corner, vdd=3.3):
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
 
 
-def batch(deck, folder, timeout=900):
-    """Run the deck already written at FOLDER/DECK in batch on one thread. Returns its standard output."""
+def batch(deck, folder, timeout=900, hsa=True):
+    """Run the deck already written at FOLDER/DECK in batch on one thread. Returns its standard output.
+
+    HSPICE compatibility reads the kit several times faster, but with it ngspice's DC sweeps of the
+    VGA restart from gmin stepping at every point, so a deck that sweeps a block runs without it,
+    as signoff runs every deck.
+    """
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    init = "set num_threads=1\n" + ("set ngbehavior=hsa\nset ng_nomodcheck\n" if hsa else "")
+    (folder / ".spiceinit").write_text(init)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True,
@@ -72,7 +78,7 @@ def batch(deck, folder, timeout=900):
     return done.stdout
 
 
-def run(deck, includes, folder, corner="tt", expect=(), timeout=900):
+def run(deck, includes, folder, corner="tt", expect=(), timeout=900, hsa=True):
     """Run DECK at CORNER in FOLDER on one thread and return its figures; every name in EXPECT must be printed."""
     deck, folder = Path(deck), Path(folder)
     if not deck.is_file():
@@ -82,7 +88,7 @@ def run(deck, includes, folder, corner="tt", expect=(), timeout=900):
             raise SimError(f"no netlist at {path}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck.name).write_text(wrap(deck.read_text(), includes, corner))
-    values = figures(batch(deck.name, folder, timeout))
+    values = figures(batch(deck.name, folder, timeout, hsa))
     missing = [name for name in expect if name not in values]
     if missing:
         raise SimError(f"{deck.name} printed no {', '.join(missing)}")

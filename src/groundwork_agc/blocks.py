@@ -1,0 +1,69 @@
+"""Blocks of the loop, built from the primitives"""
+
+import os
+from pathlib import Path
+
+from . import cells as library_cells
+from . import tech
+from .layout.cell import check_name
+from .netlist import render
+
+
+class Block:
+    """A schematic cell: its template instantiates primitives, named by role in CELLS.
+
+    The netlist holds the block's subcircuit followed by every primitive it uses, so that it
+    simulates and compares on its own. A block has no layout until it is drawn.
+    """
+
+    def __init__(self, name, template, cells, blocks=(), kit=tech.KIT):
+        check_name(name)
+        tech.kit_path(kit)
+        library = library_cells.library()
+        unknown = sorted(cell for cell in cells.values() if cell not in library)
+        if unknown:
+            raise tech.ParameterError(f"{name}: no primitive named {', '.join(unknown)}")
+        self.name, self.template, self.cells, self.blocks = name, template, dict(cells), list(blocks)
+        self.library = library
+
+    def primitives(self):
+        """Names of the primitives used, here and in the blocks inside, in a fixed order."""
+        found = set(self.cells.values())
+        for block in self.blocks:
+            found.update(block.primitives())
+        return sorted(found)
+
+    def subcircuit(self):
+        return render(self.template, name=self.name, cells=self.cells)
+
+    def netlist(self):
+        parts = [self.subcircuit()] + [block.subcircuit() for block in self.blocks]
+        parts += [self.library[cell].netlist() for cell in self.primitives()]
+        return "\n".join(parts)
+
+    def build(self, build="build"):
+        """Write build/netlists/NAME.spice; a block has no layout yet."""
+        folder = Path(build) / "netlists"
+        folder.mkdir(parents=True, exist_ok=True)
+        part = folder / f".{self.name}.spice.part"
+        part.write_text(self.netlist())
+        os.replace(part, folder / f"{self.name}.spice")
+        return folder / f"{self.name}.spice"
+
+
+def blocks():
+    """Every block that make builds, by name."""
+    found = [
+        Block("agc_bias", "agc_bias", {
+            "rn": "resistor_array_n", "master": "current_mirror_n4_m", "rp": "resistor_array_m",
+            "stage": "current_mirror_p1_m", "ctrl": "current_mirror_p2_m", "divider": "resistor_array_n"}),
+        Block("agc_vga_ctrl", "agc_vga_ctrl", {
+            "pair": "diff_pair_split", "rc": "resistor_array_s", "tail": "current_mirror_n4_m",
+            "offset": "current_mirror_n2_c", "out": "current_mirror_p4_m"}),
+        Block("agc_vga_stage", "agc_vga_stage", {
+            "input": "diff_pair_split", "rs": "resistor_array_w", "load": "diff_pair_s",
+            "tail": "current_mirror_n4_m", "load_tail": "current_mirror_n4_w", "tail_copy": "current_mirror_n2_c",
+            "fixed": "current_mirror_p4_m", "trim": "current_mirror_p1_s", "sense": "resistor_array_n",
+            "amp": "diff_pair_l", "amp_tail": "current_mirror_n4_m"}),
+    ]
+    return {block.name: block for block in found}

@@ -1,0 +1,27 @@
+* {{ name }}: degenerated gm-ratio stage
+* Input pair on split tails I0(1+x)/2 with rs between its sources, diode-connected load pair on
+* its own tail I0(1-x). The PMOS loads carry a fixed copy of nine tenths of the tail sum; the rest
+* comes from trim mirrors that the common-mode amplifier steers, so the outputs sit at vcm.
+.subckt {{ name }} inp inn outp outn vtp vtn ibias vcm vcascn vcascp vdd vss
+xinput outn outp inp inn sa sb vss {{ cells.input }}
+xrs sa sb sa sb vss {{ cells.rs }}
+xload outn outp outn outp sl vss {{ cells.load }}
+
+* tails
+xtaila vtp sa vcascn vss {{ cells.tail }}
+xtailb vtp sb vcascn vss {{ cells.tail }}
+xtaill vtn sl vcascn vss {{ cells.load_tail }}
+
+* PMOS loads: the copies of both tail lines set the fixed part
+xcopyp vtp vpf vcascn vss {{ cells.tail_copy }}
+xcopyn vtn vpf vcascn vss {{ cells.tail_copy }}
+xfixedn vpf outn vcascp vdd {{ cells.fixed }}
+xfixedp vpf outp vcascp vdd {{ cells.fixed }}
+xtrimn vpt outn vcascp vdd {{ cells.trim }}
+xtrimp vpt outp vcascp vdd {{ cells.trim }}
+
+* common-mode feedback
+xsense outp cms outn cms vss {{ cells.sense }}
+xamp vdd vpt cms vcm se vss {{ cells.amp }}
+xamptail ibias se vcascn vss {{ cells.amp_tail }}
+.ends {{ name }}

@@ -1,0 +1,72 @@
+"""Block netlists built from the primitives"""
+
+import re
+
+import pytest
+
+from groundwork_agc import blocks, cells, tech
+from groundwork_agc.blocks import Block
+
+PORTS = {
+    "agc_bias": "iref vcascp vcm ib_stage1 ib_stage2 ib_stage3 ib_ctrl vdd vss",
+    "agc_vga_ctrl": "vctrl vcm vtp vtn ibias vcascn vcascp vdd vss",
+    "agc_vga_stage": "inp inn outp outn vtp vtn ibias vcm vcascn vcascp vdd vss",
+}
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in TEXT."""
+    found = {}
+    for match in re.finditer(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends \1$", text, re.M | re.S):
+        body = [line for line in match[3].splitlines() if line.strip() and not line.startswith("*")]
+        found[match[1]] = (match[2].strip(), body)
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_block_holds_only_primitive_instances(name):
+    block = blocks.blocks()[name]
+    found = subcircuits(block.netlist())
+    ports, body = found[name]
+    print(name, len(body), "instances of", ", ".join(block.primitives()))
+    assert ports == PORTS[name]
+    library = cells.library()
+    for line in body:
+        fields = line.split()
+        assert fields[0][0] in "xX", f"{name}: {line!r} is no subcircuit instance"
+        assert fields[-1] in library, f"{name}: {fields[-1]} is no primitive"
+        assert not re.search(r"\bm\s*=", line, re.I)
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_block_file_defines_each_primitive_once(name):
+    block = blocks.blocks()[name]
+    text = block.netlist()
+    for primitive in block.primitives():
+        assert len(re.findall(rf"^\.subckt {primitive} ", text, re.M)) == 1
+    assert set(subcircuits(text)) == {name, *block.primitives()}
+
+
+def test_instance_ports_match_the_primitive():
+    library = cells.library()
+    for block in blocks.blocks().values():
+        ports, body = subcircuits(block.netlist())[block.name]
+        for line in body:
+            fields = line.split()
+            expected = subcircuits(library[fields[-1]].netlist())[fields[-1]][0].split()
+            assert len(fields) - 2 == len(expected), f"{block.name}: {line!r}"
+
+
+def test_unknown_primitive_and_kit_are_refused():
+    with pytest.raises(tech.ParameterError, match="no primitive named current_mirror_n9_q"):
+        Block("agc_test", "agc_vga_ctrl", {"tail": "current_mirror_n9_q"})
+    with pytest.raises(tech.KitError, match="nokit"):
+        Block("agc_test", "agc_vga_ctrl", {"tail": "current_mirror_n4_m"}, kit="nokit")
+    with pytest.raises(tech.ParameterError):
+        Block("Bad-Name", "agc_vga_ctrl", {})
+
+
+def test_block_build_writes_its_netlist(tmp_path):
+    path = blocks.blocks()["agc_vga_stage"].build(tmp_path)
+    assert path == tmp_path / "netlists" / "agc_vga_stage.spice"
+    assert path.read_text().startswith("* agc_vga_stage:")

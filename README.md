@@ -10,9 +10,10 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make` | creates `.venv` with the pinned Python packages, then builds every layout (`build/mag`, `build/gds`) and netlist (`build/netlists`) from source, and the model report |
 | `make model` | solves the loop model, runs the B-source peer in ngspice and writes the settling table and plot of the paper's Fig. 5 (`doc/model_fig5.csv`, `doc/model_fig5.svg`, `doc/model_results.rst`) |
-| `make check` | runs the tests (pytest), the structure check (`make check-structure`), then `signoff run signoff/primitives.toml`, then prints the open rows of `signoff/pending` |
+| `make vga-table` | runs the `vga_stage` bench at tt and writes the stage's gain and x against Vctrl to `doc/vga_stage_sweep.csv` |
+| `make check` | runs the tests (pytest), the structure check (`make check-structure`), then `signoff run signoff/primitives.toml` and `signoff run signoff/agc.toml`, then prints the open rows of `signoff/pending` |
 
-`make check` fails when a test fails, when the structure check finds a missing guard ring or dummy, or when sign-off fails. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the list is printed after the run so that you can see what is still open.
+`make check` fails when a test fails, when the structure check finds a missing guard ring or dummy, or when either sign-off fails. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the list is printed after the run so that you can see what is still open.
 
 CI runs `.ci/run`, which installs the system packages, checks for the tools below, and calls `make` and `make check`.
 
@@ -35,9 +36,9 @@ The SKY130 kit must be installed as `$PDK_ROOT/sky130A`. The generators refuse a
 |---|---|---|
 | `ptap_ring` | closed ring of 5 V p-tap under contacted li and metal1 | 10x10, 30x20 and 80x40 um |
 | `ntap_ring` | the same in n-tap, in an n-well that covers the ring and its opening | 10x10, 30x20 and 80x40 um |
-| `current_mirror` | wide-swing cascoded mirror, NMOS (`n`) in a p-tap ring or PMOS (`p`) in an n-tap ring, ratio 1:1 or 1:2, common-centroid mirror row, dummies at every row end | W=2 L=1; W=5 L=1; W=10 L=2 with 3 um cascodes |
-| `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows |
-| `resistor_array` | two equal sections of res_high_po segments placed ABBA and joined in series or in parallel, with a dummy at each end, inside a p-tap ring | 4 segments of 0.69x5 um, 8 of 1.41x10 and 12 of 1.41x20, and `resistor_array_pm`, 8 of 1.41x10 in parallel |
+| `current_mirror` | wide-swing cascoded mirror, NMOS (`n`) in a p-tap ring or PMOS (`p`) in an n-tap ring, ratio 1:1 or 1:2, common-centroid mirror row, dummies at every row end | W=2 L=1; W=5 L=1; W=10 L=2 with 3 um cascodes; for the VGA also `n4_m`, `p4_m`, `n4_w` (W=10 L=1) and `n2_c` (W=4.6 L=1) |
+| `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows; `diff_pair_split`, 4 a side W=7.5 L=0.5 with a source for each side |
+| `resistor_array` | two equal sections of res_high_po segments placed ABBA and joined in series or in parallel, with a dummy at each end, inside a p-tap ring | 4 segments of 0.69x5 um, 8 of 1.41x10 and 12 of 1.41x20, and `resistor_array_pm`, 8 of 1.41x10 in parallel; for the VGA `resistor_array_w`, 4 of 2.85x5, and `resistor_array_n`, 4 of 0.35x40 |
 | `mim_array` | two equal sections of cap_mim_m3_1 units in a checkerboard on a common bottom plate, in a ring of dummy units, inside a p-tap ring | 2x2 units of 5x5 um, 4x4 of 5x5 and 6x6 of 8x8 |
 
 Each cell is named `CELL_s`, `CELL_m` or `CELL_l`; a mirror's name carries its flavour and ratio, as in `current_mirror_p2_m`. You can build one cell with `.venv/bin/python -m groundwork_agc.build diff_pair_m`. A new size is one line in `src/groundwork_agc/cells.py`.
@@ -53,6 +54,18 @@ Parameters are checked before anything is written. An off-grid size, a size unde
 The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF. The `mirror_dc` bench (`benches/mirror_dc.sp`) sweeps the output of the twelve mirrors and prints `copy_error_pct`, the worst departure from the ideal ratio, and `ratio_CODE`, the output over the reference at 1.8 V. The `res_dc` and `mim_caps` benches print `ratio_error_pct`, the difference of the two sections over their mean, for each size.
 
 The configuration also lists three planted faults, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project: a guard ring without one side and a row without its right dummy, which the structure check must report, and fingers drawn too close to their contacts, which DRC must report.
+
+## The VGA blocks
+
+The loop's blocks are schematics of primitive instances, written from Jinja2 templates by `src/groundwork_agc/blocks.py` into `build/netlists/BLOCK.spice`, each file holding the block and every primitive it uses. They have no layout until release 0.3.
+
+| Block | What it is |
+|---|---|
+| `agc_bias` | takes the 10 uA reference and gives the cascode biases, the mid-rail reference and one bias current for each stage and for the control generator |
+| `agc_vga_ctrl` | control generator: a split-source pair degenerated by `resistor_array_s` turns Vctrl into the tail lines vtp, I0(1+x), and vtn, I0(1-x), with x held under 0.75 at either rail |
+| `agc_vga_stage` | degenerated gm-ratio stage with split tails, a diode-connected load pair on its own tail, PMOS loads and common-mode feedback to mid-rail |
+
+`signoff/agc.toml` lists the blocks with `layout = ""` and the `vga_stage` bench (`benches/vga_stage.sp`), whose post script `groundwork_agc.measure.vga_stage` prints the stage's range, line error, gains at the ends of Vctrl and at both rails, the largest abs(x) and the supply currents. It also includes the locked limits in `signoff/agc.limits.toml`, whose rows wait for blocks that are not built yet, and sets ngspice's own mode in place of HSPICE compatibility, because DC sweeps of the VGA do not converge point to point in the latter. The VGA is described in `doc/vga.rst`.
 
 ## Documents
 
