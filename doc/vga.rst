@@ -24,8 +24,8 @@ Bias
 ``resistor_array_n`` (its sections in parallel, 41 kOhm) into the reference side
 of a 1:4 mirror, and ``iref`` itself is the NMOS cascode bias ``vcascn``,
 about 1.27 V at tt. The mirror's 40 uA output pulls the PMOS line through
-``resistor_array_m`` (sections in series, 21 kOhm), which gives ``vcascp``
-about 1.33 V below the line. Four PMOS mirrors share the line: one gives each
+``resistor_array_m`` (sections in series, 21 kOhm), which puts ``vcascp``
+about 0.84 V below the line. Four PMOS mirrors share the line: one gives each
 stage 10 uA and one gives the control generator 20 uA. A second
 ``resistor_array_n`` divides the supply for ``vcm``, the mid-rail reference of
 the common-mode loops and of Vctrl.
@@ -38,7 +38,7 @@ Control generator
 
 A split-source pair (``diff_pair_split``) compares Vctrl with ``vcm``. Its
 sources are joined by ``resistor_array_s`` (sections in series, R_C of about
-11.8 kOhm) and each sits on its own 1:4 tail (I_C, about 25 uA). Each drain
+11.8 kOhm) and each sits on its own 1:4 tail (I_C, about 21 uA). Each drain
 also carries a fixed 1:2 offset I_k from a slightly narrower mirror
 (``current_mirror_n2_c``), and a 1:4 PMOS mirror copies each drain current into
 a tail line. When Vctrl is far from ``vcm`` the pair is fully steered and

@@ -47,3 +47,11 @@ def read_gds(folder, name):
     layout = db.Layout()
     layout.read(str(folder / "gds" / f"{name}.gds"))
     return layout, layout.top_cell()
+
+
+def drawn_gates(script):
+    """Diffusion rectangles of a drawn row and the poly rectangles that cross them."""
+    diffusion = [r for r in script.rects if r.layer in ("mvndiff", "mvpdiff")]
+    gates = [r for r in script.rects if r.layer == "poly" and any(
+        r.x1 >= d.x1 and r.x2 <= d.x2 and r.y1 < d.y1 and r.y2 > d.y2 for d in diffusion)]
+    return diffusion, gates

@@ -5,7 +5,7 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import need, port_labels, read_gds
+from conftest import drawn_gates, need, port_labels, read_gds
 from groundwork_agc import cells
 from groundwork_agc.layout.diff_pair import DiffPair
 from groundwork_agc.layout.rings import Ring
@@ -45,10 +45,7 @@ def test_pair_template_lists_one_device_per_finger(name):
 @pytest.mark.parametrize("name", ["diff_pair_s", "diff_pair_m", "diff_pair_l"])
 def test_layout_draws_the_template_devices(name):
     pair = cells.library()[name]
-    script = pair.draw()
-    diffusion = [r for r in script.rects if r.layer == "mvndiff"]
-    gates = [r for r in script.rects if r.layer == "poly" and any(
-        r.x1 >= d.x1 and r.x2 <= d.x2 and r.y1 < d.y1 and r.y2 > d.y2 for d in diffusion)]
+    diffusion, gates = drawn_gates(pair.draw())
     assert len(gates) == len(devices(pair.netlist()))
     assert {round(g.width, 3) for g in gates} == {pair.l}
     assert {round(d.height, 3) for d in diffusion} == {pair.w}

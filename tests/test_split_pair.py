@@ -2,7 +2,7 @@
 
 import pytest
 
-from conftest import need, port_labels
+from conftest import drawn_gates, need, port_labels
 from groundwork_agc import cells
 
 NAME = "diff_pair_split"
@@ -46,10 +46,7 @@ def test_both_sides_keep_one_centroid(pair):
 
 
 def test_layout_draws_the_template_devices(pair):
-    script = pair.draw()
-    diffusion = [r for r in script.rects if r.layer == "mvndiff"]
-    gates = [r for r in script.rects if r.layer == "poly" and any(
-        r.x1 >= d.x1 and r.x2 <= d.x2 and r.y1 < d.y1 and r.y2 > d.y2 for d in diffusion)]
+    diffusion, gates = drawn_gates(pair.draw())
     assert len(gates) == len(devices(pair.netlist()))
     assert {round(g.width, 3) for g in gates} == {pair.l}
     assert {round(d.height, 3) for d in diffusion} == {pair.w}

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .table import read_rows
+
 FRACTION = 0.01
 
 
@@ -19,24 +21,10 @@ class NotSettled(ValueError):
 def read_waveform(path, column=1):
     """Time and one value column of a table such as ngspice `wrdata` writes, with or without a header line."""
     path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"no waveform file at {path}")
     rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            # ngspice writes one header of vector names with `set wr_vecnames`
-            if number == 1 and not rows:
-                continue
-            raise WaveformError(f"{path.name} line {number} is not numbers: {line.strip()[:60]!r}") from None
+    for number, values in read_rows(path, WaveformError, "waveform"):
         if len(values) <= column:
             raise WaveformError(f"{path.name} line {number} has {len(values)} columns, column {column} was asked for")
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path.name} line {number} holds a value that is not finite")
         rows.append((values[0], values[column]))
     if len(rows) < 2:
         raise WaveformError(f"{path.name} holds {len(rows)} sample(s), at least 2 are needed")

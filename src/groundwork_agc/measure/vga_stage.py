@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .table import read_rows
+
 WINDOW = (1.2, 2.1)          # the control voltage range
 MAX_STEP = 0.01              # V, the sweep step the window must keep
 MIN_CENTRAL_POINTS = 20
@@ -34,23 +36,10 @@ class Sweep:
 def read_sweep(path):
     """Columns of the bench's sweep file, as {name: array}, in sweep order."""
     path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"no sweep file at {path}")
     rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            if number == 1 and not rows:
-                continue
-            raise SweepError(f"{path.name} line {number} is not numbers: {line.strip()[:60]!r}") from None
+    for number, values in read_rows(path, SweepError, "sweep"):
         if len(values) != len(COLUMNS):
             raise SweepError(f"{path.name} line {number} has {len(values)} columns, not {len(COLUMNS)}")
-        if not all(math.isfinite(value) for value in values):
-            raise SweepError(f"{path.name} line {number} holds a value that is not finite")
         rows.append(values)
     if len(rows) < 2:
         raise SweepError(f"{path.name} holds {len(rows)} rows")
