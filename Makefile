@@ -7,7 +7,7 @@ PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts model vga-table check check-structure test clean
+.PHONY: all layouts blocks model vga-table vga-plot check check-structure test clean
 
 all: layouts model
 
@@ -21,6 +21,11 @@ $(VENV)/installed: pyproject.toml
 layouts: $(VENV)/installed
 	$(PY) -m groundwork_agc.build --build $(BUILD) --jobs $(JOBS)
 
+# the loop's block netlists alone, which a planted fault in a template needs
+BLOCKS := agc_bias agc_vga_ctrl agc_vga_stage agc_vga_out agc_vga
+blocks: $(VENV)/installed
+	$(PY) -m groundwork_agc.build --build $(BUILD) $(BLOCKS)
+
 # model settling curves against the B-source peer, written to doc/
 model: $(VENV)/installed
 	$(PY) -m groundwork_agc.model.report --doc doc --build $(BUILD)/model --jobs $(JOBS)
@@ -28,6 +33,10 @@ model: $(VENV)/installed
 # the stage's gain and x against Vctrl at tt, for the VGA guide
 vga-table: layouts
 	$(PY) -m groundwork_agc.measure.vga_stage $(BUILD)/vga_table --run tt --vdd 3.3 --build $(BUILD) --table doc/vga_stage_sweep.csv
+
+# the VGA's gain against Vctrl at the five corners, from the last sign-off run of signoff/agc.toml
+vga-plot: $(VENV)/installed
+	$(PY) -m groundwork_agc.measure.vga_ac --plot doc/vga_gain.svg --table doc/vga_gain.csv --runs $(BUILD)/signoff/agc/spec/vga_ac
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -29,6 +29,16 @@ ia_n 0 a1_n dc 10u
 ib_n 0 b1_n dc 10u
 xn a1_n 0 b1_n 0 0 resistor_array_n
 
+* the output stage's load, widest segments in series
+ia_o 0 a1_o dc 10u
+ib_o 0 b1_o dc 10u
+xo a1_o 0 b1_o 0 0 resistor_array_o
+
+* the output stage's degeneration, widest segments in parallel
+ia_d 0 a1_d dc 10u
+ib_d 0 b1_d dc 10u
+xd a1_d 0 b1_d 0 0 resistor_array_d
+
 .control
 op
 
@@ -45,6 +55,10 @@ let r_a_w = v(a1_w) / 10e-6
 let r_b_w = v(b1_w) / 10e-6
 let r_a_n = v(a1_n) / 10e-6
 let r_b_n = v(b1_n) / 10e-6
+let r_a_o = v(a1_o) / 10e-6
+let r_b_o = v(b1_o) / 10e-6
+let r_a_d = v(a1_d) / 10e-6
+let r_b_d = v(b1_d) / 10e-6
 
 * each size's figures
 let ratio_s = 100 * abs(r_a_s - r_b_s) / ((r_a_s + r_b_s) / 2)
@@ -71,5 +85,13 @@ let ratio_n = 100 * abs(r_a_n - r_b_n) / ((r_a_n + r_b_n) / 2)
 echo "r_a_ohm_n = $&r_a_n"
 echo "r_b_ohm_n = $&r_b_n"
 echo "ratio_error_pct = $&ratio_n"
+let ratio_o = 100 * abs(r_a_o - r_b_o) / ((r_a_o + r_b_o) / 2)
+echo "r_a_ohm_o = $&r_a_o"
+echo "r_b_ohm_o = $&r_b_o"
+echo "ratio_error_pct = $&ratio_o"
+let ratio_d = 100 * abs(r_a_d - r_b_d) / ((r_a_d + r_b_d) / 2)
+echo "r_a_ohm_d = $&r_a_d"
+echo "r_b_ohm_d = $&r_b_d"
+echo "ratio_error_pct = $&ratio_d"
 .endc
 .end

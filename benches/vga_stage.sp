@@ -1,11 +1,8 @@
 vga_stage: gain law of one VGA stage driven by the control generator, loaded as in the chain
-* The bias block takes 10 uA and feeds the control generator and three stages, so the tail lines
-* carry the load of the whole VGA. Stage 1 is measured; stage 2 loads it and stage 3 loads stage 2.
-* Vctrl is swept from rail to rail in 10 mV steps twice, with the input 0.5 mV either side of zero,
-* which gives the low-frequency gain at every step. An AC run at the 20 MHz carrier at nine values
-* of Vctrl gives the roll-off, which the post script interpolates. Stage 1 and the control generator
-* have supplies of their own so their currents can be read.
+* The bias block feeds the control generator and three stages, so the tail lines carry the load of
+* the whole VGA. Stage 1 is measured, stage 2 loads it and stage 3 loads stage 2.
 
+* supplies, stage 1 and the control generator on their own for their currents
 vdd vdd 0 {vdd}
 vdd_stage vdd_stage 0 {vdd}
 vdd_ctrl vdd_ctrl 0 {vdd}
@@ -27,38 +24,71 @@ x1 inp inn o1p o1n vtp vtn ib1 vcm iref vcascp vdd_stage 0 agc_vga_stage
 x2 o1p o1n o2p o2n vtp vtn ib2 vcm iref vcascp vdd 0 agc_vga_stage
 x3 o2p o2n o3p o3n vtp vtn ib3 vcm iref vcascp vdd 0 agc_vga_stage
 
+* operating point at Vctrl = 1.65 V, mean of ss and fs
+* In HSPICE compatibility every operating point starts again from these values, not from the last
+* point. Without them each point falls back to gmin stepping and takes seconds.
+.nodeset v(ctrl_tn)=0.94 v(ctrl_tp)=0.94 v(ib1)=0.92 v(ib2)=0.92 v(ib3)=0.92 v(ibc)=0.88
++ v(iref)=1.35 v(o1n)=1.64 v(o1p)=1.64 v(o2n)=1.64 v(o2p)=1.64 v(o3n)=1.64
++ v(o3p)=1.64 v(vcascp)=1.30 v(vcm)=1.65 v(vtn)=0.94 v(vtp)=0.94 v(x1.cms)=1.64
++ v(x1.sa)=0.58 v(x1.sb)=0.58 v(x1.se)=0.58 v(x1.sl)=0.46 v(x1.vpf)=2.10 v(x1.vpt)=2.12
++ v(x2.cms)=1.64 v(x2.sa)=0.57 v(x2.sb)=0.57 v(x2.se)=0.58 v(x2.sl)=0.46 v(x2.vpf)=2.10
++ v(x2.vpt)=2.12 v(x3.cms)=1.64 v(x3.sa)=0.57 v(x3.sb)=0.57 v(x3.se)=0.58 v(x3.sl)=0.46
++ v(x3.vpf)=2.10 v(x3.vpt)=2.12 v(xbias.g)=0.92 v(xbias.rp_mid)=1.75 v(xbias.vbp)=2.19 v(xctrl.da)=2.07
++ v(xctrl.db)=2.07 v(xctrl.rc_mid)=0.63 v(xctrl.sa)=0.63 v(xctrl.sb)=0.63
+
+* KLU halves the time per point against the default solver. Because every point starts from the
+* nodesets, the default reltol leaves the gain up to 0.012 dB and x up to 0.0006 from their settled
+* values, so reltol is tightened. keepopinfo keeps the operating point of each ac for the table.
+.option keepopinfo klu reltol=1e-5
+.save v(o1p) v(o1n) i(vtp_meter) i(vtn_meter) i(vdd_stage) i(vdd_ctrl)
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* low-frequency sweeps, input 0.5 mV above and below zero
-alter vinp dc = 0.25m
-alter vinn dc = -0.25m
-dc vctrl 0 3.3 0.01
-let up = v(o1p) - v(o1n)
-alter vinp dc = -0.25m
-alter vinn dc = 0.25m
-dc vctrl 0 3.3 0.01
-let down = v(o1p) - v(o1n)
-let gain_lf = dc1.up - down
-let gain_lf = gain_lf / 1m
-let itp = dc1.i(vtp_meter)
-let itn = dc1.i(vtn_meter)
-let idd_stage = -dc1.i(vdd_stage)
-let idd_ctrl = -dc1.i(vdd_ctrl)
-let cm = dc1.v(o1p)
-let vc = dc1.v(vctrl)
-wrdata vga_stage_sweep.txt gain_lf itp itn idd_stage idd_ctrl cm
+* table plot, one row per point
+setplot new
+set table = $curplot
 
-* roll-off at the carrier
-alter vinp dc = 0
-alter vinn dc = 0
-foreach point 0 1.2 1.35 1.5 1.65 1.8 1.95 2.1 3.3
-  alter vctrl dc = $point
+* Vctrl at both rails and every 10 mV from 1.2 to 2.1 V
+let control = 1.19 + 0.01 * vector(93)
+let control[0] = 0
+let control[92] = @vdd[dc]
+
+* columns
+let gain = 0 * control
+let itp = 0 * control
+let itn = 0 * control
+let idd_stage = 0 * control
+let idd_ctrl = 0 * control
+let cm = 0 * control
+
+* run every point, from the low rail up
+let index = 0
+while index < 93
+  let volts = control[index]
+  alter vctrl dc = $&volts
   ac lin 1 20meg 20meg
-  let gain_ac = abs(v(o1p) - v(o1n))
-  echo "carrier $point $&gain_ac"
+  set carrier = $curplot
+
+  * keepopinfo puts the operating point in the plot made just before the ac one
+  setplot previous
+  set operating = $curplot
+  setplot $table
+
+  * fill the row
+  let gain[index] = abs({$carrier}.v(o1p) - {$carrier}.v(o1n))
+  let itp[index] = {$operating}.i(vtp_meter)
+  let itn[index] = {$operating}.i(vtn_meter)
+  let idd_stage[index] = -{$operating}.i(vdd_stage)
+  let idd_ctrl[index] = -{$operating}.i(vdd_ctrl)
+  let cm[index] = ({$operating}.v(o1p) + {$operating}.v(o1n)) / 2
+  let index = index + 1
 end
+
+* write the table
+setscale control
+wrdata vga_stage_sweep.txt gain itp itn idd_stage idd_ctrl cm
 .endc
 .end

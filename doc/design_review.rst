@@ -9,10 +9,11 @@ against the requirements and reported thirteen findings. These are listed in
 without easing any limit. This page is where you look up how the design answers
 a finding and which bench or sign-off run shows the answer.
 
-The primitive library, the loop model and the first blocks of the VGA (bias,
-control generator and stage, as schematics) exist today, and the rest of the
-transistor loop does not. The VGA blocks are judged by ``signoff run
-signoff/agc.toml`` with the ``vga_stage`` bench at five corners. The rings, the differential pair, the cascoded current mirror,
+The primitive library, the loop model and the whole VGA (bias, control
+generator, stages and output stage, as schematics) exist today, and the rest of
+the transistor loop does not. The VGA is judged by ``signoff run
+signoff/agc.toml`` with the ``vga_stage`` and ``vga_ac`` benches at five corners
+and the ``vga_offset`` bench in 30 mismatch samples. The rings, the differential pair, the cascoded current mirror,
 the resistor array and the MiM array are built at three sizes each and judged
 by ``signoff run signoff/primitives.toml`` (DRC, LVS and extraction) with the
 ``pair_caps``, ``mirror_dc``, ``res_dc`` and ``mim_caps`` benches at tt, ss and
@@ -56,9 +57,10 @@ at tt unless a behavioural model is named.
        shows the stage at x of 0.69 (both rails of Vctrl) with its load tail
        at 0.31 I0 or more, and gains of -7.7 to -7.5 dB and 8.5 to 9.1 dB
        there at five corners. ``tests/test_blocks.py`` holds every block to
-       primitive instances, so no current is formed by a subtraction.
-       Planned: ``vga_ac`` in Monte Carlo and the ``step`` bench from each
-       rail.
+       primitive instances, so no current is formed by a subtraction. In the
+       same run of 2026-12-23 every one of the 30 mismatch samples of
+       ``vga_offset`` found its null at the highest gain, so no sample lost its
+       load. Planned: the ``step`` bench from each rail.
    * - 2
      - The control generator could not reach the planned x.
      - With I0 R_C = 0.6 V and Vctrl at 1.65 ± 0.45 V, body effect and the
@@ -71,8 +73,9 @@ at tt unless a behavioural model is named.
      - Run exists for one stage. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic) x reaches -0.60 to -0.65 at
        1.2 V and 0.61 to 0.66 at 2.1 V, and one stage spans 12.7 to 15.4 dB
        over 1.2 to 2.1 V at five corners (three stages 38 to 46 dB). The
-       project's row ``vga_stage_range`` holds 10.3 dB. Planned:
-       ``range_db`` of the ``vga_ac`` bench.
+       project's row ``vga_stage_range`` holds 10.3 dB. The ``vga_ac`` bench
+       in the run of 2026-12-23 gives ``range_db`` of 38.2 to 46.0 dB against
+       24 dB at five corners.
    * - 3
      - The discharge resistor of the detector was returned to ground.
      - The hold node sits near 1.4 V and, with tau_d = 50 ns, droops by
@@ -123,8 +126,13 @@ at tt unless a behavioural model is named.
      - The ``vga_ac`` bench steps Vctrl by 10 mV or less. The fault is
        simulated before its entry is written. If no row flips, it stays a
        listed miss and the design is not changed to make it flip.
-     - Planned. The point count of ``vga_ac`` in its test, and the simulation
-       record of the fault.
+     - Run exists. ``vga_ac`` steps Vctrl by 10 mV, ``tests/test_vga_ac.py``
+       fails a window of 19 points and a step of 10.1 mV, and the clean VGA has
+       39 to 50 points in its window. The fault was simulated in ``signoff run
+       signoff/agc.toml`` of 2026-12-23: only 13 or 14 points lie in the
+       faulted window, with 0.13 to 0.17 dB of error against 0.34 to 0.37 dB
+       for the clean VGA, so no row flips. The fault stays listed as
+       ``agc:faults:shorted_degeneration``.
    * - 7
      - The hold-capacitor fault has little margin.
      - With four times C_H, a behavioural model with the numbers of the plan
@@ -147,8 +155,10 @@ at tt unless a behavioural model is named.
        and corner.
      - Run exists for the stage. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic) the stage draws 0.314 to
        0.316 mA at both rails of Vctrl at five corners, and moves by under
-       1 uA from rail to rail. Planned: ``idd_ma`` of the ``envelope`` bench
-       at five corners and at each level.
+       1 uA from rail to rail. The whole VGA draws 1.83 to 2.10 mA and moves
+       by under 15 uA from 1.2 to 2.1 V at five corners (``vga_ac`` in the run
+       of 2026-12-23). Planned: ``idd_ma`` of the ``envelope`` bench at five
+       corners and at each level.
    * - 9
      - The envelope bench judged levels that lie outside the range of the VGA.
      - Margin levels of 6.25 and 400 mV need 36 dB where the VGA has 34 dB. At
@@ -213,7 +223,7 @@ Review of the release 0.2 plan
 The plan for the transistor loop was reviewed once more, by hand figures and a
 behavioural model, before release 0.2 was started. These findings are listed in
 *Design review of the architecture*, section *Release 0.2 plan*. Only finding 14
-concerns a block that is built today.
+and finding 17 concern blocks that are built today.
 
 .. list-table::
    :header-rows: 1
@@ -232,13 +242,15 @@ concerns a block that is built today.
        stages top out near 24 dB where 26 dB is needed.
      - high
      - The input pair (30 um a side) is 3.75 times wider than the load pair
-       (8 um), with R_S of about 750 ohm. The output stage is to give 12 dB or
-       less, and the VGA must span -1 dB or lower to +29 dB or higher.
+       (8 um), with R_S of about 750 ohm. The output stage gives about
+       10.4 dB, and the VGA must span -1 dB or lower to +29 dB or higher.
      - Run exists for one stage. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic) one stage gives 7.0 to 8.5 dB
        at 2.1 V and -6.9 to -5.7 dB at 1.2 V at five corners, which leaves
        the output stage between 7.9 dB (ss) and 16.1 dB. The hand figure of the
-       gain at x = 0 is in ``tests/test_vga_hand.py``. Planned: ``vga_ac`` span
-       and bandwidth at the highest gain.
+       gain at x = 0 is in ``tests/test_vga_hand.py``. In the same run the
+       ``vga_ac`` bench gives a span from -10.3 to -6.7 dB up to 31.5 to
+       35.7 dB (ss lowest), and a bandwidth of 103 to 114 MHz at the highest
+       gain.
    * - 15
      - The integrator winds past the clamp with no signal.
      - Given in the review.
@@ -259,7 +271,11 @@ concerns a block that is built today.
      - high
      - The first stage is sized for an input-referred VGA offset sigma of
        1.5 mV or less.
-     - Planned. ``offset_mv`` of the ``vga_offset`` bench in 30 samples.
+     - Run exists, and the row misses. ``offset_mv`` of the ``vga_offset``
+       bench in 30 samples has a sigma of 5.02 mV (worst sample -12.49 mV) in
+       ``signoff run signoff/agc.toml`` of 2026-12-23. Stage 1's load pair and
+       PMOS loads and the later stages add as much as its input pair, so the
+       fix needs a new first stage (the VGA guide, section Offset).
    * - 18
      - The offset budget counted only the OTA's input pair.
      - Given in the review.
@@ -272,7 +288,9 @@ concerns a block that is built today.
      - high
      - Short forms of the loop benches, each timed on one thread.
      - The time of each sign-off run on each landing.
-       ``signoff run signoff/agc.toml`` took 6.8 core-minutes on 2026-12-23.
+       ``signoff run signoff/agc.toml`` took 21.8 core-minutes of user time,
+       with its fault, on 2026-12-23 (the VGA guide, section Running the
+       benches).
 
 The failing cases of findings 15 to 19 are not repeated here, because their
 blocks are not built yet.

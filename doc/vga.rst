@@ -12,10 +12,31 @@ at every x, and no current in the stage is formed as a difference. The control
 generator makes x nearly linear in Vctrl over 1.2 to 2.1 V, and holds abs(x)
 under 0.75 with Vctrl at either rail.
 
-Today the bias block, the control generator and the stage are built as
-schematics. The output stage, the whole ``agc_vga`` and the ``vga_ac`` bench are
-not built yet, and no block has a layout. Every device of the three blocks is an
-instance of a primitive, and no block holds a source or another ideal element.
+The VGA (``agc_vga``) holds the bias block, the control generator, three stages
+and a fixed-gain output stage. Every block is built as a schematic, and no block
+has a layout until release 0.3. Every device is an instance of a primitive, and
+no block holds a source or another ideal element.
+
+The gain follows the law G = alpha exp(Vctrl / VT) over its central 20 dB, with
+VT of about 0.2 V. Vctrl runs from 1.2 to 2.1 V, and the gain rises with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - ``inp``, ``inn``
+     - input, at 1.65 V common mode
+   * - ``outp``, ``outn``
+     - output, about 0.55 V below vdd, for 0.5 pF on each side
+   * - ``outcm``
+     - the outputs' common mode, through 82 kOhm from each side, for the detector
+   * - ``vctrl``
+     - control voltage, 1.2 to 2.1 V
+   * - ``iref``
+     - 10 uA reference current into the block
+   * - ``vdd``, ``vss``
+     - supply
 
 Bias
 ----
@@ -117,18 +138,20 @@ Gain law
 
 The ``vga_stage`` bench drives the control generator and three stages from the
 bias block, so the tail lines carry the load of the VGA. Stage 1 is measured,
-stage 2 loads it and stage 3 loads stage 2. Vctrl is swept from rail to rail in
-10 mV steps twice, with the input 0.5 mV either side of zero, and the difference
-gives the low-frequency gain at every step. An AC run at 20 MHz at nine values of
-Vctrl gives the roll-off, about 0.02 dB, which is interpolated between them. x is
-taken from the currents of the two tail lines, which every tail mirrors 1:4. The
-post script ``groundwork_agc.measure.vga_stage`` prints the figures below. The
-line error is the largest departure from a least-squares line through the points
-whose gain lies in the middle two thirds of the range, as the VGA's row judges
-its central 20 dB of 31 dB.
+stage 2 loads it and stage 3 loads stage 2. An AC analysis at the 20 MHz carrier
+runs at both rails and at every 10 mV of Vctrl from 1.2 to 2.1 V, and the
+operating point kept with each one gives the line currents, the supply currents
+and the common mode. x is taken from the currents of the two tail lines, which
+every tail mirrors 1:4. The post script ``groundwork_agc.measure.vga_stage``
+prints the figures below. The line error is the largest departure from a
+least-squares line through the points whose gain lies in the middle two thirds of
+the range, as the VGA's row judges its central 20 dB of 31 dB.
 
 The figures come from ``signoff run signoff/agc.toml`` in the working tree on
-2026-12-23, on the schematic.
+2026-12-23, on the schematic, in ngspice's own mode before the benches moved to
+HSPICE compatibility. Run again in HSPICE compatibility, tt, sf and fs agree to
+0.001 dB, and ss and ff move by 0.02 dB or less, because the two modes give the
+5 V NMOS at L = 1 um a current that differs by about 0.6 % at those corners.
 
 .. list-table::
    :header-rows: 1
@@ -227,15 +250,186 @@ control generator's current is mostly the two tail lines, which carry a quarter
 of every stage's tails, and it is twice its budget. Both excesses are listed as
 open rows.
 
-Running the bench
------------------
+Output stage
+------------
 
-You run the bench at one corner with ``signoff sim signoff/agc.toml vga_stage
---corner tt --schematic``. A run takes about 90 s on one thread, most of it
-reading the kit in ngspice's own mode. ``signoff/agc.toml`` selects that mode,
-because in HSPICE compatibility ngspice restarts gmin stepping at every point of
-the sweep, and one point then takes seconds. The whole ``signoff run
-signoff/agc.toml`` took 88 s of wall time and 6.8 core-minutes on 2026-12-23.
+``agc_vga_out`` is two ``diff_pair_split`` instances in parallel (60 um a side
+at L = 0.5 um). Each source reaches a common tail node through one section of
+``resistor_array_d`` (about 190 Ohm), and the tail node returns to vss through
+both sections of ``resistor_array_o`` in parallel (about 1 kOhm). Each drain
+carries one section of ``resistor_array_o`` (about 2 kOhm) to vdd. The stage
+gives about 10.4 dB at every corner, because its gain is a ratio of two
+res_high_po resistors once degeneration takes part. Its tail current is set by
+the tail resistor, so it moves with the resistor corner, about 0.55 mA at tt.
+``resistor_array_n`` between the outputs gives their common mode at ``outcm``
+and loads each output by 82 kOhm.
+
+The outputs sit one load drop below vdd, about 2.75 V at tt and within 0.1 V of
+that at every corner, and not at 1.65 V. The detector's followers and replicas
+therefore take ``outcm`` as their common mode.
+
+By hand, the output pole is 1/(2 pi R_L (0.5 pF + C_node)), where R_L is read
+from the load current and C_node from the pole of the bare stage. At tt this
+gives 154 MHz against 171 MHz simulated, because the source capacitance bypasses
+part of the degeneration near the pole, and the VGA's bandwidth of 108 MHz lies
+under both (``tests/test_vga_hand.py``).
+
+The whole VGA
+-------------
+
+The ``vga_ac`` bench drives ``agc_vga`` with 1 V of differential AC at 1.65 V
+common mode and 0.5 pF on each output. An AC analysis at 20 MHz runs at every
+10 mV of Vctrl from 1.2 to 2.1 V. The post script
+``groundwork_agc.measure.vga_ac`` takes the range and the lowest and highest
+gain, and fits a least-squares line in dB against Vctrl to the points inside the
+central 20 dB of the range. The largest departure from that line is
+``lin_error_db``, and the same fit in ln G gives ``vt_v`` and ``alpha`` of
+G = alpha exp(Vctrl / VT). At least 20 points must lie in that window, or the
+post script fails. The deck also prints the -3 dB bandwidth at the Vctrl of the
+highest gain, and the supply current at 1.2 and 2.1 V.
+
+The figures below come from ``signoff run signoff/agc.toml`` in the working tree
+on 2026-12-23, on the schematic. The limits are the specification's for the
+bandwidth, the range and the linear-in-dB error, and the project's own for the
+span (-1 dB or lower, +29 dB or higher).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth (MHz), at least 80
+     - Range (dB), at least 24
+     - Line error (dB), at most 1.5
+     - Lowest gain (dB), at most -1
+     - Highest gain (dB), at least 29
+     - VT (V)
+     - alpha
+     - Points in the window
+   * - tt
+     - 108.3
+     - 42.13
+     - 0.35
+     - -8.46
+     - 33.67
+     - 0.198
+     - 1.16e-3
+     - 44
+   * - ss
+     - 103.0
+     - 38.20
+     - 0.37
+     - -6.71
+     - 31.48
+     - 0.223
+     - 2.73e-3
+     - 50
+   * - ff
+     - 114.4
+     - 46.02
+     - 0.36
+     - -10.31
+     - 35.71
+     - 0.173
+     - 3.55e-4
+     - 39
+   * - sf
+     - 108.3
+     - 42.09
+     - 0.35
+     - -8.07
+     - 34.02
+     - 0.198
+     - 1.20e-3
+     - 44
+   * - fs
+     - 108.6
+     - 42.12
+     - 0.34
+     - -8.94
+     - 33.18
+     - 0.199
+     - 1.12e-3
+     - 45
+
+The smallest margins are at ss: 23 MHz of bandwidth and 2.5 dB above the span's
+top. The range at tt, 42.13 dB, is three times the stage's 14.05 dB less
+0.03 dB, so the output stage and the loading of stage 3 leave the law alone. By
+hand from the points at 1.5 and 1.8 V, VT at tt is 0.2005 V against 0.1985 V
+fitted (``tests/test_vga_ac.py``). The fitted VT lies under the 0.3 to 0.4 V
+that the architecture expected, because three stages span 42 dB over 0.9 V.
+
+.. image:: vga_gain.svg
+
+``doc/vga_gain.svg`` and ``doc/vga_gain.csv`` hold the gain against Vctrl at the
+five corners. You regenerate both from the last ``signoff run
+signoff/agc.toml`` with ``make vga-plot``.
+
+The VGA draws 1.95 mA at tt at both ends of Vctrl, 1.83 to 1.84 mA at ss and
+2.10 to 2.10 mA at ff, and moves by under 15 uA from 1.2 to 2.1 V at every
+corner.
+
+Offset
+------
+
+The ``vga_offset`` bench holds Vctrl at 2.1 V and moves the differential input
+by secant steps until the output is under 10 uV. The input that nulls the
+output, with its sign reversed, is ``offset_mv``. In the project's row it is
+sampled 30 times with the kit's mismatch models at tt, and its sigma must be
+1.5 mV or less (design review, finding 17).
+
+The sigma is 5.02 mV, and the worst sample is number 11 at -12.49 mV
+(``signoff run signoff/agc.toml`` of 2026-12-23), so the row misses. Scratch runs
+with mismatch in one primitive at a time (12 samples, Vctrl = 2.1 V, referred to
+the input through stage 1's gain) show where it comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Sigma at the input (mV)
+   * - stage 1 input pair (``diff_pair_split``, 15 um2 a side)
+     - 3.1
+   * - stage 1 load pair (``diff_pair_s``, 4 um2 a side)
+     - 1.8
+   * - stage 1 PMOS loads (``current_mirror_p4_m``)
+     - 1.7
+   * - stage 1 tails (``current_mirror_n4_m``)
+     - 0.5
+   * - the load tail (``current_mirror_n4_w``)
+     - 0
+
+Stages 2 and 3 add about 1.8 mV by estimate, their own 4 mV divided by stage 1's
+gain of 2.4. A first-stage input pair of 85 um2 removes only the first line, so
+the row needs a first stage with about 1 mV of its own and a gain of about 4 at
+the top. That stage is not drawn yet, and the row stays listed with its figure.
+
+Planted fault
+-------------
+
+``tests/faults/shorted_degeneration.patch`` shorts the control generator's
+R_C. x then follows the bare pair, and the law steepens from 44 to 150 dB/V at
+tt. Only 13 or 14 points lie in the central 20 dB at every corner, and their
+line error is 0.13 to 0.17 dB, under the clean VGA's 0.34 to 0.37 dB. The post
+script refuses the window, which signoff reads as an error of the run rather
+than as a failing row, so the fault entry catches nothing and stays listed. The
+design is not changed to make the row flip.
+
+Running the benches
+-------------------
+
+You run a bench at one corner with ``signoff sim signoff/agc.toml vga_ac
+--corner tt --schematic``, and the offset in mismatch with ``signoff sim
+signoff/agc.toml vga_offset --schematic --samples 30``. The benches run in
+signoff's HSPICE compatibility, which reads the kit in about 3 s. In that mode
+every operating point starts again from the ``.nodeset`` values in the deck (the
+mean of the ss and fs operating points at Vctrl = 1.65 V), and without them each
+one falls back to gmin stepping, about 4 s. ngspice's own mode would carry each
+point on from the last, but it takes about 50 s to read the kit for the VGA.
+
+On one thread, ``vga_stage`` takes about 33 s a corner, ``vga_ac`` about 36 s and
+``vga_offset`` about 8 s a sample. The whole ``signoff run signoff/agc.toml``,
+with the fault at five corners, took 285 s of wall time and 21.8 core-minutes of
+user time on 2026-12-23, of which the fault took 210 s.
 
 Open points
 -----------
@@ -243,5 +437,6 @@ Open points
 At Vctrl = 1.2 V the control generator's tail cascodes leave saturation by
 41 mV at fs and 48 mV at ss, and the stage's load-tail cascode by 3 mV at fs.
 One ``vcascn`` serves mirrors of unlike current density, and the low-density
-tails of the control generator get the least headroom. The output stage, the
-VGA's bandwidth and its offset in mismatch are not built or measured yet.
+tails of the control generator get the least headroom. The offset row misses, as
+described above, and the planted fault is not caught. The nodesets name nets
+inside the blocks, which an extracted netlist may not keep.

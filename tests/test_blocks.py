@@ -11,6 +11,8 @@ PORTS = {
     "agc_bias": "iref vcascp vcm ib_stage1 ib_stage2 ib_stage3 ib_ctrl vdd vss",
     "agc_vga_ctrl": "vctrl vcm vtp vtn ibias vcascn vcascp vdd vss",
     "agc_vga_stage": "inp inn outp outn vtp vtn ibias vcm vcascn vcascp vdd vss",
+    "agc_vga_out": "inp inn outp outn outcm vdd vss",
+    "agc_vga": "inp inn outp outn outcm vctrl iref vdd vss",
 }
 
 
@@ -24,17 +26,17 @@ def subcircuits(text):
 
 
 @pytest.mark.parametrize("name", sorted(PORTS))
-def test_block_holds_only_primitive_instances(name):
+def test_block_holds_only_primitive_and_block_instances(name):
     block = blocks.blocks()[name]
     found = subcircuits(block.netlist())
     ports, body = found[name]
     print(name, len(body), "instances of", ", ".join(block.primitives()))
     assert ports == PORTS[name]
-    library = cells.library()
+    known = set(cells.library()) | {inner.name for inner in block.inner()}
     for line in body:
         fields = line.split()
         assert fields[0][0] in "xX", f"{name}: {line!r} is no subcircuit instance"
-        assert fields[-1] in library, f"{name}: {fields[-1]} is no primitive"
+        assert fields[-1] in known, f"{name}: {fields[-1]} is neither a primitive nor a block inside"
         assert not re.search(r"\bm\s*=", line, re.I)
 
 
@@ -44,11 +46,14 @@ def test_block_file_defines_each_primitive_once(name):
     text = block.netlist()
     for primitive in block.primitives():
         assert len(re.findall(rf"^\.subckt {primitive} ", text, re.M)) == 1
-    assert set(subcircuits(text)) == {name, *block.primitives()}
+    for inner in block.inner():
+        assert len(re.findall(rf"^\.subckt {inner.name} ", text, re.M)) == 1
+    assert set(subcircuits(text)) == {name, *(inner.name for inner in block.inner()), *block.primitives()}
 
 
-def test_instance_ports_match_the_primitive():
+def test_instance_ports_match_the_primitive_or_block():
     library = cells.library()
+    library.update(blocks.blocks())
     for block in blocks.blocks().values():
         ports, body = subcircuits(block.netlist())[block.name]
         for line in body:
@@ -70,3 +75,12 @@ def test_block_build_writes_its_netlist(tmp_path):
     path = blocks.blocks()["agc_vga_stage"].build(tmp_path)
     assert path == tmp_path / "netlists" / "agc_vga_stage.spice"
     assert path.read_text().startswith("* agc_vga_stage:")
+
+
+def test_vga_holds_each_inner_block_once_with_three_stages():
+    vga = blocks.blocks()["agc_vga"]
+    ports, body = subcircuits(vga.netlist())["agc_vga"]
+    used = [line.split()[-1] for line in body]
+    print("agc_vga instances:", " ".join(used))
+    assert used.count("agc_vga_stage") == 3
+    assert [inner.name for inner in vga.inner()] == ["agc_bias", "agc_vga_ctrl", "agc_vga_out", "agc_vga_stage"]

@@ -15,6 +15,8 @@ from groundwork_agc.measure.spice import run
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SIZES = {"resistor_array_s": (4, 0.69, 5), "resistor_array_m": (8, 1.41, 10), "resistor_array_l": (12, 1.41, 20)}
+VGA_ARRAYS = ["resistor_array_w", "resistor_array_n", "resistor_array_o", "resistor_array_d"]
+SUFFIXES = ("s", "m", "l", "pm", "w", "n", "o", "d")
 GDS = {"tap": (65, 44), "poly": (66, 20), "met1_label": (68, 5), "met2_label": (69, 5)}
 
 
@@ -218,12 +220,12 @@ def test_ten_square_section_matches_the_sheet_resistance(tmp_path):
 
 def test_res_dc_prints_every_figure_on_the_template_netlists(tmp_path):
     need("ngspice")
-    netlists = template_netlists(tmp_path, sorted(SIZES) + ["resistor_array_pm", "resistor_array_w", "resistor_array_n"])
+    netlists = template_netlists(tmp_path, sorted(SIZES) + ["resistor_array_pm"] + VGA_ARRAYS)
     print("running res_dc at tt on the template netlists", flush=True)
     values = run(ROOT / "benches" / "res_dc.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["ratio_error_pct", "r_a_ohm_s", "r_b_ohm_l"])
     print(values)
-    assert len(values["ratio_error_pct"]) == 6
+    assert len(values["ratio_error_pct"]) == len(SUFFIXES)
     assert values["r_a_ohm_pm"][0] < values["r_a_ohm_m"][0] / 10
     assert all(value < 1e-6 for value in values["ratio_error_pct"])
     assert values["r_a_ohm_s"][0] < values["r_a_ohm_m"][0] < values["r_a_ohm_l"][0]
@@ -242,8 +244,8 @@ def test_ratio_error_is_the_same_in_both_orders(tmp_path, sections):
     # 10 ohm in a mean of 1005 ohm: 0.995 % either way
     need("ngspice")
     path = tmp_path / "fake.spice"
-    path.write_text("".join(fake_array(f"resistor_array_{size}", *sections) for size in ("s", "m", "l", "pm", "w", "n")))
+    path.write_text("".join(fake_array(f"resistor_array_{size}", *sections) for size in SUFFIXES))
     values = run(ROOT / "benches" / "res_dc.sp", [path], tmp_path / "run", corner="tt", expect=["ratio_error_pct"])
     print("ratio_error_pct:", values["ratio_error_pct"])
-    assert values["ratio_error_pct"] == pytest.approx([100 * 10 / 1005] * 6, rel=1e-4)
+    assert values["ratio_error_pct"] == pytest.approx([100 * 10 / 1005] * len(SUFFIXES), rel=1e-4)
     assert values["r_a_ohm_m"][0] == pytest.approx(sections[0], rel=1e-6)

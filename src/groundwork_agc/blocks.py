@@ -10,34 +10,46 @@ from .netlist import render
 
 
 class Block:
-    """A schematic cell: its template instantiates primitives, named by role in CELLS.
+    """A schematic cell: its template instantiates primitives, named by role in CELLS, and other
+    blocks, named by role in BLOCKS.
 
-    The netlist holds the block's subcircuit followed by every primitive it uses, so that it
-    simulates and compares on its own. A block has no layout until it is drawn.
+    The netlist holds the block's subcircuit followed by every block and primitive it uses, so that
+    it simulates and compares on its own. A block has no layout until it is drawn.
     """
 
-    def __init__(self, name, template, cells, blocks=(), kit=tech.KIT):
+    def __init__(self, name, template, cells, blocks=None, kit=tech.KIT):
         check_name(name)
         tech.kit_path(kit)
         library = library_cells.library()
         unknown = sorted(cell for cell in cells.values() if cell not in library)
         if unknown:
             raise tech.ParameterError(f"{name}: no primitive named {', '.join(unknown)}")
-        self.name, self.template, self.cells, self.blocks = name, template, dict(cells), list(blocks)
+        self.name, self.template, self.cells = name, template, dict(cells)
+        self.blocks = dict(blocks or {})
         self.library = library
+
+    def inner(self):
+        """The blocks inside, at every depth, each once, in a fixed order."""
+        found = {}
+        for block in self.blocks.values():
+            found[block.name] = block
+            for deeper in block.inner():
+                found[deeper.name] = deeper
+        return [found[name] for name in sorted(found)]
 
     def primitives(self):
         """Names of the primitives used, here and in the blocks inside, in a fixed order."""
         found = set(self.cells.values())
-        for block in self.blocks:
+        for block in self.blocks.values():
             found.update(block.primitives())
         return sorted(found)
 
     def subcircuit(self):
-        return render(self.template, name=self.name, cells=self.cells)
+        roles = {role: block.name for role, block in self.blocks.items()}
+        return render(self.template, name=self.name, cells=self.cells, blocks=roles)
 
     def netlist(self):
-        parts = [self.subcircuit()] + [block.subcircuit() for block in self.blocks]
+        parts = [self.subcircuit()] + [block.subcircuit() for block in self.inner()]
         parts += [self.library[cell].netlist() for cell in self.primitives()]
         return "\n".join(parts)
 
@@ -53,17 +65,19 @@ class Block:
 
 def blocks():
     """Every block that make builds, by name."""
-    found = [
-        Block("agc_bias", "agc_bias", {
+    bias = Block("agc_bias", "agc_bias", {
             "rn": "resistor_array_n", "master": "current_mirror_n4_m", "rp": "resistor_array_m",
-            "stage": "current_mirror_p1_m", "ctrl": "current_mirror_p2_m", "divider": "resistor_array_n"}),
-        Block("agc_vga_ctrl", "agc_vga_ctrl", {
+            "stage": "current_mirror_p1_m", "ctrl": "current_mirror_p2_m", "divider": "resistor_array_n"})
+    control = Block("agc_vga_ctrl", "agc_vga_ctrl", {
             "pair": "diff_pair_split", "rc": "resistor_array_s", "tail": "current_mirror_n4_m",
-            "offset": "current_mirror_n2_c", "out": "current_mirror_p4_m"}),
-        Block("agc_vga_stage", "agc_vga_stage", {
+            "offset": "current_mirror_n2_c", "out": "current_mirror_p4_m"})
+    stage = Block("agc_vga_stage", "agc_vga_stage", {
             "input": "diff_pair_split", "rs": "resistor_array_w", "load": "diff_pair_s",
             "tail": "current_mirror_n4_m", "load_tail": "current_mirror_n4_w", "tail_copy": "current_mirror_n2_c",
             "fixed": "current_mirror_p4_m", "trim": "current_mirror_p1_s", "sense": "resistor_array_n",
-            "amp": "diff_pair_l", "amp_tail": "current_mirror_n4_m"}),
-    ]
-    return {block.name: block for block in found}
+            "amp": "diff_pair_l", "amp_tail": "current_mirror_n4_m"})
+    output = Block("agc_vga_out", "agc_vga_out", {
+        "pair": "diff_pair_split", "rs": "resistor_array_d", "tail": "resistor_array_o", "load": "resistor_array_o",
+        "sense": "resistor_array_n"})
+    vga = Block("agc_vga", "agc_vga", {}, {"bias": bias, "control": control, "stage": stage, "output": output})
+    return {block.name: block for block in (bias, control, stage, output, vga)}

@@ -26,6 +26,9 @@ def library():
         ResistorArray("resistor_array_pm", segments=8, w=1.41, l=10, join="parallel"),
         ResistorArray("resistor_array_w", segments=4, w=2.85, l=5),
         ResistorArray("resistor_array_n", segments=4, w=0.35, l=40),
+        # output stage load and degeneration
+        ResistorArray("resistor_array_o", segments=4, w=5.73, l=16),
+        ResistorArray("resistor_array_d", segments=16, w=1.41, l=5, join="parallel"),
         MimArray("mim_array_s", rows=2, columns=2, unit=5),
         MimArray("mim_array_m", rows=4, columns=4, unit=5),
         MimArray("mim_array_l", rows=6, columns=6, unit=8),

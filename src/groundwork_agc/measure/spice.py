@@ -55,9 +55,8 @@ def wrap(deck_text, includes, corner, vdd=3.3):
 def batch(deck, folder, timeout=900, hsa=True):
     """Run the deck already written at FOLDER/DECK in batch on one thread. Returns its standard output.
 
-    HSPICE compatibility reads the kit several times faster, but with it ngspice's DC sweeps of the
-    VGA restart from gmin stepping at every point, so a deck that sweeps a block runs without it,
-    as signoff runs every deck.
+    HSPICE compatibility, which signoff also uses, reads the kit several times faster. In it every
+    operating point starts again from the deck's nodesets, so the VGA's decks give nodesets.
     """
     folder = Path(folder)
     init = "set num_threads=1\n" + ("set ngbehavior=hsa\nset ng_nomodcheck\n" if hsa else "")

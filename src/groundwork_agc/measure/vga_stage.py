@@ -15,12 +15,12 @@ WINDOW = (1.2, 2.1)          # the control voltage range
 MAX_STEP = 0.01              # V, the sweep step the window must keep
 MIN_CENTRAL_POINTS = 20
 CENTRAL_SHARE = 2 / 3        # the VGA judges 20 dB of its 31 dB
-COLUMNS = ("vctrl", "gain_lf", "itp", "itn", "idd_stage", "idd_ctrl", "cm")
+COLUMNS = ("vctrl", "gain", "itp", "itn", "idd_stage", "idd_ctrl", "cm")
 SWEEP_FILE = "vga_stage_sweep.txt"
 
 
 class SweepError(ValueError):
-    """A sweep or carrier record that cannot be used."""
+    """A sweep record that cannot be used."""
 
 
 @dataclass
@@ -47,59 +47,20 @@ def read_sweep(path):
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 
-def read_carrier(text):
-    """{vctrl: gain} of the lines 'carrier VCTRL GAIN' that the bench echoes."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0] != "carrier":
-            continue
-        try:
-            vctrl, gain = float(fields[1]), float(fields[2])
-        except (IndexError, ValueError):
-            raise SweepError(f"carrier line {number} is garbled: {line.strip()[:60]!r}") from None
-        if len(fields) != 3 or not math.isfinite(gain) or gain <= 0:
-            raise SweepError(f"carrier line {number} is garbled: {line.strip()[:60]!r}")
-        found[vctrl] = gain
-    if not found:
-        raise SweepError("no carrier lines in the run's output")
-    return found
-
-
-def combine(columns, carrier):
-    """The sweep with its low-frequency gain moved to the carrier by the measured roll-off.
-
-    The roll-off in dB at each AC point is interpolated linearly in Vctrl between the AC points
-    inside the window; a rail takes its own. Every AC point must lie on the sweep.
-    """
+def combine(columns):
+    """The sweep with its carrier gain in dB and x from the two tail lines."""
     vctrl = columns["vctrl"]
     if np.any(np.diff(vctrl) <= 0):
         raise SweepError("the sweep's control voltage does not rise")
-    gain_lf = columns["gain_lf"]
-    if np.any(gain_lf == 0):
-        raise SweepError("the sweep holds a gain of zero")
-    lf_db = 20 * np.log10(np.abs(gain_lf))
-
-    points = sorted(carrier)
-    rolloff = {}
-    for point in points:
-        index = int(np.argmin(np.abs(vctrl - point)))
-        if abs(vctrl[index] - point) > 1e-6:
-            raise SweepError(f"the AC point at {point} V is not on the sweep")
-        rolloff[point] = 20 * math.log10(carrier[point]) - lf_db[index]
-    inside = [point for point in points if WINDOW[0] - 1e-9 <= point <= WINDOW[1] + 1e-9]
-    if len(inside) < 2 or min(inside) > WINDOW[0] + 1e-9 or max(inside) < WINDOW[1] - 1e-9:
-        raise SweepError("the AC points do not span the control range")
-    correction = np.interp(vctrl, inside, [rolloff[point] for point in inside])
-    for point in points:
-        if point not in inside:
-            correction[int(np.argmin(np.abs(vctrl - point)))] = rolloff[point]
-
+    bad = np.flatnonzero(columns["gain"] <= 0)
+    if len(bad):
+        raise SweepError(f"the sweep holds a gain of zero or less at {vctrl[bad[0]]:.3f} V")
     total = columns["itp"] + columns["itn"]
-    if np.any(total <= 0):
-        raise SweepError("a tail line carries no current")
+    bad = np.flatnonzero((columns["itp"] < 0) | (columns["itn"] < 0) | (total <= 0))
+    if len(bad):
+        raise SweepError(f"a tail line carries no current at {vctrl[bad[0]]:.3f} V")
     x = (columns["itp"] - columns["itn"]) / total
-    return Sweep(vctrl, lf_db + correction, x, columns["idd_stage"], columns["idd_ctrl"], columns["cm"])
+    return Sweep(vctrl, 20 * np.log10(columns["gain"]), x, columns["idd_stage"], columns["idd_ctrl"], columns["cm"])
 
 
 def window(sweep):
@@ -132,9 +93,10 @@ def line_error(volts, gain_db):
 
 
 def rail(sweep, volts):
+    """Index of the sweep's record at VOLTS."""
     index = int(np.argmin(np.abs(sweep.vctrl - volts)))
     if abs(sweep.vctrl[index] - volts) > 1e-6:
-        raise SweepError(f"the sweep does not reach {volts} V")
+        raise SweepError(f"the sweep holds no record at {volts:g} V")
     return index
 
 
@@ -165,12 +127,8 @@ def figures(sweep, vdd):
 
 
 def measure(folder, vdd):
-    """Figures of one run folder: the sweep file and the output that holds the carrier lines."""
-    folder = Path(folder)
-    log = next((folder / name for name in ("run.log", "run.out") if (folder / name).is_file()), None)
-    if log is None:
-        raise SweepError(f"no run output in {folder}")
-    sweep = combine(read_sweep(folder / SWEEP_FILE), read_carrier(log.read_text(errors="replace")))
+    """The sweep and the figures of one run folder."""
+    sweep = combine(read_sweep(Path(folder) / SWEEP_FILE))
     return sweep, figures(sweep, vdd)
 
 
@@ -183,7 +141,7 @@ def run_bench(build, folder, corner="tt"):
     from .spice import run
     root = Path(__file__).resolve().parents[3]
     netlists = [Path(build) / "netlists" / f"{name}.spice" for name in BLOCKS]
-    run(root / "benches" / "vga_stage.sp", netlists, folder, corner=corner, hsa=False)
+    run(root / "benches" / "vga_stage.sp", netlists, folder, corner=corner)
 
 
 def write_table(sweep, vdd, path, corner):

@@ -1,0 +1,272 @@
+"""Gain law of the whole VGA"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SCRIPT = "groundwork_agc.measure.vga_ac"
+CONTROL_RANGE = (1.2, 2.1)   # V
+MAX_STEP = 0.01              # V
+TOLERANCE = 1e-6             # V, on the ends and the step
+CENTRAL_DB = 20.0
+MIN_CENTRAL_POINTS = 20
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+LOGS = ("run.log", "run.out")
+
+
+class SweepError(ValueError):
+    """A gain sweep that cannot be used."""
+
+
+def find_log(folder):
+    folder = Path(folder)
+    log = next((folder / name for name in LOGS if (folder / name).is_file()), None)
+    if log is None:
+        raise SweepError(f"no run log in {folder}")
+    return log
+
+
+def read_gains(text):
+    """Control voltages and linear gains of the lines 'gain VCTRL MAGNITUDE', in log order."""
+    vctrl, magnitude = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "gain":
+            continue
+        shown = line.strip()[:60]
+        if len(fields) != 3:
+            raise SweepError(f"gain line {number} is garbled, {len(fields)} fields instead of 3: {shown!r}")
+        try:
+            volts, gain = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise SweepError(f"gain line {number} is garbled, not a number: {shown!r}") from None
+        if not math.isfinite(volts):
+            raise SweepError(f"gain line {number} is garbled, the control voltage is not finite: {shown!r}")
+        if not math.isfinite(gain) or gain <= 0:
+            raise SweepError(f"gain line {number} is garbled, the magnitude must be positive and finite: {shown!r}")
+        vctrl.append(volts)
+        magnitude.append(gain)
+    if not vctrl:
+        raise SweepError("the run log holds no gain lines")
+    return np.array(vctrl), np.array(magnitude)
+
+
+def check_sweep(vctrl):
+    """Raise SweepError unless VCTRL rises over the whole control range in steps of MAX_STEP or finer."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    if len(vctrl) < 2:
+        raise SweepError(f"the sweep holds {len(vctrl)} point(s)")
+    steps = np.diff(vctrl)
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0))
+        raise SweepError(f"the control voltage does not rise after {vctrl[bad]:.6g} V")
+    if vctrl[0] > CONTROL_RANGE[0] + TOLERANCE or vctrl[-1] < CONTROL_RANGE[1] - TOLERANCE:
+        raise SweepError(f"the sweep covers {vctrl[0]:.6g} to {vctrl[-1]:.6g} V, "
+                         f"not {CONTROL_RANGE[0]:g} to {CONTROL_RANGE[1]:g} V")
+    widest = int(np.argmax(steps))
+    if steps[widest] > MAX_STEP + TOLERANCE:
+        raise SweepError(f"the sweep steps {steps[widest] * 1e3:.2f} mV after {vctrl[widest]:.6g} V, "
+                         f"more than {MAX_STEP * 1e3:g} mV")
+
+
+def figures(vctrl, gain_db):
+    """The bench's figures as {name: value} from a sweep of gain in dB against Vctrl."""
+    vctrl, gain_db = np.asarray(vctrl, dtype=float), np.asarray(gain_db, dtype=float)
+    check_sweep(vctrl)
+    low, high = float(np.min(gain_db)), float(np.max(gain_db))
+    if high - low < CENTRAL_DB:
+        raise SweepError(f"the gain spans {high - low:.2f} dB, less than the central {CENTRAL_DB:g} dB")
+
+    # select the central window by gain
+    middle = (low + high) / 2
+    central = np.abs(gain_db - middle) <= CENTRAL_DB / 2
+    count = int(np.count_nonzero(central))
+    if count < MIN_CENTRAL_POINTS:
+        raise SweepError(f"only {count} sweep points lie in the central {CENTRAL_DB:g} dB, "
+                         f"at least {MIN_CENTRAL_POINTS} are needed")
+    volts, window_db = vctrl[central], gain_db[central]
+
+    # fit the line in dB
+    slope, offset = np.polyfit(volts, window_db, 1)
+    error = float(np.max(np.abs(window_db - (slope * volts + offset))))
+
+    # fit ln G for the law G = alpha exp(Vctrl / VT)
+    nepers, intercept = np.polyfit(volts, window_db * math.log(10) / 20, 1)
+    if nepers == 0:
+        raise SweepError("the central points have no slope, so VT is undefined")
+
+    peak = int(np.argmax(gain_db))
+    return {
+        "range_db": high - low,
+        "gain_low_db": low,
+        "gain_high_db": high,
+        "vctrl_high_v": float(vctrl[peak]),
+        "lin_error_db": error,
+        "central_points": count,
+        "slope_db_per_v": float(slope),
+        "vt_v": float(1 / nepers),
+        "alpha": float(math.exp(intercept)),
+    }
+
+
+def read_run(folder):
+    """Control voltages and gains in dB of one run folder, the sweep checked."""
+    vctrl, magnitude = read_gains(find_log(folder).read_text(errors="replace"))
+    check_sweep(vctrl)
+    return vctrl, 20 * np.log10(magnitude)
+
+
+def measure(folder):
+    vctrl, gain_db = read_run(folder)
+    return (vctrl, gain_db), figures(vctrl, gain_db)
+
+
+def write_csv(path, vctrl, gain_db, corner):
+    rows = [f"# Generated by {SCRIPT} from the vga_ac bench at {corner}", "vctrl_v,gain_db"]
+    rows += [f"{volts:.6g},{gain:.3f}" for volts, gain in zip(vctrl, gain_db)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+# corner plot
+def read_corners(runs):
+    """Shared control voltages and {corner: gain in dB} of the corner folders under RUNS."""
+    runs = Path(runs)
+    missing = [corner for corner in CORNERS if not (runs / corner).is_dir()]
+    if missing:
+        raise SweepError(f"no corner folder {', '.join(missing)} under {runs}")
+    vctrl, gains = None, {}
+    for corner in CORNERS:
+        try:
+            volts, gain_db = read_run(runs / corner)
+        except SweepError as error:
+            raise SweepError(f"{corner}: {error}") from None
+        if vctrl is None:
+            vctrl = volts
+        elif len(volts) != len(vctrl) or np.max(np.abs(volts - vctrl)) > TOLERANCE:
+            raise SweepError(f"{corner} is swept at other control voltages than {CORNERS[0]}")
+        gains[corner] = gain_db
+    return vctrl, gains
+
+
+def write_table(path, runs, vctrl, gains):
+    rows = [f"# Generated by {SCRIPT} from the vga_ac runs in {runs}, gain in dB",
+            ",".join(["vctrl_v"] + [f"{corner}_db" for corner in gains])]
+    for index, volts in enumerate(vctrl):
+        rows.append(",".join([f"{volts:.6g}"] + [f"{gain[index]:.3f}" for gain in gains.values()]))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def write_svg(path, runs, vctrl, gains):
+    """Gain in dB against Vctrl, one polyline per corner, as plain SVG."""
+    width, height, left, right, top, bottom = 640, 420, 70, 110, 20, 50
+    x_range = (math.floor(vctrl[0] * 10 + 1e-6) / 10, math.ceil(vctrl[-1] * 10 - 1e-6) / 10)
+    every = np.concatenate(list(gains.values()))
+    tick_db = 5 if np.max(every) - np.min(every) <= 50 else 10
+    y_range = (math.floor(np.min(every) / tick_db) * tick_db, math.ceil(np.max(every) / tick_db) * tick_db)
+    if y_range[1] == y_range[0]:
+        y_range = (y_range[0], y_range[0] + tick_db)
+
+    def x(volts):
+        return left + (volts - x_range[0]) / (x_range[1] - x_range[0]) * (width - left - right)
+
+    def y(gain):
+        return top + (y_range[1] - gain) / (y_range[1] - y_range[0]) * (height - top - bottom)
+
+    # Replace double hyphens in the folder name, because an XML comment may not hold one.
+    source = str(runs).replace("--", "-")
+    styles = {"tt": ("#000000", ""), "ss": ("#1f77b4", ""), "ff": ("#d62728", ""),
+              "sf": ("#2ca02c", "6,4"), "fs": ("#ff7f0e", "6,4")}
+    out = [f"<!-- Generated by {SCRIPT} from the vga_ac runs in {source} -->",
+           f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+           f'font-family="sans-serif" font-size="12">',
+           f'<rect width="{width}" height="{height}" fill="white"/>']
+
+    # draw grid, ticks and labels
+    for step in range(round((y_range[1] - y_range[0]) / tick_db) + 1):
+        gain = y_range[0] + step * tick_db
+        level = y(gain)
+        out.append(f'<line x1="{left}" y1="{level:.1f}" x2="{width - right}" y2="{level:.1f}" stroke="#dddddd"/>')
+        out.append(f'<text x="{left - 6}" y="{level + 4:.1f}" text-anchor="end">{gain:g}</text>')
+    for step in range(round((x_range[1] - x_range[0]) * 10) + 1):
+        volts = x_range[0] + step / 10
+        place = x(volts)
+        out.append(f'<line x1="{place:.1f}" y1="{top}" x2="{place:.1f}" y2="{height - bottom}" stroke="#dddddd"/>')
+        out.append(f'<text x="{place:.1f}" y="{height - bottom + 16}" text-anchor="middle">{volts:.1f}</text>')
+    out.append(f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{height - top - bottom}" '
+               f'fill="none" stroke="black"/>')
+    out.append(f'<text x="{(left + width - right) / 2}" y="{height - 12}" text-anchor="middle">Vctrl (V)</text>')
+    out.append(f'<text x="16" y="{(top + height - bottom) / 2}" text-anchor="middle" '
+               f'transform="rotate(-90 16 {(top + height - bottom) / 2})">gain at 20 MHz (dB)</text>')
+
+    # draw curves and legend
+    for row, (corner, gain_db) in enumerate(gains.items()):
+        colour, dash = styles.get(corner, ("#7f7f7f", ""))
+        dashing = f' stroke-dasharray="{dash}"' if dash else ""
+        points = " ".join(f"{x(volts):.1f},{y(gain):.1f}" for volts, gain in zip(vctrl, gain_db))
+        out.append(f'<polyline points="{points}" fill="none" stroke="{colour}" stroke-width="1.5"{dashing}/>')
+        key = top + 14 + 20 * row
+        out.append(f'<line x1="{width - right + 10}" y1="{key - 4}" x2="{width - right + 36}" y2="{key - 4}" '
+                   f'stroke="{colour}" stroke-width="1.5"{dashing}/>')
+        out.append(f'<text x="{width - right + 42}" y="{key}">{corner}</text>')
+    out.append("</svg>")
+    Path(path).write_text("\n".join(out) + "\n")
+
+
+def write_plot(runs, plot=None, table=None):
+    """Read the five corner runs under RUNS and write the SVG plot and the CSV table asked for."""
+    vctrl, gains = read_corners(runs)
+    for corner, gain_db in gains.items():
+        print(f"{corner}: {len(vctrl)} points, {np.min(gain_db):.2f} to {np.max(gain_db):.2f} dB", flush=True)
+    if table:
+        write_table(table, runs, vctrl, gains)
+        print(f"wrote {table}", flush=True)
+    if plot:
+        write_svg(plot, runs, vctrl, gains)
+        print(f"wrote {plot}", flush=True)
+    return vctrl, gains
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--csv", help="also write the sweep to this CSV file")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "an unnamed corner"),
+                        help="corner named in the CSV file")
+    parser.add_argument("--runs", help="folder that holds one vga_ac run per corner (tt, ss, ff, sf, fs)")
+    parser.add_argument("--plot", help="write the corner plot to this SVG file, with --runs")
+    parser.add_argument("--table", help="write the corner table to this CSV file, with --runs")
+    args = parser.parse_args(argv)
+
+    # plot the corners
+    if args.runs or args.plot or args.table:
+        if not args.runs or not (args.plot or args.table):
+            parser.error("--runs goes with --plot, --table or both")
+        try:
+            write_plot(args.runs, args.plot, args.table)
+        except SweepError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    # measure one run
+    if not args.folder:
+        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        (vctrl, gain_db), found = measure(args.folder)
+        if args.csv:
+            write_csv(args.csv, vctrl, gain_db, args.corner)
+    except SweepError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
