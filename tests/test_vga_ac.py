@@ -87,7 +87,7 @@ def test_range_under_twenty_decibels_fails():
 def test_sweep_short_of_the_control_range_fails(start, stop):
     vctrl = sweep(start, stop)
     print(f"sweep {start} to {stop} V")
-    with pytest.raises(SweepError, match="not 1.2 to 2.1 V"):
+    with pytest.raises(SweepError, match="not the control range of 1.2 to 2.1 V"):
         vga_ac.figures(vctrl, exponential(vctrl))
 
 

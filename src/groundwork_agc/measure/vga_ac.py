@@ -8,10 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import control
+
 SCRIPT = "groundwork_agc.measure.vga_ac"
-CONTROL_RANGE = (1.2, 2.1)   # V
-MAX_STEP = 0.01              # V
-TOLERANCE = 1e-6             # V, on the ends and the step
 CENTRAL_DB = 20.0
 MIN_CENTRAL_POINTS = 20
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -56,21 +55,8 @@ def read_gains(text):
 
 
 def check_sweep(vctrl):
-    """Raise SweepError unless VCTRL rises over the whole control range in steps of MAX_STEP or finer."""
-    vctrl = np.asarray(vctrl, dtype=float)
-    if len(vctrl) < 2:
-        raise SweepError(f"the sweep holds {len(vctrl)} point(s)")
-    steps = np.diff(vctrl)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0))
-        raise SweepError(f"the control voltage does not rise after {vctrl[bad]:.6g} V")
-    if vctrl[0] > CONTROL_RANGE[0] + TOLERANCE or vctrl[-1] < CONTROL_RANGE[1] - TOLERANCE:
-        raise SweepError(f"the sweep covers {vctrl[0]:.6g} to {vctrl[-1]:.6g} V, "
-                         f"not {CONTROL_RANGE[0]:g} to {CONTROL_RANGE[1]:g} V")
-    widest = int(np.argmax(steps))
-    if steps[widest] > MAX_STEP + TOLERANCE:
-        raise SweepError(f"the sweep steps {steps[widest] * 1e3:.2f} mV after {vctrl[widest]:.6g} V, "
-                         f"more than {MAX_STEP * 1e3:g} mV")
+    """Raise SweepError unless VCTRL rises over the whole control range in steps of 10 mV or finer."""
+    control.check_sweep(vctrl, SweepError)
 
 
 def figures(vctrl, gain_db):
@@ -146,7 +132,7 @@ def read_corners(runs):
             raise SweepError(f"{corner}: {error}") from None
         if vctrl is None:
             vctrl = volts
-        elif len(volts) != len(vctrl) or np.max(np.abs(volts - vctrl)) > TOLERANCE:
+        elif len(volts) != len(vctrl) or np.max(np.abs(volts - vctrl)) > control.END_TOLERANCE:
             raise SweepError(f"{corner} is swept at other control voltages than {CORNERS[0]}")
         gains[corner] = gain_db
     return vctrl, gains

@@ -9,10 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .control import CONTROL_RANGE as WINDOW, check_sweep
 from .table import read_rows
 
-WINDOW = (1.2, 2.1)          # the control voltage range
-MAX_STEP = 0.01              # V, the sweep step the window must keep
 MIN_CENTRAL_POINTS = 20
 CENTRAL_SHARE = 2 / 3        # the VGA judges 20 dB of its 31 dB
 COLUMNS = ("vctrl", "gain", "itp", "itn", "idd_stage", "idd_ctrl", "cm")
@@ -64,15 +63,11 @@ def combine(columns):
 
 
 def window(sweep):
-    """Indices of the sweep inside the control range; the step there must be MAX_STEP or finer."""
+    """Indices of the sweep inside the control range, which the sweep must cover in fine steps."""
     inside = np.where((sweep.vctrl >= WINDOW[0] - 1e-9) & (sweep.vctrl <= WINDOW[1] + 1e-9))[0]
     if len(inside) < 2:
         raise SweepError("the sweep has no points in the control range")
-    volts = sweep.vctrl[inside]
-    if volts[0] > WINDOW[0] + 1e-6 or volts[-1] < WINDOW[1] - 1e-6:
-        raise SweepError(f"the sweep covers {volts[0]:.3f} to {volts[-1]:.3f} V, not the control range")
-    if np.max(np.diff(volts)) > MAX_STEP + 1e-9:
-        raise SweepError(f"the sweep steps {np.max(np.diff(volts)) * 1e3:.1f} mV, more than {MAX_STEP * 1e3:.0f} mV")
+    check_sweep(sweep.vctrl[inside], SweepError)
     return inside
 
 
