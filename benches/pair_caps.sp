@@ -28,6 +28,13 @@ vda_split da_split 0 dc 0 ac 0
 vdb_split db_split 0 dc 0 ac 0
 xsplit da_split db_split ga_split gb_split 0 0 0 diff_pair_split
 
+* the detector's follower pair, split sources held like split
+vga_follow ga_follow 0 dc 1.2 ac 0
+vgb_follow gb_follow 0 dc 1.2 ac 0
+vda_follow da_follow 0 dc 0 ac 0
+vdb_follow db_follow 0 dc 0 ac 0
+xf da_follow db_follow ga_follow gb_follow 0 0 0 diff_pair_follow
+
 .control
 let w = 2 * pi * 1e6
 
@@ -36,6 +43,7 @@ alter @vga_s[acmag] = 1
 alter @vga_m[acmag] = 1
 alter @vga_l[acmag] = 1
 alter @vga_split[acmag] = 1
+alter @vga_follow[acmag] = 1
 ac lin 1 1e6 1e6
 
 * gate B
@@ -43,10 +51,12 @@ alter @vga_s[acmag] = 0
 alter @vga_m[acmag] = 0
 alter @vga_l[acmag] = 0
 alter @vga_split[acmag] = 0
+alter @vga_follow[acmag] = 0
 alter @vgb_s[acmag] = 1
 alter @vgb_m[acmag] = 1
 alter @vgb_l[acmag] = 1
 alter @vgb_split[acmag] = 1
+alter @vgb_follow[acmag] = 1
 ac lin 1 1e6 1e6
 
 * drain A, drains in saturation
@@ -54,18 +64,22 @@ alter @vgb_s[acmag] = 0
 alter @vgb_m[acmag] = 0
 alter @vgb_l[acmag] = 0
 alter @vgb_split[acmag] = 0
+alter @vgb_follow[acmag] = 0
 alter @vda_s[dc] = 1.65
 alter @vda_m[dc] = 1.65
 alter @vda_l[dc] = 1.65
 alter @vda_split[dc] = 1.65
+alter @vda_follow[dc] = 1.65
 alter @vdb_s[dc] = 1.65
 alter @vdb_m[dc] = 1.65
 alter @vdb_l[dc] = 1.65
 alter @vdb_split[dc] = 1.65
+alter @vdb_follow[dc] = 1.65
 alter @vda_s[acmag] = 1
 alter @vda_m[acmag] = 1
 alter @vda_l[acmag] = 1
 alter @vda_split[acmag] = 1
+alter @vda_follow[acmag] = 1
 ac lin 1 1e6 1e6
 
 * drain B
@@ -73,10 +87,12 @@ alter @vda_s[acmag] = 0
 alter @vda_m[acmag] = 0
 alter @vda_l[acmag] = 0
 alter @vda_split[acmag] = 0
+alter @vda_follow[acmag] = 0
 alter @vdb_s[acmag] = 1
 alter @vdb_m[acmag] = 1
 alter @vdb_l[acmag] = 1
 alter @vdb_split[acmag] = 1
+alter @vdb_follow[acmag] = 1
 ac lin 1 1e6 1e6
 
 * capacitance in fF from each run's branch current
@@ -84,18 +100,22 @@ let c_ga_s = abs(imag(ac1.vga_s#branch)) / w * 1e15
 let c_ga_m = abs(imag(ac1.vga_m#branch)) / w * 1e15
 let c_ga_l = abs(imag(ac1.vga_l#branch)) / w * 1e15
 let c_ga_split = abs(imag(ac1.vga_split#branch)) / w * 1e15
+let c_ga_follow = abs(imag(ac1.vga_follow#branch)) / w * 1e15
 let c_gb_s = abs(imag(ac2.vgb_s#branch)) / w * 1e15
 let c_gb_m = abs(imag(ac2.vgb_m#branch)) / w * 1e15
 let c_gb_l = abs(imag(ac2.vgb_l#branch)) / w * 1e15
 let c_gb_split = abs(imag(ac2.vgb_split#branch)) / w * 1e15
+let c_gb_follow = abs(imag(ac2.vgb_follow#branch)) / w * 1e15
 let c_da_s = abs(imag(ac3.vda_s#branch)) / w * 1e15
 let c_da_m = abs(imag(ac3.vda_m#branch)) / w * 1e15
 let c_da_l = abs(imag(ac3.vda_l#branch)) / w * 1e15
 let c_da_split = abs(imag(ac3.vda_split#branch)) / w * 1e15
+let c_da_follow = abs(imag(ac3.vda_follow#branch)) / w * 1e15
 let c_db_s = abs(imag(ac4.vdb_s#branch)) / w * 1e15
 let c_db_m = abs(imag(ac4.vdb_m#branch)) / w * 1e15
 let c_db_l = abs(imag(ac4.vdb_l#branch)) / w * 1e15
 let c_db_split = abs(imag(ac4.vdb_split#branch)) / w * 1e15
+let c_db_follow = abs(imag(ac4.vdb_follow#branch)) / w * 1e15
 
 * each size's figures
 let gate_s = 100 * abs(c_ga_s - c_gb_s) / ((c_ga_s + c_gb_s) / 2)
@@ -130,5 +150,13 @@ echo "c_da_ff_split = $&c_da_split"
 echo "c_db_ff_split = $&c_db_split"
 echo "gate_mismatch_pct = $&gate_split"
 echo "drain_mismatch_pct = $&drain_split"
+let gate_follow = 100 * abs(c_ga_follow - c_gb_follow) / ((c_ga_follow + c_gb_follow) / 2)
+let drain_follow = 100 * abs(c_da_follow - c_db_follow) / ((c_da_follow + c_db_follow) / 2)
+echo "c_ga_ff_follow = $&c_ga_follow"
+echo "c_gb_ff_follow = $&c_gb_follow"
+echo "c_da_ff_follow = $&c_da_follow"
+echo "c_db_ff_follow = $&c_db_follow"
+echo "gate_mismatch_pct = $&gate_follow"
+echo "drain_mismatch_pct = $&drain_follow"
 .endc
 .end

@@ -39,6 +39,11 @@ ia_d 0 a1_d dc 10u
 ib_d 0 b1_d dc 10u
 xd a1_d 0 b1_d 0 0 resistor_array_d
 
+* the detector's V_R, long segments in parallel
+ia_r 0 a1_r dc 10u
+ib_r 0 b1_r dc 10u
+xr a1_r 0 b1_r 0 0 resistor_array_r
+
 .control
 op
 
@@ -59,6 +64,8 @@ let r_a_o = v(a1_o) / 10e-6
 let r_b_o = v(b1_o) / 10e-6
 let r_a_d = v(a1_d) / 10e-6
 let r_b_d = v(b1_d) / 10e-6
+let r_a_r = v(a1_r) / 10e-6
+let r_b_r = v(b1_r) / 10e-6
 
 * each size's figures
 let ratio_s = 100 * abs(r_a_s - r_b_s) / ((r_a_s + r_b_s) / 2)
@@ -93,5 +100,9 @@ let ratio_d = 100 * abs(r_a_d - r_b_d) / ((r_a_d + r_b_d) / 2)
 echo "r_a_ohm_d = $&r_a_d"
 echo "r_b_ohm_d = $&r_b_d"
 echo "ratio_error_pct = $&ratio_d"
+let ratio_r = 100 * abs(r_a_r - r_b_r) / ((r_a_r + r_b_r) / 2)
+echo "r_a_ohm_r = $&r_a_r"
+echo "r_b_ohm_r = $&r_b_r"
+echo "ratio_error_pct = $&ratio_r"
 .endc
 .end

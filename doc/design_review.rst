@@ -9,11 +9,12 @@ against the requirements and reported thirteen findings. These are listed in
 without easing any limit. This page is where you look up how the design answers
 a finding and which bench or sign-off run shows the answer.
 
-The primitive library, the loop model and the whole VGA (bias, control
-generator, stages and output stage, as schematics) exist today, and the rest of
-the transistor loop does not. The VGA is judged by ``signoff run
-signoff/agc.toml`` with the ``vga_stage`` and ``vga_ac`` benches at five corners
-and the ``vga_offset`` bench in 30 mismatch samples. The rings, the differential pair, the cascoded current mirror,
+The primitive library, the loop model, the whole VGA (bias, control
+generator, stages and output stage) and the peak detector exist today as
+schematics, and the integrator and the closed loop do not. The VGA and the
+detector are judged by ``signoff run signoff/agc.toml`` with the
+``vga_stage``, ``vga_ac`` and ``pd_pole`` benches at five corners and the
+``vga_offset`` bench in 30 mismatch samples. The rings, the differential pair, the cascoded current mirror,
 the resistor array and the MiM array are built at three sizes each and judged
 by ``signoff run signoff/primitives.toml`` (DRC, LVS and extraction) with the
 ``pair_caps``, ``mirror_dc``, ``res_dc`` and ``mim_caps`` benches at tt, ss and
@@ -86,8 +87,17 @@ at tt unless a behavioural model is named.
      - high
      - The resistor is returned to the source of a zero-signal replica
        follower. The decay then forms a pole toward zero amplitude.
-     - Planned. The ``pd_pole`` bench (``fp_mhz`` and the attack time), the
-       ``step`` bench and the entry of the hold-capacitor fault.
+     - Run exists for the detector. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic)
+       the ``pd_pole`` bench shows each hold node returning to its zero-signal
+       replica, which moves by 1.23 to 1.48 mV up to 250 mV a side at five
+       corners (row ``replica_move``, 2 mV), with a pole of 7.4 to 8.9 MHz and
+       an attack of 39 to 43 ns. The pole is about ten times 1/(2 pi R_D C_H),
+       because the follower and its keep-alive sink discharge the hold node
+       faster than R_D; ``tests/test_pd_hand.py`` matches it to the hold
+       node's conductance under the carrier and keeps the R_D C_H comparison
+       as an expected failure (``miss:pd_pole_rc``, *Peak detector*, section
+       The pole). Planned: the ``step`` bench and the entry of the
+       hold-capacitor fault.
    * - 4
      - ABBA placement of single fingers gave the two drains unequal diffusion.
      - Side A held both outer strips. The drain strips of A and B came to
@@ -113,7 +123,10 @@ at tt unless a behavioural model is named.
      - Each output has a half-wave detector with a separate hold. The OTA
        compares the mean of the two holds with the reference replica, and the
        offset cancels in that mean.
-     - Planned. The ``envelope`` bench with its 12.5 mV level, in the
+     - Run exists for the detector. In ``tests/cases/pd_hand.sp`` at tt
+       (``tests/test_pd_hand.py``), 40 mV of offset on each output at 125 mV
+       a side moves ``hp`` by 29.5 mV and the mean of both hold nodes by
+       0.09 mV. Planned: the ``envelope`` bench with its 12.5 mV level, in the
        30-sample Monte Carlo run.
    * - 6
      - The shorted-degeneration fault might flip no row, and nine sweep
@@ -208,8 +221,15 @@ at tt unless a behavioural model is named.
      - high
      - The ``pd_pole`` bench prints the gain of the detector at the target
        amplitude, and gm_I/C_I is set from that figure.
-     - Planned. ``gain`` of the ``pd_pole`` bench, and ``settle_us`` of the
-       ``step`` bench at five corners.
+     - Run exists for the detector. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic)
+       ``slope`` of the ``pd_pole`` bench is 0.485 to 0.519 V/V at 125 mV a
+       side at five corners, and 0.505 at tt, which a run at 120 and 130 mV
+       repeats within 0.1 % (``tests/test_pd_hand.py``). V_det is then about
+       63 mV rather than the 42 mV of the plan. The reference is set from the
+       detector's output (``det_mv``, 37.6 mV at tt), and the row ``ref_error``
+       holds it within -3.6 to +2.2 mV of that output at five corners.
+       Planned: gm_I/C_I set from the slope and ``settle_us`` of the ``step``
+       bench at five corners.
 
 Findings 1 and 5 were raised by more than one reader and finding 3 by all
 three. Finding 13 did not come from the review itself but from the first
@@ -281,7 +301,10 @@ and finding 17 concern blocks that are built today.
      - Given in the review.
      - medium
      - A comparison offset sigma of 3 mV or less in total.
-     - Planned. ``offset_mv`` of the ``offset`` bench in 30 samples.
+     - Planned. ``offset_mv`` of the ``offset`` bench in 30 samples. The
+       followers and the reference replica of ``agc_peak`` are built with
+       40 um2 of gate a side (``diff_pair_follow``), and the reference replica holds
+       two sides in parallel.
    * - 19
      - CI runs past 90 core-minutes.
      - Given in the review.
@@ -290,7 +313,9 @@ and finding 17 concern blocks that are built today.
      - The time of each sign-off run on each landing.
        ``signoff run signoff/agc.toml`` took 21.8 core-minutes of user time,
        with its fault, on 2026-12-23 (the VGA guide, section Running the
-       benches).
+       benches), and 23.0 core-minutes (4.5 minutes of wall time) with the
+       ``pd_pole`` bench added, which takes about 55 s a corner on one
+       thread.
 
 The failing cases of findings 15 to 19 are not repeated here, because their
 blocks are not built yet.
@@ -321,7 +346,8 @@ Case 1. The loop settles near three times its target level
        can still pass. A comparison offset of 10 mV moves the level by about
        33 mV and drops out of the spread.
    * - Status
-     - Not built yet. The detector and the loop do not exist.
+     - The detector is built and its reference answers the case at five
+       corners. The loop does not exist yet.
    * - Rule in the design
      - Vref is set from the simulated output of the detector at an amplitude
        of 125 mV. The project adds a row of its own that holds ``level_mv``
@@ -329,8 +355,13 @@ Case 1. The loop settles near three times its target level
    * - Open row
      - ``agc:spec:output_level`` in the list of pending rows.
    * - Test or run
-     - Planned. ``gain`` of the ``pd_pole`` bench at the target amplitude,
-       and ``level_mv`` of the ``envelope`` bench at five corners and in the
+     - Run exists for the detector. In ``signoff run signoff/agc.toml`` of
+       2026-12-23 (on the schematic) the reference of ``agc_peak`` stands
+       -3.6 to +2.2 mV from the detector's mean output at 125 mV a side at
+       five corners (``ref_error_mv`` of the ``pd_pole`` bench, row
+       ``ref_error``), at a slope of 0.485 to 0.519 V/V, so the loop would
+       balance within 7.4 mV a side of its target before mismatch. Planned:
+       ``level_mv`` of the ``envelope`` bench at five corners and in the
        30-sample Monte Carlo run.
 
 The shortest simulation that shows the case is one half-wave detector at tt,

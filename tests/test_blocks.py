@@ -12,6 +12,7 @@ PORTS = {
     "agc_vga_ctrl": "vctrl vcm vtp vtn ibias vcascn vcascp vdd vss",
     "agc_vga_stage": "inp inn outp outn vtp vtn ibias vcm vcascn vcascp vdd vss",
     "agc_vga_out": "inp inn outp outn outcm vdd vss",
+    "agc_peak": "inp inn outcm hp hn ref zp zn ib vdd vss",
     "agc_vga": "inp inn outp outn outcm vctrl iref vdd vss",
 }
 
@@ -84,3 +85,15 @@ def test_vga_holds_each_inner_block_once_with_three_stages():
     print("agc_vga instances:", " ".join(used))
     assert used.count("agc_vga_stage") == 3
     assert [inner.name for inner in vga.inner()] == ["agc_bias", "agc_vga_ctrl", "agc_vga_out", "agc_vga_stage"]
+
+
+def test_peak_detector_replicas_keep_the_followers_density():
+    # eight follower pairs on the common mode against one on the outputs, each side of the replica
+    # sunk by a 1:4 mirror of twice the diode width (8 I_f) against the follower's 1:1 (I_f)
+    peak = blocks.blocks()["agc_peak"]
+    ports, body = subcircuits(peak.netlist())["agc_peak"]
+    followers = [line.split() for line in body if line.split()[-1] == peak.cells["follower"]]
+    zero = [fields for fields in followers if fields[3:7] == ["outcm", "outcm", "zp", "zn"]]
+    assert len(zero) == 8
+    assert [fields[3:7] for fields in followers].count(["inp", "inn", "hp", "hn"]) == 1
+    assert peak.cells["sink"] == "current_mirror_n1_m" and peak.cells["zero_sink"] == "current_mirror_n4_w"

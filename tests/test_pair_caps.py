@@ -49,7 +49,7 @@ def test_hand_formula_at_one_finger():
 def test_medium_pair_gate_matches_hand_calculation(tmp_path):
     need("ngspice")
     library = cells.library()
-    netlists = template_netlists(tmp_path, [f"diff_pair_{size}" for size in ("s", "m", "l", "split")])
+    netlists = template_netlists(tmp_path, [f"diff_pair_{size}" for size in ("s", "m", "l", "split", "follow")])
     print("running pair_caps at tt on the template netlists", flush=True)
     values = run(ROOT / "benches" / "pair_caps.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["c_ga_ff_m", "c_gb_ff_m", "gate_mismatch_pct", "drain_mismatch_pct"])
@@ -59,8 +59,8 @@ def test_medium_pair_gate_matches_hand_calculation(tmp_path):
     print(f"medium pair gate A: {simulated:.2f} fF simulated, {hand:.2f} fF by hand")
     assert simulated == pytest.approx(hand, rel=0.20)
     assert values["c_gb_ff_m"][0] == pytest.approx(simulated, rel=1e-6)
-    assert len(values["gate_mismatch_pct"]) == len(values["drain_mismatch_pct"]) == 4
-    for size in ("s", "m", "l", "split"):
+    assert len(values["gate_mismatch_pct"]) == len(values["drain_mismatch_pct"]) == 5
+    for size in ("s", "m", "l", "split", "follow"):
         assert values[f"c_da_ff_{size}"][0] > 0
         assert values[f"c_ga_ff_{size}"][0] > values[f"c_da_ff_{size}"][0]
 
@@ -80,11 +80,11 @@ def test_mismatch_is_the_same_in_both_orders(tmp_path, caps):
     need("ngspice")
     path = tmp_path / "fake.spice"
     path.write_text("".join(fake_pair(f"diff_pair_{size}", *caps) for size in "sml")
-                    + fake_pair("diff_pair_split", *caps, split=True))
+                    + fake_pair("diff_pair_split", *caps, split=True) + fake_pair("diff_pair_follow", *caps, split=True))
     values = run(ROOT / "benches" / "pair_caps.sp", [path], tmp_path / "run", corner="tt",
                  expect=["gate_mismatch_pct", "drain_mismatch_pct"])
     print("gate:", values["gate_mismatch_pct"], "drain:", values["drain_mismatch_pct"])
-    assert values["gate_mismatch_pct"] == pytest.approx([100 / 10.5] * 4, rel=1e-3)
-    assert values["drain_mismatch_pct"] == pytest.approx([100 / 10.5] * 4, rel=1e-3)
+    assert values["gate_mismatch_pct"] == pytest.approx([100 / 10.5] * 5, rel=1e-3)
+    assert values["drain_mismatch_pct"] == pytest.approx([100 / 10.5] * 5, rel=1e-3)
     assert values["c_ga_ff_m"][0] == pytest.approx(caps[0], rel=1e-3)
     assert values["c_db_ff_l"][0] == pytest.approx(caps[3], rel=1e-3)

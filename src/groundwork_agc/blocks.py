@@ -80,4 +80,8 @@ def blocks():
         "pair": "diff_pair_split", "rs": "resistor_array_d", "tail": "resistor_array_o", "load": "resistor_array_o",
         "sense": "resistor_array_n"})
     vga = Block("agc_vga", "agc_vga", {}, {"bias": bias, "control": control, "stage": stage, "output": output})
-    return {block.name: block for block in (bias, control, stage, output, vga)}
+    peak = Block("agc_peak", "agc_peak", {
+        "follower": "diff_pair_follow", "hold": "mim_array_l", "rd": "resistor_array_n", "rr": "resistor_array_r",
+        "rn": "resistor_array_m", "sink": "current_mirror_n1_m", "zero_sink": "current_mirror_n4_w",
+        "ref_sink": "current_mirror_n4_m", "rp": "resistor_array_l", "vr": "current_mirror_p2_m"})
+    return {block.name: block for block in (bias, control, stage, output, vga, peak)}

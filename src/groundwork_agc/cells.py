@@ -20,6 +20,8 @@ def library():
         DiffPair("diff_pair_m", fingers=8, w=5, l=0.5),
         DiffPair("diff_pair_l", fingers=16, w=5, l=1, rows=2),
         DiffPair("diff_pair_split", fingers=4, w=7.5, l=0.5, sources="split"),
+        # the detector's followers and replicas, 40 um2 a side
+        DiffPair("diff_pair_follow", fingers=4, w=10, l=1, sources="split"),
         ResistorArray("resistor_array_s", segments=4, w=0.69, l=5),
         ResistorArray("resistor_array_m", segments=8, w=1.41, l=10),
         ResistorArray("resistor_array_l", segments=12, w=1.41, l=20),
@@ -29,6 +31,8 @@ def library():
         # output stage load and degeneration
         ResistorArray("resistor_array_o", segments=4, w=5.73, l=16),
         ResistorArray("resistor_array_d", segments=16, w=1.41, l=5, join="parallel"),
+        # the detector's V_R, both sections in series
+        ResistorArray("resistor_array_r", segments=8, w=1.41, l=30, join="parallel"),
         MimArray("mim_array_s", rows=2, columns=2, unit=5),
         MimArray("mim_array_m", rows=4, columns=4, unit=5),
         MimArray("mim_array_l", rows=6, columns=6, unit=8),

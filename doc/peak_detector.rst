@@ -1,0 +1,302 @@
+=============
+Peak detector
+=============
+
+The peak detector (``agc_peak``) turns the amplitude of the VGA's two outputs
+into a voltage that the integrator compares with a reference. Each output drives
+an NMOS follower into its own MiM hold capacitor C_H, so a VGA offset raises one
+hold node and lowers the other while their mean stays put. Each hold node
+discharges through a res_high_po resistor R_D into a zero-signal replica, which
+sits at the level that the hold node takes without a carrier. The reference
+replica sits V_R above that zero-signal level, and V_R is chosen so that the
+mean of the two hold nodes meets it at the target of 125 mV a side.
+
+The block is a schematic until release 0.3. Every device is an instance of a
+primitive, and the block holds no source or other ideal element.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - ``inp``, ``inn``
+     - VGA outputs, at their common mode of about 2.7 V
+   * - ``outcm``
+     - the VGA outputs' common mode (``outcm`` of ``agc_vga``), which drives the
+       replicas' gates and draws no current
+   * - ``hp``, ``hn``
+     - hold nodes, one for each output, about 1.5 V without a carrier
+   * - ``ref``
+     - reference, V_R above the zero-signal level, for the integrator
+   * - ``zp``, ``zn``
+     - zero-signal replicas, brought out so that a bench can watch them
+   * - ``ib``
+     - 40 uA bias current into the block
+   * - ``vdd``, ``vss``
+     - supply
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Primitive
+     - Size and bias
+   * - followers
+     - one ``diff_pair_follow`` (side A on ``inp``, side B on ``inn``)
+     - 4 fingers of W=10 L=1 a side (40 um2), I_f = 5 uA each
+   * - hold capacitors
+     - ``mim_array_l``, section A on ``hp`` and B on ``hn``
+     - C_H = 2.39 pF a section at tt
+   * - discharge resistors
+     - ``resistor_array_n``, one section each
+     - R_D = 81.8 kOhm at tt
+   * - zero-signal replicas
+     - eight ``diff_pair_follow`` in parallel, gates on ``outcm``
+     - N = 8 times the follower at 8 I_f = 40 uA each
+   * - follower sinks
+     - ``current_mirror_n1_m``, one a side
+     - I_f
+   * - replica sinks
+     - ``current_mirror_n4_w``, one a side
+     - 8 I_f
+   * - reference replica
+     - one ``diff_pair_follow``, both sides on ``outcm``
+     - 80 um2 at 2 I_f, so at the followers' current density
+   * - reference sink
+     - ``current_mirror_n4_m``
+     - 2 I_f + I_R
+   * - V_R
+     - ``resistor_array_r``, both sections in series, fed by ``current_mirror_p2_m``
+     - I_R = 2 I_f = 10 uA through 3.63 kOhm at tt (extracted)
+   * - bias
+     - ``resistor_array_m`` (sections in series) and ``resistor_array_l``
+     - the NMOS and PMOS cascode biases
+
+The bias current enters ``ib`` and drops across ``resistor_array_m`` into the
+diodes of every NMOS mirror, which share it by their width. The diodes add up to
+eight units of W/L = 20 (the 1:4 replica sinks hold two each), so I_f is one
+eighth of ``ib``. The node ``ib`` itself is the
+NMOS cascode bias, as in the VGA's bias block. One more 1:1 mirror pulls the
+PMOS line through ``resistor_array_l``, which gives the PMOS cascode bias, and
+the 1:2 PMOS mirror feeds I_R. The detector draws 0.154 mA at tt, ``ib``
+included, against its budget of 0.3 mA.
+
+The zero-signal replicas carry the discharge current of R_D on top of their own
+8 I_f, so their level moves a little with the amplitude. With N = 8 that move
+stays under 1.5 mV up to 250 mV a side (see below).
+
+Setting V_R
+-----------
+
+A follower is far from an ideal peak detector at 20 MHz. Its 5 uA keep-alive
+sink discharges C_H by about 100 mV in one carrier period, so the hold node
+recharges on every peak and droops between them, and its mean rises by only
+37.6 mV above the zero-signal level at 125 mV a side at tt. A reference at
+125 mV above the zero-signal level would balance the loop near twice its
+target. V_R is therefore set from the simulated detector output.
+
+The reference replica is a follower pair on ``outcm`` at the followers' current
+density, so its source sits at the zero-signal level. The PMOS mirror drives
+I_R into ``ref`` and through ``resistor_array_r`` to that source, and the
+reference sink takes I_R away again, so V_R = I_R R_R follows the resistor
+corner. The offset is put on the replica's source rather than on its gate,
+because a gate above the VGA's 2.7 V common mode would leave under 0.5 V for
+the PMOS mirror that feeds it.
+
+``resistor_array_r`` was sized from ``det_mv`` at tt (37.6 mV), which leaves
+the reference 0.67 mV below the detector's output at tt. The row ``ref_error``
+of ``signoff/agc.toml`` holds that error between -12 and +15.5 mV at every
+corner. The loop settles where the mean hold voltage meets the reference, at
+125 mV a side plus this error over the slope. At the lowest slope of the five
+corners (0.485 V/V) the window keeps the settled level within 100 to 157.5 mV a
+side (200 to 315 mV differential) before any mismatch.
+
+The common mode of the carrier matters little. With the carrier at 2.64, 2.73
+and 2.82 V, the span of the VGA's output common mode over its five corners, the
+reference error at tt is -0.46, -0.67 and -0.87 mV (scratch runs of the
+``pd_pole`` schedule with the project's runner on 2026-12-23).
+
+Figures
+-------
+
+The ``pd_pole`` bench drives ``inp`` and ``inn`` in antiphase with a 20 MHz
+carrier at 2.73 V, the common mode of ``agc_vga``'s outputs at tt, and ``outcm``
+with the same DC level. The amplitude steps, at zero crossings of the carrier,
+through none, 62.5, 125, 131.25, 118.75 and 250 mV a side, 0.5 us each. The
+post script ``groundwork_agc.measure.pd_pole`` reads the waveform and prints
+the figures below. Each level is measured as the mean over its last four
+carrier periods, and a level that still moves by more than 0.05 mV between its
+last two periods and the two before fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``fp_mhz``, ``tau_ns``
+     - pole of the decay after the 10 % drop from 131.25 to 118.75 mV
+   * - ``attack_ns``
+     - 10 % to 90 % of the rise after the step from 62.5 to 125 mV
+   * - ``slope``
+     - change of the mean hold voltage per volt of amplitude, from 118.75 and
+       131.25 mV
+   * - ``det_mv``
+     - mean hold voltage above the zero-signal level at 125 mV
+   * - ``ref_error_mv``
+     - the reference less that mean hold voltage
+   * - ``replica_move_p_mv``, ``replica_move_n_mv``
+     - each replica's largest move from its level without a carrier, over
+       62.5 to 250 mV (``replica_move_mv`` prints both without their sign)
+   * - ``det_low_mv``, ``det_high_mv``
+     - mean hold voltage above the zero-signal level at 62.5 and 250 mV
+   * - ``idd_ma``
+     - supply current, ``ib`` included
+
+The mean of the two hold nodes repeats every half carrier period, so its
+envelope is its mean over half periods. The pole comes from a geometric fit to
+the half-period means after the drop, taken while they exceed 1 % of the first
+one. The attack is timed on the sliding half-period mean, which puts a floor of
+about 20 ns under it.
+
+The figures at five corners come from ``signoff run signoff/agc.toml`` on
+2026-12-23 (on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fp (MHz)
+     - Attack (ns)
+     - Slope (V/V)
+     - det (mV)
+     - Reference error (mV)
+     - Replica move p, n (mV)
+     - det at 62.5, 250 mV (mV)
+   * - tt
+     - 8.24
+     - 40.7
+     - 0.505
+     - 37.58
+     - -0.67
+     - 1.34, 1.34
+     - 10.8, 109.3
+   * - ss
+     - 7.39
+     - 43.2
+     - 0.519
+     - 39.01
+     - 2.23
+     - 1.23, 1.23
+     - 11.3, 112.3
+   * - ff
+     - 8.91
+     - 39.0
+     - 0.485
+     - 35.63
+     - -3.58
+     - 1.48, 1.48
+     - 10.1, 105.1
+   * - sf
+     - 8.32
+     - 40.6
+     - 0.506
+     - 37.66
+     - -0.19
+     - 1.37, 1.37
+     - 10.8, 109.6
+   * - fs
+     - 8.16
+     - 40.9
+     - 0.504
+     - 37.50
+     - -1.13
+     - 1.31, 1.31
+     - 10.8, 109.0
+
+The reference error is largest at ff, where the low R_D and C_H of that corner
+lower the detector's output by 2.0 mV and the low resistor lowers V_R by about
+5 mV, so V_R follows the resistor corner more strongly than the detector does.
+At the measured slope it moves the settled level by -7.4 mV a side at ff and
++4.3 mV at ss, under 0.6 dB. Both replicas move by 1.23 to 1.48 mV, under the
+2 mV of the row ``replica_move``.
+
+.. figure:: peak_hold.svg
+
+   The hold nodes and the half-period mean of both around the step from 62.5 to
+   125 mV (0.8 us) and the drop from 131.25 to 118.75 mV (1.8 us), at tt, in mV
+   above the zero-signal level. ``make pd-plot`` draws it from the ``tt`` run
+   of the last ``signoff run signoff/agc.toml``.
+
+The pole
+--------
+
+The hold node's pole is not 1/(2 pi R_D C_H). At tt that figure is 0.81 MHz,
+while the fit gives 8.24 MHz. Under the carrier the follower conducts near
+every peak and its sink discharges the hold node between peaks, so the hold
+node sees a conductance of 115 uS, against 12 uS for R_D alone. That
+conductance, from 1 uA pushed into each hold node in ``tests/cases/pd_hand.sp``,
+gives a pole of 7.68 MHz with C_H, within 7 % of the fit. For the loop this
+means tau_d of about 19 ns instead of the 60 ns of the plan, which damps the
+loop more. The open row ``miss:pd_pole_rc`` records the difference.
+
+A keep-alive sink small beside the R_D current would bring the pole back to
+R_D C_H, but the replicas would then have to carry the R_D current at a far
+lower density. A sweep of the sink current, C_H, R_D and N with single kit
+devices at tt (scratch runs on 2026-12-23) found the slope near its highest
+(0.50) with the sink at 4 to 6 uA and C_H of 2.4 pF, while holding the replica
+move under 2 mV at 0.25 uA of sink would need N of about 100.
+
+Checks
+------
+
+``tests/test_pd_hand.py`` runs ``pd_pole`` and ``tests/cases/pd_hand.sp`` at
+tt with the project's runner and compares their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - From pd_pole
+     - Second simulation
+     - Held to
+   * - slope
+     - 0.5051
+     - 0.5053, from 120 and 130 mV in a run of their own
+     - 10 %
+   * - pole
+     - 8.24 MHz
+     - 7.68 MHz, from the hold node's conductance and C_H
+     - 30 %
+   * - pole
+     - 8.24 MHz
+     - 0.81 MHz, 1/(2 pi R_D C_H)
+     - 50 %, an expected failure (``miss:pd_pole_rc``)
+   * - offset of 40 mV on each output
+     - 
+     - ``hp`` moves by 29.5 mV and the mean of both hold nodes by 0.09 mV
+     - under a tenth of ``hp``'s move
+
+``tests/test_pd_pole.py`` checks the post script on made-up waveforms with one
+pole, including rising and falling envelopes, limits just past and just inside
+each of its own bounds, and missing, flat or garbled waveforms and schedules.
+
+Running the bench
+-----------------
+
+You can run the bench at one corner with ``signoff sim signoff/agc.toml pd_pole
+--corner tt --schematic``. It takes about 55 s on one thread. The post script
+also runs on its own on a run folder::
+
+    .venv/bin/python -m groundwork_agc.measure.pd_pole build/signoff/agc/spec/pd_pole/tt
+
+Open points
+-----------
+
+- The pole is about ten times 1/(2 pi R_D C_H) (``miss:pd_pole_rc``).
+- The block has no layout until release 0.3, so ``pd_pole``, ``ref_error`` and
+  ``replica_move`` are held on the schematic only.
+- The followers' and replicas' mismatch is judged with the integrator's
+  comparison offset in the next step of the release.

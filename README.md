@@ -12,6 +12,7 @@ Two commands do all the set-up on a fresh machine:
 | `make model` | solves the loop model, runs the B-source peer in ngspice and writes the settling table and plot of the paper's Fig. 5 (`doc/model_fig5.csv`, `doc/model_fig5.svg`, `doc/model_results.rst`) |
 | `make blocks` | rebuilds the loop's block netlists alone, as a planted fault in a block template needs |
 | `make vga-plot` | writes the VGA's gain against Vctrl at the five corners (`doc/vga_gain.svg`, `doc/vga_gain.csv`) from the last `signoff run signoff/agc.toml` |
+| `make pd-plot` | writes the peak detector's hold nodes around its step up and its 10 % drop at tt (`doc/peak_hold.svg`) from the last `signoff run signoff/agc.toml` |
 | `make vga-table` | runs the `vga_stage` bench at tt and writes the stage's gain and x against Vctrl to `doc/vga_stage_sweep.csv` |
 | `make check` | runs the tests (pytest), the structure check (`make check-structure`), then `signoff run signoff/primitives.toml` and `signoff run signoff/agc.toml`, then prints the open rows of `signoff/pending` |
 
@@ -39,8 +40,8 @@ The SKY130 kit must be installed as `$PDK_ROOT/sky130A`. The generators refuse a
 | `ptap_ring` | closed ring of 5 V p-tap under contacted li and metal1 | 10x10, 30x20 and 80x40 um |
 | `ntap_ring` | the same in n-tap, in an n-well that covers the ring and its opening | 10x10, 30x20 and 80x40 um |
 | `current_mirror` | wide-swing cascoded mirror, NMOS (`n`) in a p-tap ring or PMOS (`p`) in an n-tap ring, ratio 1:1 or 1:2, common-centroid mirror row, dummies at every row end | W=2 L=1; W=5 L=1; W=10 L=2 with 3 um cascodes; for the VGA also `n4_m`, `p4_m`, `n4_w` (W=10 L=1) and `n2_c` (W=4.6 L=1) |
-| `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows; `diff_pair_split`, 4 a side W=7.5 L=0.5 with a source for each side |
-| `resistor_array` | two equal sections of res_high_po segments placed ABBA and joined in series or in parallel, with a dummy at each end, inside a p-tap ring | 4 segments of 0.69x5 um, 8 of 1.41x10 and 12 of 1.41x20, and `resistor_array_pm`, 8 of 1.41x10 in parallel; for the VGA `resistor_array_w`, 4 of 2.85x5, `resistor_array_n`, 4 of 0.35x40, `resistor_array_o`, 4 of 5.73x16, and `resistor_array_d`, 16 of 1.41x5 in parallel |
+| `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows; `diff_pair_split`, 4 a side W=7.5 L=0.5 with a source for each side; for the detector `diff_pair_follow`, 4 a side W=10 L=1 with split sources |
+| `resistor_array` | two equal sections of res_high_po segments placed ABBA and joined in series or in parallel, with a dummy at each end, inside a p-tap ring | 4 segments of 0.69x5 um, 8 of 1.41x10 and 12 of 1.41x20, and `resistor_array_pm`, 8 of 1.41x10 in parallel; for the VGA `resistor_array_w`, 4 of 2.85x5, `resistor_array_n`, 4 of 0.35x40, `resistor_array_o`, 4 of 5.73x16, and `resistor_array_d`, 16 of 1.41x5 in parallel; for the detector `resistor_array_r`, 8 of 1.41x30 in parallel |
 | `mim_array` | two equal sections of cap_mim_m3_1 units in a checkerboard on a common bottom plate, in a ring of dummy units, inside a p-tap ring | 2x2 units of 5x5 um, 4x4 of 5x5 and 6x6 of 8x8 |
 
 Each cell is named `CELL_s`, `CELL_m` or `CELL_l`; a mirror's name carries its flavour and ratio, as in `current_mirror_p2_m`. You can build one cell with `.venv/bin/python -m groundwork_agc.build diff_pair_m`. A new size is one line in `src/groundwork_agc/cells.py`.
@@ -53,11 +54,11 @@ Parameters are checked before anything is written. An off-grid size, a size unde
 
 `signoff/primitives.toml` lists the cells and the `pair_caps`, `mirror_dc`, `res_dc` and `mim_caps` benches, and includes the locked limits in `signoff/primitives.limits.toml`. The locked files under `signoff/` are copies and must not be edited. `signoff/pending` lists every row of the specification and every part of the plan that is not met yet, each with its reason; a row whose reason starts with `tool:` is one that `signoff` cannot judge as it should.
 
-The `pair_caps` bench (`benches/pair_caps.sp`) instantiates the three pair sizes and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF. The `mirror_dc` bench (`benches/mirror_dc.sp`) sweeps the output of the twelve mirrors and prints `copy_error_pct`, the worst departure from the ideal ratio, and `ratio_CODE`, the output over the reference at 1.8 V. The `res_dc` and `mim_caps` benches print `ratio_error_pct`, the difference of the two sections over their mean, for each size.
+The `pair_caps` bench (`benches/pair_caps.sp`) instantiates every pair and prints `gate_mismatch_pct` and `drain_mismatch_pct` for each, from the AC current into one terminal at a time, together with each side's capacitance in fF. The `mirror_dc` bench (`benches/mirror_dc.sp`) sweeps the output of the twelve mirrors and prints `copy_error_pct`, the worst departure from the ideal ratio, and `ratio_CODE`, the output over the reference at 1.8 V. The `res_dc` and `mim_caps` benches print `ratio_error_pct`, the difference of the two sections over their mean, for each size.
 
 The configuration also lists three planted faults, each a patch in `tests/faults/` that `signoff run` applies to a copy of the project: a guard ring without one side and a row without its right dummy, which the structure check must report, and fingers drawn too close to their contacts, which DRC must report.
 
-## The VGA blocks
+## The loop's blocks
 
 The loop's blocks are schematics of primitive instances, written from Jinja2 templates by `src/groundwork_agc/blocks.py` into `build/netlists/BLOCK.spice`, each file holding the block and every primitive it uses. They have no layout until release 0.3.
 
@@ -68,8 +69,9 @@ The loop's blocks are schematics of primitive instances, written from Jinja2 tem
 | `agc_vga_stage` | degenerated gm-ratio stage with split tails, a diode-connected load pair on its own tail, PMOS loads and common-mode feedback to mid-rail |
 | `agc_vga_out` | fixed-gain output stage: two split-source pairs degenerated by `resistor_array_d` into a resistive tail, with `resistor_array_o` loads to vdd and a common-mode sense at `outcm` |
 | `agc_vga` | the VGA: the bias block, the control generator, three stages and the output stage |
+| `agc_peak` | peak detector: a follower on each VGA output into its own MiM hold capacitor, each hold node discharged through `resistor_array_n` into a zero-signal replica eight times the follower, and a reference replica whose source sits V_R above the zero-signal level |
 
-`signoff/agc.toml` lists the blocks with `layout = ""`, includes the locked limits in `signoff/agc.limits.toml`, and runs three benches. The `vga_stage` bench (`benches/vga_stage.sp`), with its post script `groundwork_agc.measure.vga_stage`, prints one stage's range, line error, gains at the ends of Vctrl and at both rails, the largest abs(x) and the supply currents. The `vga_ac` bench (`benches/vga_ac.sp`), with `groundwork_agc.measure.vga_ac`, prints the whole VGA's gain range, linear-in-dB error, fitted VT and alpha, lowest and highest gain, bandwidth and supply current. The `vga_offset` bench (`benches/vga_offset.sp`) prints the VGA's input-referred offset, which the configuration samples 30 times with mismatch. The benches run in signoff's HSPICE compatibility and start every operating point from `.nodeset` values, because without them each operating point of the VGA falls back to gmin stepping. A planted fault, the control generator's degeneration resistor shorted (`tests/faults/shorted_degeneration.patch`), is rebuilt with `make blocks`. `make vga-plot` writes the VGA's gain against Vctrl at the five corners (`doc/vga_gain.svg`, `doc/vga_gain.csv`) from the last `signoff run signoff/agc.toml`. The VGA is described in `doc/vga.rst`.
+`signoff/agc.toml` lists the blocks with `layout = ""`, includes the locked limits in `signoff/agc.limits.toml`, and runs four benches. The `vga_stage` bench (`benches/vga_stage.sp`), with its post script `groundwork_agc.measure.vga_stage`, prints one stage's range, line error, gains at the ends of Vctrl and at both rails, the largest abs(x) and the supply currents. The `vga_ac` bench (`benches/vga_ac.sp`), with `groundwork_agc.measure.vga_ac`, prints the whole VGA's gain range, linear-in-dB error, fitted VT and alpha, lowest and highest gain, bandwidth and supply current. The `vga_offset` bench (`benches/vga_offset.sp`) prints the VGA's input-referred offset, which the configuration samples 30 times with mismatch. The benches run in signoff's HSPICE compatibility and start every operating point from `.nodeset` values, because without them each operating point of the VGA falls back to gmin stepping. A planted fault, the control generator's degeneration resistor shorted (`tests/faults/shorted_degeneration.patch`), is rebuilt with `make blocks`. `make vga-plot` writes the VGA's gain against Vctrl at the five corners (`doc/vga_gain.svg`, `doc/vga_gain.csv`) from the last `signoff run signoff/agc.toml`. The `pd_pole` bench (`benches/pd_pole.sp`), with `groundwork_agc.measure.pd_pole`, steps a 20 MHz carrier through six amplitudes into the detector and prints its pole, attack time, slope and output at 125 mV a side, the reference's error against that output, and the largest move of each zero-signal replica. The VGA is described in `doc/vga.rst` and the detector in `doc/peak_detector.rst`.
 
 ## Documents
 
