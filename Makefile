@@ -22,7 +22,7 @@ layouts: $(VENV)/installed
 	$(PY) -m groundwork_agc.build --build $(BUILD) --jobs $(JOBS)
 
 # the loop's block netlists alone, which a planted fault in a template needs
-BLOCKS := agc_bias agc_vga_ctrl agc_vga_stage agc_vga_out agc_vga agc_peak
+BLOCKS := agc_bias agc_vga_ctrl agc_vga_stage agc_vga_out agc_vga agc_peak agc_integrator
 blocks: $(VENV)/installed
 	$(PY) -m groundwork_agc.build --build $(BUILD) $(BLOCKS)
 

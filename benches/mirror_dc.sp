@@ -183,6 +183,28 @@ vshift_n2_c casc_n2_c diode_n2_c dc 0.4
 vout_n2_c out_n2_c sweep dc 0
 xn2_c ref_n2_c out_n2_c casc_n2_c 0 current_mirror_n2_c
 
+* current_mirror_p1_x
+iref_p1_x ref_p1_x 0 10u
+ibias_p1_x diode_p1_x 0 10u
+xdiode_p1_x_1 diode_p1_x diode_p1_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5
+xdiode_p1_x_2 diode_p1_x diode_p1_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5
+xdiode_p1_x_3 diode_p1_x diode_p1_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5
+xdiode_p1_x_4 diode_p1_x diode_p1_x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5
+vshift_p1_x diode_p1_x casc_p1_x dc 0.4
+vout_p1_x out_p1_x sweep_p dc 0
+xp1_x ref_p1_x out_p1_x casc_p1_x vdd current_mirror_p1_x
+
+* current_mirror_n2_x
+iref_n2_x vdd ref_n2_x 10u
+ibias_n2_x vdd diode_n2_x 10u
+xdiode_n2_x_1 diode_n2_x diode_n2_x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5
+xdiode_n2_x_2 diode_n2_x diode_n2_x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5
+xdiode_n2_x_3 diode_n2_x diode_n2_x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5
+xdiode_n2_x_4 diode_n2_x diode_n2_x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5
+vshift_n2_x casc_n2_x diode_n2_x dc 0.4
+vout_n2_x out_n2_x sweep dc 0
+xn2_x ref_n2_x out_n2_x casc_n2_x 0 current_mirror_n2_x
+
 .control
 dc vsweep 0.6 3.0 0.05
 
@@ -203,6 +225,8 @@ let error_n4_m = vecmax(100 * abs(abs(i(vout_n4_m)) / 4e-5 - 1))
 let error_p4_m = vecmax(100 * abs(abs(i(vout_p4_m)) / 4e-5 - 1))
 let error_n4_w = vecmax(100 * abs(abs(i(vout_n4_w)) / 4e-5 - 1))
 let error_n2_c = vecmax(100 * abs(abs(i(vout_n2_c)) / 2e-5 - 1))
+let error_p1_x = vecmax(100 * abs(abs(i(vout_p1_x)) / 1e-5 - 1))
+let error_n2_x = vecmax(100 * abs(abs(i(vout_n2_x)) / 2e-5 - 1))
 
 * output over reference at 1.8 V from the rail
 let ratio_n1_s = abs(i(vout_n1_s)[24]) / 1e-5
@@ -221,6 +245,8 @@ let ratio_n4_m = abs(i(vout_n4_m)[24]) / 1e-5
 let ratio_p4_m = abs(i(vout_p4_m)[24]) / 1e-5
 let ratio_n4_w = abs(i(vout_n4_w)[24]) / 1e-5
 let ratio_n2_c = abs(i(vout_n2_c)[24]) / 1e-5
+let ratio_p1_x = abs(i(vout_p1_x)[24]) / 1e-5
+let ratio_n2_x = abs(i(vout_n2_x)[24]) / 1e-5
 
 echo "copy_error_pct_n1_s = $&error_n1_s"
 echo "copy_error_pct = $&error_n1_s"
@@ -270,5 +296,11 @@ echo "ratio_n4_w = $&ratio_n4_w"
 echo "copy_error_pct_n2_c = $&error_n2_c"
 echo "copy_error_pct = $&error_n2_c"
 echo "ratio_n2_c = $&ratio_n2_c"
+echo "copy_error_pct_p1_x = $&error_p1_x"
+echo "copy_error_pct = $&error_p1_x"
+echo "ratio_p1_x = $&ratio_p1_x"
+echo "copy_error_pct_n2_x = $&error_n2_x"
+echo "copy_error_pct = $&error_n2_x"
+echo "ratio_n2_x = $&ratio_n2_x"
 .endc
 .end

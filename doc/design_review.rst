@@ -10,11 +10,11 @@ without easing any limit. This page is where you look up how the design answers
 a finding and which bench or sign-off run shows the answer.
 
 The primitive library, the loop model, the whole VGA (bias, control
-generator, stages and output stage) and the peak detector exist today as
-schematics, and the integrator and the closed loop do not. The VGA and the
-detector are judged by ``signoff run signoff/agc.toml`` with the
-``vga_stage``, ``vga_ac`` and ``pd_pole`` benches at five corners and the
-``vga_offset`` bench in 30 mismatch samples. The rings, the differential pair, the cascoded current mirror,
+generator, stages and output stage), the peak detector and the integrator
+without its output clamp exist today as schematics, and the closed loop does
+not. They are judged by ``signoff run signoff/agc.toml`` with the
+``vga_stage``, ``vga_ac``, ``pd_pole`` and ``offset`` benches at five corners
+and the ``vga_offset`` and ``offset`` benches in 30 mismatch samples. The rings, the differential pair, the cascoded current mirror,
 the resistor array and the MiM array are built at three sizes each and judged
 by ``signoff run signoff/primitives.toml`` (DRC, LVS and extraction) with the
 ``pair_caps``, ``mirror_dc``, ``res_dc`` and ``mim_caps`` benches at tt, ss and
@@ -284,7 +284,11 @@ and finding 17 concern blocks that are built today.
      - Given in the review.
      - high
      - One degenerated half-transconductor for each hold node.
-     - Planned. The ``offset`` bench with 150 mV between the hold nodes.
+     - Run exists. ``signoff sim signoff/agc.toml offset --schematic --samples
+       30`` of 2026-12-23 gives ``split_error_mv`` of 0.18 to 0.23 mV at five
+       corners and under 0.44 mV in 30 mismatch samples, with 150 mV between
+       the hold nodes (row ``integrator_split``, 0.5 mV).
+       ``tests/test_blocks.py`` holds each half to one hold node and ``ref``.
    * - 17
      - The detectors' convex law turns VGA offset into a level error.
      - Given in the review.
@@ -301,10 +305,14 @@ and finding 17 concern blocks that are built today.
      - Given in the review.
      - medium
      - A comparison offset sigma of 3 mV or less in total.
-     - Planned. ``offset_mv`` of the ``offset`` bench in 30 samples. The
-       followers and the reference replica of ``agc_peak`` are built with
-       40 um2 of gate a side (``diff_pair_follow``), and the reference replica holds
-       two sides in parallel.
+     - Run exists, and misses. In the same run ``offset_mv`` of the
+       ``offset`` bench has a sigma of 3.80 mV in 30 samples against 3 mV
+       (row ``comparison_offset``, open as ``miss:comparison_offset``). The
+       followers and the reference replica of ``agc_peak`` have 40 um2 of gate
+       a side (``diff_pair_follow``), and the integrator's loads and tails 200
+       um2 or more at a low gm/Id, but the detector's own current sources are
+       small mirrors, and the V_R source alone gives 3.1 mV (*Integrator*,
+       section The comparison offset).
    * - 19
      - CI runs past 90 core-minutes.
      - Given in the review.

@@ -13,6 +13,7 @@ PORTS = {
     "agc_vga_stage": "inp inn outp outn vtp vtn ibias vcm vcascn vcascp vdd vss",
     "agc_vga_out": "inp inn outp outn outcm vdd vss",
     "agc_peak": "inp inn outcm hp hn ref zp zn ib vdd vss",
+    "agc_integrator": "hp hn ref vctrl ib vdd vss",
     "agc_vga": "inp inn outp outn outcm vctrl iref vdd vss",
 }
 
@@ -97,3 +98,13 @@ def test_peak_detector_replicas_keep_the_followers_density():
     assert len(zero) == 8
     assert [fields[3:7] for fields in followers].count(["inp", "inn", "hp", "hn"]) == 1
     assert peak.cells["sink"] == "current_mirror_n1_m" and peak.cells["zero_sink"] == "current_mirror_n4_w"
+
+
+def test_integrator_halves_each_compare_one_hold_node_with_ref():
+    # two separate degenerated pairs, never one shared source for both hold nodes (finding 16)
+    integrator = blocks.blocks()["agc_integrator"]
+    ports, body = subcircuits(integrator.netlist())["agc_integrator"]
+    pairs = [line.split() for line in body if line.split()[-1] == integrator.cells["pair"]]
+    gates = sorted((fields[3], fields[4], fields[5], fields[6]) for fields in pairs)
+    assert gates == [("hn", "ref", "san", "sbn")] * 2 + [("hp", "ref", "sap", "sbp")] * 2
+    assert all(fields[1] == "vctrl" for fields in pairs)

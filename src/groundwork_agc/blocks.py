@@ -84,4 +84,8 @@ def blocks():
         "follower": "diff_pair_follow", "hold": "mim_array_l", "rd": "resistor_array_n", "rr": "resistor_array_r",
         "rn": "resistor_array_m", "sink": "current_mirror_n1_m", "zero_sink": "current_mirror_n4_w",
         "ref_sink": "current_mirror_n4_m", "rp": "resistor_array_l", "vr": "current_mirror_p2_m"})
-    return {block.name: block for block in (bias, control, stage, output, vga, peak)}
+    integrator = Block("agc_integrator", "agc_integrator", {
+        "pair": "diff_pair_follow", "rs": "resistor_array_m", "tail": "current_mirror_n2_x",
+        "load": "current_mirror_p1_x", "cap": "mim_array_l", "rn": "resistor_array_m",
+        "pull": "current_mirror_n1_s", "rp": "resistor_array_l"})
+    return {block.name: block for block in (bias, control, stage, output, vga, peak, integrator)}

@@ -51,4 +51,10 @@ def library():
         CurrentMirror("current_mirror_n4_w", "n", 4, 10, 1),
         CurrentMirror("current_mirror_n2_c", "n", 2, 4.6, 1),
     ]
+
+    # the integrator's loads and tails, 200 um2 a side at a low gm/Id
+    cells += [
+        CurrentMirror("current_mirror_p1_x", "p", 1, 10, 5, 1),
+        CurrentMirror("current_mirror_n2_x", "n", 2, 10, 5, 1),
+    ]
     return {cell.name: cell for cell in cells}
