@@ -183,6 +183,17 @@ vshift_n2_c casc_n2_c diode_n2_c dc 0.4
 vout_n2_c out_n2_c sweep dc 0
 xn2_c ref_n2_c out_n2_c casc_n2_c 0 current_mirror_n2_c
 
+* current_mirror_n1_x
+iref_n1_x vdd ref_n1_x 10u
+ibias_n1_x vdd diode_n1_x 10u
+xdiode_n1_x_1 diode_n1_x diode_n1_x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5
+xdiode_n1_x_2 diode_n1_x diode_n1_x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5
+xdiode_n1_x_3 diode_n1_x diode_n1_x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5
+xdiode_n1_x_4 diode_n1_x diode_n1_x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5
+vshift_n1_x casc_n1_x diode_n1_x dc 0.4
+vout_n1_x out_n1_x sweep dc 0
+xn1_x ref_n1_x out_n1_x casc_n1_x 0 current_mirror_n1_x
+
 * current_mirror_p1_x
 iref_p1_x ref_p1_x 0 10u
 ibias_p1_x diode_p1_x 0 10u
@@ -225,6 +236,7 @@ let error_n4_m = vecmax(100 * abs(abs(i(vout_n4_m)) / 4e-5 - 1))
 let error_p4_m = vecmax(100 * abs(abs(i(vout_p4_m)) / 4e-5 - 1))
 let error_n4_w = vecmax(100 * abs(abs(i(vout_n4_w)) / 4e-5 - 1))
 let error_n2_c = vecmax(100 * abs(abs(i(vout_n2_c)) / 2e-5 - 1))
+let error_n1_x = vecmax(100 * abs(abs(i(vout_n1_x)) / 1e-5 - 1))
 let error_p1_x = vecmax(100 * abs(abs(i(vout_p1_x)) / 1e-5 - 1))
 let error_n2_x = vecmax(100 * abs(abs(i(vout_n2_x)) / 2e-5 - 1))
 
@@ -245,6 +257,7 @@ let ratio_n4_m = abs(i(vout_n4_m)[24]) / 1e-5
 let ratio_p4_m = abs(i(vout_p4_m)[24]) / 1e-5
 let ratio_n4_w = abs(i(vout_n4_w)[24]) / 1e-5
 let ratio_n2_c = abs(i(vout_n2_c)[24]) / 1e-5
+let ratio_n1_x = abs(i(vout_n1_x)[24]) / 1e-5
 let ratio_p1_x = abs(i(vout_p1_x)[24]) / 1e-5
 let ratio_n2_x = abs(i(vout_n2_x)[24]) / 1e-5
 
@@ -296,6 +309,9 @@ echo "ratio_n4_w = $&ratio_n4_w"
 echo "copy_error_pct_n2_c = $&error_n2_c"
 echo "copy_error_pct = $&error_n2_c"
 echo "ratio_n2_c = $&ratio_n2_c"
+echo "copy_error_pct_n1_x = $&error_n1_x"
+echo "copy_error_pct = $&error_n1_x"
+echo "ratio_n1_x = $&ratio_n1_x"
 echo "copy_error_pct_p1_x = $&error_p1_x"
 echo "copy_error_pct = $&error_p1_x"
 echo "ratio_p1_x = $&ratio_p1_x"

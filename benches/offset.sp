@@ -18,7 +18,7 @@ vout_a vctrl_a 0 1.65
 xint_a hp_a hn_a ref_a vctrl_a ib_a vdd 0 agc_integrator
 
 * detector and integrator, no carrier, a shift on both hold lines
-iib_d vdd ib_d 40u
+iib_d vdd ib_d 30u
 iib_i vdd ib_i 30u
 vcm outcm 0 {cm_out}
 xdet outcm outcm outcm hp hn ref zp zn ib_d vdd 0 agc_peak
@@ -29,7 +29,7 @@ xint_c hp_i hn_i ref vctrl_c ib_i vdd 0 agc_integrator
 
 .control
 * Every vector is made before the first analysis, so it lives in the const plot.
-let threshold_nominal = 38.06
+let threshold_nominal = 39.02
 let previous_in = 0
 let previous_out = 0
 let input = 0

@@ -8,7 +8,7 @@ pd_pole: pole, attack, slope and output of the peak detector at the target ampli
 
 .param cm_out=2.73 fc=20e6
 vdd vdd 0 {vdd}
-iib vdd ib 40u
+iib vdd ib 30u
 vcm outcm 0 {cm_out}
 
 * carrier envelope and the two outputs in antiphase

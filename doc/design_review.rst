@@ -89,8 +89,8 @@ at tt unless a behavioural model is named.
        follower. The decay then forms a pole toward zero amplitude.
      - Run exists for the detector. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic)
        the ``pd_pole`` bench shows each hold node returning to its zero-signal
-       replica, which moves by 1.23 to 1.48 mV up to 250 mV a side at five
-       corners (row ``replica_move``, 2 mV), with a pole of 7.4 to 8.9 MHz and
+       replica, which moves by 1.22 to 1.43 mV up to 250 mV a side at five
+       corners (row ``replica_move``, 2 mV), with a pole of 7.3 to 8.8 MHz and
        an attack of 39 to 43 ns. The pole is about ten times 1/(2 pi R_D C_H),
        because the follower and its keep-alive sink discharge the hold node
        faster than R_D; ``tests/test_pd_hand.py`` matches it to the hold
@@ -222,12 +222,12 @@ at tt unless a behavioural model is named.
      - The ``pd_pole`` bench prints the gain of the detector at the target
        amplitude, and gm_I/C_I is set from that figure.
      - Run exists for the detector. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic)
-       ``slope`` of the ``pd_pole`` bench is 0.485 to 0.519 V/V at 125 mV a
-       side at five corners, and 0.505 at tt, which a run at 120 and 130 mV
+       ``slope`` of the ``pd_pole`` bench is 0.487 to 0.519 V/V at 125 mV a
+       side at five corners, and 0.506 at tt, which a run at 120 and 130 mV
        repeats within 0.1 % (``tests/test_pd_hand.py``). V_det is then about
        63 mV rather than the 42 mV of the plan. The reference is set from the
-       detector's output (``det_mv``, 37.6 mV at tt), and the row ``ref_error``
-       holds it within -3.6 to +2.2 mV of that output at five corners.
+       detector's output (``det_mv``, 37.7 mV at tt), and the row ``ref_error``
+       holds it within -3.3 to +3.7 mV of that output at five corners.
        Planned: gm_I/C_I set from the slope and ``settle_us`` of the ``step``
        bench at five corners.
 
@@ -305,14 +305,13 @@ and finding 17 concern blocks that are built today.
      - Given in the review.
      - medium
      - A comparison offset sigma of 3 mV or less in total.
-     - Run exists, and misses. In the same run ``offset_mv`` of the
-       ``offset`` bench has a sigma of 3.80 mV in 30 samples against 3 mV
-       (row ``comparison_offset``, open as ``miss:comparison_offset``). The
-       followers and the reference replica of ``agc_peak`` have 40 um2 of gate
-       a side (``diff_pair_follow``), and the integrator's loads and tails 200
-       um2 or more at a low gm/Id, but the detector's own current sources are
-       small mirrors, and the V_R source alone gives 3.1 mV (*Integrator*,
-       section The comparison offset).
+     - Run exists. In the same run ``offset_mv`` of the ``offset`` bench has
+       a sigma of 2.50 mV in 30 samples (row ``comparison_offset``, 3 mV),
+       worst -7.03 mV. The followers and the reference replica of ``agc_peak``
+       have 40 um2 of gate a side (``diff_pair_follow``), and the integrator's
+       loads and tails and the detector's sinks and V_R source are mirrors of
+       200 um2 a side at a low gm/Id. A first detector with mirrors of 20 um2
+       a side gave 3.80 mV (*Integrator*, section The comparison offset).
    * - 19
      - CI runs past 90 core-minutes.
      - Given in the review.
@@ -321,9 +320,13 @@ and finding 17 concern blocks that are built today.
      - The time of each sign-off run on each landing.
        ``signoff run signoff/agc.toml`` took 21.8 core-minutes of user time,
        with its fault, on 2026-12-23 (the VGA guide, section Running the
-       benches), and 23.0 core-minutes (4.5 minutes of wall time) with the
-       ``pd_pole`` bench added, which takes about 55 s a corner on one
-       thread.
+       benches), and 37.4 core-minutes (7.3 minutes of wall time, with the
+       test suite running beside it) with the ``pd_pole`` bench (about 60 s a
+       corner on one thread) and the ``offset`` bench (about 20 s a run, five
+       corners and 30 samples) added. A first timing of the VGA and the
+       detector together, open loop, took 62 s for 1 us of a 20 MHz carrier at
+       a 0.5 ns step on one thread (2010 time points, scratch run at tt), so
+       the closed loop's benches need the short forms of the plan.
 
 The failing cases of findings 15 to 19 are not repeated here, because their
 blocks are not built yet.
@@ -365,10 +368,10 @@ Case 1. The loop settles near three times its target level
    * - Test or run
      - Run exists for the detector. In ``signoff run signoff/agc.toml`` of
        2026-12-23 (on the schematic) the reference of ``agc_peak`` stands
-       -3.6 to +2.2 mV from the detector's mean output at 125 mV a side at
+       -3.3 to +3.7 mV from the detector's mean output at 125 mV a side at
        five corners (``ref_error_mv`` of the ``pd_pole`` bench, row
-       ``ref_error``), at a slope of 0.485 to 0.519 V/V, so the loop would
-       balance within 7.4 mV a side of its target before mismatch. Planned:
+       ``ref_error``), at a slope of 0.487 to 0.519 V/V, so the loop would
+       balance within 7.1 mV a side of its target before mismatch. Planned:
        ``level_mv`` of the ``envelope`` bench at five corners and in the
        30-sample Monte Carlo run.
 

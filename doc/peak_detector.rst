@@ -31,7 +31,7 @@ primitive, and the block holds no source or other ideal element.
    * - ``zp``, ``zn``
      - zero-signal replicas, brought out so that a bench can watch them
    * - ``ib``
-     - 40 uA bias current into the block
+     - 30 uA bias current into the block
    * - ``vdd``, ``vss``
      - supply
 
@@ -57,36 +57,51 @@ Circuit
      - eight ``diff_pair_follow`` in parallel, gates on ``outcm``
      - N = 8 times the follower at 8 I_f = 40 uA each
    * - follower sinks
-     - ``current_mirror_n1_m``, one a side
+     - ``current_mirror_n1_x`` (W=10 L=5), one a side
      - I_f
    * - replica sinks
-     - ``current_mirror_n4_w``, one a side
+     - ``current_mirror_n4_w``, one a side, on a diode line of their own
      - 8 I_f
+   * - replica line
+     - ``current_mirror_p4_m``, fed by one more ``current_mirror_n1_x``
+     - 4 I_f into the replica sinks' diodes
    * - reference replica
      - one ``diff_pair_follow``, both sides on ``outcm``
      - 80 um2 at 2 I_f, so at the followers' current density
    * - reference sink
-     - ``current_mirror_n4_m``
+     - ``current_mirror_n2_x`` and ``current_mirror_n1_x`` in parallel
      - 2 I_f + I_R
    * - V_R
-     - ``resistor_array_r``, both sections in series, fed by ``current_mirror_p2_m``
-     - I_R = 2 I_f = 10 uA through 3.63 kOhm at tt (extracted)
+     - two ``resistor_array_r`` with all four sections in series, fed by
+       ``current_mirror_p1_x``
+     - I_R = I_f = 5 uA through 7.6 kOhm at tt
    * - bias
-     - ``resistor_array_m`` (sections in series) and ``resistor_array_l``
+     - ``resistor_array_l`` (sections in parallel) and two more
+       ``resistor_array_l`` for the PMOS lines
      - the NMOS and PMOS cascode biases
 
-The bias current enters ``ib`` and drops across ``resistor_array_m`` into the
-diodes of every NMOS mirror, which share it by their width. The diodes add up to
-eight units of W/L = 20 (the 1:4 replica sinks hold two each), so I_f is one
-eighth of ``ib``. The node ``ib`` itself is the
-NMOS cascode bias, as in the VGA's bias block. One more 1:1 mirror pulls the
-PMOS line through ``resistor_array_l``, which gives the PMOS cascode bias, and
-the 1:2 PMOS mirror feeds I_R. The detector draws 0.154 mA at tt, ``ib``
+The bias current enters ``ib`` and drops across ``resistor_array_l`` into the
+diode line ``g``, where six mirror diodes of one geometry (W=10 L=5) share it,
+so I_f is one sixth of ``ib``. Only mirrors of one geometry stand on ``g``,
+because diodes of unlike length share a line in a ratio that moves with the
+corner. Two of the six pull the two PMOS lines. One line feeds I_R through a
+long 1:1 mirror, and the other feeds the replica sinks' own diode line ``g2``
+through a 1:4 mirror. The node ``ib`` itself is the NMOS cascode bias, as in
+the VGA's bias block, and each PMOS line gives its cascode bias from the drop
+across a ``resistor_array_l``. The detector draws 0.165 mA at tt, ``ib``
 included, against its budget of 0.3 mA.
+
+Every current that sets a follower's level comes from a mirror of 200 um2 a
+side at a low gm/Id (the follower sinks, the reference sink and the V_R
+source), because a few percent of error in one of these currents moves the
+comparison point by a few mV. The first design took them from mirrors of
+20 um2 a side and gave a comparison offset of 3.80 mV sigma (see
+*Integrator*).
 
 The zero-signal replicas carry the discharge current of R_D on top of their own
 8 I_f, so their level moves a little with the amplitude. With N = 8 that move
-stays under 1.5 mV up to 250 mV a side (see below).
+stays under 1.5 mV up to 250 mV a side (see below). Without a carrier the hold
+nodes and the replicas stand within 0.1 mV of each other at five corners.
 
 Setting V_R
 -----------
@@ -94,20 +109,20 @@ Setting V_R
 A follower is far from an ideal peak detector at 20 MHz. Its 5 uA keep-alive
 sink discharges C_H by about 100 mV in one carrier period, so the hold node
 recharges on every peak and droops between them, and its mean rises by only
-37.6 mV above the zero-signal level at 125 mV a side at tt. A reference at
+37.7 mV above the zero-signal level at 125 mV a side at tt. A reference at
 125 mV above the zero-signal level would balance the loop near twice its
 target. V_R is therefore set from the simulated detector output.
 
 The reference replica is a follower pair on ``outcm`` at the followers' current
 density, so its source sits at the zero-signal level. The PMOS mirror drives
-I_R into ``ref`` and through ``resistor_array_r`` to that source, and the
-reference sink takes I_R away again, so V_R = I_R R_R follows the resistor
-corner. The offset is put on the replica's source rather than on its gate,
+I_R into ``ref`` and through the four sections of ``resistor_array_r`` to that
+source, and the reference sink takes I_R away again, so V_R = I_R R_R follows
+the resistor corner. The offset is put on the replica's source rather than on its gate,
 because a gate above the VGA's 2.7 V common mode would leave under 0.5 V for
 the PMOS mirror that feeds it.
 
-``resistor_array_r`` was sized from ``det_mv`` at tt (37.6 mV), which leaves
-the reference 0.67 mV below the detector's output at tt. The row ``ref_error``
+``resistor_array_r`` was sized from ``det_mv`` at tt (37.7 mV), which leaves
+the reference 0.14 mV above the detector's output at tt. The row ``ref_error``
 of ``signoff/agc.toml`` holds that error between -12 and +15.5 mV at every
 corner. The loop settles where the mean hold voltage meets the reference, at
 125 mV a side plus this error over the slope. At the lowest slope of the five
@@ -116,7 +131,7 @@ side (200 to 315 mV differential) before any mismatch.
 
 The common mode of the carrier matters little. With the carrier at 2.64, 2.73
 and 2.82 V, the span of the VGA's output common mode over its five corners, the
-reference error at tt is -0.46, -0.67 and -0.87 mV (scratch runs of the
+reference error at tt is +0.34, +0.14 and -0.06 mV (scratch runs of the
 ``pd_pole`` schedule with the project's runner on 2026-12-23).
 
 Figures
@@ -176,52 +191,52 @@ The figures at five corners come from ``signoff run signoff/agc.toml`` on
      - Replica move p, n (mV)
      - det at 62.5, 250 mV (mV)
    * - tt
-     - 8.24
-     - 40.7
-     - 0.505
-     - 37.58
-     - -0.67
-     - 1.34, 1.34
-     - 10.8, 109.3
-   * - ss
-     - 7.39
-     - 43.2
-     - 0.519
-     - 39.01
-     - 2.23
-     - 1.23, 1.23
-     - 11.3, 112.3
-   * - ff
-     - 8.91
-     - 39.0
-     - 0.485
-     - 35.63
-     - -3.58
-     - 1.48, 1.48
-     - 10.1, 105.1
-   * - sf
-     - 8.32
-     - 40.6
+     - 8.11
+     - 41.0
      - 0.506
-     - 37.66
-     - -0.19
-     - 1.37, 1.37
-     - 10.8, 109.6
-   * - fs
-     - 8.16
-     - 40.9
-     - 0.504
-     - 37.50
-     - -1.13
+     - 37.73
+     - 0.14
      - 1.31, 1.31
-     - 10.8, 109.0
+     - 10.9, 109.5
+   * - ss
+     - 7.31
+     - 43.3
+     - 0.519
+     - 39.08
+     - 3.68
+     - 1.22, 1.22
+     - 11.3, 112.4
+   * - ff
+     - 8.76
+     - 39.2
+     - 0.487
+     - 35.89
+     - -3.32
+     - 1.43, 1.43
+     - 10.2, 105.4
+   * - sf
+     - 8.13
+     - 41.0
+     - 0.508
+     - 37.91
+     - -0.05
+     - 1.31, 1.31
+     - 10.9, 110.0
+   * - fs
+     - 8.10
+     - 41.0
+     - 0.504
+     - 37.55
+     - 0.33
+     - 1.30, 1.30
+     - 10.8, 109.1
 
-The reference error is largest at ff, where the low R_D and C_H of that corner
-lower the detector's output by 2.0 mV and the low resistor lowers V_R by about
-5 mV, so V_R follows the resistor corner more strongly than the detector does.
-At the measured slope it moves the settled level by -7.4 mV a side at ff and
-+4.3 mV at ss, under 0.6 dB. Both replicas move by 1.23 to 1.48 mV, under the
-2 mV of the row ``replica_move``.
+The reference error is largest at ss and ff, where the resistor and capacitor
+corners move the detector's output by +1.3 and -1.8 mV and V_R by about +5 and
+-5 mV, so V_R follows the resistor corner more strongly than the detector does.
+At the measured slope the error moves the settled level by +7.1 mV a side at
+ss and -6.8 mV at ff, about 0.5 dB. Both replicas move by 1.22 to 1.43 mV,
+under the 2 mV of the row ``replica_move``.
 
 .. figure:: peak_hold.svg
 
@@ -234,11 +249,11 @@ The pole
 --------
 
 The hold node's pole is not 1/(2 pi R_D C_H). At tt that figure is 0.81 MHz,
-while the fit gives 8.24 MHz. Under the carrier the follower conducts near
+while the fit gives 8.11 MHz. Under the carrier the follower conducts near
 every peak and its sink discharges the hold node between peaks, so the hold
-node sees a conductance of 115 uS, against 12 uS for R_D alone. That
+node sees a conductance of 114 uS, against 12 uS for R_D alone. That
 conductance, from 1 uA pushed into each hold node in ``tests/cases/pd_hand.sp``,
-gives a pole of 7.68 MHz with C_H, within 7 % of the fit. For the loop this
+gives a pole of 7.59 MHz with C_H, within 7 % of the fit. For the loop this
 means tau_d of about 19 ns instead of the 60 ns of the plan, which damps the
 loop more. The open row ``miss:pd_pole_rc`` records the difference.
 
@@ -263,15 +278,15 @@ tt with the project's runner and compares their figures.
      - Second simulation
      - Held to
    * - slope
-     - 0.5051
-     - 0.5053, from 120 and 130 mV in a run of their own
+     - 0.5060
+     - 0.5062, from 120 and 130 mV in a run of their own
      - 10 %
    * - pole
-     - 8.24 MHz
-     - 7.68 MHz, from the hold node's conductance and C_H
+     - 8.11 MHz
+     - 7.59 MHz, from the hold node's conductance and C_H
      - 30 %
    * - pole
-     - 8.24 MHz
+     - 8.11 MHz
      - 0.81 MHz, 1/(2 pi R_D C_H)
      - 50 %, an expected failure (``miss:pd_pole_rc``)
    * - offset of 40 mV on each output
@@ -287,7 +302,7 @@ Running the bench
 -----------------
 
 You can run the bench at one corner with ``signoff sim signoff/agc.toml pd_pole
---corner tt --schematic``. It takes about 55 s on one thread. The post script
+--corner tt --schematic``. It takes about 60 s on one thread. The post script
 also runs on its own on a run folder::
 
     .venv/bin/python -m groundwork_agc.measure.pd_pole build/signoff/agc/spec/pd_pole/tt

@@ -2,7 +2,7 @@
 * Each replica side is eight followers at eight times the follower's current, so it keeps the
 * follower's current density while it takes the discharge current of rd. V_R is put on the
 * reference replica's source, because a gate above the VGA's output common mode would leave the
-* PMOS copy no headroom.
+* PMOS copy no headroom. Every current that sets a follower's level comes from a long mirror.
 .subckt {{ name }} inp inn outcm hp hn ref zp zn ib vdd vss
 * followers and hold capacitors
 xfollow vdd vdd inp inn hp hn vss {{ cells.follower }}
@@ -16,15 +16,23 @@ xzero{{ i }} vdd vdd outcm outcm zp zn vss {{ cells.follower }}
 
 * reference replica and V_R
 xref vdd vdd outcm outcm sr sr vss {{ cells.follower }}
-xrr ref rr_mid rr_mid sr vss {{ cells.rr }}
+xrr1 ref rr_1 rr_1 rr_2 vss {{ cells.rr }}
+xrr2 rr_2 rr_3 rr_3 sr vss {{ cells.rr }}
 
 * bias: ib through rn into the NMOS diode line g; ib itself is the NMOS cascode bias
-xrn ib rn_mid rn_mid g vss {{ cells.rn }}
+xrn ib g ib g vss {{ cells.rn }}
 xsinkp g hp ib vss {{ cells.sink }}
 xsinkn g hn ib vss {{ cells.sink }}
-xzerop g zp ib vss {{ cells.zero_sink }}
-xzeron g zn ib vss {{ cells.zero_sink }}
+
+* The replicas' sinks have a diode line of their own, fed from a PMOS line of their own, so that
+* only like devices share g and vbp.
+xpull2 g vcp2 ib vss {{ cells.sink }}
+xrp2 vbp2 rp2_mid rp2_mid vcp2 vss {{ cells.rp }}
+xfeed vbp2 g2 vcp2 vdd {{ cells.feed }}
+xzerop g2 zp ib vss {{ cells.zero_sink }}
+xzeron g2 zn ib vss {{ cells.zero_sink }}
 xrefsink g sr ib vss {{ cells.ref_sink }}
+xrefsink2 g sr ib vss {{ cells.sink }}
 
 * the PMOS line: pulled through rp, which gives the PMOS cascode bias vcp
 xpull g vcp ib vss {{ cells.sink }}

@@ -89,15 +89,29 @@ def test_vga_holds_each_inner_block_once_with_three_stages():
 
 
 def test_peak_detector_replicas_keep_the_followers_density():
-    # eight follower pairs on the common mode against one on the outputs, each side of the replica
-    # sunk by a 1:4 mirror of twice the diode width (8 I_f) against the follower's 1:1 (I_f)
+    # eight follower pairs on the common mode against one on the outputs; each replica side is
+    # sunk by a 1:4 mirror whose diode takes half of a 1:4 PMOS copy of the follower's current
     peak = blocks.blocks()["agc_peak"]
     ports, body = subcircuits(peak.netlist())["agc_peak"]
     followers = [line.split() for line in body if line.split()[-1] == peak.cells["follower"]]
     zero = [fields for fields in followers if fields[3:7] == ["outcm", "outcm", "zp", "zn"]]
     assert len(zero) == 8
     assert [fields[3:7] for fields in followers].count(["inp", "inn", "hp", "hn"]) == 1
-    assert peak.cells["sink"] == "current_mirror_n1_m" and peak.cells["zero_sink"] == "current_mirror_n4_w"
+    sinks = {line.split()[0]: line.split() for line in body if line.split()[-1].startswith("current_mirror")}
+    assert sinks["xsinkp"][1:3] == ["g", "hp"] and sinks["xsinkn"][1:3] == ["g", "hn"]
+    assert sinks["xfeed"][1:3] == ["vbp2", "g2"] and sinks["xfeed"][-1].startswith("current_mirror_p4")
+    assert [sinks[name][1] for name in ("xzerop", "xzeron")] == ["g2", "g2"]
+    assert peak.cells["zero_sink"].startswith("current_mirror_n4")
+
+
+def test_detector_line_g_holds_only_one_mirror_geometry():
+    # mirrors of unlike length share a diode line in a ratio that moves with the corner
+    peak = blocks.blocks()["agc_peak"]
+    ports, body = subcircuits(peak.netlist())["agc_peak"]
+    on_g = {line.split()[-1] for line in body if line.split()[0].startswith("x") and line.split()[1] == "g"
+            and line.split()[-1].startswith("current_mirror")}
+    library = peak.library
+    assert len({(library[name].w, library[name].l) for name in on_g}) == 1
 
 
 def test_integrator_halves_each_compare_one_hold_node_with_ref():

@@ -82,8 +82,9 @@ def blocks():
     vga = Block("agc_vga", "agc_vga", {}, {"bias": bias, "control": control, "stage": stage, "output": output})
     peak = Block("agc_peak", "agc_peak", {
         "follower": "diff_pair_follow", "hold": "mim_array_l", "rd": "resistor_array_n", "rr": "resistor_array_r",
-        "rn": "resistor_array_m", "sink": "current_mirror_n1_m", "zero_sink": "current_mirror_n4_w",
-        "ref_sink": "current_mirror_n4_m", "rp": "resistor_array_l", "vr": "current_mirror_p2_m"})
+        "rn": "resistor_array_l", "sink": "current_mirror_n1_x", "feed": "current_mirror_p4_m",
+        "zero_sink": "current_mirror_n4_w", "ref_sink": "current_mirror_n2_x", "rp": "resistor_array_l",
+        "vr": "current_mirror_p1_x"})
     integrator = Block("agc_integrator", "agc_integrator", {
         "pair": "diff_pair_follow", "rs": "resistor_array_m", "tail": "current_mirror_n2_x",
         "load": "current_mirror_p1_x", "cap": "mim_array_l", "rn": "resistor_array_m",

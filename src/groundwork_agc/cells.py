@@ -32,7 +32,7 @@ def library():
         ResistorArray("resistor_array_o", segments=4, w=5.73, l=16),
         ResistorArray("resistor_array_d", segments=16, w=1.41, l=5, join="parallel"),
         # the detector's V_R, both sections in series
-        ResistorArray("resistor_array_r", segments=8, w=1.41, l=30, join="parallel"),
+        ResistorArray("resistor_array_r", segments=8, w=1.41, l=31.5, join="parallel"),
         MimArray("mim_array_s", rows=2, columns=2, unit=5),
         MimArray("mim_array_m", rows=4, columns=4, unit=5),
         MimArray("mim_array_l", rows=6, columns=6, unit=8),
@@ -52,8 +52,9 @@ def library():
         CurrentMirror("current_mirror_n2_c", "n", 2, 4.6, 1),
     ]
 
-    # the integrator's loads and tails, 200 um2 a side at a low gm/Id
+    # the integrator's and detector's current sources, 200 um2 a side at a low gm/Id
     cells += [
+        CurrentMirror("current_mirror_n1_x", "n", 1, 10, 5, 1),
         CurrentMirror("current_mirror_p1_x", "p", 1, 10, 5, 1),
         CurrentMirror("current_mirror_n2_x", "n", 2, 10, 5, 1),
     ]

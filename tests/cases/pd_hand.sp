@@ -8,7 +8,7 @@ pd_hand: second simulations of the detector's slope and pole, and its R_D and C_
 
 .param cm_out=2.73 fc=20e6
 vdd vdd 0 {vdd}
-iib vdd ib 40u
+iib vdd ib 30u
 vcm outcm 0 {cm_out}
 venv env 0 pwl(0 0.12 0.5u 0.12 0.5u 0.13 1u 0.13 1u 0.125 2.5u 0.125)
 voff off 0 pwl(0 0 2u 0 2u 0.04 2.5u 0.04)
