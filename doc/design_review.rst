@@ -284,9 +284,8 @@ and finding 17 concern blocks that are built today.
      - Given in the review.
      - high
      - One degenerated half-transconductor for each hold node.
-     - Run exists. ``signoff sim signoff/agc.toml offset --schematic --samples
-       30`` of 2026-12-23 gives ``split_error_mv`` of 0.18 to 0.23 mV at five
-       corners and under 0.44 mV in 30 mismatch samples, with 150 mV between
+     - Run exists. ``signoff run signoff/agc.toml`` of 2026-12-23 gives ``split_error_mv`` of 0.17 to 0.22 mV at five
+       corners and under 0.47 mV in 30 mismatch samples, with 150 mV between
        the hold nodes (row ``integrator_split``, 0.5 mV).
        ``tests/test_blocks.py`` holds each half to one hold node and ``ref``.
    * - 17
@@ -306,8 +305,8 @@ and finding 17 concern blocks that are built today.
      - medium
      - A comparison offset sigma of 3 mV or less in total.
      - Run exists. In the same run ``offset_mv`` of the ``offset`` bench has
-       a sigma of 2.50 mV in 30 samples (row ``comparison_offset``, 3 mV),
-       worst -7.03 mV. The followers and the reference replica of ``agc_peak``
+       a sigma of 2.59 mV in 30 samples (row ``comparison_offset``, 3 mV),
+       worst -6.91 mV. The followers and the reference replica of ``agc_peak``
        have 40 um2 of gate a side (``diff_pair_follow``), and the integrator's
        loads and tails and the detector's sinks and V_R source are mirrors of
        200 um2 a side at a low gm/Id. A first detector with mirrors of 20 um2
@@ -320,8 +319,7 @@ and finding 17 concern blocks that are built today.
      - The time of each sign-off run on each landing.
        ``signoff run signoff/agc.toml`` took 21.8 core-minutes of user time,
        with its fault, on 2026-12-23 (the VGA guide, section Running the
-       benches), and 37.4 core-minutes (7.3 minutes of wall time, with the
-       test suite running beside it) with the ``pd_pole`` bench (about 60 s a
+       benches), and 39.8 core-minutes (7.4 minutes of wall time) with the ``pd_pole`` bench (about 60 s a
        corner on one thread) and the ``offset`` bench (about 20 s a run, five
        corners and 30 samples) added. A first timing of the VGA and the
        detector together, open loop, took 62 s for 1 us of a 20 MHz carrier at

@@ -23,6 +23,8 @@ xrr2 rr_2 rr_3 rr_3 sr vss {{ cells.rr }}
 xrn ib g ib g vss {{ cells.rn }}
 xsinkp g hp ib vss {{ cells.sink }}
 xsinkn g hn ib vss {{ cells.sink }}
+xrefsink g sr ib vss {{ cells.ref_sink }}
+xrefsink2 g sr ib vss {{ cells.sink }}
 
 * The replicas' sinks have a diode line of their own, fed from a PMOS line of their own, so that
 * only like devices share g and vbp.
@@ -31,8 +33,6 @@ xrp2 vbp2 rp2_mid rp2_mid vcp2 vss {{ cells.rp }}
 xfeed vbp2 g2 vcp2 vdd {{ cells.feed }}
 xzerop g2 zp ib vss {{ cells.zero_sink }}
 xzeron g2 zn ib vss {{ cells.zero_sink }}
-xrefsink g sr ib vss {{ cells.ref_sink }}
-xrefsink2 g sr ib vss {{ cells.sink }}
 
 * the PMOS line: pulled through rp, which gives the PMOS cascode bias vcp
 xpull g vcp ib vss {{ cells.sink }}

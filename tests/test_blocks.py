@@ -104,14 +104,15 @@ def test_peak_detector_replicas_keep_the_followers_density():
     assert peak.cells["zero_sink"].startswith("current_mirror_n4")
 
 
-def test_detector_line_g_holds_only_one_mirror_geometry():
+@pytest.mark.parametrize("name", ["agc_peak", "agc_integrator"])
+def test_diode_line_g_holds_only_one_mirror_geometry(name):
     # mirrors of unlike length share a diode line in a ratio that moves with the corner
-    peak = blocks.blocks()["agc_peak"]
-    ports, body = subcircuits(peak.netlist())["agc_peak"]
+    block = blocks.blocks()[name]
+    ports, body = subcircuits(block.netlist())[name]
     on_g = {line.split()[-1] for line in body if line.split()[0].startswith("x") and line.split()[1] == "g"
             and line.split()[-1].startswith("current_mirror")}
-    library = peak.library
-    assert len({(library[name].w, library[name].l) for name in on_g}) == 1
+    assert len(on_g) >= 2
+    assert len({(block.library[cell].w, block.library[cell].l) for cell in on_g}) == 1
 
 
 def test_integrator_halves_each_compare_one_hold_node_with_ref():

@@ -183,7 +183,7 @@ def test_garbled_waveform_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(WaveError, match="garbled"):
+    with pytest.raises(WaveError, match="not numbers"):
         pd_pole.measure(folder)
 
 
@@ -205,7 +205,7 @@ def halve(table):
     return table[: len(table) // 2]
 
 
-@pytest.mark.parametrize("change, message", [(drop_columns, "10 columns"), (put_nan, "not finite"),
+@pytest.mark.parametrize("change, message", [(drop_columns, "not 12 columns"), (put_nan, "not finite"),
                                              (flatten, "flat"), (halve, "ends before the last level")])
 def test_broken_waveform_fails(tmp_path, change, message):
     folder = write_run(tmp_path)

@@ -88,5 +88,5 @@ def blocks():
     integrator = Block("agc_integrator", "agc_integrator", {
         "pair": "diff_pair_follow", "rs": "resistor_array_m", "tail": "current_mirror_n2_x",
         "load": "current_mirror_p1_x", "cap": "mim_array_l", "rn": "resistor_array_m",
-        "pull": "current_mirror_n1_s", "rp": "resistor_array_l"})
+        "pull": "current_mirror_n1_x", "rp": "resistor_array_l"})
     return {block.name: block for block in (bias, control, stage, output, vga, peak, integrator)}

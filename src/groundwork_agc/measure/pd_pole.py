@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import plot
+from . import table
 
 SCRIPT = "groundwork_agc.measure.pd_pole"
 DATA = "pd_pole.dat"
-LOGS = ("run.log", "run.out")
 COLUMNS = ("hp", "hn", "zp", "zn", "ref", "idd")
 ROLES = ("zero", "low", "target", "above", "below", "high")
 WINDOW_PERIODS = 4          # each level is measured over its last four carrier periods
@@ -71,23 +71,17 @@ def read_schedule(text):
 
 def read_wave(path):
     """Time and the six columns that the deck writes with wrdata."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"no waveform {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise WaveError(f"the waveform {path.name} is garbled: {error}") from None
-    if table.shape[1] != 2 * len(COLUMNS) or table.shape[0] < 100:
-        raise WaveError(f"the waveform {path.name} has {table.shape[1]} columns and {table.shape[0]} rows, "
+    rows = table.read_rows(path, WaveError, "waveform")
+    widths = {len(values) for _, values in rows}
+    if widths != {2 * len(COLUMNS)} or len(rows) < 100:
+        raise WaveError(f"the waveform {Path(path).name} has {len(rows)} rows of {sorted(widths)} columns, "
                         f"not {2 * len(COLUMNS)} columns of a transient")
-    if not np.all(np.isfinite(table)):
-        raise WaveError(f"the waveform {path.name} holds a value that is not finite")
-    time = table[:, 0]
+    data = np.array([values for _, values in rows])
+    time = data[:, 0]
     step = np.diff(time)
     if np.any(step <= 0) or np.ptp(step) > 1e-3 * step.mean():
-        raise WaveError(f"the waveform {path.name} is not on an even time grid (write it after linearize)")
-    wave = {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+        raise WaveError(f"the waveform {Path(path).name} is not on an even time grid (write it after linearize)")
+    wave = {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
     return time, wave
 
 
@@ -170,10 +164,7 @@ def largest_move(moves):
 def read_run(folder):
     """Schedule and waveform of the run in FOLDER."""
     folder = Path(folder)
-    log = next((folder / name for name in LOGS if (folder / name).is_file()), None)
-    if log is None:
-        raise WaveError(f"no run log in {folder}")
-    carrier, levels, order = read_schedule(log.read_text())
+    carrier, levels, order = read_schedule(table.find_log(folder, WaveError).read_text())
     time, wave = read_wave(folder / DATA)
     if time[-1] < max(level[1] for level in levels.values()) - 1e-12:
         raise WaveError("the waveform ends before the last level")

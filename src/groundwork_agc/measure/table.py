@@ -4,6 +4,18 @@ import math
 from pathlib import Path
 
 
+LOGS = ("run.log", "run.out")
+
+
+def find_log(folder, error):
+    """The run log in FOLDER, as signoff (run.log) or the project's runner (run.out) names it."""
+    folder = Path(folder)
+    log = next((folder / name for name in LOGS if (folder / name).is_file()), None)
+    if log is None:
+        raise error(f"no run log in {folder}")
+    return log
+
+
 def read_rows(path, error, what):
     """Rows of numbers of a table such as `wrdata` writes, with or without one header line of names.
 

@@ -9,25 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from .. import plot
-from . import control
+from . import control, table
 
 SCRIPT = "groundwork_agc.measure.vga_ac"
 CENTRAL_DB = 20.0
 MIN_CENTRAL_POINTS = 20
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-LOGS = ("run.log", "run.out")
 
 
 class SweepError(ValueError):
     """A gain sweep that cannot be used."""
-
-
-def find_log(folder):
-    folder = Path(folder)
-    log = next((folder / name for name in LOGS if (folder / name).is_file()), None)
-    if log is None:
-        raise SweepError(f"no run log in {folder}")
-    return log
 
 
 def read_gains(text):
@@ -102,7 +93,7 @@ def figures(vctrl, gain_db):
 
 def read_run(folder):
     """Control voltages and gains in dB of one run folder, the sweep checked."""
-    vctrl, magnitude = read_gains(find_log(folder).read_text(errors="replace"))
+    vctrl, magnitude = read_gains(table.find_log(folder, SweepError).read_text(errors="replace"))
     check_sweep(vctrl)
     return vctrl, 20 * np.log10(magnitude)
 
