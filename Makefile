@@ -7,7 +7,7 @@ PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts blocks model vga-table vga-plot pd-plot check check-structure test clean
+.PHONY: all layouts blocks model vga-table vga-plot pd-plot loop-plot check check-structure test clean
 
 all: layouts model
 
@@ -22,7 +22,7 @@ layouts: $(VENV)/installed
 	$(PY) -m groundwork_agc.build --build $(BUILD) --jobs $(JOBS)
 
 # the loop's block netlists alone, which a planted fault in a template needs
-BLOCKS := agc_bias agc_vga_ctrl agc_vga_stage agc_vga_out agc_vga agc_peak agc_integrator
+BLOCKS := agc_bias agc_vga_ctrl agc_vga_stage agc_vga_out agc_vga agc_peak agc_integrator agc
 blocks: $(VENV)/installed
 	$(PY) -m groundwork_agc.build --build $(BUILD) $(BLOCKS)
 
@@ -41,6 +41,10 @@ vga-plot: $(VENV)/installed
 # the detector's hold nodes around its steps at tt, from the last sign-off run of signoff/agc.toml
 pd-plot: $(VENV)/installed
 	$(PY) -m groundwork_agc.measure.pd_pole $(BUILD)/signoff/agc/spec/pd_pole/tt --plot doc/peak_hold.svg
+
+# the loop's envelope and Vctrl around its steps at tt, from the last sign-off run of signoff/agc.toml
+loop-plot: $(VENV)/installed
+	$(PY) -m groundwork_agc.measure.step $(BUILD)/signoff/agc/spec/step/tt --plot doc/loop_envelope.svg doc/loop_vctrl.svg
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -10,7 +10,7 @@ offset: comparison offset of the detector and integrator, and the integrator wit
 vdd vdd 0 {vdd}
 
 * integrator alone
-iib_a vdd ib_a 30u
+iib_a vdd ib_a 40u
 vhp_a hp_a 0 1.55
 vhn_a hn_a 0 1.55
 vref_a ref_a 0 1.55
@@ -19,7 +19,7 @@ xint_a hp_a hn_a ref_a vctrl_a ib_a vdd 0 agc_integrator
 
 * detector and integrator, no carrier, a shift on both hold lines
 iib_d vdd ib_d 30u
-iib_i vdd ib_i 30u
+iib_i vdd ib_i 40u
 vcm outcm 0 {cm_out}
 xdet outcm outcm outcm hp hn ref zp zn ib_d vdd 0 agc_peak
 vshift_p hp_i hp 0

@@ -10,11 +10,11 @@ without easing any limit. This page is where you look up how the design answers
 a finding and which bench or sign-off run shows the answer.
 
 The primitive library, the loop model, the whole VGA (bias, control
-generator, stages and output stage), the peak detector and the integrator
-without its output clamp exist today as schematics, and the closed loop does
-not. They are judged by ``signoff run signoff/agc.toml`` with the
-``vga_stage``, ``vga_ac``, ``pd_pole`` and ``offset`` benches at five corners
-and the ``vga_offset`` and ``offset`` benches in 30 mismatch samples. The rings, the differential pair, the cascoded current mirror,
+generator, stages and output stage), the peak detector, the integrator with its
+output clamp and the closed loop exist today as schematics. They are judged by
+``signoff run signoff/agc.toml`` with the ``vga_stage``, ``vga_ac``,
+``pd_pole``, ``offset``, ``clamp`` and ``step`` benches at five corners and the
+``vga_offset`` and ``offset`` benches in 30 mismatch samples. The rings, the differential pair, the cascoded current mirror,
 the resistor array and the MiM array are built at three sizes each and judged
 by ``signoff run signoff/primitives.toml`` (DRC, LVS and extraction) with the
 ``pair_caps``, ``mirror_dc``, ``res_dc`` and ``mim_caps`` benches at tt, ss and
@@ -61,7 +61,9 @@ at tt unless a behavioural model is named.
        primitive instances, so no current is formed by a subtraction. In the
        same run of 2026-12-23 every one of the 30 mismatch samples of
        ``vga_offset`` found its null at the highest gain, so no sample lost its
-       load. Planned: the ``step`` bench from each rail.
+       load. In ``signoff run signoff/agc.toml`` of 2026-12-24 the ``step``
+       bench starts the loop with ``vctrl`` at 0 V and at vdd, and the loop
+       settles from both within 0.22 to 1.07 us at five corners (*Loop*).
    * - 2
      - The control generator could not reach the planned x.
      - With I0 R_C = 0.6 V and Vctrl at 1.65 ± 0.45 V, body effect and the
@@ -87,7 +89,7 @@ at tt unless a behavioural model is named.
      - high
      - The resistor is returned to the source of a zero-signal replica
        follower. The decay then forms a pole toward zero amplitude.
-     - Run exists for the detector. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic)
+     - Run exists for the detector and the loop. In ``signoff run signoff/agc.toml`` of 2026-12-23 (on the schematic)
        the ``pd_pole`` bench shows each hold node returning to its zero-signal
        replica, which moves by 1.22 to 1.43 mV up to 250 mV a side at five
        corners (row ``replica_move``, 2 mV), with a pole of 7.3 to 8.8 MHz and
@@ -96,8 +98,9 @@ at tt unless a behavioural model is named.
        faster than R_D; ``tests/test_pd_hand.py`` matches it to the hold
        node's conductance under the carrier and keeps the R_D C_H comparison
        as an expected failure (``miss:pd_pole_rc``, *Peak detector*, section
-       The pole). Planned: the ``step`` bench and the entry of the
-       hold-capacitor fault.
+       The pole). The ``step`` bench settles at five corners and the entry
+       of the hold-capacitor fault catches a pole four times slower (rows 7
+       and 12, *Loop*).
    * - 4
      - ABBA placement of single fingers gave the two drains unequal diffusion.
      - Side A held both outer strips. The drain strips of A and B came to
@@ -153,10 +156,15 @@ at tt unless a behavioural model is named.
      - medium
      - The fault entry is written only after the transistor loop has shown
        the failure, and its margin is recorded with it.
-     - Planned. The fault entry with ``fails = spec:settling``. The in-loop
-       form of the loop model gives 0.49 us at k = 9 with tau_d of 60 ns and
-       1.64 us with 240 ns (the loop model guide, from ``make model`` on
-       2026-12-23).
+     - Run exists. With four times C_H the loop rings after the step up and
+       its envelope still moves by 3.7 to 34.6 % at the end of the 1.5 us
+       phase at every corner, so ``settle_us`` prints the phase's length and
+       the entry ``hold_cap_4x`` (``fails = spec:settling``) catches the
+       fault at five corners in ``signoff run signoff/agc.toml`` of
+       2026-12-24. The clean loop settles in 0.52 to 0.73 us, which leaves
+       0.27 us of margin. The in-loop form of the loop model gives 0.49 us at
+       k = 9 with tau_d of 60 ns and 1.64 us with 240 ns (the loop model
+       guide, from ``make model`` on 2026-12-23).
    * - 8
      - The supply current grew with gain.
      - With tails in proportion to (1+x), each stage draws 0.65 mA at
@@ -211,7 +219,11 @@ at tt unless a behavioural model is named.
      - medium
      - x is clamped at 0.75. The ``step`` bench starts the loop from each rail
        and prints ``startup_us``.
-     - Planned. ``startup_us`` of the ``step`` bench at five corners.
+     - Run exists. The integrator's clamp holds ``vctrl`` between 0.81 and
+       2.31 V (``clamp`` bench), and x stays under 0.69 from rail to rail
+       (row ``vga_stage_clamp``). ``startup_us`` of the ``step`` bench, from
+       ``vctrl`` at 0 V and at vdd, is 0.87 to 1.07 us at five corners in
+       ``signoff run signoff/agc.toml`` of 2026-12-24.
    * - 13
      - The loop time constant assumed the ideal detector gain of 0.88 V/V.
      - A first simulation of one half-wave follower detector at tt, made after
@@ -228,8 +240,12 @@ at tt unless a behavioural model is named.
        63 mV rather than the 42 mV of the plan. The reference is set from the
        detector's output (``det_mv``, 37.7 mV at tt), and the row ``ref_error``
        holds it within -3.3 to +3.7 mV of that output at five corners.
-       Planned: gm_I/C_I set from the slope and ``settle_us`` of the ``step``
-       bench at five corners.
+       gm_I (106.7 uS at tt) and C_I (4.78 pF) give tau_L = 153 ns at the
+       measured slope, and ``settle_us`` of the ``step`` bench is 0.52 to
+       0.73 us at five corners in ``signoff run signoff/agc.toml`` of
+       2026-12-24, against a limit of 1 us. The loop model at the same
+       tau_L and tau_d gives 0.26 us at tt, because it has no slew
+       (``miss:settle_model_tt``, *Loop*).
 
 Findings 1 and 5 were raised by more than one reader and finding 3 by all
 three. Finding 13 did not come from the review itself but from the first
@@ -276,7 +292,12 @@ and finding 17 concern blocks that are built today.
      - Given in the review.
      - medium
      - An output clamp on the integrator, and Vctrl preset by ``.ic``.
-     - Planned. ``startup_us`` of the ``step`` bench and a long ``envelope``
+     - Run exists for the clamp. The ``clamp`` bench finds the integrator's
+       no-signal windup held at 2.29 to 2.31 V and a clipped output's pull
+       held at 0.81 to 0.92 V at five corners (rows ``clamp_high`` and
+       ``clamp_low``, ``signoff sim signoff/agc.toml clamp --schematic`` of
+       2026-12-24), against about 3.1 V without the clamp. ``startup_us`` of
+       the ``step`` bench is 0.87 to 1.07 us. Planned: a long ``envelope``
        run at tt.
    * - 16
      - A shared-source OTA input does not form the mean of two unequal hold
@@ -287,7 +308,8 @@ and finding 17 concern blocks that are built today.
      - Run exists. ``signoff run signoff/agc.toml`` of 2026-12-23 gives ``split_error_mv`` of 0.17 to 0.22 mV at five
        corners and under 0.47 mV in 30 mismatch samples, with 150 mV between
        the hold nodes (row ``integrator_split``, 0.5 mV).
-       ``tests/test_blocks.py`` holds each half to one hold node and ``ref``.
+       ``tests/test_blocks.py`` holds each half to one hold node and ``ref``,
+       and keeps the clamp off the hold nodes and ``ref``.
    * - 17
      - The detectors' convex law turns VGA offset into a level error.
      - Given in the review.
@@ -306,7 +328,9 @@ and finding 17 concern blocks that are built today.
      - A comparison offset sigma of 3 mV or less in total.
      - Run exists. In the same run ``offset_mv`` of the ``offset`` bench has
        a sigma of 2.59 mV in 30 samples (row ``comparison_offset``, 3 mV),
-       worst -6.91 mV. The followers and the reference replica of ``agc_peak``
+       worst -6.91 mV. With the clamp's tail added on the integrator's diode
+       line the same 30 seeds draw other samples, and ``signoff sim`` of
+       2026-12-24 gives 1.88 mV. The followers and the reference replica of ``agc_peak``
        have 40 um2 of gate a side (``diff_pair_follow``), and the integrator's
        loads and tails and the detector's sinks and V_R source are mirrors of
        200 um2 a side at a low gm/Id. A first detector with mirrors of 20 um2
@@ -324,10 +348,14 @@ and finding 17 concern blocks that are built today.
        corners and 30 samples) added. A first timing of the VGA and the
        detector together, open loop, took 62 s for 1 us of a 20 MHz carrier at
        a 0.5 ns step on one thread (2010 time points, scratch run at tt), so
-       the closed loop's benches need the short forms of the plan.
+       the closed loop's benches need the short forms of the plan. The
+       ``step`` bench runs 5 us and 2 us at a 1 ns step, about 180 s a corner
+       on one thread, and with it and the hold-capacitor fault the whole run
+       took 72.5 core-minutes on 2026-12-24 (*Loop*, section Running the
+       bench).
 
-The failing cases of findings 15 to 19 are not repeated here, because their
-blocks are not built yet.
+The failing cases of findings 15 to 19 are given in *Design review of the
+architecture* and not repeated here.
 
 Second review of the plan
 -------------------------

@@ -20,6 +20,20 @@ xloadn drn vctrl vcp vdd {{ cells.load }}
 * both halves sum their currents into the integrating capacitor
 xcap vctrl vctrl vss vss {{ cells.cap }}
 
+* output clamp
+* Above vh the high clamp's diode side takes its tail current from vctrl. Below about one
+* follower drop under gl the followers drive vctrl up. Neither conducts inside the control range.
+xclamph vctrl vdd vctrl vh sc sc vss {{ cells.clamp }}
+xclamptail g sc ib vss {{ cells.clamp_tail }}
+xclampl vdd vdd gl gl vctrl vctrl vss {{ cells.clamp }}
+
+* clamp levels, ten equal sections from vdd: vh three below vdd, gl six above vss
+xdiv1 vdd d1 d1 d2 vss {{ cells.divider }}
+xdiv2 d2 vh vh gl vss {{ cells.divider }}
+xdiv3 gl d3 d3 d4 vss {{ cells.divider }}
+xdiv4 d4 d5 d5 d6 vss {{ cells.divider }}
+xdiv5 d6 d7 d7 vss vss {{ cells.divider }}
+
 * bias: ib through rn into the NMOS diode line g; ib itself is the NMOS cascode bias
 xrn ib rn_mid rn_mid g vss {{ cells.rn }}
 xpull g vcp ib vss {{ cells.pull }}

@@ -15,6 +15,7 @@ PORTS = {
     "agc_peak": "inp inn outcm hp hn ref zp zn ib vdd vss",
     "agc_integrator": "hp hn ref vctrl ib vdd vss",
     "agc_vga": "inp inn outp outn outcm vctrl iref vdd vss",
+    "agc": "inp inn outp outn vctrl iref ibd ibi vdd vss",
 }
 
 
@@ -119,7 +120,12 @@ def test_integrator_halves_each_compare_one_hold_node_with_ref():
     # two separate degenerated pairs, never one shared source for both hold nodes (finding 16)
     integrator = blocks.blocks()["agc_integrator"]
     ports, body = subcircuits(integrator.netlist())["agc_integrator"]
-    pairs = [line.split() for line in body if line.split()[-1] == integrator.cells["pair"]]
+    pairs = [line.split() for line in body if line.split()[0].startswith("xpair")]
     gates = sorted((fields[3], fields[4], fields[5], fields[6]) for fields in pairs)
     assert gates == [("hn", "ref", "san", "sbn")] * 2 + [("hp", "ref", "sap", "sbp")] * 2
     assert all(fields[1] == "vctrl" for fields in pairs)
+
+    # the clamp sees vctrl and its own levels, never a hold node or ref
+    clamps = [line.split() for line in body if line.split()[0].startswith("xclamp")]
+    assert len(clamps) == 3
+    assert not {"hp", "hn", "ref"} & {net for fields in clamps for net in fields[1:-1]}

@@ -88,5 +88,7 @@ def blocks():
     integrator = Block("agc_integrator", "agc_integrator", {
         "pair": "diff_pair_follow", "rs": "resistor_array_m", "tail": "current_mirror_n2_x",
         "load": "current_mirror_p1_x", "cap": "mim_array_l", "rn": "resistor_array_m",
-        "pull": "current_mirror_n1_x", "rp": "resistor_array_l"})
-    return {block.name: block for block in (bias, control, stage, output, vga, peak, integrator)}
+        "pull": "current_mirror_n1_x", "rp": "resistor_array_l", "clamp": "diff_pair_follow",
+        "clamp_tail": "current_mirror_n1_x", "divider": "resistor_array_n"})
+    loop = Block("agc", "agc", {}, {"vga": vga, "peak": peak, "integrator": integrator})
+    return {block.name: block for block in (bias, control, stage, output, vga, peak, integrator, loop)}

@@ -1,0 +1,64 @@
+step: settling of the closed loop after steps of its input amplitude and from either end of Vctrl
+* A 20 MHz differential carrier at 1.65 V common mode drives the loop, 0.5 pF on each output.
+* The first run starts with Vctrl at 0 V and 10 mV a side, steps up by k = 9 to 100 mV a side and
+* back down by k = -0.9. The second run starts with Vctrl at vdd and 100 mV a side. Each step
+* falls on a zero crossing of the carrier. The post script reads the waveforms that wrdata writes
+* and the schedule that the echo lines give.
+
+.param fc=20e6 high=0 alow=0.01 ahigh=0.1 afirst=0.01 tup=1.5u tdown=3u
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+iibd vdd ibd 30u
+iibi vdd ibi 40u
+
+* carrier envelope, a side, and the two inputs in antiphase
+venv env 0 pwl(0 {afirst} {tup} {afirst} {tup + 10p} {ahigh} {tdown} {ahigh} {tdown + 10p} {alow} 1 {alow})
+bp inp 0 v = 1.65 + v(env) * sin(2 * pi * fc * time)
+bn inn 0 v = 1.65 - v(env) * sin(2 * pi * fc * time)
+
+xdut inp inn outp outn vctrl iref ibd ibi vdd 0 agc
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+.ic v(vctrl)={vdd * high}
+
+.option klu
+.save v(outp) v(outn) v(vctrl)
+
+* the VGA's operating point at Vctrl = 1.65 V, as in vga_ac
+.nodeset v(iref)=1.35 v(xdut.outcm)=2.80 v(outn)=2.80 v(outp)=2.80 v(xdut.xvga.ib1)=0.92
++ v(xdut.xvga.ib2)=0.92 v(xdut.xvga.ib3)=0.92 v(xdut.xvga.ibc)=0.88 v(xdut.xvga.o1n)=1.64
++ v(xdut.xvga.o1p)=1.64 v(xdut.xvga.o2n)=1.64 v(xdut.xvga.o2p)=1.64 v(xdut.xvga.o3n)=1.64
++ v(xdut.xvga.o3p)=1.64 v(xdut.xvga.vcascp)=1.30 v(xdut.xvga.vcm)=1.65 v(xdut.xvga.vtn)=0.94
++ v(xdut.xvga.vtp)=0.94 v(xdut.xvga.x1.cms)=1.64 v(xdut.xvga.x1.sa)=0.58 v(xdut.xvga.x1.sb)=0.58
++ v(xdut.xvga.x1.se)=0.58 v(xdut.xvga.x1.sl)=0.46 v(xdut.xvga.x1.vpf)=2.10 v(xdut.xvga.x1.vpt)=2.12
++ v(xdut.xvga.x2.cms)=1.64 v(xdut.xvga.x2.sa)=0.57 v(xdut.xvga.x2.sb)=0.57 v(xdut.xvga.x2.se)=0.58
++ v(xdut.xvga.x2.sl)=0.46 v(xdut.xvga.x2.vpf)=2.10 v(xdut.xvga.x2.vpt)=2.12 v(xdut.xvga.x3.cms)=1.64
++ v(xdut.xvga.x3.sa)=0.57 v(xdut.xvga.x3.sb)=0.57 v(xdut.xvga.x3.se)=0.58 v(xdut.xvga.x3.sl)=0.46
++ v(xdut.xvga.x3.vpf)=2.10 v(xdut.xvga.x3.vpt)=2.12 v(xdut.xvga.xbias.g)=0.92
++ v(xdut.xvga.xbias.rp_mid)=1.75 v(xdut.xvga.xbias.vbp)=2.19 v(xdut.xvga.xctrl.da)=2.07
++ v(xdut.xvga.xctrl.db)=2.07 v(xdut.xvga.xctrl.rc_mid)=0.63 v(xdut.xvga.xctrl.sa)=0.63
++ v(xdut.xvga.xctrl.sb)=0.63 v(xdut.xvga.xout.sa)=0.55 v(xdut.xvga.xout.sb)=0.55
++ v(xdut.xvga.xout.tail)=0.50
+
+.control
+* start from 0 V, step up, step down
+tran 1n 5u 0 1n
+linearize
+wrdata step.dat v(outp) v(outn) v(vctrl)
+
+* start from vdd at the high amplitude
+alterparam high=1
+alterparam afirst=0.1
+alterparam alow=0.1
+reset
+tran 1n 2u 0 1n
+linearize
+wrdata start.dat v(outp) v(outn) v(vctrl)
+
+echo "carrier 20e6"
+echo "phase start_low step 0 1.5e-6 0.01"
+echo "phase up step 1.5e-6 3e-6 0.1"
+echo "phase down step 3e-6 5e-6 0.01"
+echo "phase start_high start 0 2e-6 0.1"
+.endc
+.end

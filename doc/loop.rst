@@ -1,0 +1,280 @@
+====
+Loop
+====
+
+The loop (``agc``) closes the VGA on its own output. The detector turns the
+amplitude of the VGA's two outputs into the mean of two hold nodes, the
+integrator compares that mean with the detector's reference, and its output
+current charges C_I, whose voltage is the VGA's control voltage. While the
+detected level sits under the reference the integrator sources current into
+``vctrl`` and the gain rises, and while it sits above, the gain falls. The loop
+settles where the mean of the hold nodes meets the reference, at about 125 mV
+a side (250 mV differential peak).
+
+The block is a schematic until release 0.3. It holds three blocks and nothing
+else, and every device in them is an instance of a primitive.
+
+::
+
+               +--------------------------------------------------+
+               |                                                  |
+    inp  ----->|  agc_vga  ----- outp, outn -----+----------------+----> outp, outn
+    inn  ----->|     ^                           |                |
+               |     | vctrl                     v                |
+               |     |                       agc_peak             |
+               |     |                       | hp, hn, ref        |
+               |     |                       v                    |
+               |     +------------------ agc_integrator           |
+               |                         (C_I and clamp)          |
+               +--------------------------------------------------+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - ``inp``, ``inn``
+     - input, at 1.65 V common mode, 12.5 to 200 mV differential peak
+   * - ``outp``, ``outn``
+     - output, about 2.75 V common mode, 0.5 pF on each side
+   * - ``vctrl``
+     - the control voltage on C_I, brought out for a bench to watch or preset
+   * - ``iref``
+     - 10 uA into the VGA's bias block
+   * - ``ibd``
+     - 30 uA into the detector
+   * - ``ibi``
+     - 40 uA into the integrator
+   * - ``vdd``, ``vss``
+     - supply
+
+The loop takes three bias currents, because the VGA's bias block has no
+outputs for the detector and the integrator. This is an open row
+(``miss:loop_bias_currents``).
+
+Loop dynamics
+-------------
+
+The loop's time constant is tau_L = VT C_I / (gm_I V_det), where V_det is the
+detector's slope times the settled amplitude a side. At tt, VT is 0.1985 V
+(``vga_ac``), C_I is 4.78 pF, gm_I is 106.7 uS (``clamp`` bench) and V_det is
+0.506 V/V times 115 mV, so tau_L is 153 ns. The detector's pole gives
+tau_d = 19.6 ns (``pd_pole``), and the damping 0.5 sqrt(tau_L / tau_d) is 1.4.
+
+After a step up by ten the output clips at the top of the VGA's swing for the
+first carrier period, and the clipped output charges both hold nodes far above
+the reference. Their 5 uA sinks discharge them at about 2 V/us, and while they
+are still high the integrator keeps pulling ``vctrl`` down at its largest
+current. At tt, ``vctrl`` falls to 1.23 V before it turns back to its final
+1.46 V, and the output drops to about 50 mV before it rises to its final
+level. This slew sets the settling after a step up. The loop model's in-loop
+form has no slew, and at the loop's own tau_L and tau_d it gives 0.256 us at
+k = 9, against the 0.619 us of the step bench. The difference is an open row
+(``miss:settle_model_tt``), and ``tests/test_loop_model.py`` keeps the
+comparison as an expected failure.
+
+After a step down by ten the error is small and the integrator is not slewing,
+so the output returns at the loop's small-signal rate.
+
+The output clamp
+----------------
+
+The integrator's clamp keeps ``vctrl`` from winding up past the control range
+when there is no signal, and from falling far below it when the output clips.
+The ``clamp`` bench finds where it holds the integrator's current with the hold
+nodes 40 mV under the reference (``clamp_high_v``) and 300 mV over it
+(``clamp_low_v``). The rows ``clamp_high`` (2.15 to 2.5 V) and ``clamp_low``
+(0.6 to 1.15 V) hold them. See *Integrator*, section The output clamp.
+
+The step bench
+--------------
+
+The ``step`` bench drives ``inp`` and ``inn`` in antiphase with a 20 MHz
+carrier at 1.65 V common mode, with 0.5 pF on each output and the three bias
+currents from ideal sources. Each step falls on a zero crossing of the carrier.
+Two transients run, one after the other, with a maximum time step of 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Run
+     - Time (us)
+     - Amplitude a side (mV)
+     - Start
+   * - ``start_low``
+     - first
+     - 0 to 1.5
+     - 10
+     - ``vctrl`` at 0 V
+   * - ``up``
+     - first
+     - 1.5 to 3
+     - 100 (k = 9)
+     - settled
+   * - ``down``
+     - first
+     - 3 to 5
+     - 10 (k = -0.9)
+     - settled
+   * - ``start_high``
+     - second
+     - 0 to 2
+     - 100
+     - ``vctrl`` at vdd
+
+The start of each run comes from ``.ic`` on ``vctrl``, and the second run
+changes it with ``alterparam``. The post script ``groundwork_agc.measure.step``
+takes the output envelope as half the peak-to-peak of outp - outn in each
+carrier period, so a DC offset on the output cancels (design review,
+finding 23). The peak and the trough of each period are refined by a parabola
+through the three samples around them. A phase's final level is the mean
+envelope over its last five periods, and the five periods before them must
+agree within 0.2 %, or the phase has not settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``settle_us``
+     - after the step up, the last entry into the final level
+       +/- 1 % of k times it (the step form (16) of the reference paper)
+   * - ``settle_strict_us``
+     - after the step up, the last entry into the final level +/- 1 %
+   * - ``settle_down_us``
+     - after the step down, the last entry into the final level +/- 1 % of
+       abs(k) times it, which is 0.9 %
+   * - ``startup_low_us``, ``startup_high_us``
+     - from time zero, the last entry into the final level +/- 1 %
+   * - ``startup_us``
+     - the worse of the two starts
+   * - ``level_PHASE_mv``, ``vctrl_PHASE_v``
+     - the final envelope (differential peak) and ``vctrl`` of each phase
+
+A phase that has not settled prints its length in place of its settling figure,
+with a note that says so. A missing, garbled or short waveform stops the post
+script with an error.
+
+Figures
+-------
+
+The figures come from ``signoff run signoff/agc.toml`` on 2026-12-24 (on the
+schematic). The row ``settling`` holds ``settle_us`` at 1 us. The other three
+rows are stretch rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_us, at most 1
+     - settle_strict_us
+     - settle_down_us
+     - startup_us (low, high)
+     - Level at 20, 200 mV in (mV)
+     - vctrl at 20, 200 mV in (V)
+   * - tt
+     - 0.619
+     - 0.799
+     - 0.871
+     - 0.978 (0.575, 0.978)
+     - 254.1, 230.7
+     - 1.842, 1.460
+   * - ss
+     - 0.561
+     - 0.811
+     - 1.104
+     - 1.061 (0.925, 1.061)
+     - 266.5, 246.3
+     - 1.886, 1.453
+   * - ff
+     - 0.643
+     - 0.758
+     - 0.671
+     - 0.872 (0.240, 0.872)
+     - 240.5, 217.1
+     - 1.802, 1.472
+   * - sf
+     - 0.729
+     - 0.903
+     - 0.884
+     - 1.071 (0.218, 1.071)
+     - 253.1, 229.7
+     - 1.832, 1.452
+   * - fs
+     - 0.521
+     - 0.706
+     - 0.862
+     - 0.908 (0.768, 0.908)
+     - 254.6, 233.4
+     - 1.854, 1.472
+
+``settle_us`` holds with 0.27 us of margin at sf, its worst corner.
+``settle_down_us`` misses its stretch row at ss by 0.10 us
+(``miss:settling_down_ss``). Every settled level lies inside 200 to 315 mV,
+which the ``output_level`` row will hold once the ``envelope`` bench exists.
+
+The start from 0 V is fast at ff and sf, because the low clamp's followers
+carry ``vctrl`` past their own level in the first 30 ns. Their gate ``gl`` is a
+divider node of about 200 kOhm, and the followers' gate capacitance pulls it up
+with their sources. The start from vdd takes longer at every corner, because
+the clipped output charges the hold nodes as after a step up.
+
+.. image:: loop_envelope.svg
+
+.. image:: loop_vctrl.svg
+
+``doc/loop_envelope.svg`` and ``doc/loop_vctrl.svg`` show the envelope per
+carrier period and ``vctrl`` around the step up at 1.5 us and the step down at
+3 us at tt. The envelope is drawn up to 1 V, and the first period after the
+step up reads 1.93 V. You regenerate both from the last ``signoff run
+signoff/agc.toml`` with ``make loop-plot``.
+
+Planted faults
+--------------
+
+``tests/faults/hold_cap_4x.patch`` puts three more MiM arrays beside each hold
+capacitor. The detector's pole falls to a quarter, the loop rings after the step
+up, and at every corner its envelope still moves by 3.7 to 34.6 % between the last
+two groups of five periods of the 1.5 us phase, so ``settle_us`` prints 1.5 us
+and the row ``settling`` fails (``signoff run signoff/agc.toml`` of
+2026-12-24). The entry catches the fault at every corner. A scratch run of the
+same patch at tt shows ``vctrl`` falling to the low clamp at 0.84 V after the
+step up, where the clean loop turns at 1.23 V.
+
+``tests/faults/open_integrator_net.patch`` cuts the output of the half that
+compares ``hp`` from ``vctrl``. Only the half of ``hn`` then drives C_I, with half
+the transconductance and half the largest current. In a scratch run of the step
+bench at tt (2026-12-24), ``settle_us`` falls from 0.62 to 0.26 us, because the
+smaller current no longer drives ``vctrl`` far past its final value, while the
+step down and the start from 0 V do not settle within their phases. Those two
+are a stretch row and a row without a limit, which a fault entry cannot name.
+The entry therefore names ``settled_spread``, as the plan does, and fails as
+an error until the ``envelope`` bench exists (``agc:faults:open_integrator_net``).
+
+Running the bench
+-----------------
+
+You run the bench at one corner with ``signoff sim signoff/agc.toml step
+--corner tt --schematic``. On one thread each corner takes about 180 s, and a
+corner of the hold-capacitor fault about 220 s, because the ringing loop takes
+shorter time steps. The whole ``signoff run signoff/agc.toml`` took 72.5
+core-minutes of user and system time on 2026-12-24, of which the step bench
+took about 15 and the hold-capacitor fault about 18 (wall time of each run,
+with other runs beside it on the machine).
+
+A scratch run at tt compared maximum time steps of 0.5, 1 and 2 ns over the
+step up. The envelope at 1 ns stays within 0.5 mV of the one at 0.5 ns and the
+settled level agrees to 0.1 mV, while 2 ns moves the envelope by up to 3 mV
+during the recovery. The bench keeps 1 ns, which took 80 s for 1.5 us on one
+thread against 114 to 137 s at 0.5 ns.
+
+Open points
+-----------
+
+- ``settle_down_us`` misses its stretch row at ss (``miss:settling_down_ss``).
+- The loop model does not predict the settling after a step up within a factor
+  of 2 (``miss:settle_model_tt``).
+- The open-net fault is not caught until the ``envelope`` bench exists.
+- The loop takes three bias currents (``miss:loop_bias_currents``).
+- The ``envelope`` and ``thd`` benches are not built.
