@@ -318,9 +318,14 @@ and finding 17 concern blocks that are built today.
        1.5 mV or less.
      - Run exists, and the row misses. ``offset_mv`` of the ``vga_offset``
        bench in 30 samples has a sigma of 5.02 mV (worst sample -12.49 mV) in
-       ``signoff run signoff/agc.toml`` of 2026-12-23. Stage 1's load pair and
-       PMOS loads and the later stages add as much as its input pair, so the
-       fix needs a new first stage (the VGA guide, section Offset).
+       ``signoff run signoff/agc.toml`` of 2026-12-23. Three sizing attempts
+       reached 1.63 mV at best and stand in the row's ``out_of_reach`` list.
+       The detector as built moves the mean of its hold nodes by 0.09, 0.40,
+       0.86 and 2.23 mV for 40, 85, 125 and 200 mV of offset a side at
+       125 mV (``tests/test_pd_hand.py``, 2026-12-24), so the worst sample
+       costs about 0.12 dB of level, far less than the review's follower
+       model gave. The loop's rows in mismatch judge the rest (*VGA*, section
+       Offset).
    * - 18
      - The offset budget counted only the OTA's input pair.
      - Given in the review.
@@ -356,6 +361,57 @@ and finding 17 concern blocks that are built today.
 
 The failing cases of findings 15 to 19 are given in *Design review of the
 architecture* and not repeated here.
+
+Review of the VGA's offset
+--------------------------
+
+The VGA as built missed the offset row, and the plan proposed an offset loop.
+A third review worked hand figures through it, listed in *Design review of the
+architecture*, section Third round: the VGA's offset. Nothing was simulated in
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 28 7 23 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - 20
+     - A correction learned at one gain is wrong at another.
+     - Given in the review.
+     - high
+     - No offset loop. The detector tolerates the offset as built.
+     - Run exists for the detector. ``tests/test_pd_hand.py`` (2026-12-24)
+       moves the mean of the hold nodes by 0.86 mV for 125 mV of offset a
+       side, 0.12 dB of level. Planned: ``settled_spread_mc`` and the level
+       rows of the ``envelope`` bench in 30 samples.
+   * - 21
+     - The offset loop's corner passes 100 kHz at ff.
+     - Given in the review.
+     - medium
+     - No offset loop is built, so no fallback loop is sized.
+     - None needed while no offset loop exists.
+   * - 22
+     - The correction's common mode is vcm, not the input's.
+     - Given in the review.
+     - low
+     - No offset loop is built.
+     - None needed while no offset loop exists.
+   * - 23
+     - A half-period envelope cannot settle when the output carries DC.
+     - Given in the review.
+     - medium
+     - Every envelope of the loop is half the peak-to-peak of outp - outn in
+       each carrier period.
+     - Run exists. ``groundwork_agc.measure.envelope`` is tested with 50 mV of
+       DC of either sign, which leaves the envelope within 0.1 %, and with a
+       rising and a falling ramp (``tests/test_envelope.py``).
+       ``tests/test_step.py`` repeats the step figures with DC on the output.
+       The ``step`` bench reads every phase this way (*Loop*).
 
 Second review of the plan
 -------------------------

@@ -149,12 +149,20 @@ agree within 0.2 %, or the phase has not settled.
      - from time zero, the last entry into the final level +/- 1 %
    * - ``startup_us``
      - the worse of the two starts
-   * - ``level_PHASE_mv``, ``vctrl_PHASE_v``
-     - the final envelope (differential peak) and ``vctrl`` of each phase
+   * - ``level_PHASE_mv``, ``vctrl_PHASE_v``, ``dc_PHASE_mv``
+     - the final envelope (differential peak), ``vctrl`` and the output's DC
+       (mean of outp - outn) of each phase
 
 A phase that has not settled prints its length in place of its settling figure,
 with a note that says so. A missing, garbled or short waveform stops the post
 script with an error.
+
+As a check on the envelope, the final level of the step down at tt was taken a
+second way from the same waveform (``step.dat`` of ``signoff run
+signoff/agc.toml`` of 2026-12-24): the mean over the phase's last 20 periods of
+each period's largest less least sample, over two, is 253.51 mV, against the
+post script's 253.92 mV over the last five periods. The difference is the
+phase's tail in the earlier periods and the parabola's refinement of the peaks.
 
 Figures
 -------

@@ -293,6 +293,43 @@ tt with the project's runner and compares their figures.
      - 
      - ``hp`` moves by 29.5 mV and the mean of both hold nodes by 0.09 mV
      - under a tenth of ``hp``'s move
+   * - offset of 85, 125 and 200 mV on each output
+     - 
+     - the mean of both hold nodes moves by 0.40, 0.86 and 2.23 mV
+     - under a tenth of the offset
+
+VGA offset
+----------
+
+A VGA offset puts a DC difference on the outputs, which lifts one hold node and
+lowers the other. Their mean moves only through the curvature of the followers'
+law, and the loop answers a move of the mean by moving the amplitude a side by
+the move over the slope. The hand case runs 125 mV a side with a DC offset
+added to ``inp`` and taken from ``inn`` (``tests/cases/pd_hand.sp`` at tt,
+``tests/test_pd_hand.py``, run on 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset a side (mV)
+     - Move of the mean (mV)
+     - Level error at a slope of 0.506 V/V (dB)
+   * - 40
+     - 0.09
+     - -0.01
+   * - 85
+     - 0.40
+     - -0.06
+   * - 125
+     - 0.86
+     - -0.12
+   * - 200
+     - 2.23
+     - -0.31
+
+The worst of 30 VGA offset samples, -12.49 mV at the input at the highest gain,
+puts about 125 mV a side on the outputs at 26 dB, which costs about 0.12 dB of
+level. This is why the VGA has no offset loop (*VGA*, section Offset).
 
 ``tests/test_pd_pole.py`` checks the post script on made-up waveforms with one
 pole, including rising and falling envelopes, limits just past and just inside
@@ -314,4 +351,4 @@ Open points
 - The block has no layout until release 0.3, so ``pd_pole``, ``ref_error`` and
   ``replica_move`` are held on the schematic only.
 - The followers' and replicas' mismatch is judged with the integrator's
-  comparison offset in the next step of the release.
+  comparison offset (*Integrator*).

@@ -8,9 +8,9 @@ from groundwork_agc import blocks, cells, tech
 from groundwork_agc.blocks import Block
 
 PORTS = {
-    "agc_bias": "iref vcascp vcm ib_stage1 ib_stage2 ib_stage3 ib_ctrl vdd vss",
+    "agc_bias": "iref vcasc_load vcasc_ctrl vcascp vcm ib_stage1 ib_stage2 ib_stage3 ib_ctrl vdd vss",
     "agc_vga_ctrl": "vctrl vcm vtp vtn ibias vcascn vcascp vdd vss",
-    "agc_vga_stage": "inp inn outp outn vtp vtn ibias vcm vcascn vcascp vdd vss",
+    "agc_vga_stage": "inp inn outp outn vtp vtn ibias vcm vcascn vcasc_load vcascp vdd vss",
     "agc_vga_out": "inp inn outp outn outcm vdd vss",
     "agc_peak": "inp inn outcm hp hn ref zp zn ib vdd vss",
     "agc_integrator": "hp hn ref vctrl ib vdd vss",

@@ -22,7 +22,7 @@ def detector(tmp_path_factory):
     run(ROOT / "benches" / "pd_pole.sp", [netlist], folder / "bench", corner="tt")
     bench = pd_pole.measure(folder / "bench")
     values = run(ROOT / "tests" / "cases" / "pd_hand.sp", [netlist], folder / "hand", corner="tt",
-                 expect=["slope2", "g_us", "rd_ohm", "ch_pf"])
+                 expect=["slope2", "g_us", "rd_ohm", "ch_pf", "offset_85_mv", "offset_125_mv", "offset_200_mv"])
     hand = {name: found[0] for name, found in values.items()}
     print("bench:", bench)
     print("hand case:", hand)
@@ -67,3 +67,15 @@ def test_offset_on_the_outputs_cancels_in_the_mean(detector):
           f"the mean of both {hand['offset_shift_mv']:.2f} mV")
     assert hand["offset_p_mv"] > 20
     assert abs(hand["offset_shift_mv"]) < 0.1 * hand["offset_p_mv"]
+
+
+@pytest.mark.parametrize("offset", [85, 125, 200])
+def test_larger_offsets_move_the_mean_little(detector, offset):
+    # the loop answers a move of the mean by moving the amplitude a side by move / slope
+    bench, hand = detector
+    move = hand[f"offset_{offset}_mv"]
+    amplitude = 125 - move / bench["slope"]
+    error_db = 20 * math.log10(amplitude / 125)
+    print(f"{offset} mV of offset a side: the mean moves {move:.2f} mV, a level error of {error_db:.3f} dB "
+          f"at a slope of {bench['slope']:.3f} V/V")
+    assert abs(move) < 0.1 * offset

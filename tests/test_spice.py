@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import need
+from groundwork_agc.measure import spice
 from groundwork_agc.measure.spice import SimError, figures, run, wrap
 
 CASES = Path(__file__).parent / "cases"
@@ -33,8 +34,44 @@ def test_deck_without_title_fails():
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(SimError, match="corner"):
+    with pytest.raises(SimError, match="unknown corner 'nokit'"):
         wrap("title\n", [], "nokit")
+    # a process the kit has but the specification does not name
+    with pytest.raises(SimError, match="unknown corner 'hh'"):
+        wrap("title\n", [], "hh")
+
+
+@pytest.mark.parametrize("corner, process, passives", [
+    ("tt", "tt", ("nom", "nom", "typical__cap_typical")),
+    ("ss", "ss", ("high", "high", "high__cap_high")),
+    ("ff", "ff", ("low", "low", "low__cap_low")),
+    ("sf", "sf", ("nom", "nom", "typical__cap_typical")),
+    ("fs", "fs", ("nom", "nom", "typical__cap_typical")),
+])
+def test_corner_takes_the_specifications_passives(corner, process, passives):
+    # the kit's own ss and ff sections keep nominal resistors and capacitors, the specification's do not
+    text = wrap("title\nv1 a 0 1\n", [], corner)
+    res, cap, rescap = passives
+    print(corner, [line.split("/")[-1].rstrip('"') for line in text.splitlines() if "parameters_" in line or "rescap" in line])
+    assert f"parameters_fet_{process}.spice" in text
+    assert f"parameters_res_{res}.spice" in text and f"parameters_cap_{cap}.spice" in text
+    assert f"rescap/res_{rescap}.spice" in text
+    assert ".lib " not in text and ".temp 27" in text and ".param vdd=3.3" in text
+
+
+def test_unreadable_or_odd_limits_fail(tmp_path):
+    path = tmp_path / "agc.limits.toml"
+    with pytest.raises(SimError, match="cannot be read"):
+        spice.corners(path)
+    path.write_text("[[corner]]\nname = 'tt'\nprocess = 'tt'\nres = 'sideways'\n")
+    with pytest.raises(SimError, match="cannot read"):
+        spice.corners(path)
+    path.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(SimError, match="cannot be read"):
+        spice.corners(path)
+    path.write_text("kind = 'analog'\n")
+    with pytest.raises(SimError, match="names no corner"):
+        spice.corners(path)
 
 
 def test_missing_files_fail(tmp_path):

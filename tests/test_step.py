@@ -65,6 +65,9 @@ def test_dc_on_the_output_changes_nothing(tmp_path):
     shifted = step.measure(make_run(tmp_path / "dc", dc=0.05))[0]
     for name in ("settle_us", "settle_strict_us", "settle_down_us", "level_up_mv"):
         assert shifted[name] == pytest.approx(clean[name], rel=1e-3)
+    print(f"dc after the step up: {clean['dc_up_mv']:.3f} mV clean, {shifted['dc_up_mv']:.3f} mV with 50 mV")
+    assert abs(clean["dc_up_mv"]) < 0.5
+    assert shifted["dc_up_mv"] == pytest.approx(50, abs=0.5)
 
 
 def test_step_up_and_down_are_told_apart(tmp_path):

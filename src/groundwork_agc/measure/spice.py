@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .. import tech
@@ -11,7 +12,10 @@ from .. import tech
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|could not find a valid modelname|^Undefined parameter")
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+LIMITS = Path(__file__).resolve().parents[3] / "signoff" / "agc.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = {"nom": "typical", "low": "low", "high": "high"}
+MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 
 
 class SimError(RuntimeError):
@@ -39,15 +43,57 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
-def wrap(deck_text, includes, corner, vdd=3.3):
+def corners(path=LIMITS):
+    """{name: corner table} of the specification's corners, the one place where they are chosen."""
+    path = Path(path)
+    try:
+        found = tomllib.loads(path.read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimError(f"the corners cannot be read from {path}: {error}") from None
+    table = {}
+    for corner in found:
+        name = corner.get("name")
+        if corner.get("process") not in PROCESSES or corner.get("res", "nom") not in PASSIVES \
+                or corner.get("cap", "nom") not in PASSIVES or name in table:
+            raise SimError(f"{path.name} holds a corner the runner cannot read: {corner!r}")
+        table[name] = corner
+    if not table:
+        raise SimError(f"{path.name} names no corner")
+    return table
+
+
+def model_lines(corner, limits=LIMITS):
+    """The kit's model files for CORNER as the specification defines it: its process, its resistor and
+    capacitor corners, and its temperature. The kit's own sections pair ss and ff with nominal passives."""
+    table = corners(limits)
+    if corner not in table:
+        raise SimError(f"unknown corner {corner!r}: {Path(limits).name} names {', '.join(table)}")
+    chosen = table[corner]
+    process, res, cap = chosen["process"], chosen.get("res", "nom"), chosen.get("cap", "nom")
+    root = tech.kit_path() / "libs.tech" / "combined"
+    lines = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
+             ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in MODELS]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}.spice",
+              f"rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}__lin.spice"]
+    for name in files:
+        if not (root / name).is_file():
+            raise SimError(f"the kit has no {name}")
+        lines.append(f'.include "{root / name}"')
+    lines.append(f".temp {chosen.get('temp', 27)}")
+    return lines, chosen.get("vdd", 3.3)
+
+
+def wrap(deck_text, includes, corner, vdd=None):
     """The deck with the kit's models, vdd and the cells put in after its title line."""
-    if corner not in CORNERS:
-        raise SimError(f"unknown corner {corner!r}")
+    header, corner_vdd = model_lines(corner)
     lines = deck_text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
         raise SimError("the deck has no title line")
-    library = tech.kit_path() / "libs.tech" / "combined" / "sky130.lib.spice"
-    header = [f'.lib "{library}" {corner}', f".param vdd={vdd}"]
+    header += [f".param vdd={corner_vdd if vdd is None else vdd}"]
     header += [f'.include "{Path(path).resolve()}"' for path in includes]
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
 

@@ -104,8 +104,11 @@ def phase_figures(period, phase, time, wave, previous=None):
     found = {"length": end - start}
     final = final_level(middles, envelope)
     found["level"] = final
-    chosen = (time >= end - FINAL_PERIODS * period) & (time <= end)
+    chosen = (time >= end - FINAL_PERIODS * period) & (time < end)
     found["vctrl"] = float(wave["vctrl"][chosen].mean())
+
+    # the output's DC over whole periods, where the carrier averages out
+    found["dc"] = float((wave["outp"] - wave["outn"])[chosen].mean())
     if previous is None:
         found["startup"] = settling_time(middles, envelope, start, final, final, STRICT)
     else:
@@ -153,6 +156,7 @@ def measure(folder):
         if results[name]:
             values[f"level_{name}_mv"] = results[name]["level"] * 1e3
             values[f"vctrl_{name}_v"] = results[name]["vctrl"]
+            values[f"dc_{name}_mv"] = results[name]["dc"] * 1e3
     return values, notes
 
 
