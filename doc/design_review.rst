@@ -61,9 +61,10 @@ at tt unless a behavioural model is named.
        primitive instances, so no current is formed by a subtraction. In the
        same run of 2026-12-23 every one of the 30 mismatch samples of
        ``vga_offset`` found its null at the highest gain, so no sample lost its
-       load. In ``signoff run signoff/agc.toml`` of 2026-12-24 the ``step``
-       bench starts the loop with ``vctrl`` at 0 V and at vdd, and the loop
-       settles from both within 0.22 to 1.07 us at five corners (*Loop*).
+       load. In ``.ci/run`` on a clean clone of 6f6b942 (2026-12-24) the
+       ``step`` bench starts the loop with ``vctrl`` at 0 V and at vdd, and
+       the loop settles from both within 0.23 to 1.10 us at five corners
+       (*Loop*).
    * - 2
      - The control generator could not reach the planned x.
      - With I0 R_C = 0.6 V and Vctrl at 1.65 ± 0.45 V, body effect and the
@@ -157,12 +158,12 @@ at tt unless a behavioural model is named.
      - The fault entry is written only after the transistor loop has shown
        the failure, and its margin is recorded with it.
      - Run exists. With four times C_H the loop rings after the step up and
-       its envelope still moves by 3.7 to 34.6 % at the end of the 1.5 us
+       its envelope still moves by 4.8 to 38.1 % at the end of the 1.5 us
        phase at every corner, so ``settle_us`` prints the phase's length and
        the entry ``hold_cap_4x`` (``fails = spec:settling``) catches the
-       fault at five corners in ``signoff run signoff/agc.toml`` of
-       2026-12-24. The clean loop settles in 0.52 to 0.73 us, which leaves
-       0.27 us of margin. The in-loop form of the loop model gives 0.49 us at
+       fault at five corners in ``.ci/run`` on a clean clone of 6f6b942
+       (2026-12-24). The clean loop settles in 0.45 to 0.66 us, which leaves
+       0.34 us of margin. The in-loop form of the loop model gives 0.49 us at
        k = 9 with tau_d of 60 ns and 1.64 us with 240 ns (the loop model
        guide, from ``make model`` on 2026-12-23).
    * - 8
@@ -222,8 +223,8 @@ at tt unless a behavioural model is named.
      - Run exists. The integrator's clamp holds ``vctrl`` between 0.81 and
        2.31 V (``clamp`` bench), and x stays under 0.69 from rail to rail
        (row ``vga_stage_clamp``). ``startup_us`` of the ``step`` bench, from
-       ``vctrl`` at 0 V and at vdd, is 0.87 to 1.07 us at five corners in
-       ``signoff run signoff/agc.toml`` of 2026-12-24.
+       ``vctrl`` at 0 V and at vdd, is 0.88 to 1.10 us at five corners in
+       ``.ci/run`` on a clean clone of 6f6b942 (2026-12-24).
    * - 13
      - The loop time constant assumed the ideal detector gain of 0.88 V/V.
      - A first simulation of one half-wave follower detector at tt, made after
@@ -240,10 +241,10 @@ at tt unless a behavioural model is named.
        63 mV rather than the 42 mV of the plan. The reference is set from the
        detector's output (``det_mv``, 37.7 mV at tt), and the row ``ref_error``
        holds it within -3.3 to +3.7 mV of that output at five corners.
-       gm_I (106.7 uS at tt) and C_I (4.78 pF) give tau_L = 153 ns at the
-       measured slope, and ``settle_us`` of the ``step`` bench is 0.52 to
-       0.73 us at five corners in ``signoff run signoff/agc.toml`` of
-       2026-12-24, against a limit of 1 us. The loop model at the same
+       gm_I (106.7 uS at tt) and C_I (4.78 pF) give tau_L = 152 ns at the
+       measured slope, and ``settle_us`` of the ``step`` bench is 0.45 to
+       0.66 us at five corners in ``.ci/run`` on a clean clone of 6f6b942
+       (2026-12-24), against a limit of 1 us. The loop model at the same
        tau_L and tau_d gives 0.26 us at tt, because it has no slew
        (``miss:settle_model_tt``, *Loop*).
 
@@ -297,7 +298,7 @@ and finding 17 concern blocks that are built today.
        held at 0.81 to 0.92 V at five corners (rows ``clamp_high`` and
        ``clamp_low``, ``signoff sim signoff/agc.toml clamp --schematic`` of
        2026-12-24), against about 3.1 V without the clamp. ``startup_us`` of
-       the ``step`` bench is 0.87 to 1.07 us. Planned: a long ``envelope``
+       the ``step`` bench is 0.88 to 1.10 us. Planned: a long ``envelope``
        run at tt.
    * - 16
      - A shared-source OTA input does not form the mean of two unequal hold

@@ -56,9 +56,9 @@ Loop dynamics
 -------------
 
 The loop's time constant is tau_L = VT C_I / (gm_I V_det), where V_det is the
-detector's slope times the settled amplitude a side. At tt, VT is 0.1985 V
+detector's slope times the settled amplitude a side. At tt, VT is 0.1986 V
 (``vga_ac``), C_I is 4.78 pF, gm_I is 106.7 uS (``clamp`` bench) and V_det is
-0.506 V/V times 115 mV, so tau_L is 153 ns. The detector's pole gives
+0.506 V/V times 115 mV, so tau_L is 152 ns. The detector's pole gives
 tau_d = 19.6 ns (``pd_pole``), and the damping 0.5 sqrt(tau_L / tau_d) is 1.4.
 
 After a step up by ten the output clips at the top of the VGA's swing for the
@@ -68,8 +68,8 @@ are still high the integrator keeps pulling ``vctrl`` down at its largest
 current. At tt, ``vctrl`` falls to 1.23 V before it turns back to its final
 1.46 V, and the output drops to about 50 mV before it rises to its final
 level. This slew sets the settling after a step up. The loop model's in-loop
-form has no slew, and at the loop's own tau_L and tau_d it gives 0.256 us at
-k = 9, against the 0.619 us of the step bench. The difference is an open row
+form has no slew, and at the loop's own tau_L and tau_d it gives 0.255 us at
+k = 9, against the 0.587 us of the step bench. The difference is an open row
 (``miss:settle_model_tt``), and ``tests/test_loop_model.py`` keeps the
 comparison as an expected failure.
 
@@ -158,18 +158,18 @@ with a note that says so. A missing, garbled or short waveform stops the post
 script with an error.
 
 As a check on the envelope, the final level of the step down at tt was taken a
-second way from the same waveform (``step.dat`` of ``signoff run
-signoff/agc.toml`` of 2026-12-24): the mean over the phase's last 20 periods of
-each period's largest less least sample, over two, is 253.51 mV, against the
-post script's 253.92 mV over the last five periods. The difference is the
+second way from the same waveform (``step.dat`` of the tt run in ``.ci/run`` on
+a clean clone of 6f6b942): the mean over the phase's last 20 periods of each
+period's largest less least sample, over two, is 253.34 mV, against the post
+script's 253.70 mV over the last five periods. The difference is the
 phase's tail in the earlier periods and the parabola's refinement of the peaks.
 
 Figures
 -------
 
-The figures come from ``signoff run signoff/agc.toml`` on 2026-12-24 (on the
-schematic). The row ``settling`` holds ``settle_us`` at 1 us. The other three
-rows are stretch rows.
+The figures come from ``signoff run signoff/agc.toml`` in ``.ci/run`` on a clean
+clone of 6f6b942 (2026-12-24, on the schematic). The row ``settling`` holds
+``settle_us`` at 1 us. The other three rows are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -182,45 +182,46 @@ rows are stretch rows.
      - Level at 20, 200 mV in (mV)
      - vctrl at 20, 200 mV in (V)
    * - tt
-     - 0.619
-     - 0.799
-     - 0.871
-     - 0.978 (0.575, 0.978)
-     - 254.1, 230.7
-     - 1.842, 1.460
+     - 0.587
+     - 0.764
+     - 0.867
+     - 0.975 (0.570, 0.975)
+     - 253.8, 230.9
+     - 1.840, 1.458
    * - ss
-     - 0.561
-     - 0.811
-     - 1.104
-     - 1.061 (0.925, 1.061)
-     - 266.5, 246.3
-     - 1.886, 1.453
+     - 0.603
+     - 0.848
+     - 1.096
+     - 1.042 (0.919, 1.042)
+     - 266.4, 246.6
+     - 1.884, 1.452
    * - ff
-     - 0.643
-     - 0.758
-     - 0.671
-     - 0.872 (0.240, 0.872)
-     - 240.5, 217.1
-     - 1.802, 1.472
+     - 0.452
+     - 0.566
+     - 0.666
+     - 0.894 (0.268, 0.894)
+     - 240.2, 216.7
+     - 1.799, 1.471
    * - sf
-     - 0.729
-     - 0.903
-     - 0.884
-     - 1.071 (0.218, 1.071)
-     - 253.1, 229.7
-     - 1.832, 1.452
+     - 0.657
+     - 0.830
+     - 0.878
+     - 1.104 (0.233, 1.104)
+     - 252.9, 230.3
+     - 1.829, 1.450
    * - fs
-     - 0.521
-     - 0.706
-     - 0.862
-     - 0.908 (0.768, 0.908)
-     - 254.6, 233.4
-     - 1.854, 1.472
+     - 0.488
+     - 0.662
+     - 0.854
+     - 0.879 (0.761, 0.879)
+     - 254.4, 233.5
+     - 1.852, 1.470
 
-``settle_us`` holds with 0.27 us of margin at sf, its worst corner.
+``settle_us`` holds with 0.34 us of margin at sf, its worst corner.
 ``settle_down_us`` misses its stretch row at ss by 0.10 us
 (``miss:settling_down_ss``). Every settled level lies inside 200 to 315 mV,
 which the ``output_level`` row will hold once the ``envelope`` bench exists.
+The output's DC at the settled levels is under 0.07 mV without mismatch.
 
 The start from 0 V is fast at ff and sf, because the low clamp's followers
 carry ``vctrl`` past their own level in the first 30 ns. Their gate ``gl`` is a
@@ -235,7 +236,7 @@ the clipped output charges the hold nodes as after a step up.
 ``doc/loop_envelope.svg`` and ``doc/loop_vctrl.svg`` show the envelope per
 carrier period and ``vctrl`` around the step up at 1.5 us and the step down at
 3 us at tt. The envelope is drawn up to 1 V, and the first period after the
-step up reads 1.93 V. You regenerate both from the last ``signoff run
+step up reads 1.56 V. You regenerate both from the last ``signoff run
 signoff/agc.toml`` with ``make loop-plot``.
 
 Planted faults
@@ -243,10 +244,9 @@ Planted faults
 
 ``tests/faults/hold_cap_4x.patch`` puts three more MiM arrays beside each hold
 capacitor. The detector's pole falls to a quarter, the loop rings after the step
-up, and at every corner its envelope still moves by 3.7 to 34.6 % between the last
+up, and at every corner its envelope still moves by 4.8 to 38.1 % between the last
 two groups of five periods of the 1.5 us phase, so ``settle_us`` prints 1.5 us
-and the row ``settling`` fails (``signoff run signoff/agc.toml`` of
-2026-12-24). The entry catches the fault at every corner. A scratch run of the
+and the row ``settling`` fails (``.ci/run`` on a clean clone of 6f6b942). The entry catches the fault at every corner. A scratch run of the
 same patch at tt shows ``vctrl`` falling to the low clamp at 0.84 V after the
 step up, where the clean loop turns at 1.23 V.
 

@@ -153,11 +153,8 @@ prints the figures below. The line error is the largest departure from a
 least-squares line through the points whose gain lies in the middle two thirds of
 the range, as the VGA's row judges its central 20 dB of 31 dB.
 
-The figures come from ``signoff run signoff/agc.toml`` in the working tree on
-2026-12-23, on the schematic, in ngspice's own mode before the benches moved to
-HSPICE compatibility. Run again in HSPICE compatibility, tt, sf and fs agree to
-0.001 dB, and ss and ff move by 0.02 dB or less, because the two modes give the
-5 V NMOS at L = 1 um a current that differs by about 0.6 % at those corners.
+The figures come from ``signoff run signoff/agc.toml`` in ``.ci/run`` on a clean
+clone of 6f6b942 (2026-12-24), on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -172,50 +169,50 @@ HSPICE compatibility. Run again in HSPICE compatibility, tt, sf and fs agree to
      - x at 1.2 and 2.1 V
      - Largest abs(x)
    * - tt
-     - 14.05
+     - 14.07
      - 0.23
-     - -6.31
-     - 7.75
+     - -6.29
+     - 7.78
      - -7.64
-     - 8.75
+     - 8.79
      - -0.627, 0.634
-     - 0.689
+     - 0.690
    * - ss
-     - 12.72
+     - 12.73
      - 0.20
-     - -5.69
-     - 7.03
-     - -7.54
-     - 8.47
+     - -5.67
+     - 7.06
+     - -7.56
+     - 8.53
      - -0.598, 0.606
-     - 0.689
+     - 0.691
    * - ff
-     - 15.38
+     - 15.39
      - 0.26
-     - -6.91
-     - 8.47
-     - -7.72
-     - 9.06
-     - -0.654, 0.658
-     - 0.689
+     - -6.89
+     - 8.49
+     - -7.70
+     - 9.08
+     - -0.653, 0.657
+     - 0.688
    * - sf
-     - 14.06
+     - 14.08
      - 0.24
-     - -6.30
-     - 7.76
-     - -7.59
-     - 8.73
+     - -6.28
+     - 7.80
+     - -7.58
+     - 8.78
      - -0.628, 0.634
      - 0.688
    * - fs
-     - 14.02
+     - 14.04
      - 0.23
      - -6.29
-     - 7.73
-     - -7.67
-     - 8.77
-     - -0.626, 0.634
-     - 0.690
+     - 7.76
+     - -7.69
+     - 8.80
+     - -0.626, 0.633
+     - 0.691
 
 The project's rows hold the range at 10.3 dB or more (a third of the 31 dB that
 the architecture sizes R_S and R_C for) and the largest abs(x) under 0.75. The
@@ -356,10 +353,10 @@ G = alpha exp(Vctrl / VT). At least 20 points must lie in that window, or the
 post script fails. The deck also prints the -3 dB bandwidth at the Vctrl of the
 highest gain, and the supply current at 1.2 and 2.1 V.
 
-The figures below come from ``signoff run signoff/agc.toml`` in the working tree
-on 2026-12-23, on the schematic. The limits are the specification's for the
-bandwidth, the range and the linear-in-dB error, and the project's own for the
-span (-1 dB or lower, +29 dB or higher).
+The figures below come from ``signoff run signoff/agc.toml`` in ``.ci/run`` on a
+clean clone of 6f6b942 (2026-12-24), on the schematic. The limits are the
+specification's for the bandwidth, the range and the linear-in-dB error, and
+the project's own for the span (-1 dB or lower, +29 dB or higher).
 
 .. list-table::
    :header-rows: 1
@@ -374,56 +371,56 @@ span (-1 dB or lower, +29 dB or higher).
      - alpha
      - Points in the window
    * - tt
-     - 108.3
+     - 108.1
      - 42.13
      - 0.35
-     - -8.46
-     - 33.67
-     - 0.198
-     - 1.16e-3
+     - -8.34
+     - 33.78
+     - 0.199
+     - 1.18e-03
      - 44
    * - ss
-     - 103.0
-     - 38.20
+     - 102.9
+     - 38.18
      - 0.37
-     - -6.71
-     - 31.48
+     - -6.59
+     - 31.59
      - 0.223
-     - 2.73e-3
-     - 50
+     - 2.77e-03
+     - 51
    * - ff
-     - 114.4
-     - 46.02
+     - 114.1
+     - 46.00
      - 0.36
-     - -10.31
-     - 35.71
+     - -10.17
+     - 35.83
      - 0.173
-     - 3.55e-4
+     - 3.64e-04
      - 39
    * - sf
-     - 108.3
-     - 42.09
-     - 0.35
-     - -8.07
-     - 34.02
+     - 108.0
+     - 42.07
+     - 0.36
+     - -7.92
+     - 34.15
      - 0.198
-     - 1.20e-3
+     - 1.23e-03
      - 44
    * - fs
-     - 108.6
-     - 42.12
+     - 108.4
+     - 42.14
      - 0.34
-     - -8.94
-     - 33.18
+     - -8.86
+     - 33.28
      - 0.199
-     - 1.12e-3
+     - 1.13e-03
      - 45
 
-The smallest margins are at ss: 23 MHz of bandwidth and 2.5 dB above the span's
-top. The range at tt, 42.13 dB, is three times the stage's 14.05 dB less
-0.03 dB, so the output stage and the loading of stage 3 leave the law alone. By
-hand from the points at 1.5 and 1.8 V, VT at tt is 0.2005 V against 0.1985 V
-fitted (``tests/test_vga_ac.py``). The fitted VT lies under the 0.3 to 0.4 V
+The smallest margins are at ss: 22.9 MHz of bandwidth and 2.6 dB above the
+span's top. The range at tt, 42.13 dB, is three times the stage's 14.07 dB less
+0.09 dB, so the output stage and the loading of stage 3 leave the law alone. By
+hand from the points at 1.5 and 1.8 V of the run of 2026-12-23, VT at tt was
+0.2005 V against 0.1985 V fitted (``tests/test_vga_ac.py``). The fitted VT lies under the 0.3 to 0.4 V
 that the architecture expected, because three stages span 42 dB over 0.9 V.
 
 .. image:: vga_gain.svg
@@ -432,8 +429,8 @@ that the architecture expected, because three stages span 42 dB over 0.9 V.
 five corners. You regenerate both from the last ``signoff run
 signoff/agc.toml`` with ``make vga-plot``.
 
-The VGA draws 1.95 mA at tt at both ends of Vctrl, 1.83 to 1.84 mA at ss and
-2.10 to 2.10 mA at ff, and moves by under 15 uA from 1.2 to 2.1 V at every
+The VGA draws 1.95 to 1.96 mA at tt at the two ends of Vctrl, 1.84 mA at ss and
+2.10 to 2.13 mA at ff, and moves by under 30 uA from 1.2 to 2.1 V at every
 corner.
 
 Offset
@@ -445,8 +442,11 @@ output, with its sign reversed, is ``offset_mv``. In the project's row it is
 sampled 30 times with the kit's mismatch models at tt, and its sigma must be
 1.5 mV or less (design review, finding 17).
 
-The sigma is 5.02 mV, and the worst sample is number 11 at -12.49 mV
-(``signoff run signoff/agc.toml`` of 2026-12-23), so the row misses. Scratch runs
+The sigma was 5.02 mV, with the worst sample number 11 at -12.49 mV
+(``signoff run signoff/agc.toml`` of 2026-12-23). With the cascode biases below
+the same seeds draw other samples, and the sigma is 4.42 mV, with the worst
+sample number 13 at +10.61 mV (``.ci/run`` on a clean clone of 6f6b942), so the
+row misses. Scratch runs
 with mismatch in one primitive at a time (12 samples, Vctrl = 2.1 V, referred to
 the input through stage 1's gain) show where it comes from.
 
@@ -515,6 +515,101 @@ script refuses the window, which signoff reads as an error of the run rather
 than as a failing row, so the fault entry catches nothing and stays listed. The
 design is not changed to make the row flip.
 
+Because the steeper law raises the loop gain, the same patch was run through
+the ``step`` bench, and a second patch,
+``tests/faults/shorted_stage_degeneration.patch``, which shorts R_S in every
+stage, through ``vga_ac`` and ``step``. Each ran with ``signoff sim
+signoff/agc.toml BENCH --schematic`` in a copy of 6f6b942 with the patch applied
+(2026-12-24). Neither short flips a row of the specification or of the project,
+so neither has a ``[[fault]]`` entry of its own.
+
+.. list-table:: The step bench with a short and without (us)
+   :header-rows: 1
+
+   * - Corner
+     - settle_us, clean, R_C, R_S
+     - settle_strict_us, clean, R_C, R_S
+     - settle_down_us, clean, R_C, R_S
+     - startup_us, clean, R_C, R_S
+   * - tt
+     - 0.587, 0.494, 0.327
+     - 0.764, 0.686, 0.478
+     - 0.867, 0.387, 0.677
+     - 0.975, 1.095, 0.869
+   * - ss
+     - 0.603, 0.493, 0.271
+     - 0.848, 0.697, 0.466
+     - 1.096, 0.427, 0.867
+     - 1.042, 1.118, 0.875
+   * - ff
+     - 0.452, 0.492, 0.341
+     - 0.566, 0.657, 0.449
+     - 0.666, 0.344, 0.519
+     - 0.894, 1.032, 0.819
+   * - sf
+     - 0.657, 0.539, 0.341
+     - 0.830, 0.653, 0.498
+     - 0.878, 0.316, 0.676
+     - 1.104, 1.188, 0.996
+   * - fs
+     - 0.488, 0.449, 0.296
+     - 0.662, 0.646, 0.438
+     - 0.854, 0.400, 0.685
+     - 0.879, 0.999, 0.771
+
+Both shorts make the loop faster, not slower. The loop is overdamped, and after
+a step up it is slowed by its slew, not by its small-signal gain. A steeper law
+needs a smaller move of Vctrl for the same change of gain (1.706 to 1.593 V at
+tt with R_C shorted, against 1.840 to 1.458 V), so the slew ends sooner, and
+the higher loop gain shortens the small-signal tail after the step down.
+
+.. list-table:: vga_ac with R_S shorted in every stage, against the clean VGA
+   :header-rows: 1
+
+   * - Corner
+     - Range (dB)
+     - Line error (dB)
+     - Bandwidth (MHz)
+     - Lowest gain (dB)
+     - Highest gain (dB)
+   * - tt
+     - 48.20 (42.13)
+     - 0.42 (0.35)
+     - 105.6 (108.1)
+     - -4.39 (-8.34)
+     - 43.81 (33.78)
+   * - ss
+     - 44.51 (38.18)
+     - 0.40 (0.37)
+     - 100.4 (102.9)
+     - -1.88 (-6.59)
+     - 42.63 (31.59)
+   * - ff
+     - 51.61 (46.00)
+     - 0.39 (0.36)
+     - 111.7 (114.1)
+     - -6.93 (-10.17)
+     - 44.68 (35.83)
+   * - sf
+     - 48.08 (42.07)
+     - 0.43 (0.36)
+     - 105.8 (108.0)
+     - -3.97 (-7.92)
+     - 44.11 (34.15)
+   * - fs
+     - 48.25 (42.14)
+     - 0.38 (0.34)
+     - 105.7 (108.4)
+     - -4.89 (-8.86)
+     - 43.36 (33.28)
+
+Without R_S each stage gains about 3.5 dB at the top and loses less at the
+bottom, so the range grows by 6 dB and the lowest gain rises. The closest row
+is ``vga_span_low`` at ss, -1.88 dB against its -1 dB. Both shorts stay listed
+(``agc:faults:shorted_degeneration`` and
+``miss:shorted_stage_degeneration_fault``), and the design is not changed to
+make a row flip.
+
 Running the benches
 -------------------
 
@@ -528,9 +623,9 @@ one falls back to gmin stepping, about 4 s. ngspice's own mode would carry each
 point on from the last, but it takes about 50 s to read the kit for the VGA.
 
 On one thread, ``vga_stage`` takes about 33 s a corner, ``vga_ac`` about 36 s and
-``vga_offset`` about 8 s a sample. The whole ``signoff run signoff/agc.toml``,
-with the fault at five corners, took 285 s of wall time and 21.8 core-minutes of
-user time on 2026-12-23, of which the fault took 210 s.
+``vga_offset`` about 8 s a sample (2026-12-23). The faulted VGA of the planted
+fault takes about 160 s a corner in ``vga_ac``, because its operating points
+lie far from the nodesets and fall back to gmin stepping.
 
 Open points
 -----------
