@@ -13,7 +13,7 @@ from groundwork_agc.measure.spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-SIZES = {"mim_array_s": (2, 5), "mim_array_m": (4, 5), "mim_array_l": (6, 8)}
+SIZES = {"mim_array_s": (2, 5), "mim_array_m": (4, 5), "mim_array_l": (6, 8), "mim_array_i": (6, 7)}
 GDS = {"tap": (65, 44), "capm": (89, 44), "met1_label": (68, 5), "met3_label": (70, 5), "met4_label": (71, 5)}
 
 

@@ -87,7 +87,7 @@ def blocks():
         "vr": "current_mirror_p1_x"})
     integrator = Block("agc_integrator", "agc_integrator", {
         "pair": "diff_pair_follow", "rs": "resistor_array_m", "tail": "current_mirror_n2_x",
-        "load": "current_mirror_p1_x", "cap": "mim_array_l", "rn": "resistor_array_m",
+        "load": "current_mirror_p1_x", "cap": "mim_array_i", "rn": "resistor_array_m",
         "pull": "current_mirror_n1_x", "rp": "resistor_array_l", "clamp": "diff_pair_follow",
         "clamp_tail": "current_mirror_n1_x", "divider": "resistor_array_n"})
     loop = Block("agc", "agc", {}, {"vga": vga, "peak": peak, "integrator": integrator})

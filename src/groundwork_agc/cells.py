@@ -36,6 +36,8 @@ def library():
         MimArray("mim_array_s", rows=2, columns=2, unit=5),
         MimArray("mim_array_m", rows=4, columns=4, unit=5),
         MimArray("mim_array_l", rows=6, columns=6, unit=8),
+        # the integrator's C_I, both sections in parallel
+        MimArray("mim_array_i", rows=6, columns=6, unit=7),
     ]
 
     # the large mirrors' cascodes are 3 um long; see the primitives guide for the reason

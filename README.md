@@ -43,7 +43,7 @@ The SKY130 kit must be installed as `$PDK_ROOT/sky130A`. The generators refuse a
 | `current_mirror` | wide-swing cascoded mirror, NMOS (`n`) in a p-tap ring or PMOS (`p`) in an n-tap ring, ratio 1:1 or 1:2, common-centroid mirror row, dummies at every row end | W=2 L=1; W=5 L=1; W=10 L=2 with 3 um cascodes; for the VGA also `n4_m`, `p4_m`, `n4_w` (W=10 L=1) and `n2_c` (W=4.6 L=1); for the integrator and the detector `n1_x`, `p1_x` and `n2_x` (W=10 L=5 with 1 um cascodes) |
 | `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows; `diff_pair_split`, 4 a side W=7.5 L=0.5 with a source for each side; for the detector `diff_pair_follow`, 4 a side W=10 L=1 with split sources |
 | `resistor_array` | two equal sections of res_high_po segments placed ABBA and joined in series or in parallel, with a dummy at each end, inside a p-tap ring | 4 segments of 0.69x5 um, 8 of 1.41x10 and 12 of 1.41x20, and `resistor_array_pm`, 8 of 1.41x10 in parallel; for the VGA `resistor_array_w`, 4 of 2.85x5, `resistor_array_n`, 4 of 0.35x40, `resistor_array_o`, 4 of 5.73x16, and `resistor_array_d`, 16 of 1.41x5 in parallel; for the detector `resistor_array_r`, 8 of 1.41x31.5 in parallel |
-| `mim_array` | two equal sections of cap_mim_m3_1 units in a checkerboard on a common bottom plate, in a ring of dummy units, inside a p-tap ring | 2x2 units of 5x5 um, 4x4 of 5x5 and 6x6 of 8x8 |
+| `mim_array` | two equal sections of cap_mim_m3_1 units in a checkerboard on a common bottom plate, in a ring of dummy units, inside a p-tap ring | 2x2 units of 5x5 um, 4x4 of 5x5 and 6x6 of 8x8; for the integrator `mim_array_i`, 6x6 of 7x7 |
 
 Each cell is named `CELL_s`, `CELL_m` or `CELL_l`; a mirror's name carries its flavour and ratio, as in `current_mirror_p2_m`. You can build one cell with `.venv/bin/python -m groundwork_agc.build diff_pair_m`. A new size is one line in `src/groundwork_agc/cells.py`.
 
