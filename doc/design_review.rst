@@ -61,9 +61,9 @@ at tt unless a behavioural model is named.
        primitive instances, so no current is formed by a subtraction. In the
        same run of 2026-12-23 every one of the 30 mismatch samples of
        ``vga_offset`` found its null at the highest gain, so no sample lost its
-       load. In ``.ci/run`` on a clean clone of 6f6b942 (2026-12-24) the
+       load. In ``signoff run signoff/agc.toml`` on e315bd5 (2026-12-24) the
        ``step`` bench starts the loop with ``vctrl`` at 0 V and at vdd, and
-       the loop settles from both within 0.23 to 1.10 us at five corners
+       the loop settles from both within 0.21 to 0.90 us at five corners
        (*Loop*).
    * - 2
      - The control generator could not reach the planned x.
@@ -158,12 +158,13 @@ at tt unless a behavioural model is named.
      - The fault entry is written only after the transistor loop has shown
        the failure, and its margin is recorded with it.
      - Run exists. With four times C_H the loop rings after the step up and
-       its envelope still moves by 4.8 to 38.1 % at the end of the 1.5 us
+       its envelope still moves by 0.65 to 12.2 % at the end of the 1.5 us
        phase at every corner, so ``settle_us`` prints the phase's length and
        the entry ``hold_cap_4x`` (``fails = spec:settling``) catches the
-       fault at five corners in ``.ci/run`` on a clean clone of 6f6b942
-       (2026-12-24). The clean loop settles in 0.45 to 0.66 us, which leaves
-       0.34 us of margin. The in-loop form of the loop model gives 0.49 us at
+       fault at five corners in ``signoff run signoff/agc.toml`` on e315bd5
+       (2026-12-24). The clean loop settles in 0.44 to 0.59 us, which leaves
+       0.41 us of margin. The smallest drift, 0.65 % at ff, is about three
+       times the 0.2 % that ends a phase, which is the fault's margin. The in-loop form of the loop model gives 0.49 us at
        k = 9 with tau_d of 60 ns and 1.64 us with 240 ns (the loop model
        guide, from ``make model`` on 2026-12-23).
    * - 8
@@ -223,8 +224,8 @@ at tt unless a behavioural model is named.
      - Run exists. The integrator's clamp holds ``vctrl`` between 0.81 and
        2.31 V (``clamp`` bench), and x stays under 0.69 from rail to rail
        (row ``vga_stage_clamp``). ``startup_us`` of the ``step`` bench, from
-       ``vctrl`` at 0 V and at vdd, is 0.88 to 1.10 us at five corners in
-       ``.ci/run`` on a clean clone of 6f6b942 (2026-12-24).
+       ``vctrl`` at 0 V and at vdd, is 0.76 to 0.90 us at five corners in
+       ``signoff run signoff/agc.toml`` on e315bd5 (2026-12-24).
    * - 13
      - The loop time constant assumed the ideal detector gain of 0.88 V/V.
      - A first simulation of one half-wave follower detector at tt, made after
@@ -241,11 +242,11 @@ at tt unless a behavioural model is named.
        63 mV rather than the 42 mV of the plan. The reference is set from the
        detector's output (``det_mv``, 37.7 mV at tt), and the row ``ref_error``
        holds it within -3.3 to +3.7 mV of that output at five corners.
-       gm_I (106.7 uS at tt) and C_I (4.78 pF) give tau_L = 152 ns at the
-       measured slope, and ``settle_us`` of the ``step`` bench is 0.45 to
-       0.66 us at five corners in ``.ci/run`` on a clean clone of 6f6b942
-       (2026-12-24), against a limit of 1 us. The loop model at the same
-       tau_L and tau_d gives 0.26 us at tt, because it has no slew
+       gm_I (106.7 uS at tt) and C_I (3.68 pF) give tau_L = 117 ns at the
+       measured slope, and ``settle_us`` of the ``step`` bench is 0.44 to
+       0.59 us at five corners in ``signoff run signoff/agc.toml`` on
+       e315bd5 (2026-12-24), against a limit of 1 us. The loop model at the
+       same tau_L and tau_d gives 0.14 us at tt, because it has no slew
        (``miss:settle_model_tt``, *Loop*).
 
 Findings 1 and 5 were raised by more than one reader and finding 3 by all
@@ -298,7 +299,7 @@ and finding 17 concern blocks that are built today.
        held at 0.81 to 0.92 V at five corners (rows ``clamp_high`` and
        ``clamp_low``, ``signoff sim signoff/agc.toml clamp --schematic`` of
        2026-12-24), against about 3.1 V without the clamp. ``startup_us`` of
-       the ``step`` bench is 0.88 to 1.10 us. Planned: a long ``envelope``
+       the ``step`` bench is 0.76 to 0.90 us. Planned: a long ``envelope``
        run at tt.
    * - 16
      - A shared-source OTA input does not form the mean of two unequal hold
@@ -386,10 +387,16 @@ that review.
      - Given in the review.
      - high
      - No offset loop. The detector tolerates the offset as built.
-     - Run exists for the detector. ``tests/test_pd_hand.py`` (2026-12-24)
-       moves the mean of the hold nodes by 0.86 mV for 125 mV of offset a
-       side, 0.12 dB of level. Planned: ``settled_spread_mc`` and the level
-       rows of the ``envelope`` bench in 30 samples.
+     - Run exists for the detector and the loop's settling.
+       ``tests/test_pd_hand.py`` (2026-12-24) moves the mean of the hold
+       nodes by 0.86 mV for 125 mV of offset a side, 0.12 dB of level. The
+       ``step`` bench on the 30 fixed seeds at tt (``signoff sim
+       signoff/agc.toml step --schematic --samples 30`` on e315bd5) carries
+       -178 to +195 mV of output DC at its 20 mV level and settles every
+       sample within 0.40 to 0.62 us after the step up and 0.53 to 0.77 us
+       after the step down (*Loop*, section Settling in mismatch). Planned:
+       ``settled_spread_mc`` and the level rows of the ``envelope`` bench in
+       30 samples.
    * - 21
      - The offset loop's corner passes 100 kHz at ff.
      - Given in the review.
@@ -412,7 +419,9 @@ that review.
        DC of either sign, which leaves the envelope within 0.1 %, and with a
        rising and a falling ramp (``tests/test_envelope.py``).
        ``tests/test_step.py`` repeats the step figures with DC on the output.
-       The ``step`` bench reads every phase this way (*Loop*).
+       The ``step`` bench reads every phase this way (*Loop*). In its run on
+       the 30 fixed seeds at tt (e315bd5, 2026-12-24) the output carries up
+       to 195 mV of DC, and every phase of every sample settles.
 
 Second review of the plan
 -------------------------

@@ -57,19 +57,20 @@ Loop dynamics
 
 The loop's time constant is tau_L = VT C_I / (gm_I V_det), where V_det is the
 detector's slope times the settled amplitude a side. At tt, VT is 0.1986 V
-(``vga_ac``), C_I is 4.78 pF, gm_I is 106.7 uS (``clamp`` bench) and V_det is
-0.506 V/V times 115 mV, so tau_L is 152 ns. The detector's pole gives
-tau_d = 19.6 ns (``pd_pole``), and the damping 0.5 sqrt(tau_L / tau_d) is 1.4.
+(``vga_ac``), C_I is 3.68 pF (``mim_array_i``), gm_I is 106.7 uS (``clamp``
+bench) and V_det is 0.506 V/V times 115 mV, so tau_L is 117 ns. The detector's
+pole gives tau_d = 19.6 ns (``pd_pole``), and the damping
+0.5 sqrt(tau_L / tau_d) is 1.2.
 
 After a step up by ten the output clips at the top of the VGA's swing for the
 first carrier period, and the clipped output charges both hold nodes far above
 the reference. Their 5 uA sinks discharge them at about 2 V/us, and while they
 are still high the integrator keeps pulling ``vctrl`` down at its largest
-current. At tt, ``vctrl`` falls to 1.23 V before it turns back to its final
-1.46 V, and the output drops to about 50 mV before it rises to its final
+current. At tt, ``vctrl`` falls to 1.16 V before it turns back to its final
+1.46 V, and the output drops to about 37 mV before it rises to its final
 level. This slew sets the settling after a step up. The loop model's in-loop
-form has no slew, and at the loop's own tau_L and tau_d it gives 0.255 us at
-k = 9, against the 0.587 us of the step bench. The difference is an open row
+form has no slew, and at the loop's own tau_L and tau_d it gives 0.144 us at
+k = 9, against the 0.539 us of the step bench. The difference is an open row
 (``miss:settle_model_tt``), and ``tests/test_loop_model.py`` keeps the
 comparison as an expected failure.
 
@@ -158,18 +159,18 @@ with a note that says so. A missing, garbled or short waveform stops the post
 script with an error.
 
 As a check on the envelope, the final level of the step down at tt was taken a
-second way from the same waveform (``step.dat`` of the tt run in ``.ci/run`` on
-a clean clone of 6f6b942): the mean over the phase's last 20 periods of each
-period's largest less least sample, over two, is 253.34 mV, against the post
-script's 253.70 mV over the last five periods. The difference is the
+second way from the same waveform (``step.dat`` of the tt run on
+e315bd5, the run named under Figures): the mean over the phase's last 20
+periods of each period's largest less least sample, over two, is 253.32 mV,
+against the post script's 253.69 mV over the last five periods. The difference is the
 phase's tail in the earlier periods and the parabola's refinement of the peaks.
 
 Figures
 -------
 
-The figures come from ``signoff run signoff/agc.toml`` in ``.ci/run`` on a clean
-clone of 6f6b942 (2026-12-24, on the schematic). The row ``settling`` holds
-``settle_us`` at 1 us. The other three rows are stretch rows.
+The figures come from ``signoff run signoff/agc.toml`` on 2026-12-24 in the tree
+of e315bd5, on the schematic. The row ``settling`` holds ``settle_us`` at 1 us.
+The other three rows are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -182,46 +183,48 @@ clone of 6f6b942 (2026-12-24, on the schematic). The row ``settling`` holds
      - Level at 20, 200 mV in (mV)
      - vctrl at 20, 200 mV in (V)
    * - tt
-     - 0.587
-     - 0.764
-     - 0.867
-     - 0.975 (0.570, 0.975)
-     - 253.8, 230.9
-     - 1.840, 1.458
+     - 0.539
+     - 0.649
+     - 0.647
+     - 0.807 (0.303, 0.807)
+     - 253.7, 231.0
+     - 1.839, 1.458
    * - ss
-     - 0.603
-     - 0.848
-     - 1.096
-     - 1.042 (0.919, 1.042)
-     - 266.4, 246.6
+     - 0.587
+     - 0.753
+     - 0.820
+     - 0.900 (0.607, 0.900)
+     - 266.2, 246.6
      - 1.884, 1.452
    * - ff
-     - 0.452
-     - 0.566
-     - 0.666
-     - 0.894 (0.268, 0.894)
+     - 0.441
+     - 0.510
+     - 0.495
+     - 0.793 (0.325, 0.793)
      - 240.2, 216.7
      - 1.799, 1.471
    * - sf
-     - 0.657
-     - 0.830
-     - 0.878
-     - 1.104 (0.233, 1.104)
-     - 252.9, 230.3
+     - 0.485
+     - 0.594
+     - 0.658
+     - 0.881 (0.210, 0.881)
+     - 252.9, 230.4
      - 1.829, 1.450
    * - fs
-     - 0.488
-     - 0.662
-     - 0.854
-     - 0.879 (0.761, 0.879)
-     - 254.4, 233.5
+     - 0.497
+     - 0.608
+     - 0.635
+     - 0.759 (0.494, 0.759)
+     - 254.2, 233.5
      - 1.852, 1.470
 
-``settle_us`` holds with 0.34 us of margin at sf, its worst corner.
-``settle_down_us`` misses its stretch row at ss by 0.10 us
-(``miss:settling_down_ss``). Every settled level lies inside 200 to 315 mV,
-which the ``output_level`` row will hold once the ``envelope`` bench exists.
-The output's DC at the settled levels is under 0.07 mV without mismatch.
+``settle_us`` holds with 0.41 us of margin at ss, its worst corner, and every
+stretch row holds at every corner. With C_I of 4.78 pF, the first size, the
+step down took 1.10 us at ss and the worst of 30 mismatch samples 1.02 us, and
+C_I was made smaller for it (see Settling in mismatch). Every settled level lies
+inside 200 to 315 mV, which the ``output_level`` row will hold once the
+``envelope`` bench exists. The output's DC at the settled levels is under
+0.07 mV without mismatch.
 
 The start from 0 V is fast at ff and sf, because the low clamp's followers
 carry ``vctrl`` past their own level in the first 30 ns. Their gate ``gl`` is a
@@ -239,21 +242,75 @@ carrier period and ``vctrl`` around the step up at 1.5 us and the step down at
 step up reads 1.56 V. You regenerate both from the last ``signoff run
 signoff/agc.toml`` with ``make loop-plot``.
 
+Settling in mismatch
+--------------------
+
+The settling rows are judged without mismatch. The ``step`` bench was also run
+on the 30 fixed seeds at tt (``signoff sim signoff/agc.toml step --schematic
+--samples 30`` on e315bd5, 2026-12-24, outside CI, 132 core-minutes of user
+time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (us)
+     - Least
+     - Median
+     - Greatest (sample)
+     - Sigma
+   * - ``settle_us``
+     - 0.397
+     - 0.484
+     - 0.621 (14)
+     - 0.069
+   * - ``settle_strict_us``
+     - 0.494
+     - 0.575
+     - 0.746 (14)
+     - 0.074
+   * - ``settle_down_us``
+     - 0.534
+     - 0.627
+     - 0.767 (29)
+     - 0.048
+   * - ``startup_us``
+     - 0.748
+     - 0.820
+     - 0.902 (12)
+     - 0.044
+
+No sample passes 1 us. Sample 14, the slowest after the step up, carries
+-126 mV of differential DC on the output at the 20 mV input and -44 mV at
+200 mV, and settles at 245.8 and 225.5 mV. Over the 30 samples the output's DC
+reaches -178 to +195 mV at 20 mV in and -55 to +80 mV at 200 mV in, and the
+settled levels lie within 243 to 272 mV and 223 to 247 mV. The envelope per
+carrier period reads the amplitude alone whatever the DC (design review,
+finding 23).
+
+The first run of the same 30 seeds, with C_I of 4.78 pF (2026-12-24, on
+b0eb5c4), took 1.02 us after the step down in sample 29 (0.72 to 1.02 us over
+the samples, median 0.85 us), and the ss corner 1.10 us. C_I was made a
+quarter smaller for it, which shortens the small-signal tail after the step
+down, and sample 29 now takes 0.767 us. The hold-capacitor fault is still
+caught at every corner.
+
 Planted faults
 --------------
 
 ``tests/faults/hold_cap_4x.patch`` puts three more MiM arrays beside each hold
 capacitor. The detector's pole falls to a quarter, the loop rings after the step
-up, and at every corner its envelope still moves by 4.8 to 38.1 % between the last
-two groups of five periods of the 1.5 us phase, so ``settle_us`` prints 1.5 us
-and the row ``settling`` fails (``.ci/run`` on a clean clone of 6f6b942). The entry catches the fault at every corner. A scratch run of the
-same patch at tt shows ``vctrl`` falling to the low clamp at 0.84 V after the
-step up, where the clean loop turns at 1.23 V.
+up, and at every corner its envelope still moves by 0.65 to 12.2 % between the
+last two groups of five periods of the 1.5 us phase, so ``settle_us`` prints
+1.5 us and the row ``settling`` fails (the run named under Figures). The
+smallest drift, 0.65 % at ff, is about three times the 0.2 % that ends a
+phase. The entry catches the fault at every corner. A scratch run of the
+same patch at tt, with the first C_I of 4.78 pF, showed ``vctrl`` falling to
+the low clamp at 0.84 V after the step up.
 
 ``tests/faults/open_integrator_net.patch`` cuts the output of the half that
 compares ``hp`` from ``vctrl``. Only the half of ``hn`` then drives C_I, with half
 the transconductance and half the largest current. In a scratch run of the step
-bench at tt (2026-12-24), ``settle_us`` falls from 0.62 to 0.26 us, because the
+bench at tt (2026-12-24, first C_I), ``settle_us`` falls from 0.62 to 0.26 us, because the
 smaller current no longer drives ``vctrl`` far past its final value, while the
 step down and the start from 0 V do not settle within their phases. Those two
 are a stretch row and a row without a limit, which a fault entry cannot name.
