@@ -239,7 +239,7 @@ the clipped output charges the hold nodes as after a step up.
 ``doc/loop_envelope.svg`` and ``doc/loop_vctrl.svg`` show the envelope per
 carrier period and ``vctrl`` around the step up at 1.5 us and the step down at
 3 us at tt. The envelope is drawn up to 1 V, and the first period after the
-step up reads 1.56 V. You regenerate both from the last ``signoff run
+step up reads 1.45 V. You regenerate both from the last ``signoff run
 signoff/agc.toml`` with ``make loop-plot``.
 
 Settling in mismatch

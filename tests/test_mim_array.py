@@ -196,10 +196,10 @@ def test_mim_caps_prints_every_figure_on_the_template_netlists(tmp_path):
     values = run(ROOT / "benches" / "mim_caps.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["ratio_error_pct", "c_a_ff_s", "c_b_ff_l"])
     print(values)
-    assert len(values["ratio_error_pct"]) == 3
+    assert len(values["ratio_error_pct"]) == 4
     assert all(value < 1e-6 for value in values["ratio_error_pct"])
-    assert values["c_a_ff_s"][0] < values["c_a_ff_m"][0] < values["c_a_ff_l"][0]
-    for size in "sml":
+    assert values["c_a_ff_s"][0] < values["c_a_ff_m"][0] < values["c_a_ff_i"][0] < values["c_a_ff_l"][0]
+    for size in "smli":
         assert values[f"c_a_ff_{size}"][0] == pytest.approx(values[f"c_b_ff_{size}"][0], rel=1e-9)
 
 
@@ -214,9 +214,9 @@ def test_ratio_error_is_the_same_in_both_orders(tmp_path, sections):
     # 1 fF in a mean of 100.5 fF: 0.995 % either way
     need("ngspice")
     path = tmp_path / "fake.spice"
-    path.write_text("".join(fake_array(f"mim_array_{size}", *sections) for size in "sml"))
+    path.write_text("".join(fake_array(f"mim_array_{size}", *sections) for size in "smli"))
     values = run(ROOT / "benches" / "mim_caps.sp", [path], tmp_path / "run", corner="tt", expect=["ratio_error_pct"])
     print("ratio_error_pct:", values["ratio_error_pct"])
-    assert values["ratio_error_pct"] == pytest.approx([100 / 100.5] * 3, rel=1e-3)
+    assert values["ratio_error_pct"] == pytest.approx([100 / 100.5] * 4, rel=1e-3)
     assert values["c_a_ff_m"][0] == pytest.approx(sections[0], rel=1e-3)
     assert values["c_b_ff_l"][0] == pytest.approx(sections[1], rel=1e-3)
