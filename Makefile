@@ -7,7 +7,7 @@ PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts blocks model vga-table vga-plot pd-plot loop-plot check check-structure test clean
+.PHONY: all layouts blocks model vga-table vga-plot pd-plot loop-plot level-plot check check-structure test clean
 
 all: layouts model
 
@@ -45,6 +45,12 @@ pd-plot: $(VENV)/installed
 # the loop's envelope and Vctrl around its steps at tt, from the last sign-off run of signoff/agc.toml
 loop-plot: $(VENV)/installed
 	$(PY) -m groundwork_agc.measure.step $(BUILD)/signoff/agc/spec/step/tt --plot doc/loop_envelope.svg doc/loop_vctrl.svg
+
+# the settled level against input level at five corners and the spread in 30 mismatch samples,
+# from the last sign-off run of signoff/agc.toml
+level-plot: $(VENV)/installed
+	$(PY) -m groundwork_agc.measure.levels --plot doc/loop_levels.svg --runs $(BUILD)/signoff/agc/spec/envelope
+	$(PY) -m groundwork_agc.measure.levels --histogram doc/loop_spread_mc.svg --runs $(BUILD)/signoff/agc/spec/envelope
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -41,6 +41,20 @@ cloadn outn 0 0.5p
 + v(xdut.xvga.xctrl.sb)=0.63 v(xdut.xvga.xout.sa)=0.56 v(xdut.xvga.xout.sb)=0.56
 + v(xdut.xvga.xout.tail)=0.51
 
+
+* the detector's and the integrator's nets, mean of ss and fs with Vctrl at 1.84 V; without them
+* the first operating point of each run falls back to gmin stepping, about 16 s
+.nodeset v(ibd)=1.38 v(ibi)=1.86 v(xdut.hn)=1.51 v(xdut.hp)=1.51 v(xdut.ref)=1.55
++ v(xdut.xint.d1)=2.97 v(xdut.xint.d2)=2.64 v(xdut.xint.d3)=1.65 v(xdut.xint.d4)=1.32
++ v(xdut.xint.d5)=0.99 v(xdut.xint.d6)=0.66 v(xdut.xint.d7)=0.33 v(xdut.xint.drn)=2.03
++ v(xdut.xint.drp)=2.03 v(xdut.xint.g)=0.97 v(xdut.xint.gl)=1.98 v(xdut.xint.rn_mid)=1.41
++ v(xdut.xint.rp_mid)=1.97 v(xdut.xint.san)=0.50 v(xdut.xint.sap)=0.50 v(xdut.xint.sbn)=0.53
++ v(xdut.xint.sbp)=0.53 v(xdut.xint.sc)=1.10 v(xdut.xint.tailn)=0.41 v(xdut.xint.tailp)=0.41
++ v(xdut.xint.vbp)=2.12 v(xdut.xint.vcp)=1.81 v(xdut.xint.vh)=2.31 v(xdut.xpeak.g)=0.91
++ v(xdut.xpeak.g2)=0.88 v(xdut.xpeak.rp2_mid)=2.08 v(xdut.xpeak.rp_mid)=1.97 v(xdut.xpeak.rr_1)=1.54
++ v(xdut.xpeak.rr_2)=1.53 v(xdut.xpeak.rr_3)=1.52 v(xdut.xpeak.sr)=1.51 v(xdut.xpeak.vbp)=2.12
++ v(xdut.xpeak.vbp2)=2.24 v(xdut.xpeak.vcp)=1.81 v(xdut.xpeak.vcp2)=1.92 v(xdut.zn)=1.51
++ v(xdut.zp)=1.51
 .control
 * start from 0 V, step up, step down
 tran 1n 5u 0 1n
