@@ -130,8 +130,9 @@ at tt unless a behavioural model is named.
      - Run exists for the detector. In ``tests/cases/pd_hand.sp`` at tt
        (``tests/test_pd_hand.py``), 40 mV of offset on each output at 125 mV
        a side moves ``hp`` by 29.5 mV and the mean of both hold nodes by
-       0.09 mV. Planned: the ``envelope`` bench with its 12.5 mV level, in the
-       30-sample Monte Carlo run.
+       0.09 mV. In ``.ci/run`` on a clean clone of 71512c8 (2026-12-24) the ``envelope`` bench's 30 mismatch samples, with its
+       12.5 mV level, give a spread of 0.68 to 0.82 dB against 2 dB (row
+       ``settled_spread_mc``).
    * - 6
      - The shorted-degeneration fault might flip no row, and nine sweep
        points hide the error.
@@ -180,8 +181,10 @@ at tt unless a behavioural model is named.
        0.316 mA at both rails of Vctrl at five corners, and moves by under
        1 uA from rail to rail. The whole VGA draws 1.83 to 2.10 mA and moves
        by under 15 uA from 1.2 to 2.1 V at five corners (``vga_ac`` in the run
-       of 2026-12-23). Planned: ``idd_ma`` of the ``envelope`` bench at five
-       corners and at each level.
+       of 2026-12-23). In ``.ci/run`` on a clean clone of 71512c8 (2026-12-24) the loop draws 2.11 to 2.39 mA at
+       five corners, the greatest over its three levels, which differ by
+       under 6 uA (``idd_ma`` of the ``envelope`` bench, row
+       ``supply_current``, 3 mA).
    * - 9
      - The envelope bench judged levels that lie outside the range of the VGA.
      - Margin levels of 6.25 and 400 mV need 36 dB where the VGA has 34 dB. At
@@ -191,7 +194,9 @@ at tt unless a behavioural model is named.
      - Only levels from 12.5 to 200 mV are judged, and both ends are among
        them (three levels in the short form and nine in the long form). A level
        outside that span is not judged.
-     - Planned. The ``envelope`` bench.
+     - Run exists. The ``envelope`` bench judges 12.5, 50 and 200 mV and
+       nothing outside (spread 0.64 to 0.87 dB at five corners in ``.ci/run`` on a clean clone of 71512c8 (2026-12-24)),
+       and its long form nine levels from 12.5 to 200 mV (0.82 dB at tt).
    * - 10
      - The estimate of CI time left out the fault runs and did not scale to
        two cores.
@@ -211,7 +216,9 @@ at tt unless a behavioural model is named.
      - medium
      - No fix in the loop for now. The row is measured and printed as a
        stretch row, and a ping-pong hold is left to a later study.
-     - Planned. The ``thd`` bench, and the open row
+     - Run exists, and the stretch row misses. ``thd_db`` of the ``thd``
+       bench is -10.8 to -11.9 dB at five corners in ``.ci/run`` on a clean clone of 71512c8 (2026-12-24)
+       (``miss:thd_1mhz``). The ping-pong hold stays the open row
        ``later:study:ping_pong_hold``.
    * - 12
      - A loop that starts with Vctrl at a rail might not recover.
@@ -299,8 +306,10 @@ and finding 17 concern blocks that are built today.
        held at 0.81 to 0.92 V at five corners (rows ``clamp_high`` and
        ``clamp_low``, ``signoff sim signoff/agc.toml clamp --schematic`` of
        2026-12-24), against about 3.1 V without the clamp. ``startup_us`` of
-       the ``step`` bench is 0.76 to 0.90 us. Planned: a long ``envelope``
-       run at tt.
+       the ``step`` bench is 0.76 to 0.90 us. The long ``envelope`` run at tt
+       (nine levels of 2.5 us, 2026-12-24) moves no level by more than
+       0.001 dB between 1.5 and 2.5 us into it, and the first level, from
+       ``vctrl`` preset to 1.93 V, settles within its 1.5 us.
    * - 16
      - A shared-source OTA input does not form the mean of two unequal hold
        nodes.
@@ -311,7 +320,10 @@ and finding 17 concern blocks that are built today.
        corners and under 0.47 mV in 30 mismatch samples, with 150 mV between
        the hold nodes (row ``integrator_split``, 0.5 mV).
        ``tests/test_blocks.py`` holds each half to one hold node and ``ref``,
-       and keeps the clamp off the hold nodes and ``ref``.
+       and keeps the clamp off the hold nodes and ``ref``. In ``.ci/run`` on a clean clone of 71512c8 (2026-12-24)
+       the loop's 30 mismatch samples, whose VGA offsets put up to 195 mV of
+       DC on the output at the 20 mV level of the ``step`` bench, settle with
+       a spread of 0.68 to 0.82 dB (``settled_spread_mc``).
    * - 17
      - The detectors' convex law turns VGA offset into a level error.
      - Given in the review.
@@ -327,7 +339,8 @@ and finding 17 concern blocks that are built today.
        125 mV (``tests/test_pd_hand.py``, 2026-12-24), so the worst sample
        costs about 0.12 dB of level, far less than the review's follower
        model gave. The loop's rows in mismatch judge the rest (*VGA*, section
-       Offset).
+       Offset): in ``.ci/run`` on a clean clone of 71512c8 (2026-12-24) every settled level of the 30 samples lies within
+       222.9 to 270.6 mV and every spread within 0.68 to 0.82 dB.
    * - 18
      - The offset budget counted only the OTA's input pair.
      - Given in the review.
@@ -394,9 +407,10 @@ that review.
        signoff/agc.toml step --schematic --samples 30`` on e315bd5) carries
        -178 to +195 mV of output DC at its 20 mV level and settles every
        sample within 0.40 to 0.62 us after the step up and 0.53 to 0.77 us
-       after the step down (*Loop*, section Settling in mismatch). Planned:
-       ``settled_spread_mc`` and the level rows of the ``envelope`` bench in
-       30 samples.
+       after the step down (*Loop*, section Settling in mismatch). The
+       ``envelope`` bench's 30 samples in ``.ci/run`` on a clean clone of 71512c8 (2026-12-24) settle every level within
+       222.9 to 270.6 mV (row ``output_level_mc``) with a spread of 0.68 to
+       0.82 dB.
    * - 21
      - The offset loop's corner passes 100 kHz at ff.
      - Given in the review.
@@ -463,9 +477,12 @@ Case 1. The loop settles near three times its target level
        -3.3 to +3.7 mV from the detector's mean output at 125 mV a side at
        five corners (``ref_error_mv`` of the ``pd_pole`` bench, row
        ``ref_error``), at a slope of 0.487 to 0.519 V/V, so the loop would
-       balance within 7.1 mV a side of its target before mismatch. Planned:
-       ``level_mv`` of the ``envelope`` bench at five corners and in the
-       30-sample Monte Carlo run.
+       balance within 7.1 mV a side of its target before mismatch. In
+       ``.ci/run`` on a clean clone of 71512c8 (2026-12-24) the loop settles at 216.7 to 265.4 mV
+       differential at five corners and 222.9 to 270.6 mV in 30 mismatch
+       samples (``level_mv`` of the ``envelope`` bench, rows
+       ``output_level`` and ``output_level_mc``), about 250 mV rather than
+       twice it.
 
 The shortest simulation that shows the case is one half-wave detector at tt,
 with ideal sources, as in *The detector* of *groundwork-agc architecture*: a

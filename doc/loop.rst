@@ -294,6 +294,110 @@ quarter smaller for it, which shortens the small-signal tail after the step
 down, and sample 29 now takes 0.767 us. The hold-capacitor fault is still
 caught at every corner.
 
+Settled level
+-------------
+
+The ``envelope`` bench drives the loop with a 20 MHz carrier that steps through
+12.5, 50 and 200 mV differential peak, 1.5 us each, every step at a zero
+crossing, with ``vctrl`` preset to 1.93 V by ``.ic``, near where 12.5 mV settles
+at tt. The post script ``groundwork_agc.measure.levels`` takes each level's
+settled output as the mean envelope per carrier period over its last ten
+periods, and fails a level whose last five periods differ from the five before
+by more than 0.02 dB. It prints ``level_mv`` for each level, ``spread_db``
+(highest less lowest level), and ``idd_ma``, the greatest of the supply
+current's means over the same windows, bias currents included. The window is
+ten periods, not the twenty of the plan, because after a step up by four the
+loop takes up to 0.9 us at ss to come within 0.1 % of its level.
+
+The figures come from ``signoff run signoff/agc.toml`` in ``.ci/run`` on a clean
+clone of 71512c8 (2026-12-24), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level at 12.5, 50, 200 mV (mV), 200 to 315
+     - spread_db, at most 2
+     - idd_ma, at most 3
+     - thd_db (stretch, at most -30)
+   * - tt
+     - 253.1, 251.5, 231.0
+     - 0.795
+     - 2.228
+     - -11.26
+   * - ss
+     - 265.4, 264.1, 246.6
+     - 0.638
+     - 2.114
+     - -10.87
+   * - ff
+     - 239.6, 238.1, 216.7
+     - 0.871
+     - 2.391
+     - -11.53
+   * - sf
+     - 252.2, 250.9, 230.4
+     - 0.788
+     - 2.326
+     - -11.89
+   * - fs
+     - 253.7, 252.1, 233.5
+     - 0.718
+     - 2.138
+     - -10.80
+
+The level falls by about 0.8 dB from the smallest input to the largest, because
+the detector's slope and the followers' law change with the amplitude at the
+VGA's output. Every level lies inside the window of the row ``output_level``.
+
+.. image:: loop_levels.svg
+
+``doc/loop_levels.svg`` shows the settled level against the input level at the
+five corners. You regenerate it, with the histogram below, from the last
+``signoff run signoff/agc.toml`` with ``make level-plot``.
+
+The long form (``benches/envelope_long.sp``, run at tt with the project's
+runner on 2026-12-24 outside CI) steps through nine levels a factor of sqrt(2)
+apart, 2.5 us each. It gives a spread of 0.821 dB, levels from 231.0 to
+253.9 mV, and a move of under 0.001 dB in every level between the ten periods
+that end 1.5 us into it and the ten that end 2.5 us into it, so the short form's
+1.5 us suffices. The time step was checked at tt on the short form: 1 ns gives
+a spread of 0.795 dB against 0.751 dB at 0.5 ns (0.044 dB apart) and 0.728 dB at
+2 ns, so the bench keeps 1 ns.
+
+The supply current at tt, 2.228 mA, agrees with the blocks' own benches: the
+VGA draws 1.951 to 1.960 mA (``vga_ac``, iref included), the detector
+0.165 mA (``pd_pole``, ``ib`` included) and the integrator 0.104 mA (``clamp``),
+2.22 to 2.23 mA together.
+
+Spread in mismatch
+~~~~~~~~~~~~~~~~~~
+
+The rows ``settled_spread_mc`` and ``output_level_mc`` read the same 30
+mismatch samples of the ``envelope`` bench at tt, so signoff runs them once.
+Over the 30 samples the spread lies between 0.681 and 0.823 dB (median 0.766,
+sigma 0.037), the worst being sample 25, and the settled levels between
+222.9 mV (sample 3) and 270.6 mV (sample 26).
+
+.. image:: loop_spread_mc.svg
+
+THD at 1 MHz
+~~~~~~~~~~~~
+
+The ``thd`` bench drives the loop with a 1 MHz carrier of 50 mV differential
+peak, ``vctrl`` preset to 1.66 V, for 8 us at a 5 ns step, and
+``groundwork_agc.measure.thd`` takes the second to ninth harmonics of
+outp - outn over the last four carrier periods, after a check that the
+envelope moves by under 0.5 % across them. At 1 MHz the hold nodes droop
+between peaks 1 us apart, so the loop settles with the output near 0.9 V
+differential peak,
+where the output stage compresses, and the third harmonic dominates (-13.5 to
+-14.9 dB, the second under -63 dB). ``thd_db`` is -10.8 to -11.9 dB against the
+stretch row's -30 dB, as the plan expected (design review, finding 11); the
+ping-pong hold is the open study ``later:study:ping_pong_hold``.
+``tests/test_thd.py`` checks the FFT on a sine with a known second and third
+harmonic (-39.03 dB by hand, -39.03 dB measured).
+
 Planted faults
 --------------
 
@@ -337,9 +441,8 @@ thread against 114 to 137 s at 0.5 ns.
 Open points
 -----------
 
-- ``settle_down_us`` misses its stretch row at ss (``miss:settling_down_ss``).
 - The loop model does not predict the settling after a step up within a factor
   of 2 (``miss:settle_model_tt``).
 - The open-net fault is not caught until the ``envelope`` bench exists.
 - The loop takes three bias currents (``miss:loop_bias_currents``).
-- The ``envelope`` and ``thd`` benches are not built.
+- THD at 1 MHz misses its stretch row (``miss:thd_1mhz``).
