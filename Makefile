@@ -7,7 +7,7 @@ PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts blocks model vga-table vga-plot pd-plot loop-plot level-plot check check-structure test clean
+.PHONY: all layouts blocks model model-vs-loop step-long vga-table vga-plot pd-plot loop-plot level-plot check check-structure test clean
 
 all: layouts model
 
@@ -29,6 +29,14 @@ blocks: $(VENV)/installed
 # model settling curves against the B-source peer, written to doc/
 model: $(VENV)/installed
 	$(PY) -m groundwork_agc.model.report --doc doc --build $(BUILD)/model --jobs $(JOBS)
+
+# the loop model fed with the figures of the last sign-off run of signoff/agc.toml, against its step bench
+model-vs-loop: $(VENV)/installed
+	$(PY) -m groundwork_agc.model.predict --run $(BUILD)/signoff/agc --long doc/step_long.csv --doc doc/model_vs_loop.rst
+
+# the long step form at tt, outside CI, about 7 minutes on one thread
+step-long: blocks
+	$(PY) -m groundwork_agc.measure.step_long $(BUILD)/step_long --simulate $(BUILD)/netlists/agc.spice --table doc/step_long.csv
 
 # the stage's gain and x against Vctrl at tt, for the VGA guide
 vga-table: layouts

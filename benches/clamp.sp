@@ -3,14 +3,16 @@ clamp: the integrator's output clamp, transconductance and supply current
 * carrier, a bisection on that source finds where the high clamp takes the integrator's current
 * (clamp_high_v); with them 300 mV over ref, as with a clipped output, the low clamp (clamp_low_v).
 * With both at ref and vctrl at 1.65 V, gm_us is the transconductance from ref over 1 mV each side
-* and idd_ua the block's supply current, ib included.
+* and idd_ua the block's supply current, ib included. With ref 0.6 V above the hold nodes, and then
+* the hold nodes 0.6 V above ref, source_ua and sink_ua are the current limits into and out of
+* vctrl, and c_vctrl_pf is the capacitance on vctrl at 1 MHz, C_I and the devices on it together.
 
 vdd vdd 0 {vdd}
 iib vdd ib 40u
 vhp hp 0 1.55
 vhn hn 0 1.55
 vref ref 0 1.55
-vout vctrl 0 1.65
+vout vctrl 0 1.65 ac 1
 xint hp hn ref vctrl ib vdd 0 agc_integrator
 
 .control
@@ -26,6 +28,9 @@ let found = 0
 let gm_high = 0
 let gm_us = 0
 let idd_ua = 0
+let source_ua = 0
+let sink_ua = 0
+let c_vctrl_pf = 0
 
 * transconductance and supply current at the balance
 alter vref dc = 1.551
@@ -35,6 +40,22 @@ let idd_ua = -i(vdd) * 1e6
 alter vref dc = 1.549
 op
 let gm_us = abs(gm_high - i(vout)) / 2m * 1e6
+
+* current limits, the input 0.6 V off balance each way
+alter vref dc = 2.15
+op
+let source_ua = i(vout) * 1e6
+alter vref dc = 1.55
+alter vhp dc = 2.15
+alter vhn dc = 2.15
+op
+let sink_ua = -i(vout) * 1e6
+alter vhp dc = 1.55
+alter vhn dc = 1.55
+
+* capacitance on vctrl, from the current that the 1 V source drives into it
+ac lin 1 1meg 1meg
+let c_vctrl_pf = -imag(i(vout)) / (2 * pi * 1meg) * 1e12
 
 * Bisection, because the low clamp's followers turn on too steeply for a secant search.
 repeat 2
@@ -73,6 +94,9 @@ end
 if found eq 2
   echo "gm_us = $&gm_us"
   echo "idd_ua = $&idd_ua"
+  echo "source_ua = $&source_ua"
+  echo "sink_ua = $&sink_ua"
+  echo "c_vctrl_pf = $&c_vctrl_pf"
   echo "clamp_high_v = $&clamp_high"
   echo "clamp_low_v = $&clamp_low"
 else

@@ -362,8 +362,11 @@ apart, 2.5 us each. It gives a spread of 0.821 dB, levels from 231.0 to
 253.9 mV, and a move of under 0.001 dB in every level between the ten periods
 that end 1.5 us into it and the ten that end 2.5 us into it, so the short form's
 1.5 us suffices. The time step was checked at tt on the short form: 1 ns gives
-a spread of 0.795 dB against 0.751 dB at 0.5 ns (0.044 dB apart) and 0.728 dB at
-2 ns, so the bench keeps 1 ns.
+a spread of 0.795 dB against 0.751 dB at 0.5 ns and 0.756 dB at 0.25 ns, and
+2 ns gives 0.728 dB. The 1 ns step lies 0.039 dB from the 0.25 ns run and the
+0.5 ns step 0.005 dB, both under 0.05 dB, so the bench keeps 1 ns (scratch runs
+of ``benches/envelope.sp`` with the project's runner, 2026-12-24; the 0.25 ns
+run took 487 s on one thread, the 0.5 ns run 239 s).
 
 The supply current at tt, 2.228 mA, agrees with the blocks' own benches: the
 VGA draws 1.951 to 1.960 mA (``vga_ac``, iref included), the detector

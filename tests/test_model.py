@@ -6,6 +6,9 @@ import numpy as np
 import pytest
 
 from conftest import need
+from dataclasses import replace
+
+from groundwork_agc.measure.settling import NotSettled
 from groundwork_agc.measure.spice import SimError
 from groundwork_agc.model import PAPER, first_order, peer, second_order
 
@@ -146,6 +149,55 @@ def test_in_loop_settling_of_the_transistor_loop():
     print(f"tau_L 160 ns, tau_d 60 ns, k = 9: {loose * 1e6:.3f} us, strict {strict * 1e6:.3f} us")
     assert 0.38e-6 < loose < 1e-6
     assert loose < strict
+
+
+# current limit and the fast in-loop form
+def test_current_is_held_inside_each_limit():
+    loop = replace(PAPER, source=20e-6, sink=50e-6)
+    assert loop.current(0.01) == pytest.approx(10e-6)
+    assert loop.current(0.03) == pytest.approx(20e-6)
+    assert loop.current(-0.03) == pytest.approx(-30e-6)
+    assert loop.current(-0.08) == pytest.approx(-50e-6)
+    assert PAPER.current(10.0) == pytest.approx(10e-3)
+
+
+@pytest.mark.parametrize("limits", [(math.inf, math.inf), (100e-6, 50e-6), (20e-6, 10e-6)])
+@pytest.mark.parametrize("ratio", RATIOS)
+def test_fast_in_loop_form_against_the_solver(limits, ratio):
+    loop = replace(PAPER, source=limits[0], sink=limits[1])
+    omega_p = PAPER.omega_gm / ratio
+    for k in (-0.9, 1, 9, 100):
+        fast = second_order.settle_in_loop(loop, k, omega_p)
+        solved = second_order.step_in_loop(loop, k, omega_p)[1]
+        print(f"limits {limits}, 1/{ratio}, k = {k}: fast {fast[0] * 1e9:.3f} ns, solver {solved[0] * 1e9:.3f} ns")
+        assert fast == pytest.approx(solved, rel=2e-4)
+
+
+def test_slew_after_a_step_up_by_hand():
+    # Vctrl falls at sink/C until the output is inside 1% of k Vref, VT ln(10/1.09) away, where
+    # gm times the error is still 21.6 uA
+    loop = replace(PAPER, sink=20e-6)
+    hand = 0.6 * math.log(10 / 1.09) * 2e-12 / 20e-6
+    loose = second_order.settle_in_loop(loop, 9, 5 * PAPER.omega_gm)[0]
+    print(f"k = 9 slewing at 20 uA into 2 pF: {loose * 1e6:.3f} us, by hand {hand * 1e6:.3f} us")
+    assert loose == pytest.approx(hand, rel=0.01)
+
+
+def test_each_limit_acts_on_its_own_direction():
+    # a step up needs the sink and a step down the source; with a fast pole neither overshoots
+    omega_p = 5 * PAPER.omega_gm
+    free = {k: second_order.settle_in_loop(PAPER, k, omega_p)[0] for k in (9, -0.9)}
+    for limit, slowed, kept in (("sink", 9, -0.9), ("source", -0.9, 9)):
+        loop = replace(PAPER, **{limit: 20e-6})
+        times = {k: second_order.settle_in_loop(loop, k, omega_p)[0] for k in (9, -0.9)}
+        print(f"{limit} held to 20 uA: k = 9 {times[9] * 1e9:.1f} ns, k = -0.9 {times[-0.9] * 1e9:.1f} ns")
+        assert times[slowed] > 2 * free[slowed]
+        assert times[kept] == pytest.approx(free[kept], rel=1e-6)
+
+
+def test_fast_in_loop_form_fails_before_it_settles():
+    with pytest.raises(NotSettled, match="not well inside"):
+        second_order.settle_in_loop(PAPER, 9, PAPER.omega_gm / 20, end=2 * PAPER.tau)
 
 
 # peer

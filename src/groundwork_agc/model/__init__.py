@@ -15,6 +15,12 @@ class Loop:
     alpha: float = 0.1
     m: float = 0.9
     a: float = 1e-3
+    source: float = math.inf    # largest current into C, that raises the gain
+    sink: float = math.inf      # largest current out of C
+
+    def current(self, error):
+        """Transconductor output for an input ERROR (Vref less the detector), held inside its limits."""
+        return min(max(self.gm * error, -self.sink), self.source)
 
     @property
     def omega_gm(self):
