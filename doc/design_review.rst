@@ -252,9 +252,11 @@ at tt unless a behavioural model is named.
        gm_I (106.7 uS at tt) and C_I (3.68 pF) give tau_L = 117 ns at the
        measured slope, and ``settle_us`` of the ``step`` bench is 0.44 to
        0.59 us at five corners in ``signoff run signoff/agc.toml`` on
-       e315bd5 (2026-12-24), against a limit of 1 us. The loop model at the
-       same tau_L and tau_d gives 0.14 us at tt, because it has no slew
-       (``miss:settle_model_tt``, *Loop*).
+       e315bd5 (2026-12-24), against a limit of 1 us. The loop model fed with
+       the loop's own figures gives 0.16 us at tt, because its detector is a
+       linear pole and the hold nodes discharge at their sinks' slew
+       (``miss:model_step_up``, *Loop model*, section Predicting the
+       transistor loop).
 
 Findings 1 and 5 were raised by more than one reader and finding 3 by all
 three. Finding 13 did not come from the review itself but from the first
@@ -371,8 +373,12 @@ and finding 17 concern blocks that are built today.
        the closed loop's benches need the short forms of the plan. The
        ``step`` bench runs 5 us and 2 us at a 1 ns step, about 180 s a corner
        on one thread, and with it and the hold-capacitor fault the whole run
-       took 72.5 core-minutes on 2026-12-24 (*Loop*, section Running the
-       bench).
+       took 72.5 core-minutes on 2026-12-24. With the ``envelope`` and
+       ``thd`` benches and the envelope's 30 mismatch samples it took 131
+       core-minutes on a clone of 216deea (2026-12-24), and ``.ci/run`` on a
+       clean clone of 71512c8 177 core-minutes in all, so CI would run about
+       90 minutes on 2 cores (``miss:agc_signoff_time``, *Loop*, section
+       Running the bench).
 
 The failing cases of findings 15 to 19 are given in *Design review of the
 architecture* and not repeated here.

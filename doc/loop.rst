@@ -68,14 +68,17 @@ the reference. Their 5 uA sinks discharge them at about 2 V/us, and while they
 are still high the integrator keeps pulling ``vctrl`` down at its largest
 current. At tt, ``vctrl`` falls to 1.16 V before it turns back to its final
 1.46 V, and the output drops to about 37 mV before it rises to its final
-level. This slew sets the settling after a step up. The loop model's in-loop
-form has no slew, and at the loop's own tau_L and tau_d it gives 0.144 us at
-k = 9, against the 0.539 us of the step bench. The difference is an open row
-(``miss:settle_model_tt``), and ``tests/test_loop_model.py`` keeps the
-comparison as an expected failure.
+level. This slew sets the settling after a step up. The loop model, fed with
+the loop's own figures and the integrator's 40 uA current limits, gives
+0.161 us at k = 9 at tt against the 0.539 us of the step bench, because its
+detector is a linear pole of 19.6 ns that lets the hold nodes fall as fast as
+the output (*Loop model*, section Predicting the transistor loop). The
+difference is an open row (``miss:model_step_up``), and
+``tests/test_predict.py`` keeps the comparison at tt as an expected failure.
 
 After a step down by ten the error is small and the integrator is not slewing,
-so the output returns at the loop's small-signal rate.
+so the output returns at the loop's small-signal rate. There the model comes
+within 0.5 to 10.9% of the step bench at the five corners.
 
 The output clamp
 ----------------
@@ -430,10 +433,12 @@ Running the bench
 You run the bench at one corner with ``signoff sim signoff/agc.toml step
 --corner tt --schematic``. On one thread each corner takes about 180 s, and a
 corner of the hold-capacitor fault about 220 s, because the ringing loop takes
-shorter time steps. The whole ``signoff run signoff/agc.toml`` took 72.5
-core-minutes of user and system time on 2026-12-24, of which the step bench
-took about 15 and the hold-capacitor fault about 18 (wall time of each run,
-with other runs beside it on the machine).
+shorter time steps. With the ``envelope`` and ``thd`` benches and the 30
+mismatch samples of the envelope, the whole ``signoff run signoff/agc.toml``
+took 131 core-minutes of user and system time (24.6 minutes of wall time on 8
+cores, with other runs beside it, on a clone of 216deea, 2026-12-24). Its
+spec check took 1001 s of wall time and its three faults 478 s. This is over
+the 45 core-minutes of the plan (``miss:agc_signoff_time``).
 
 A scratch run at tt compared maximum time steps of 0.5, 1 and 2 ns over the
 step up. The envelope at 1 ns stays within 0.5 mV of the one at 0.5 ns and the
@@ -445,7 +450,7 @@ Open points
 -----------
 
 - The loop model does not predict the settling after a step up within a factor
-  of 2 (``miss:settle_model_tt``).
+  of 2 (``miss:model_step_up``).
 - The open-net fault is not caught until the ``envelope`` bench exists.
 - The loop takes three bias currents (``miss:loop_bias_currents``).
 - THD at 1 MHz misses its stretch row (``miss:thd_1mhz``).

@@ -183,9 +183,66 @@ peer beside each. The table also holds the reviewer's 50 ns and 200 ns.
 At 60 ns the model settles at k = 9 in 0.49 us, well under the 1 us limit.
 With four times the hold capacitor it takes 1.64 us, which fails the limit by
 0.64 us. The reviewer's model with 50 ns and 200 ns gave 1.2 us for the fault,
-and this model gives 1.47 us for that case. Note that the model has no slew
-limit. The transistor loop slews its control voltage for about 160 ns after a
-10x step, which these figures do not hold.
+and this model gives 1.47 us for that case. These figures are without current
+limits, which the next section adds with the transistor loop's own figures.
+
+Predicting the transistor loop
+------------------------------
+
+``make model-vs-loop`` (``python -m groundwork_agc.model.predict``) feeds the
+in-loop form with the transistor loop's own figures at each corner and sets
+its settling beside the step bench's. It reads the run folders that the last
+``signoff run signoff/agc.toml`` left under ``build/signoff/agc/spec``, and
+that run's ``report.json`` for its verdict and time, and writes
+``doc/model_vs_loop.rst``. A missing report, corner, log or figure, a figure
+printed twice and a figure that is not a positive number each stop it with an
+error before it writes anything.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model quantity
+     - Bench figure
+   * - VT and alpha of (1)
+     - ``vt_v`` and ``alpha`` of ``vga_ac``, fitted over the central 20 dB
+   * - tau_d = 1/omega_p
+     - ``tau_ns`` of ``pd_pole``, the fitted decay of the hold nodes
+   * - detector slope
+     - ``slope`` of ``pd_pole``, at 125 mV a side
+   * - gm and C
+     - ``gm_us`` and ``c_vctrl_pf`` of ``clamp``, C_I with the devices on
+       ``vctrl``
+   * - current limits
+     - ``source_ua`` and ``sink_ua`` of ``clamp``, 0.6 V off balance
+   * - settled level
+     - ``level_up_mv`` and ``level_down_mv`` of ``step``
+
+The model's output is the detector's rise, the slope times the output
+amplitude a side, so the model's Vref is the slope times the settled level a
+side, and tau_L = VT C/(gm_I slope A). The transconductor's current
+gm (Vref - Vpd) is held between the sink and source limits, which bounds the
+slew of Vctrl at the limit over C. The detector stays a linear pole in both
+directions. Each step starts from the settled loop, k = 9 from 10 mV a side and
+k = -0.9 from 100 mV, as in the step bench.
+
+The figures are taken as the benches print them, and none is adjusted to
+bring the model nearer the bench. A prediction more than 10% from the bench is
+a listed miss.
+
+For the sweeps the in-loop form is solved by ``second_order.settle_in_loop``,
+a fixed-step fourth-order Runge-Kutta in plain floats with 20 steps in the
+shorter of tau_L and tau_d, each band crossing placed by linear interpolation.
+It agrees with the ``solve_ivp`` form within 2e-4 at every point of
+``tests/test_model.py``, with and without current limits. ``make model``
+times it at k = 9 beside one peer run of the same case and prints both (see
+Results).
+
+The long form of the step bench (``benches/step_long.sp``, ``make
+step-long``) runs at tt outside CI and steps the input by k = 1, 3 and 30 and
+back, 2 us a phase, so that the comparison covers the step form (13) over k.
+Its figures are in ``doc/step_long.csv``, which ``make model-vs-loop`` reads.
+
+.. include:: model_vs_loop.rst
 
 B-source peer
 -------------

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import json
 import math
 import sys
@@ -70,8 +71,9 @@ class Corner:
 
 
 # reading the run
-def read_report(folder):
-    """The verdict line of report.json in FOLDER, with the time of the file."""
+def read_report(folder, root="."):
+    """The verdict of report.json in FOLDER and the file's time. Every bench that the model reads must be
+    the one in ROOT, by the hash that the report holds."""
     path = Path(folder) / "report.json"
     if not path.is_file():
         raise ReadError(f"no report.json in {folder}; run signoff run signoff/agc.toml first")
@@ -81,6 +83,17 @@ def read_report(folder):
         raise ReadError(f"{path} is not JSON: {error}") from None
     if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):
         raise ReadError(f"{path} gives no verdict")
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict):
+        raise ReadError(f"{path} lists no inputs")
+    for bench in sorted({bench for bench, _, _ in INPUTS.values()}):
+        deck = f"benches/{bench}.sp"
+        if deck not in inputs:
+            raise ReadError(f"{path} lists no {deck}")
+        if not (Path(root) / deck).is_file():
+            raise ReadError(f"no {deck} in {root}")
+        if hashlib.sha256((Path(root) / deck).read_bytes()).hexdigest() != inputs[deck]:
+            raise ReadError(f"{deck} has changed since the run in {folder}; run signoff again")
     stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     return report["verdict"], stamp.strftime("%Y-%m-%d %H:%M UTC")
 
@@ -270,12 +283,13 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/agc", help="folder of the last signoff run of agc.toml")
     parser.add_argument("--long", default="doc/step_long.csv", help="table of the long step form at tt")
     parser.add_argument("--doc", default="doc/model_vs_loop.rst")
+    parser.add_argument("--root", default=".", help="the project's root, whose benches the run must hold")
     args = parser.parse_args(argv)
     try:
-        verdict, stamp = read_report(args.run)
+        verdict, stamp = read_report(args.run, args.root)
         corners = [read_corner(args.run, corner) for corner in CORNERS]
         long_form = read_long_form(args.long)
-        source = f"``signoff run signoff/agc.toml`` in {args.run} (report.json of {stamp}, {verdict})"
+        source = f"``signoff run signoff/agc.toml`` in ``{args.run}`` (report.json of {stamp}, verdict {verdict})"
         misses = write_rst(args.doc, corners, long_form, source, f"``{args.long}``")
     except (ReadError, NotSettled) as error:
         print(f"error: {error}", file=sys.stderr)
