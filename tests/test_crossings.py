@@ -119,7 +119,8 @@ def test_least_and_greatest_level_in_either_order(tmp_path, levels):
     assert status == 0
     assert results_row(page, "ff_cold")[5:7] == ["199.9", "315.1"]
     assert verdict(page, "output_level", "ff_cold") == "miss"
-    assert "lies within 199.9 to 315.1 mV, which misses the row ``output_level``" in page.read_text()
+    assert ("the greatest ``level_mv`` is 315.1 mV, over 315 mV and the least ``level_mv`` is 199.9 mV, under 200 mV, "
+            "which misses the row ``output_level``") in page.read_text()
 
 
 @pytest.mark.parametrize("levels", [[200.0, 315.0], [315.0, 200.0]])
@@ -134,7 +135,8 @@ def test_stretch_row_is_shown_as_a_stretch(tmp_path):
     status, page = run_page(tmp_path, make_runs(tmp_path, step={"ss_hot": {"settle_down": [1.2]}}))
     assert status == 0
     assert verdict(page, "settling_down", "ss_hot") == "miss"
-    assert "misses the stretch row ``settling_down`` (at most 1 us)" in page.read_text()
+    assert ("At ``ss_hot``, ``settle_down_us`` is 1.200 us, over 1 us, which misses the stretch row ``settling_down`` "
+            "(at most 1 us)") in page.read_text()
 
 
 def test_phase_that_has_not_settled_is_marked(tmp_path):

@@ -255,12 +255,16 @@ def verdicts(corners, results, gaps, notes, limited):
 def miss_sentence(corner, row, values):
     figure = row["figure"].split(".", 1)[1]
     unit = f" {row['unit']}" if row.get("unit") else ""
-    if len(values) > 1:
-        shown = f"lies within {min(values):.1f} to {max(values):.1f}{unit}"
-    else:
-        shown = f"is {figure_text(values[0], figure)}{unit}"
     kind = "stretch row" if row.get("stretch") else "row"
-    return f"At ``{corner}``, ``{figure}`` {shown}, which misses the {kind} ``{row['name']}`` ({limit_text(row)})."
+    parts = []
+    if row.get("max") is not None and max(values) > row["max"]:
+        parts.append((max(values), "the greatest ", "over", row["max"]))
+    if row.get("min") is not None and min(values) < row["min"]:
+        parts.append((min(values), "the least ", "under", row["min"]))
+    shown = " and ".join(
+        f"{which if len(values) > 1 else ''}``{figure}`` is {figure_text(value, figure)}{unit}, {side} {limit:g}{unit}"
+        for value, which, side, limit in parts)
+    return f"At ``{corner}``, {shown}, which misses the {kind} ``{row['name']}`` ({limit_text(row)})."
 
 
 def heading(title):
@@ -277,9 +281,9 @@ def write_page(path, corners, results, gaps, notes, limited, other, stamp, comma
     # describe the study
     title = "Crossed corners"
     lines += ["=" * len(title), title, "=" * len(title), ""]
-    lines += ["The specification judges the closed loop at five corners, in which ss transistors come "
-              "with high resistors and capacitors and ff transistors with low ones, all at 3.3 V and "
-              "27 C. This study runs the loop's ``step`` and ``envelope`` benches at four corners "
+    lines += ["The specification judges the closed loop at five corners (tt, ss, ff, sf and fs), in which "
+              "ss transistors come with high resistors and capacitors, ff transistors with low ones and "
+              "the others with typical ones, all at 3.3 V and 27 C. This study runs the loop's ``step`` and ``envelope`` benches at four corners "
               "outside that set. Two of them cross the transistor and passive corners at 3.3 V and "
               "27 C, and two keep the specification's pairing at the ends of temperature and supply. "
               "The tt corner is run as the reference line. The study gates nothing and is not part of "
@@ -296,8 +300,8 @@ def write_page(path, corners, results, gaps, notes, limited, other, stamp, comma
 
     # give the commands
     lines += heading("Running the study")
-    lines += ["You run the study with ``make crossings``. It builds the netlists with ``make layouts``, "
-              "then runs these commands from the project's root, and they wrote this page:", "", "::", ""]
+    lines += ["You run the study with ``make crossings``. It builds the netlists with ``make layouts`` and "
+              "then runs these commands from the project's root, the last of which writes this page:", "", "::", ""]
     lines += [f"    {line}" for line in stamp["command"] + [command]] + [""]
     lines += ["Each sim leaves its decks, logs, ``spec/table.md`` and ``spec/values.csv`` in a folder of "
               "its own (``build/signoff/crossings.sim.step`` and ``build/signoff/crossings.sim.envelope``), "
