@@ -244,6 +244,34 @@ Its figures are in ``doc/step_long.csv``, which ``make model-vs-loop`` reads.
 
 .. include:: model_vs_loop.rst
 
+After a step down, and after the small steps of the long form, the model comes
+near the bench, within -0.5 to +10.9% at k = -0.9 at the five corners and
++4.7 to +19.6% over k = 1, -0.5, -0.55, -0.75 and -0.968 at tt. After a large
+step up it is three to seven times too fast (k = 3, 9 and 30). There the
+clipped output charges the hold nodes far above the reference, their 5 uA
+sinks discharge them at about 2 V/us, and the integrator keeps Vctrl falling
+at its 40 uA limit until they come down, while the model's detector is a
+linear pole of about 20 ns that lets the hold nodes fall as fast as the
+output. The current limit alone does not close the gap, because at 40 uA
+into 3.84 pF Vctrl moves VT ln 10 in under 50 ns. These misses are open rows
+(``miss:model_step_up``, ``miss:model_settle_down_ss`` and
+``miss:model_small_steps_tt``).
+
+The fitted law also places the settled Vctrl after the step up 86 to 93 mV
+under the bench at 100 mV a side, and within 2 to 6 mV after the step down at
+10 mV. The first lies near the low-gain end of the control range, outside the
+central 20 dB over which VT and alpha are fitted. The model's dynamics do not
+depend on this placement.
+
+At tt the hand figure (16) at the loop's tau_L is 0.292 us at k = 9. The model
+gives the same with the detector pole moved far out, and 0.161 us with the
+measured tau_d. The detector's pole moves the slower of the loop's two poles
+from 1/tau_L = 1/(122 ns) to about 1/(97 ns), a root of
+tau_L tau_d s^2 + tau_L s + 1 at zeta = 1.25, and the lagging detector keeps
+the integrator's current up while the output falls, so the envelope enters
+the 9% band of (16) sooner. It does not undershoot. The figures are those of
+``tests/test_predict.py``, from the same runs as the table.
+
 B-source peer
 -------------
 

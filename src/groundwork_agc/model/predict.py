@@ -262,20 +262,29 @@ def write_rst(path, corners, long_form, source, long_source):
               f"measured tau_d and the current limits {model * 1e6:.3f} us.", ""]
 
     lines += heading("Settling over k at tt")
-    rows = []
+    rows, long_misses = [], []
     for phase, k, amplitude, settle, strict, level in long_form:
         if settle is None:
             rows.append([phase, f"{k:.3g}", "", "not settled", "", "", ""])
+            long_misses.append(f"{phase} at tt (not settled)")
             continue
         model = predict(tt, k, level, amplitude / (1 + k))
+        change = difference(model[0], settle)
+        if abs(change) > LIMIT * 100:
+            long_misses.append(f"{phase} at tt")
         rows.append([phase, f"{k:.3g}", f"{model[0] * 1e6:.3f}", f"{settle * 1e6:.3f}",
-                     f"{difference(model[0], settle):+.1f}", f"{model[1] * 1e6:.3f}", f"{strict * 1e6:.3f}"])
+                     f"{change:+.1f}", f"{model[1] * 1e6:.3f}", f"{strict * 1e6:.3f}"])
     lines += [f"The long form of the step bench ({long_source}) steps the input by k = 1, 3 and 30 and back. "
               "The model takes the tt figures above, with each step's own settled level.", ""]
     lines += rst_table(["Phase", "k", "Model (us)", "Long form (us)", "Difference (%)", "Strict, model (us)",
                         "Strict, long form (us)"], rows)
+    if long_misses:
+        lines += [f"The model misses the long form by more than {LIMIT:.0%} in {len(long_misses)} of {len(rows)} "
+                  f"steps: {', '.join(long_misses)}.", ""]
+    else:
+        lines += [f"Every prediction lies within {LIMIT:.0%} of the long form.", ""]
     Path(path).write_text("\n".join(lines))
-    return misses
+    return misses + long_misses
 
 
 def main(argv=None):
