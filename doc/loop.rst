@@ -436,9 +436,11 @@ corner of the hold-capacitor fault about 220 s, because the ringing loop takes
 shorter time steps. With the ``envelope`` and ``thd`` benches and the 30
 mismatch samples of the envelope, the whole ``signoff run signoff/agc.toml``
 took 131 core-minutes of user and system time (24.6 minutes of wall time on 8
-cores, with other runs beside it, on a clone of 216deea, 2026-12-24). Its
-spec check took 1001 s of wall time and its three faults 478 s. This is over
-the 45 core-minutes of the plan (``miss:agc_signoff_time``).
+cores, with other runs beside it, on a clone of 216deea, 2026-12-24). The
+whole ``.ci/run`` on a clean clone of 9cbbe4d took 134 core-minutes and
+1505 s of wall time on 8 cores, of which the agc run's spec check took 716 s
+and its three faults 466 s. This is over the 45 core-minutes of the plan, and
+about 70 minutes on 2 cores (``miss:agc_signoff_time``).
 
 A scratch run at tt compared maximum time steps of 0.5, 1 and 2 ns over the
 step up. The envelope at 1 ns stays within 0.5 mV of the one at 0.5 ns and the

@@ -207,3 +207,7 @@ def test_model_predicts_the_step_up_within_a_factor_of_two(tmp_path):
     figure, model, bench = predict.compare(corner)[0]
     print(f"{figure} at tt: model {model * 1e6:.3f} us, step bench {bench * 1e6:.3f} us")
     assert 0.5 < bench / model < 2
+
+
+def test_the_page_names_no_commit_outside_a_checkout(tmp_path):
+    assert predict.read_commit(tmp_path) == "a tree that is not a git checkout"

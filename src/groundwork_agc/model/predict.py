@@ -6,13 +6,15 @@ import datetime
 import hashlib
 import json
 import math
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..measure.settling import NotSettled
 from ..measure.spice import SimError, figures
-from . import Loop, first_order, second_order
+from . import Loop, second_order
+from .report import rst_table
 
 SCRIPT = "python -m groundwork_agc.model.predict (make model-vs-loop)"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -161,6 +163,16 @@ def read_long_form(path):
     return found
 
 
+def read_commit(root):
+    """The short commit of the checkout at ROOT, or a phrase saying that there is none."""
+    try:
+        done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "a tree whose commit git could not read"
+    return f"commit {done.stdout.strip()}" if done.returncode == 0 else "a tree that is not a git checkout"
+
+
 # predictions
 def predict(corner, k, level, amplitude):
     """Model settling (by (16), strict) after a step of K from AMPLITUDE a side that settles at LEVEL."""
@@ -193,14 +205,6 @@ def hand_16(corner, k=UP):
 
 
 # document
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def heading(text, mark="-"):
     return [text, mark * len(text), ""]
 
@@ -298,7 +302,8 @@ def main(argv=None):
         verdict, stamp = read_report(args.run, args.root)
         corners = [read_corner(args.run, corner) for corner in CORNERS]
         long_form = read_long_form(args.long)
-        source = f"``signoff run signoff/agc.toml`` in ``{args.run}`` (report.json of {stamp}, verdict {verdict})"
+        source = (f"``signoff run signoff/agc.toml`` in ``{args.run}`` on {read_commit(args.root)} (report.json of "
+                  f"{stamp}, verdict {verdict})")
         misses = write_rst(args.doc, corners, long_form, source, f"``{args.long}``")
     except (ReadError, NotSettled) as error:
         print(f"error: {error}", file=sys.stderr)
