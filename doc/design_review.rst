@@ -376,8 +376,8 @@ and finding 17 concern blocks that are built today.
        took 72.5 core-minutes on 2026-12-24. With the ``envelope`` and
        ``thd`` benches and the envelope's 30 mismatch samples it took 131
        core-minutes on a clone of 216deea (2026-12-24), and ``.ci/run`` on a
-       clean clone of 71512c8 177 core-minutes in all, so CI would run about
-       90 minutes on 2 cores (``miss:agc_signoff_time``, *Loop*, section
+       clean clone of 9cbbe4d 134 core-minutes in all, so CI would run about
+       70 minutes on 2 cores (``miss:agc_signoff_time``, *Loop*, section
        Running the bench).
 
 The failing cases of findings 15 to 19 are given in *Design review of the
