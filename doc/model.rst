@@ -247,7 +247,7 @@ Its figures are in ``doc/step_long.csv``, which ``make model-vs-loop`` reads.
 After a step down, and after the small steps of the long form, the model comes
 near the bench, within -0.5 to +10.9% at k = -0.9 at the five corners and
 +4.7 to +19.6% over k = 1, -0.5, -0.55, -0.75 and -0.968 at tt. After a large
-step up it is three to seven times too fast (k = 3, 9 and 30). There the
+step up it is two to seven times too fast (k = 3, 9 and 30). There the
 clipped output charges the hold nodes far above the reference, their 5 uA
 sinks discharge them at about 2 V/us, and the integrator keeps Vctrl falling
 at its 40 uA limit until they come down, while the model's detector is a
