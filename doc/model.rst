@@ -241,6 +241,8 @@ The long form of the step bench (``benches/step_long.sp``, ``make
 step-long``) runs at tt outside CI and steps the input by k = 1, 3 and 30 and
 back, 2 us a phase, so that the comparison covers the step form (13) over k.
 Its figures are in ``doc/step_long.csv``, which ``make model-vs-loop`` reads.
+The table in the repository comes from ``make step-long`` on 672d848
+(2026-12-24), which took 296 s on one thread.
 
 .. include:: model_vs_loop.rst
 
