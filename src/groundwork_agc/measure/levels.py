@@ -6,8 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .. import plot
 from . import table
 from .envelope import EnvelopeError, period_envelope, periods
@@ -61,13 +59,7 @@ def read_schedule(text):
 
 def read_run(path):
     """Time and the columns that the deck writes with wrdata."""
-    rows = table.read_rows(path, LevelError, "waveform")
-    widths = {len(values) for _, values in rows}
-    if widths != {2 * len(COLUMNS)} or len(rows) < 100:
-        raise LevelError(f"the waveform {Path(path).name} has {len(rows)} rows of {sorted(widths)} columns, "
-                         f"not {2 * len(COLUMNS)} columns of a transient")
-    data = np.array([values for _, values in rows])
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    return table.read_transient(path, COLUMNS, LevelError)
 
 
 def settled(middles, envelope, name):

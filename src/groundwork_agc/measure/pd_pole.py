@@ -71,17 +71,10 @@ def read_schedule(text):
 
 def read_wave(path):
     """Time and the six columns that the deck writes with wrdata."""
-    rows = table.read_rows(path, WaveError, "waveform")
-    widths = {len(values) for _, values in rows}
-    if widths != {2 * len(COLUMNS)} or len(rows) < 100:
-        raise WaveError(f"the waveform {Path(path).name} has {len(rows)} rows of {sorted(widths)} columns, "
-                        f"not {2 * len(COLUMNS)} columns of a transient")
-    data = np.array([values for _, values in rows])
-    time = data[:, 0]
+    time, wave = table.read_transient(path, COLUMNS, WaveError)
     step = np.diff(time)
     if np.any(step <= 0) or np.ptp(step) > 1e-3 * step.mean():
         raise WaveError(f"the waveform {Path(path).name} is not on an even time grid (write it after linearize)")
-    wave = {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
     return time, wave
 
 

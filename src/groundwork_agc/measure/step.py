@@ -69,13 +69,7 @@ def read_schedule(text):
 
 def read_run(path):
     """Time and the columns of one run that the deck writes with wrdata."""
-    rows = table.read_rows(path, StepError, "waveform")
-    widths = {len(values) for _, values in rows}
-    if widths != {2 * len(COLUMNS)} or len(rows) < 100:
-        raise StepError(f"the waveform {Path(path).name} has {len(rows)} rows of {sorted(widths)} columns, "
-                        f"not {2 * len(COLUMNS)} columns of a transient")
-    data = np.array([values for _, values in rows])
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    return table.read_transient(path, COLUMNS, StepError)
 
 
 def final_level(middles, envelope):

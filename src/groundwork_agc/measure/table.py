@@ -3,6 +3,8 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 
 LOGS = ("run.log", "run.out")
 
@@ -41,3 +43,17 @@ def read_rows(path, error, what):
             raise error(f"{path.name} line {number} holds a value that is not finite")
         rows.append((number, values))
     return rows
+
+
+def read_transient(path, columns, error):
+    """Time and {name: values} of the COLUMNS that a deck writes with wrdata, one time column before each.
+
+    A file of another width, or of fewer than 100 rows, raises ERROR.
+    """
+    rows = read_rows(path, error, "waveform")
+    widths = {len(values) for _, values in rows}
+    if widths != {2 * len(columns)} or len(rows) < 100:
+        raise error(f"the waveform {Path(path).name} has {len(rows)} rows of {sorted(widths)} columns, "
+                    f"not {2 * len(columns)} columns of a transient")
+    data = np.array([values for _, values in rows])
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}

@@ -70,13 +70,8 @@ def measure(folder):
     folder = Path(folder)
     carrier, (start, end) = read_schedule(table.find_log(folder, ThdError).read_text())
     period = 1 / carrier
-    rows = table.read_rows(folder / DATA, ThdError, "waveform")
-    widths = {len(values) for _, values in rows}
-    if widths != {2 * len(COLUMNS)} or len(rows) < 100:
-        raise ThdError(f"the waveform {DATA} has {len(rows)} rows of {sorted(widths)} columns, "
-                       f"not {2 * len(COLUMNS)} columns of a transient")
-    data = np.array([values for _, values in rows])
-    time, output = data[:, 0], data[:, 1] - data[:, 3]
+    time, wave = table.read_transient(folder / DATA, COLUMNS, ThdError)
+    output = wave["outp"] - wave["outn"]
 
     # the window must hold a settled output
     envelope = period_envelope(time, output, period, start, end)[1]
