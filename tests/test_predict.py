@@ -16,6 +16,13 @@ FIGURES = {
     "step": {"level_up_mv": 230.98, "level_down_mv": 253.68, "vctrl_up_v": 1.458, "vctrl_down_v": 1.839,
              "settle_us": 0.539, "settle_strict_us": 0.649, "settle_down_us": 0.647},
 }
+# the step bench's schedule as its deck echoes it, amplitudes a side
+SCHEDULE = """carrier 20e6
+phase start_low step 0 1.5e-6 0.01
+phase up step 1.5e-6 3e-6 0.1
+phase down step 3e-6 5e-6 0.01
+phase start_high start 0 2e-6 0.1
+"""
 LONG_FORM = """# long step form, written for this test
 phase,k,amplitude_mv,settle_us,strict_us,level_mv,vctrl_v
 up1,1,20,0.3144,0.3144,251.85,1.7036
@@ -23,7 +30,7 @@ down0p5,-0.5,10,0.4217,0.3979,253.68,1.8395
 """
 
 
-def write_run(folder, figures=FIGURES, corners=predict.CORNERS):
+def write_run(folder, figures=FIGURES, corners=predict.CORNERS, schedule=SCHEDULE):
     """A sign-off run folder with the same figures at every corner, and a project root beside it whose
     benches the report lists."""
     root = folder.parent / "root"
@@ -35,6 +42,10 @@ def write_run(folder, figures=FIGURES, corners=predict.CORNERS):
         inputs[f"benches/{bench}.sp"] = hashlib.sha256(deck.read_bytes()).hexdigest()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": inputs}))
+    for corner in corners:
+        log = folder / "spec" / "step" / corner / "run.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(schedule)
     for corner in corners:
         for bench, values in figures.items():
             log = "run.log" if bench == "clamp" else "post.log"
@@ -67,7 +78,7 @@ def test_time_constant_and_16_by_hand(tmp_path):
     corner = predict.read_corner(write_run(tmp_path / "run"), "tt")
     hand = 0.198617 * 3.83895e-12 / (106.717e-6 * 0.5058 * 0.11549)
     tau, settle = predict.hand_16(corner)
-    loop = corner.loop(corner.values["level_up"], predict.LOW)
+    loop = corner.loop(corner.values["level_up"], corner.values["low"])
     fast_pole = second_order.settle_in_loop(loop, 9, 1e3 / tau)[0]
     print(f"tau_L {tau * 1e9:.2f} ns by the reader, {hand * 1e9:.2f} ns by hand; (16) {settle * 1e6:.4f} us, "
           f"model with the pole far out {fast_pole * 1e6:.4f} us")
@@ -211,3 +222,22 @@ def test_model_predicts_the_step_up_within_a_factor_of_two(tmp_path):
 
 def test_the_page_names_no_commit_outside_a_checkout(tmp_path):
     assert predict.read_commit(tmp_path) == "a tree that is not a git checkout"
+
+
+def test_steps_come_from_the_step_schedule(tmp_path):
+    corner = predict.read_corner(write_run(tmp_path / "run"), "tt")
+    assert (corner.k_up, corner.k_down) == (pytest.approx(9), pytest.approx(-0.9))
+    other = predict.read_corner(write_run(tmp_path / "other", schedule=SCHEDULE.replace("3e-6 0.1", "3e-6 0.04")),
+                                "tt")
+    print(f"k {other.k_up:g} and {other.k_down:g} from a schedule that steps to 40 mV")
+    assert (other.k_up, other.k_down) == (pytest.approx(3), pytest.approx(-0.75))
+    assert predict.compare(other)[0][1] != predict.compare(corner)[0][1]
+
+
+def test_a_missing_or_garbled_step_schedule_fails(tmp_path):
+    with pytest.raises(predict.ReadError, match="line 3 is garbled"):
+        predict.read_corner(write_run(tmp_path / "run", schedule=SCHEDULE.replace("phase up", "phase upward")), "tt")
+    run = write_run(tmp_path / "second")
+    (run / "spec" / "step" / "tt" / "run.log").unlink()
+    with pytest.raises(predict.ReadError, match="no log at"):
+        predict.read_corner(run, "tt")

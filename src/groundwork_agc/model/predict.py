@@ -13,14 +13,13 @@ from pathlib import Path
 
 from ..measure.settling import NotSettled
 from ..measure.spice import SimError, figures
+from ..measure.step import StepError, read_schedule
 from . import Loop, second_order
 from .report import rst_table
 
 SCRIPT = "python -m groundwork_agc.model.predict (make model-vs-loop)"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 LIMIT = 0.10                # a prediction further than this from the bench is a miss
-UP, DOWN = 9, -0.9          # the step bench's steps, from 10 mV a side and back
-LOW, HIGH = 0.01, 0.1       # its input amplitudes a side, in volts
 
 # (bench, figure, log) of every figure that the model takes, and of the bench's own settling
 INPUTS = {
@@ -70,6 +69,14 @@ class Corner:
     @property
     def omega_p(self):
         return 1 / self.values["tau_d"]
+
+    @property
+    def k_up(self):
+        return self.values["high"] / self.values["low"] - 1
+
+    @property
+    def k_down(self):
+        return self.values["after"] / self.values["high"] - 1
 
 
 # reading the run
@@ -128,7 +135,15 @@ def read_corner(folder, corner):
     for (bench, log), names in logs.items():
         path = Path(folder) / "spec" / bench / corner / log
         printed[bench] = {**printed.get(bench, {}), **read_log(path, names)}
-    values = {}
+    # the input amplitudes a side of the step bench, from the schedule that its deck echoes
+    log = Path(folder) / "spec" / "step" / corner / "run.log"
+    if not log.is_file():
+        raise ReadError(f"no log at {log}")
+    try:
+        phases = read_schedule(log.read_text(errors="replace"))[1]
+    except StepError as error:
+        raise ReadError(f"{log}: {error}") from None
+    values = {"low": phases["start_low"][3], "high": phases["up"][3], "after": phases["down"][3]}
     for key, (bench, name, _) in INPUTS.items():
         value = printed[bench][name] * SCALE.get(key, 1)
         if key in POSITIVE and value <= 0:
@@ -191,15 +206,15 @@ def difference(model, bench):
 def compare(corner):
     """[(figure, model, bench)] of the step bench's three settling figures at one corner."""
     found = corner.values
-    up = predict(corner, UP, found["level_up"], LOW)
-    down = predict(corner, DOWN, found["level_down"], HIGH)
+    up = predict(corner, corner.k_up, found["level_up"], found["low"])
+    down = predict(corner, corner.k_down, found["level_down"], found["high"])
     return [("settle_us", up[0], found["settle"]), ("settle_strict_us", up[1], found["strict"]),
             ("settle_down_us", down[0], found["settle_down"])]
 
 
-def hand_16(corner, k=UP):
-    """(16) at the corner's tau_L = VT C/(gm slope A), the first-order hand figure."""
-    found = corner.values
+def hand_16(corner):
+    """(16) at the corner's tau_L = VT C/(gm slope A), the first-order hand figure after the step up."""
+    found, k = corner.values, corner.k_up
     tau = found["vt"] * found["c"] / (found["gm"] * found["slope"] * found["level_up"] / 2)
     return tau, tau * math.log((k + 100) / (k + 1))
 
@@ -218,7 +233,7 @@ def write_rst(path, corners, long_form, source, long_source):
     rows = []
     for corner in corners:
         found = corner.values
-        loop = corner.loop(found["level_up"], LOW)
+        loop = corner.loop(found["level_up"], found["low"])
         rows.append([corner.name, f"{found['vt']:.4f}", f"{found['alpha']:.3e}", f"{found['tau_d'] * 1e9:.1f}",
                      f"{found['slope']:.3f}", f"{found['gm'] * 1e6:.1f}", f"{found['c'] * 1e12:.2f}",
                      f"{found['source'] * 1e6:.1f} / {found['sink'] * 1e6:.1f}", f"{loop.vref * 1e3:.1f}",
@@ -245,8 +260,9 @@ def write_rst(path, corners, long_form, source, long_source):
     rows = []
     for corner in corners:
         found = corner.values
-        for name, level, amplitude, bench in (("after the step up", found["level_up"], HIGH, found["vctrl_up"]),
-                                              ("after the step down", found["level_down"], LOW,
+        for name, level, amplitude, bench in (("after the step up", found["level_up"], found["high"],
+                                               found["vctrl_up"]),
+                                              ("after the step down", found["level_down"], found["after"],
                                                found["vctrl_down"])):
             model = predicted_control(corner, level, amplitude)
             rows.append([corner.name, name, f"{model:.3f}", f"{bench:.3f}", f"{(model - bench) * 1e3:+.0f}"])
@@ -256,12 +272,13 @@ def write_rst(path, corners, long_form, source, long_source):
 
     tt = next(corner for corner in corners if corner.name == "tt")
     tau, hand = hand_16(tt)
-    fast = second_order.settle_in_loop(tt.loop(tt.values["level_up"], LOW), UP, 1e3 / tau)[0]
+    fast = second_order.settle_in_loop(tt.loop(tt.values["level_up"], tt.values["low"]), tt.k_up, 1e3 / tau)[0]
     model = compare(tt)[0][1]
     lines += heading("Hand figure at tt")
     lines += [f"At tt, tau_L = VT C/(gm_I slope A) = {tt.values['vt']:.4f} V x {tt.values['c'] * 1e12:.2f} pF / "
               f"({tt.values['gm'] * 1e6:.1f} uS x {tt.values['slope']:.3f} x {tt.values['level_up'] / 2 * 1e3:.1f} mV) "
-              f"= {tau * 1e9:.1f} ns, and (16) at k = 9 gives tau_L ln(109/10) = {hand * 1e6:.3f} us. The model "
+              f"= {tau * 1e9:.1f} ns, and (16) at k = {tt.k_up:g} gives tau_L ln(({tt.k_up:g} + 100)/({tt.k_up:g} + 1)) "
+              f"= {hand * 1e6:.3f} us. The model "
               f"with the detector pole moved out to 1000/tau_L gives {fast * 1e6:.3f} us, and with the "
               f"measured tau_d and the current limits {model * 1e6:.3f} us.", ""]
 
