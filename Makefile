@@ -61,23 +61,20 @@ level-plot: $(VENV)/installed
 	$(PY) -m groundwork_agc.measure.levels --histogram doc/loop_spread_mc.svg --runs $(BUILD)/signoff/agc/spec/envelope
 
 # the loop's step and envelope benches at the crossed corners of the study, and their page;
-# each sim empties its own folder, so its spec folder is copied before the page is written
+# each sim keeps its runs in a folder of its own, build/signoff/crossings.sim.BENCH
 STUDY := benches/studies/crossings.toml
-CROSSINGS := $(BUILD)/crossings
+CROSSINGS := $(BUILD)/signoff/crossings.sim
 STEP_SIM := signoff sim $(STUDY) step --schematic -j 3
 ENVELOPE_SIM := signoff sim $(STUDY) envelope --schematic -j 3
 crossings: layouts
-	rm -rf $(CROSSINGS) $(BUILD)/signoff/crossings.sim.step $(BUILD)/signoff/crossings.sim.envelope
-	mkdir -p $(CROSSINGS)
+	rm -rf $(CROSSINGS).step $(CROSSINGS).envelope $(BUILD)/crossings.stamp
 	@{ echo "commit $$(git rev-parse --short HEAD)"; echo "date $$(date -u +%F)"; \
 	  if git status --porcelain --untracked-files=no | grep -q .; then echo "tree modified"; else echo "tree clean"; fi; \
-	  echo "command $(STEP_SIM)"; echo "command $(ENVELOPE_SIM)"; } > $(CROSSINGS)/stamp
+	  echo "command $(STEP_SIM)"; echo "command $(ENVELOPE_SIM)"; } > $(BUILD)/crossings.stamp
 	@status=0; $(STEP_SIM) || status=$$?; \
-	cp -r $(BUILD)/signoff/crossings.sim.step/spec $(CROSSINGS)/step || status=1; \
 	$(ENVELOPE_SIM) || status=$$?; \
-	cp -r $(BUILD)/signoff/crossings.sim.envelope/spec $(CROSSINGS)/envelope || status=1; \
-	$(PY) -m groundwork_agc.measure.crossings $(CROSSINGS)/step/values.csv $(CROSSINGS)/envelope/values.csv \
-	    --stamp $(CROSSINGS)/stamp --doc doc/crossings.rst || status=$$?; \
+	$(PY) -m groundwork_agc.measure.crossings $(CROSSINGS).step/spec/values.csv $(CROSSINGS).envelope/spec/values.csv \
+	    --stamp $(BUILD)/crossings.stamp --doc doc/crossings.rst || status=$$?; \
 	exit $$status
 
 test: $(VENV)/installed

@@ -305,9 +305,8 @@ def write_page(path, corners, results, gaps, notes, limited, other, stamp, comma
     lines += [f"    {line}" for line in stamp["command"] + [command]] + [""]
     lines += ["Each sim leaves its decks, logs, ``spec/table.md`` and ``spec/values.csv`` in a folder of "
               "its own (``build/signoff/crossings.sim.step`` and ``build/signoff/crossings.sim.envelope``), "
-              "which the next sim of the same bench empties first. The make target therefore copies each "
-              "``spec`` folder to ``build/crossings/`` and writes the page from the copies. Every run "
-              "holds one ngspice thread, and ``-j 3`` runs three corners at a time.", ""]
+              "which the next sim of the same bench empties first, and the page is written from them. "
+              "Every run holds one ngspice thread, and ``-j 3`` runs three corners at a time.", ""]
     lines += ["signoff records a figure in ``values.csv`` only if a row of the study names it, so the study "
               "holds a stretch row without a limit for each figure. When one corner's run fails, signoff "
               "leaves its rows out at every corner, and the generator stops at the first corner that has "
