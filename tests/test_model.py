@@ -1,16 +1,15 @@
 """Loop model against its closed forms, a hand calculation and the peer"""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from conftest import need
-from dataclasses import replace
-
 from groundwork_agc.measure.settling import NotSettled
 from groundwork_agc.measure.spice import SimError
-from groundwork_agc.model import PAPER, first_order, peer, second_order
+from groundwork_agc.model import PAPER, first_order, peer, report, second_order
 
 STEPS = [-0.9, -0.5, -0.1, 0.5, 1, 3, 9, 30, 100]
 RATIOS = [20, 100]
@@ -237,3 +236,15 @@ def test_peer_in_loop_against_the_model_at_one_twentieth(tmp_path, k):
           f"strict {strict * 1e9:.2f} and {model_strict * 1e9:.2f} ns")
     assert loose == pytest.approx(model, rel=0.02)
     assert strict == pytest.approx(model_strict, rel=0.02)
+
+
+# speed beside the peer
+def test_speed_lines_set_the_model_beside_the_peer():
+    peer_times = {("loop", 20, 9): 0.5, ("loop", 100, 9): 2.0}
+    lines = report.speed_lines({20: 0.010, 100: 0.080}, peer_times, 2)
+    print("\n".join(lines))
+    assert "2 at a time" in lines[0]
+    assert lines[1].endswith("the model takes 10.0 ms and one peer run 0.50 s, 50 times as long.")
+    assert lines[2].endswith("the model takes 80.0 ms and one peer run 2.00 s, 25 times as long.")
+    with pytest.raises(KeyError):
+        report.speed_lines({20: 0.010, 100: 0.080}, {("loop", 20, 9): 0.5}, 2)
