@@ -8,15 +8,13 @@ step: settling of the closed loop after steps of its input amplitude and from ei
 .param fc=20e6 high=0 alow=0.01 ahigh=0.1 afirst=0.01 tup=1.5u tdown=3u
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-iibd vdd ibd 30u
-iibi vdd ibi 40u
 
 * carrier envelope, a side, and the two inputs in antiphase
 venv env 0 pwl(0 {afirst} {tup} {afirst} {tup + 10p} {ahigh} {tdown} {ahigh} {tdown + 10p} {alow} 1 {alow})
 bp inp 0 v = 1.65 + v(env) * sin(2 * pi * fc * time)
 bn inn 0 v = 1.65 - v(env) * sin(2 * pi * fc * time)
 
-xdut inp inn outp outn vctrl iref ibd ibi vdd 0 agc
+xdut inp inn outp outn vctrl iref vdd 0 agc
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 .ic v(vctrl)={vdd * high}
@@ -25,7 +23,9 @@ cloadn outn 0 0.5p
 .save v(outp) v(outn) v(vctrl)
 
 * the VGA's operating point at Vctrl = 1.65 V, as in vga_ac
-.nodeset v(iref)=1.37 v(xdut.outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xdut.xvga.ib1)=0.92
+.nodeset v(iref)=1.37 v(xdut.xvga.vcascn)=1.37 v(xdut.xvga.xbias.hu)=1.25 v(xdut.xvga.xbias.hm)=1.14
++ v(xdut.xvga.xbias.hl)=1.03 v(xdut.xvga.xbias.gh)=0.92 v(xdut.xvga.xbias.hrp_mid)=1.75
++ v(xdut.xvga.xbias.vbph)=2.19 v(xdut.xvga.xbias.vcasph)=1.30 v(xdut.outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xdut.xvga.ib1)=0.92
 + v(xdut.xvga.ib2)=0.92 v(xdut.xvga.ib3)=0.92 v(xdut.xvga.ibc)=0.88 v(xdut.xvga.o1n)=1.65
 + v(xdut.xvga.o1p)=1.65 v(xdut.xvga.o2n)=1.65 v(xdut.xvga.o2p)=1.65 v(xdut.xvga.o3n)=1.65
 + v(xdut.xvga.o3p)=1.65 v(xdut.xvga.vcasc_ctrl)=1.14 v(xdut.xvga.vcasc_load)=1.25
@@ -44,7 +44,7 @@ cloadn outn 0 0.5p
 
 * the detector's and the integrator's nets, mean of ss and fs with Vctrl at 1.84 V; without them
 * the first operating point of each run falls back to gmin stepping, about 16 s
-.nodeset v(ibd)=1.38 v(ibi)=1.86 v(xdut.hn)=1.51 v(xdut.hp)=1.51 v(xdut.ref)=1.55
+.nodeset v(xdut.ibd)=1.38 v(xdut.ibi)=1.86 v(xdut.hn)=1.51 v(xdut.hp)=1.51 v(xdut.ref)=1.55
 + v(xdut.xint.d1)=2.97 v(xdut.xint.d2)=2.64 v(xdut.xint.d3)=1.65 v(xdut.xint.d4)=1.32
 + v(xdut.xint.d5)=0.99 v(xdut.xint.d6)=0.66 v(xdut.xint.d7)=0.33 v(xdut.xint.drn)=2.03
 + v(xdut.xint.drp)=2.03 v(xdut.xint.g)=0.97 v(xdut.xint.gl)=1.98 v(xdut.xint.rn_mid)=1.41

@@ -6,14 +6,12 @@ thd: harmonic distortion of the closed loop's output at a 1 MHz carrier
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-iibd vdd ibd 30u
-iibi vdd ibi 40u
 
 * the two inputs in antiphase
 bp inp 0 v = 1.65 + 25m * sin(2 * pi * 1e6 * time)
 bn inn 0 v = 1.65 - 25m * sin(2 * pi * 1e6 * time)
 
-xdut inp inn outp outn vctrl iref ibd ibi vdd 0 agc
+xdut inp inn outp outn vctrl iref vdd 0 agc
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 .ic v(vctrl)=1.66
@@ -22,7 +20,9 @@ cloadn outn 0 0.5p
 .save v(outp) v(outn)
 
 * the VGA's operating point at Vctrl = 1.65 V, as in vga_ac
-.nodeset v(iref)=1.37 v(xdut.outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xdut.xvga.ib1)=0.92
+.nodeset v(iref)=1.37 v(xdut.xvga.vcascn)=1.37 v(xdut.xvga.xbias.hu)=1.25 v(xdut.xvga.xbias.hm)=1.14
++ v(xdut.xvga.xbias.hl)=1.03 v(xdut.xvga.xbias.gh)=0.92 v(xdut.xvga.xbias.hrp_mid)=1.75
++ v(xdut.xvga.xbias.vbph)=2.19 v(xdut.xvga.xbias.vcasph)=1.30 v(xdut.outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xdut.xvga.ib1)=0.92
 + v(xdut.xvga.ib2)=0.92 v(xdut.xvga.ib3)=0.92 v(xdut.xvga.ibc)=0.88 v(xdut.xvga.o1n)=1.65
 + v(xdut.xvga.o1p)=1.65 v(xdut.xvga.o2n)=1.65 v(xdut.xvga.o2p)=1.65 v(xdut.xvga.o3n)=1.65
 + v(xdut.xvga.o3p)=1.65 v(xdut.xvga.vcasc_ctrl)=1.14 v(xdut.xvga.vcasc_load)=1.25
@@ -41,7 +41,7 @@ cloadn outn 0 0.5p
 
 * the detector's and the integrator's nets, mean of ss and fs with Vctrl at 1.84 V; without them
 * the first operating point of each run falls back to gmin stepping, about 16 s
-.nodeset v(ibd)=1.38 v(ibi)=1.86 v(xdut.hn)=1.51 v(xdut.hp)=1.51 v(xdut.ref)=1.55
+.nodeset v(xdut.ibd)=1.38 v(xdut.ibi)=1.86 v(xdut.hn)=1.51 v(xdut.hp)=1.51 v(xdut.ref)=1.55
 + v(xdut.xint.d1)=2.97 v(xdut.xint.d2)=2.64 v(xdut.xint.d3)=1.65 v(xdut.xint.d4)=1.32
 + v(xdut.xint.d5)=0.99 v(xdut.xint.d6)=0.66 v(xdut.xint.d7)=0.33 v(xdut.xint.drn)=2.03
 + v(xdut.xint.drp)=2.03 v(xdut.xint.g)=0.97 v(xdut.xint.gl)=1.98 v(xdut.xint.rn_mid)=1.41

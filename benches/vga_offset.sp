@@ -12,7 +12,10 @@ vcm_in in_cm 0 1.65
 vinp inp in_cm dc 0
 vinn inn in_cm dc 0
 
-xvga inp inn outp outn outcm vctrl iref vdd 0 agc_vga
+xvga inp inn outp outn outcm vctrl iref ibd ibi vdd 0 agc_vga
+* the detector's and the integrator's bias outputs end at their levels in the loop
+vibd ibd 0 1.38
+vibi ibi 0 1.86
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
@@ -21,7 +24,9 @@ cloadn outn 0 0.5p
 .save v(outp) v(outn)
 
 * the same start as vga_ac, so that each operating point converges without gmin stepping
-.nodeset v(iref)=1.37 v(outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xvga.ib1)=0.92 v(xvga.ib2)=0.92
+.nodeset v(iref)=1.37 v(xvga.vcascn)=1.37 v(xvga.xbias.hu)=1.25 v(xvga.xbias.hm)=1.14 v(xvga.xbias.hl)=1.03
++ v(xvga.xbias.gh)=0.92 v(xvga.xbias.hrp_mid)=1.75 v(xvga.xbias.vbph)=2.19 v(xvga.xbias.vcasph)=1.30
++ v(outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xvga.ib1)=0.92 v(xvga.ib2)=0.92
 + v(xvga.ib3)=0.92 v(xvga.ibc)=0.88 v(xvga.o1n)=1.65 v(xvga.o1p)=1.65 v(xvga.o2n)=1.65
 + v(xvga.o2p)=1.65 v(xvga.o3n)=1.65 v(xvga.o3p)=1.65 v(xvga.vcasc_ctrl)=1.14 v(xvga.vcasc_load)=1.25
 + v(xvga.vcascp)=1.30 v(xvga.vcm)=1.65 v(xvga.vtn)=0.90 v(xvga.vtp)=0.94 v(xvga.x1.cms)=1.65

@@ -443,6 +443,70 @@ that review.
        the 30 fixed seeds at tt (e315bd5, 2026-12-24) the output carries up
        to 195 mV of DC, and every phase of every sample settles.
 
+Review of the release 0.3 plan
+------------------------------
+
+The plan for laying out the loop was read by one reviewer, who ran nothing,
+and its findings are listed in *Design review of the architecture*, section
+Fourth round: the loop laid out. Findings 24 and 25 concern the layout and its
+sign-off time, which later steps of the release build, so their rows name the
+step of *Order of work for release 0.3* that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 28 7 23 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - 24
+     - The 90 core-minute budget is out of reach with the stated levers.
+     - Given in the review.
+     - high
+     - The bench forms and the device count are set from measured run times.
+     - Planned. Step 2 times one envelope run of the reduced schematic, step 3
+       the extracted-to-schematic ratio on ``agc_vga_stage``. Until the budget
+       holds, ``miss:agc_signoff_time`` stays listed with the CI core-minutes
+       of each change.
+   * - 25
+     - A MiM array over devices breaks capm.10, which sign-off does not see.
+     - Given in the review.
+     - high
+     - No MiM array over devices; the block structure check fails on a diff,
+       tap, poly, li1, metal1 or nwell edge under capm.
+     - Planned. Step 3 adds the block structure check with a case that places
+       such an edge under a MiM unit, and step 5 places the arrays beside the
+       devices. No block has a layout yet.
+   * - 26
+     - The window of a VT row did not follow from any failing row.
+     - Given in the review.
+     - medium
+     - No VT row unless a sweep of R_C shows a binding row failing.
+     - Run exists. The R_C sweep at ss and ff through ``vga_ac`` and ``step``
+       (*VGA*, section Sweep of R_C).
+   * - 27
+     - Two failing fault entries would have been swapped for passing ones.
+     - Given in the review.
+     - medium
+     - Both entries stay with their misses; a new row gets a second named
+       entry.
+     - Run exists. ``open_integrator_net`` still names ``settled_spread`` and
+       does not catch, and ``open_integrator_net_residue`` names
+       ``envelope_residue`` with the same patch and catches at tt, ss, ff and
+       sf (``signoff run signoff/agc.toml``, 2026-12-24).
+       ``shorted_degeneration`` keeps its entry and its miss.
+   * - 28
+     - An unsettled mismatch sample would pass unnoticed.
+     - Given in the review.
+     - low
+     - The row ``envelope_residue_mc`` holds the residue in each of the 30
+       samples, on the runs of ``settled_spread_mc``.
+     - Run exists. The greatest residue over the 30 samples is 0.0031 dB
+       against 0.02 dB (*Loop*, section One reference current).
+
 Second review of the plan
 -------------------------
 

@@ -40,17 +40,13 @@ else, and every device in them is an instance of a primitive.
    * - ``vctrl``
      - the control voltage on C_I, brought out for a bench to watch or preset
    * - ``iref``
-     - 10 uA into the VGA's bias block
-   * - ``ibd``
-     - 30 uA into the detector
-   * - ``ibi``
-     - 40 uA into the integrator
+     - 10 uA, the loop's one reference current
    * - ``vdd``, ``vss``
      - supply
 
-The loop takes three bias currents, because the VGA's bias block has no
-outputs for the detector and the integrator. This is an open row
-(``miss:loop_bias_currents``).
+The VGA's bias block takes the reference and sources the detector's 30 uA and
+the integrator's 40 uA from branches of its own (*VGA*, section Bias). The
+detector's and the integrator's own benches still feed their ``ib`` directly.
 
 Loop dynamics
 -------------
@@ -94,8 +90,8 @@ The step bench
 --------------
 
 The ``step`` bench drives ``inp`` and ``inn`` in antiphase with a 20 MHz
-carrier at 1.65 V common mode, with 0.5 pF on each output and the three bias
-currents from ideal sources. Each step falls on a zero crossing of the carrier.
+carrier at 1.65 V common mode, with 0.5 pF on each output and the 10 uA
+reference from an ideal source. Each step falls on a zero crossing of the carrier.
 Two transients run, one after the other, with a maximum time step of 1 ns.
 
 .. list-table::
@@ -305,10 +301,18 @@ The ``envelope`` bench drives the loop with a 20 MHz carrier that steps through
 crossing, with ``vctrl`` preset to 1.93 V by ``.ic``, near where 12.5 mV settles
 at tt. The post script ``groundwork_agc.measure.levels`` takes each level's
 settled output as the mean envelope per carrier period over its last ten
-periods, and fails a level whose last five periods differ from the five before
-by more than 0.02 dB. It prints ``level_mv`` for each level, ``spread_db``
-(highest less lowest level), and ``idd_ma``, the greatest of the supply
-current's means over the same windows, bias currents included. The window is
+periods. It prints ``level_mv`` for each level, ``spread_db`` (highest less
+lowest level), ``idd_ma``, the greatest of the supply current's means over the
+same windows, bias currents included, and ``residue_db``. The residue is the
+change in dB between the mean envelope of a level's last five periods and the
+mean of the five before, and ``residue_db`` is its greatest magnitude over the
+levels. The rows ``envelope_residue`` and ``envelope_residue_mc`` hold it at
+0.02 dB or less at five corners and in the 30 samples, so that the level and
+spread rows judge a loop that has settled. A level that is too short for ten
+periods, a garbled schedule or waveform, and a level with no output still stop
+the post script with an error. ``tests/test_levels.py`` compares the residue
+with a hand figure on a carrier whose amplitude steps by 1 % at a zero crossing
+(0.0864 dB). The window is
 ten periods, not the twenty of the plan, because after a step up by four the
 loop takes up to 0.9 us at ss to come within 0.1 % of its level.
 
@@ -448,11 +452,83 @@ settled level agrees to 0.1 mV, while 2 ns moves the envelope by up to 3 mV
 during the recovery. The bench keeps 1 ns, which took 80 s for 1.5 us on one
 thread against 114 to 137 s at 0.5 ns.
 
+One reference current
+---------------------
+
+The loop takes one reference current, and the VGA's bias block sources the
+detector's 30 uA and the integrator's 40 uA from branches of its own (*VGA*,
+section Bias). Every row was run again after that change, with
+``signoff run signoff/agc.toml`` on the schematic (2026-12-24, the tree of the
+commit that made the change), and every binding row holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_us, at most 1
+     - spread_db, at most 2
+     - Levels (mV), 200 to 315
+     - idd_ma, at most 3
+     - residue_db, at most 0.02
+   * - tt
+     - 0.540
+     - 0.794
+     - 231.2 to 253.3
+     - 2.280
+     - 0.0001
+   * - ss
+     - 0.587
+     - 0.637
+     - 246.8 to 265.6
+     - 2.165
+     - 0.0035
+   * - ff
+     - 0.441
+     - 0.871
+     - 216.9 to 239.8
+     - 2.443
+     - 0.0001
+   * - sf
+     - 0.485
+     - 0.788
+     - 230.5 to 252.4
+     - 2.378
+     - 0.0002
+   * - fs
+     - 0.497
+     - 0.718
+     - 233.7 to 253.9
+     - 2.190
+     - 0.0003
+
+In the 30 mismatch samples the spread lies between 0.661 and 0.821 dB (sample
+26), the settled levels between 212.5 mV (sample 14) and 281.1 mV, and the
+residue under 0.0031 dB. The supply current is about 50 uA above the loop with
+three bias inputs, because the head carries a 40 uA line of its own.
+
+The levels in mismatch spread wider than before, 212.5 to 281.1 mV against
+222.9 to 270.6 mV in the run of 71512c8. Two causes add up. The samples are
+new draws, because the kit's mismatch is drawn device by device in netlist
+order and the bias block now holds devices ahead of the rest (the VGA's offset
+sigma moved from 4.42 to 4.82 mV though its stages are unchanged). The
+detector's bias also carries mismatch now. In 30 samples of ``agc_bias`` alone
+at tt, its outputs to the detector and the integrator have a sigma of 4.45 %
+and 4.07 %, and each stage's 10 uA one of 7.2 %. The detector's reference
+offset V_R is drawn from its ``ib``, so the settled level follows that current.
+Raising ``ib`` of the detector by 5 % at tt lifts the level at 12.5 mV from
+253.1 to 261.9 mV, while 5 % more into the integrator moves it by under
+0.1 mV (scratch runs of ``benches/envelope.sp`` with the two currents fed from
+ideal sources, 2026-12-24). The detector's branch therefore adds about 8 mV of
+sigma to the level, against 11.4 mV of sigma over the 30 samples at 12.5 mV.
+The worst sample keeps 12.5 mV of margin to the row ``output_level_mc``.
+
 Open points
 -----------
 
 - The loop model does not predict the settling after a step up within a factor
   of 2 (``miss:model_step_up``).
-- The open-net fault is not caught until the ``envelope`` bench exists.
-- The loop takes three bias currents (``miss:loop_bias_currents``).
+- The open-net fault is caught by ``envelope_residue`` and not by
+  ``settled_spread`` (``agc:faults:open_integrator_net``).
+- The detector's bias branch adds about 8 mV of sigma to the settled level
+  (section One reference current).
 - THD at 1 MHz misses its stretch row (``miss:thd_1mhz``).

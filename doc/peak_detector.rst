@@ -31,7 +31,8 @@ primitive, and the block holds no source or other ideal element.
    * - ``zp``, ``zn``
      - zero-signal replicas, brought out so that a bench can watch them
    * - ``ib``
-     - 30 uA bias current into the block
+     - 30 uA bias current into the block, in the loop from a branch of the
+       VGA's bias block
    * - ``vdd``, ``vss``
      - supply
 

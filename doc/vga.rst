@@ -34,30 +34,76 @@ VT of about 0.2 V. Vctrl runs from 1.2 to 2.1 V, and the gain rises with it.
    * - ``vctrl``
      - control voltage, 1.2 to 2.1 V
    * - ``iref``
-     - 10 uA reference current into the block
+     - 10 uA reference current into the block, the loop's only one
+   * - ``ibd``
+     - 30 uA sourced to the detector's ``ib``
+   * - ``ibi``
+     - 40 uA sourced to the integrator's ``ib``
    * - ``vdd``, ``vss``
      - supply
 
 Bias
 ----
 
-``agc_bias`` takes the 10 uA reference at ``iref``. The current drops down a
-string of two ``resistor_array_m`` (four sections of about 10.5 kOhm in series)
-into the reference side of a 1:4 mirror, and ``iref`` itself is the NMOS
-cascode bias ``vcascn``, about 1.27 V at tt. Two taps of the string give lower
-cascode biases for mirrors whose outputs sit low: ``vcasc_load``, three
-sections above the diode, for the stages' load tails and their copies on
-``vtn``, and ``vcasc_ctrl``, two sections above it, for the control generator's
-tails and offsets. Each tap sits a fixed number of sections above the master's
-own diode, so it follows the process as the diode does. The mirror's 40 uA output pulls the PMOS line through
-``resistor_array_m`` (sections in series, 21 kOhm), which puts ``vcascp``
-about 0.84 V below the line. Four PMOS mirrors share the line: one gives each
-stage 10 uA and one gives the control generator 20 uA. A second
-``resistor_array_n`` divides the supply for ``vcm``, the mid-rail reference of
-the common-mode loops and of Vctrl.
+``agc_bias`` takes the loop's one reference current, 10 uA at ``iref``, and
+gives every bias of the VGA together with the detector's and the integrator's
+bias currents.
 
-Because ``iref`` carries the cascode bias, no bias node depends on another block
-to start, and the operating point has no state without current.
+The reference first drops down a string of two ``resistor_array_m`` (four
+sections of about 10.5 kOhm in series) into the reference side of the head, a
+1:4 NMOS mirror whose cascode bias is ``iref`` itself. The head's 40 uA output
+pulls a PMOS line through a third ``resistor_array_m``, which gives that line
+its own cascode bias. Four reference diodes of one geometry (W=5 L=1) share the
+line, so each carries 10 uA, and each is the diode of one branch:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Branch
+     - Current
+     - Feeds
+   * - ``current_mirror_p1_m``
+     - 10 uA
+     - the VGA's own reference at ``vcascn``
+   * - ``current_mirror_p2_m`` and ``current_mirror_p1_m``
+     - 30 uA
+     - ``ibd``, the detector's ``ib``
+   * - ``current_mirror_p4_m``
+     - 40 uA
+     - ``ibi``, the integrator's ``ib``
+
+The shares are set by the count of equal diodes, so no block's current depends
+on what another block's line carries, and a branch added later must come with
+its own diode and a head current raised to match. In ``agc_bias`` alone, with
+each output held at its level in the loop, the branches carry 10.02 to
+10.03 uA, 30.02 to 30.04 uA and 40.02 to 40.03 uA at the five corners (an
+operating point of the block with the project's runner, 2026-12-24).
+
+The VGA's branch drops down a second string of the same kind into the
+reference side of the master, another 1:4 mirror, and the top of that string,
+``vcascn``, is the NMOS cascode bias of the stages, about 1.28 V at tt. Two taps
+of the string give lower cascode biases for mirrors whose outputs sit low:
+``vcasc_load``, three sections above the diode, for the stages' load tails and
+their copies on ``vtn``, and ``vcasc_ctrl``, two sections above it, for the
+control generator's tails and offsets. Each tap sits a fixed number of sections
+above the master's own diode, so it follows the process as the diode does. The
+master's 40 uA output pulls the VGA's PMOS line through ``resistor_array_m``
+(sections in series, 21 kOhm), which puts ``vcascp`` about 0.84 V below the
+line. Four PMOS mirrors share that line: one gives each stage 10 uA and one
+gives the control generator 20 uA. A ``resistor_array_n`` divides the supply
+for ``vcm``, the mid-rail reference of the common-mode loops and of Vctrl.
+
+Each string's top carries its mirror's cascode bias, so no bias node depends
+on another block to start, and the operating point has no state without
+current. The head's string and PMOS line repeat the VGA's, so both carry the
+same voltages at every corner.
+
+The VGA's own benches (``vga_stage``, ``vga_ac`` and ``vga_offset``) end
+``ibd`` and ``ibi`` at 1.38 and 1.86 V, their levels in the loop. Their supply
+currents are therefore 120 uA above those of a VGA fed at its own reference:
+70 uA go to the other two blocks, and 50 uA flow in the head's line and the
+VGA's branch.
 
 Control generator
 -----------------

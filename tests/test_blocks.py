@@ -8,14 +8,15 @@ from groundwork_agc import blocks, cells, tech
 from groundwork_agc.blocks import Block
 
 PORTS = {
-    "agc_bias": "iref vcasc_load vcasc_ctrl vcascp vcm ib_stage1 ib_stage2 ib_stage3 ib_ctrl vdd vss",
+    "agc_bias": "iref vcascn vcasc_load vcasc_ctrl vcascp vcm ib_stage1 ib_stage2 ib_stage3 ib_ctrl ib_peak ib_int "
+                "vdd vss",
     "agc_vga_ctrl": "vctrl vcm vtp vtn ibias vcascn vcascp vdd vss",
     "agc_vga_stage": "inp inn outp outn vtp vtn ibias vcm vcascn vcasc_load vcascp vdd vss",
     "agc_vga_out": "inp inn outp outn outcm vdd vss",
     "agc_peak": "inp inn outcm hp hn ref zp zn ib vdd vss",
     "agc_integrator": "hp hn ref vctrl ib vdd vss",
-    "agc_vga": "inp inn outp outn outcm vctrl iref vdd vss",
-    "agc": "inp inn outp outn vctrl iref ibd ibi vdd vss",
+    "agc_vga": "inp inn outp outn outcm vctrl iref ibd ibi vdd vss",
+    "agc": "inp inn outp outn vctrl iref vdd vss",
 }
 
 
@@ -129,3 +130,32 @@ def test_integrator_halves_each_compare_one_hold_node_with_ref():
     clamps = [line.split() for line in body if line.split()[0].startswith("xclamp")]
     assert len(clamps) == 3
     assert not {"hp", "hn", "ref"} & {net for fields in clamps for net in fields[1:-1]}
+
+
+def test_loop_takes_one_reference_and_each_block_its_own_branch():
+    # the loop's only current input is iref; the detector and the integrator are fed from the VGA's
+    # bias block, each from branches of its own on the head line
+    loop = blocks.blocks()["agc"]
+    ports, body = subcircuits(loop.netlist())["agc"]
+    assert "iref" in ports.split() and not {"ibd", "ibi"} & set(ports.split())
+    instances = {line.split()[0]: line.split() for line in body}
+    assert instances["xvga"][8:10] == ["ibd", "ibi"]
+    assert instances["xpeak"][9] == "ibd" and instances["xint"][5] == "ibi"
+
+    bias = blocks.blocks()["agc_bias"]
+    ports, body = subcircuits(bias.netlist())["agc_bias"]
+    on_head = [line.split() for line in body if line.split()[1] == "vbph"
+               and line.split()[-1].startswith("current_mirror")]
+    outputs = sorted(fields[2] for fields in on_head)
+    print("branches on the head line:", outputs)
+    assert outputs == ["ib_int", "ib_peak", "ib_peak", "vcascn"]
+    assert len({(bias.library[fields[-1]].w, bias.library[fields[-1]].l) for fields in on_head}) == 1
+
+    # 10 uA a diode: the head's 1:N output over four diodes, then each branch's ratio
+    head = next(line.split() for line in body if line.split()[0] == "xhead")
+    ratio = bias.library[head[-1]].ratio
+    per_diode = 10 * ratio / len(on_head)
+    branch = {}
+    for fields in on_head:
+        branch[fields[2]] = branch.get(fields[2], 0) + per_diode * bias.library[fields[-1]].ratio
+    assert branch == {"vcascn": 10, "ib_peak": 30, "ib_int": 40}

@@ -75,18 +75,62 @@ def test_dc_on_the_output_changes_nothing(tmp_path):
     assert shifted["spread_db"] == pytest.approx(clean["spread_db"], abs=1e-4)
 
 
-# the settled test, either side of its bound
-@pytest.mark.parametrize("drift, settles", [(0.0090, True), (0.0094, False)])
-def test_level_that_still_moves_fails(tmp_path, drift, settles):
+# the residue either side of the envelope_residue row's 0.02 dB
+@pytest.mark.parametrize("drift, under", [(0.0090, True), (0.0094, False)])
+def test_residue_of_a_level_that_still_moves(tmp_path, drift, under):
     # a ramp of D per microsecond moves the last five periods from the five before by 0.25 D
     write_run(tmp_path, [0.25, 0.20, 0.30], drift=drift)
     moved = 20 * math.log10(1 + drift * 0.25)
-    print(f"drift {drift:.4f}/us, {moved:.4f} dB between the groups")
-    if settles:
-        levels.measure(tmp_path)
-    else:
-        with pytest.raises(levels.LevelError, match="has not settled"):
-            levels.measure(tmp_path)
+    values = levels.measure(tmp_path)[0]
+    print(f"drift {drift:.4f}/us, {moved:.5f} dB between the groups, residue_db {values['residue_db']:.5f}")
+    # the ramp rides on the level's settling tail, so the groups' ratio is 1 + 0.25 D only nearly
+    assert values["residue_db"] == pytest.approx(moved, abs=3e-4)
+    assert (values["residue_db"] <= 0.02) == under
+    assert values["residue_l2_db"] == values["residue_db"]
+
+
+def write_steps(folder, amplitudes):
+    """One run of two levels whose carrier holds amplitude AMPLITUDES[LEVEL][K] (differential peak,
+    V) in its K-th period; each amplitude changes at a zero crossing, so every period's envelope is
+    exactly its amplitude."""
+    count = len(amplitudes[0])
+    length = count * PERIOD
+    (folder / "run.log").write_text(schedule(len(amplitudes), length))
+    time = np.arange(0, len(amplitudes) * length + GRID / 2, GRID)
+    index = np.minimum((time / PERIOD + 1e-9).astype(int), len(amplitudes) * count - 1)
+    envelope = np.concatenate([np.asarray(level, dtype=float) for level in amplitudes])[index]
+    wave = envelope / 2 * np.sin(2 * np.pi * time / PERIOD)
+    rows = [" ".join(f"{value:.9e}" for value in (t, 2.75 + w, t, 2.75 - w, t, -2e-3))
+            for t, w in zip(time, wave)]
+    (folder / levels.DATA).write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_residue_by_hand(tmp_path):
+    # 20 periods a level: ten at 200 mV, then five at 250 mV and five at 252.5 mV on the first
+    # level, while the second holds 250 mV throughout. By hand the first level's residue is
+    # 20 log10(252.5 / 250) = 0.08643 dB, and its settled level the mean of its last ten periods.
+    rising = [0.200] * 10 + [0.250] * 5 + [0.2525] * 5
+    values = levels.measure(write_steps(tmp_path, [rising, [0.250] * 20]))[0]
+    print(values)
+    assert values["residue_l0_db"] == pytest.approx(0.08643, abs=2e-4)
+    assert values["residue_l1_db"] == pytest.approx(0.0, abs=2e-4)
+    assert values["residue_db"] == pytest.approx(0.08643, abs=2e-4)
+    assert values["level_l0_mv"] == pytest.approx(251.25, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_residue_is_the_greatest_magnitude_over_levels_in_either_order(tmp_path, order):
+    # one level rises by 0.043 dB, the other falls by 0.087 dB; the figure is the larger magnitude
+    rising = [0.250] * 15 + [0.25125] * 5
+    falling = [0.2525] * 15 + [0.250] * 5
+    pair = [rising, falling] if order == 0 else [falling, rising]
+    values = levels.measure(write_steps(tmp_path, pair))[0]
+    falls = f"residue_l{1 - order}_db"
+    print(values)
+    assert values[falls] == pytest.approx(20 * math.log10(0.250 / 0.2525), abs=2e-4)
+    assert values["residue_db"] == pytest.approx(-values[falls], abs=1e-9)
+    assert values["residue_db"] == pytest.approx(0.08643, abs=2e-4)
 
 
 def test_window_of_no_whole_number_of_periods_fails(tmp_path):

@@ -66,8 +66,10 @@ class Block:
 def blocks():
     """Every block that make builds, by name."""
     bias = Block("agc_bias", "agc_bias", {
-            "string": "resistor_array_m", "master": "current_mirror_n4_m", "rp": "resistor_array_m",
-            "stage": "current_mirror_p1_m", "ctrl": "current_mirror_p2_m", "divider": "resistor_array_n"})
+            "string": "resistor_array_m", "head": "current_mirror_n4_m", "master": "current_mirror_n4_m",
+            "rp": "resistor_array_m", "feed": "current_mirror_p1_m", "feed_double": "current_mirror_p2_m",
+            "feed_quad": "current_mirror_p4_m", "stage": "current_mirror_p1_m", "ctrl": "current_mirror_p2_m",
+            "divider": "resistor_array_n"})
     control = Block("agc_vga_ctrl", "agc_vga_ctrl", {
             "pair": "diff_pair_split", "rc": "resistor_array_s", "tail": "current_mirror_n4_m",
             "offset": "current_mirror_n2_c", "out": "current_mirror_p4_m"})

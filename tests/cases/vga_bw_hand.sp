@@ -21,7 +21,10 @@ cloadedn ln 0 0.5p
 xbare inp inn bp bn bcm vdd_bare 0 agc_vga_out
 
 * whole VGA
-xvga inp inn outp outn outcm vctrl iref vdd 0 agc_vga
+xvga inp inn outp outn outcm vctrl iref ibd ibi vdd 0 agc_vga
+* the detector's and the integrator's bias outputs end at their levels in the loop
+vibd ibd 0 1.38
+vibi ibi 0 1.86
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

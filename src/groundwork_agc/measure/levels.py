@@ -14,11 +14,10 @@ SCRIPT = "groundwork_agc.measure.levels"
 DATA = "envelope.dat"
 COLUMNS = ("outp", "outn", "idd")
 SETTLED_PERIODS = 10        # the settled level is the mean envelope of a level's last ten periods
-SETTLED_DB = 0.02           # and its last five may differ from the five before by this much
 
 
 class LevelError(ValueError):
-    """An envelope run whose schedule or waveform cannot be used, or a level that has not settled."""
+    """An envelope run whose schedule or waveform cannot be used."""
 
 
 def read_schedule(text):
@@ -62,19 +61,16 @@ def read_run(path):
     return table.read_transient(path, COLUMNS, LevelError)
 
 
-def settled(middles, envelope, name):
-    """Mean envelope of the last periods of a level; raises LevelError while it still moves."""
+def settled(envelope, name):
+    """Mean envelope of the last periods of a level, and its residue: the change in dB between the
+    mean of its last five periods and the mean of the five before, which is positive while it rises."""
     if len(envelope) < SETTLED_PERIODS:
         raise LevelError(f"level {name} holds {len(envelope)} periods, at least {SETTLED_PERIODS} are needed")
     half = SETTLED_PERIODS // 2
     late, early = envelope[-half:].mean(), envelope[-SETTLED_PERIODS:-half].mean()
     if early <= 0 or late <= 0:
         raise LevelError(f"level {name} has no output")
-    moved = 20 * math.log10(late / early)
-    if abs(moved) > SETTLED_DB:
-        raise LevelError(f"level {name} has not settled: its last {half} periods differ from the {half} "
-                         f"before by {moved:+.3f} dB")
-    return float(envelope[-SETTLED_PERIODS:].mean())
+    return float(envelope[-SETTLED_PERIODS:].mean()), 20 * math.log10(late / early)
 
 
 def spread_db(levels):
@@ -93,11 +89,11 @@ def measure(folder):
     if time[-1] < schedule[-1][2] - 1e-12:
         raise LevelError(f"the waveform {DATA} ends before level {schedule[-1][0]}")
 
-    found = {}
+    found, residues = {}, {}
     for name, start, end, amplitude in schedule:
         periods(start, end, period)
-        middles, envelope = period_envelope(time, wave["outp"] - wave["outn"], period, start, end)
-        level = settled(middles, envelope, name)
+        _, envelope = period_envelope(time, wave["outp"] - wave["outn"], period, start, end)
+        level, residues[name] = settled(envelope, name)
         window = (time >= end - SETTLED_PERIODS * period) & (time < end)
         found[name] = (amplitude, level, float(-wave["idd"][window].mean()))
 
@@ -105,11 +101,13 @@ def measure(folder):
     for name, (amplitude, level, current) in found.items():
         values[f"level_{name}_mv"] = level * 1e3
         values[f"idd_{name}_ma"] = current * 1e3
+        values[f"residue_{name}_db"] = residues[name]
     settled_levels = [level for _, level, _ in found.values()]
     values["level_least_mv"] = min(settled_levels) * 1e3
     values["level_greatest_mv"] = max(settled_levels) * 1e3
     values["spread_db"] = spread_db(settled_levels)
     values["idd_ma"] = max(current for *_, current in found.values()) * 1e3
+    values["residue_db"] = max(abs(residue) for residue in residues.values())
     return values, [(name, amplitude, level) for name, (amplitude, level, _) in found.items()]
 
 
