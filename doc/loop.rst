@@ -458,8 +458,8 @@ One reference current
 The loop takes one reference current, and the VGA's bias block sources the
 detector's 30 uA and the integrator's 40 uA from branches of its own (*VGA*,
 section Bias). Every row was run again after that change, with
-``signoff run signoff/agc.toml`` on the schematic (2026-12-24, the tree of the
-commit that made the change), and every binding row holds.
+``signoff run signoff/agc.toml`` on the schematic (2026-12-24, on the tree of
+a17ed61 before it was committed), and every binding row holds.
 
 .. list-table::
    :header-rows: 1
