@@ -7,7 +7,7 @@ PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts blocks model model-vs-loop step-long vga-table vga-plot pd-plot loop-plot level-plot crossings check check-structure test clean
+.PHONY: all layouts blocks model model-vs-loop step-long vga-table vga-plot pd-plot loop-plot level-plot crossings rc-sweep check check-structure test clean
 
 all: layouts model
 
@@ -76,6 +76,11 @@ crossings: layouts
 	$(PY) -m groundwork_agc.measure.crossings $(CROSSINGS).step/spec/values.csv $(CROSSINGS).envelope/spec/values.csv \
 	    --stamp $(BUILD)/crossings.stamp --doc doc/crossings.rst || status=$$?; \
 	exit $$status
+
+# the control generator's R_C from its value down to a short, vga_ac and step at ss and ff on the schematic,
+# one copy of the tree per value under build/rc_sweep; outside CI, about an hour on three threads
+rc-sweep: $(VENV)/installed
+	$(PY) benches/studies/rc_sweep.py --work $(BUILD)/rc_sweep --jobs 3 --table doc/rc_sweep.csv
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -656,6 +656,86 @@ is ``vga_span_low`` at ss, -1.88 dB against its -1 dB. Both shorts stay listed
 ``miss:shorted_stage_degeneration_fault``), and the design is not changed to
 make a row flip.
 
+Sweep of R_C
+------------
+
+R_C sets how far x moves for a change of Vctrl, so it sets the slope of the
+law. The sweep takes R_C from its built value down to the short of the planted
+fault and runs the ``vga_ac`` and ``step`` benches at ss and ff on the
+schematic. No binding row misses at any value. The law steepens from
+VT = 0.223 V (38.9 dB/V) at ss and 0.173 V (50.1 dB/V) at ff to 0.060 V
+(145 dB/V) and 0.056 V (156 dB/V) with the short. The line error falls from
+0.37 to 0.19 dB, the range grows by about 10 dB at ss, the bandwidth at the
+highest gain falls from 102.9 to 95.2 MHz at ss, and ``settle_us`` stays
+between 0.44 and 0.59 us.
+
+Each value is a copy of the tree in which only the ``rc`` role of
+``agc_vga_ctrl`` changes. The first five values keep four segments of
+W = 0.69 um in series and shorten them from 5 to 0.5 um. The contacts keep the
+shortest of these at 3.7 kOhm (ss), so two more values join the two segments of
+each section in parallel, at 2.5 and 0.5 um. The last value applies
+``tests/faults/shorted_degeneration.patch``. R_C comes from
+``benches/studies/rc_dc.sp``, whose 5 um chain gives the same 13.23 kOhm (ss)
+and 10.27 kOhm (ff) as the built ``resistor_array_s``.
+
+From 2 kOhm down, the 10 mV steps of ``vga_ac`` leave 13 to 19 points in the
+central 20 dB, and the post script stops with "only N sweep points lie in the
+central 20 dB, at least 20 are needed". signoff then reports every row of the
+bench as not measured, the bandwidth included. For those values the law is
+taken from ``benches/studies/vga_ac_fine.sp``, which differs from ``vga_ac``
+only in its 2 mV step. At the built R_C and ss the two decks agree within
+0.0002 V of VT. Note that ``vga_ac`` holds exactly 20 points at 0.5 um in
+series at ff (97 dB/V), so the bench's own window limits the law it can judge
+near 100 dB/V, well before any row of the specification does.
+
+.. csv-table:: The sweep on the schematic (settling in us; "fine" marks the law of the 2 mV deck)
+   :header: "R_C", "kOhm", "Corner", "VT (V)", "dB/V", "Bandwidth (MHz)", "Range (dB)", "Line error (dB)", "Lowest (dB)", "Highest (dB)", "settle_us", "settle_down_us", "settle_strict_us", "startup_us"
+
+   "5 um, built", 13.23, ss, 0.2231, 38.9, 102.9, 38.15, 0.369, -6.57, 31.57, 0.587, 0.821, 0.752, 0.900
+   "5 um, built", 10.27, ff, 0.1734, 50.1, 114.2, 45.95, 0.359, -10.14, 35.81, 0.441, 0.495, 0.510, 0.790
+   "3.75 um", 10.59, ss, 0.1907, 45.6, 99.1, 43.10, 0.343, -9.30, 33.79, 0.569, 0.685, 0.691, 0.873
+   "3.75 um", 8.23, ff, 0.1502, 57.8, 111.7, 48.28, 0.330, -11.48, 36.80, 0.442, 0.415, 0.492, 0.828
+   "2.5 um", 7.96, ss, 0.1577, 55.1, 96.6, 46.39, 0.344, -11.18, 35.21, 0.555, 0.553, 0.632, 0.853
+   "2.5 um", 6.20, ff, 0.1263, 68.8, 110.4, 49.43, 0.322, -12.15, 37.28, 0.447, 0.420, 0.570, 0.884
+   "1.25 um", 5.32, ss, 0.1251, 69.4, 95.6, 47.72, 0.287, -11.96, 35.76, 0.505, 0.538, 0.651, 0.940
+   "1.25 um", 4.16, ff, 0.1031, 84.2, 109.9, 49.89, 0.270, -12.42, 37.47, 0.456, 0.366, 0.571, 0.885
+   "0.5 um", 3.73, ss, 0.1055, 82.3, 95.4, 48.01, 0.253, -12.14, 35.87, 0.484, 0.474, 0.633, 0.944
+   "0.5 um", 2.93, ff, 0.0891, 97.4, 109.8, 50.01, 0.212, -12.49, 37.51, 0.464, 0.322, 0.627, 0.928
+   "2.5 um, parallel", 1.99, ss, 0.0842 fine, 103.1, 95.3, 48.15, 0.203, -12.22, 35.93, 0.473, 0.397, 0.676, 0.939
+   "2.5 um, parallel", 1.55, ff, 0.0735 fine, 118.3, 109.7, 50.08, 0.179, -12.54, 37.54, 0.529, 0.349, 0.653, 0.951
+   "0.5 um, parallel", 0.93, ss, 0.0713 fine, 121.9, 95.2, 48.19, 0.170, -12.24, 35.95, 0.528, 0.432, 0.688, 1.019
+   "0.5 um, parallel", 0.73, ff, 0.0642 fine, 135.4, 109.7, 50.11, 0.197, -12.55, 37.55, 0.539, 0.324, 0.659, 0.953
+   "short", 0, ss, 0.0598 fine, 145.2, 95.2, 48.21, 0.192, -12.26, 35.96, 0.546, 0.399, 0.732, 1.085
+   "short", 0, ff, 0.0558 fine, 155.7, 109.7, 50.12, 0.198, -12.56, 37.56, 0.543, 0.355, 0.732, 1.006
+
+``startup_us`` passes 1 us at the short and at 0.5 um in parallel at ss, but
+its row has no limit.
+
+No row on ``vga_ac.vt_v`` is set, because no binding row fails anywhere between
+the built law and the short (design review, finding 26). The fault entry
+``shorted_degeneration`` therefore stays listed as out of reach, with three
+recorded attempts (``db_linearity`` through ``vga_ac``, the ``step`` bench, and
+the R_S short of every stage) and this sweep as its analysis.
+
+You run the sweep with ``make rc-sweep``, outside CI (about an hour on three
+threads). It copies the tree once per value into ``build/rc_sweep``, changes
+R_C, builds the block netlists with ``make blocks`` and runs these commands in
+each copy, and the same at ff::
+
+    signoff sim signoff/agc.toml vga_ac --corner ss --schematic --samples 0 -j 1 --out build/signoff/agc.sim.vga_ac.ss
+    signoff sim signoff/agc.toml step --corner ss --schematic --samples 0 -j 1 --out build/signoff/agc.sim.step.ss
+
+Each sim has its own ``--out``, because signoff empties that folder first.
+Where ``vga_ac`` gives no figures, ``signoff sim benches/studies/rc_sweep.toml
+vga_ac_fine`` is run at that corner, and ``signoff sim
+benches/studies/rc_sweep.toml rc_dc --corner ss,ff`` runs once in the copy of
+the built value. ``python -m groundwork_agc.measure.rc_sweep`` then writes
+``doc/rc_sweep.csv``. The figures above come from ``benches/studies/rc_sweep.py``
+on 2026-12-24, in two runs (the five series values and the short, then the two
+parallel values) and a run of ``rc_dc`` by hand after the parallel values were
+added, all in copies of 54dde9c with uncommitted changes whose circuit, benches
+and sign-off configuration equal those of 411cb58.
+
 Running the benches
 -------------------
 
@@ -677,6 +757,6 @@ Open points
 -----------
 
 The offset row misses, as described above, and the planted fault is not
-caught. The common-mode loops' stability is not checked by a bench, and the
+caught, which the sweep of R_C shows to be out of reach. The common-mode loops' stability is not checked by a bench, and the
 load tail's doubled drain capacitance on ``sl`` has not been looked at there. The nodesets name nets
 inside the blocks, which an extracted netlist may not keep.

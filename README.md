@@ -18,6 +18,7 @@ Two commands do all the set-up on a fresh machine:
 | `make level-plot` | writes the loop's settled level against input level at the five corners and the spread of its 30 mismatch samples (`doc/loop_levels.svg`, `doc/loop_spread_mc.svg`) from the last `signoff run signoff/agc.toml` |
 | `make loop-plot` | writes the loop's output envelope and Vctrl around its steps at tt (`doc/loop_envelope.svg`, `doc/loop_vctrl.svg`) from the last `signoff run signoff/agc.toml` |
 | `make crossings` | runs the `step` and `envelope` benches at the crossed corners of `benches/studies/crossings.toml`, three ngspice runs at a time (about 9 minutes), and writes `doc/crossings.rst` from their values, a study that gates nothing |
+| `make rc-sweep` | runs `vga_ac` and `step` at ss and ff for eight values of the control generator's R_C, from its value down to a short, in one copy of the tree per value (about an hour on three threads), and writes `doc/rc_sweep.csv`, a study that gates nothing |
 | `make vga-table` | runs the `vga_stage` bench at tt and writes the stage's gain and x against Vctrl to `doc/vga_stage_sweep.csv` |
 | `make check` | runs the tests (pytest), the structure check (`make check-structure`), then `signoff run signoff/primitives.toml` and `signoff run signoff/agc.toml`, then prints the open rows of `signoff/pending` |
 
