@@ -250,3 +250,20 @@ def test_study_corners_are_the_locked_ones():
     assert {corner["name"] for corner in study} >= set(rc_sweep.CORNERS)
     for corner in study:
         assert corner == locked[corner["name"]]
+
+
+def test_fine_deck_follows_the_vga_ac_bench():
+    # the study deck may differ from benches/vga_ac.sp only in its title lines and its Vctrl step
+    root = Path(__file__).resolve().parents[1]
+    bench = (root / "benches" / "vga_ac.sp").read_text().splitlines()
+    fine = (root / "benches" / "studies" / "vga_ac_fine.sp").read_text().splitlines()
+    fine = [fine[0]] + fine[4:]
+    assert len(fine) == len(bench)
+    changed = [(old, new) for old, new in zip(bench[1:], fine[1:]) if old != new]
+    print("lines that differ:", changed)
+    assert changed == [
+        ("* specification's 0.5 pF. An AC analysis at 20 MHz runs at every 10 mV of Vctrl from 1.2 to 2.1 V",
+         "* specification's 0.5 pF. An AC analysis at 20 MHz runs at every 2 mV of Vctrl from 1.2 to 2.1 V"),
+        ("while point < 2.1005", "while point < 2.1001"),
+        ("  let point = point + 0.01", "  let point = point + 0.002"),
+    ]
