@@ -1,14 +1,12 @@
 """Closed loop at crossed corners"""
 
 import argparse
-import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
 
 from ..model.report import rst_table
-from . import spice
+from . import spice, table
 
 MODULE = "groundwork_agc.measure.crossings"
 SCRIPT = f"python -m {MODULE}"
@@ -16,7 +14,6 @@ ROOT = Path(__file__).resolve().parents[3]
 STUDY = ROOT / "benches" / "studies" / "crossings.toml"
 SPECIFICATIONS = (ROOT / "signoff" / "agc.limits.toml", ROOT / "signoff" / "agc.toml")
 BENCHES = ("step", "envelope")
-HEADER = ["row", "where", "value", "unit", "netlist"]
 REFERENCE = "tt"
 
 # results table: heading, figure, and the pick where a corner prints the figure more than once
@@ -82,33 +79,14 @@ def read_limits(paths=SPECIFICATIONS):
 
 def read_values(path, rows, corners):
     """{corner: {figure: [values]}} of one values.csv that signoff sim leaves."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"no values file at {path}")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise CrossingError(f"{path} does not begin with the header {','.join(HEADER)}")
-
     found = {}
-    for number, line in enumerate(lines[1:], 2):
-        if not line:
-            continue
-        if len(line) != len(HEADER):
-            raise CrossingError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
-        row, where, text, _, netlist = line
+    for number, row, where, value, netlist in table.read_values(path, CrossingError):
         if row not in rows:
             raise CrossingError(f"{path} line {number} names the row {row!r}, which the study does not hold")
         if where not in corners:
             raise CrossingError(f"{path} line {number} names {where!r}, which is not a corner of the study")
         if netlist != "schematic":
             raise CrossingError(f"{path} line {number} comes from the {netlist!r} netlist, not the schematic")
-        try:
-            value = float(text)
-        except ValueError:
-            raise CrossingError(f"{path} line {number} gives {row} at {where} as {text!r}") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{path} line {number} gives {row} at {where} as {text!r}")
         found.setdefault(where, {}).setdefault(rows[row], []).append(value)
     return found
 

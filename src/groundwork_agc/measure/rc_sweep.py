@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import spice
+from . import spice, table
 
 MODULE = "groundwork_agc.measure.rc_sweep"
 DRIVER = "benches/studies/rc_sweep.py"
@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parents[3]
 CONFIGS = (ROOT / "signoff" / "agc.limits.toml", ROOT / "signoff" / "agc.toml",
            ROOT / "benches" / "studies" / "rc_sweep.toml")
 CORNERS = ("ss", "ff")
-HEADER = ["row", "where", "value", "unit", "netlist"]
 DB_PER_NEPER = 20 / math.log(10)
 FOLDER = re.compile(r"l(\d+)p(\d\d)(?:_(parallel))?|short")
 BASELINE = "l5p00"
@@ -74,31 +73,12 @@ def limited_rows(rows):
 
 def read_values(path, rows):
     """{corner: {figure: value}} of one values.csv that signoff sim leaves, figures without their bench."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"no values file at {path}")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise SweepError(f"{path} does not begin with the header {','.join(HEADER)}")
-
     found = {}
-    for number, line in enumerate(lines[1:], 2):
-        if not line:
-            continue
-        if len(line) != len(HEADER):
-            raise SweepError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
-        name, corner, text, _, netlist = line
+    for number, name, corner, value, netlist in table.read_values(path, SweepError):
         if name not in rows:
             raise SweepError(f"{path} line {number} names the row {name!r}, which no configuration holds")
         if netlist != "schematic":
             raise SweepError(f"{path} line {number} comes from the {netlist!r} netlist, not the schematic")
-        try:
-            value = float(text)
-        except ValueError:
-            raise SweepError(f"{path} line {number} gives {name} at {corner} as {text!r}") from None
-        if not math.isfinite(value):
-            raise SweepError(f"{path} line {number} gives {name} at {corner} as {text!r}")
         figure = rows[name]["figure"].split(".", 1)[1]
         if figure in found.get(corner, {}):
             raise SweepError(f"{path} gives {figure} at {corner} twice")

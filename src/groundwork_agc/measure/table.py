@@ -1,5 +1,6 @@
 """Numeric tables written by ngspice"""
 
+import csv
 import math
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy as np
 
 
 LOGS = ("run.log", "run.out")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 def find_log(folder, error):
@@ -57,3 +59,34 @@ def read_transient(path, columns, error):
                     f"not {2 * len(columns)} columns of a transient")
     data = np.array([values for _, values in rows])
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+def read_values(path, error):
+    """(line number, row, where, value, netlist) of every line of a values.csv that signoff leaves.
+
+    A missing file, another header, a line of another width or a value that is no finite number
+    raises ERROR.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no values file at {path}")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise error(f"{path} does not begin with the header {','.join(VALUES_HEADER)}")
+
+    found = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line:
+            continue
+        if len(line) != len(VALUES_HEADER):
+            raise error(f"{path} line {number} has {len(line)} fields, not {len(VALUES_HEADER)}")
+        row, where, text, _, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise error(f"{path} line {number} gives {row} at {where} as {text!r}")
+        found.append((number, row, where, value, netlist))
+    return found
