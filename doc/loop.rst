@@ -428,8 +428,39 @@ bench at tt (2026-12-24, first C_I), ``settle_us`` falls from 0.62 to 0.26 us, b
 smaller current no longer drives ``vctrl`` far past its final value, while the
 step down and the start from 0 V do not settle within their phases. Those two
 are a stretch row and a row without a limit, which a fault entry cannot name.
-The entry therefore names ``settled_spread``, as the plan does, and fails as
-an error until the ``envelope`` bench exists (``agc:faults:open_integrator_net``).
+The entry therefore names ``settled_spread``, as the plan does. Through the
+``envelope`` bench the loop still reaches every level, with a spread of 0.63
+to 0.90 dB against 0.64 to 0.87 dB clean, so that entry does not catch it
+(``agc:faults:open_integrator_net``). Its 50 mV level still moves at the end
+of its 1.5 us, and a second entry with the same patch,
+``open_integrator_net_residue``, names ``envelope_residue`` and catches it.
+
+.. list-table:: residue_db of the envelope bench, clean and with the open net (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Clean
+     - Open net
+   * - tt
+     - 0.0001
+     - 0.047
+   * - ss
+     - 0.0035
+     - 0.025
+   * - ff
+     - 0.0001
+     - 0.042
+   * - sf
+     - 0.0002
+     - 0.131
+   * - fs
+     - 0.0003
+     - 0.016
+
+The figures come from ``signoff run signoff/agc.toml`` on the tree of a17ed61
+(2026-12-24), and ``.ci/run`` on a clean clone of 411cb58 gave the same. At fs
+the open net settles within the row, so the entry catches the fault at four
+corners of five.
 
 Running the bench
 -----------------
@@ -444,7 +475,11 @@ cores, with other runs beside it, on a clone of 216deea, 2026-12-24). The
 whole ``.ci/run`` on a clean clone of 9cbbe4d took 134 core-minutes and
 1505 s of wall time on 8 cores, of which the agc run's spec check took 716 s
 and its three faults 466 s. This is over the 45 core-minutes of the plan, and
-about 70 minutes on 2 cores (``miss:agc_signoff_time``).
+about 70 minutes on 2 cores (``miss:agc_signoff_time``). After the change to
+one reference current and the second open-net entry, ``.ci/run`` on a clean
+clone of 411cb58 took 178 core-minutes and 2022 s of wall time on 8 cores,
+with up to three runs of another study beside it, of which the agc run's spec
+check took 940 s and its four faults 564 s.
 
 A scratch run at tt compared maximum time steps of 0.5, 1 and 2 ns over the
 step up. The envelope at 1 ns stays within 0.5 mV of the one at 0.5 ns and the
