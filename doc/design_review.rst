@@ -486,7 +486,9 @@ step of *Order of work for release 0.3* that will cover them.
      - medium
      - No VT row unless a sweep of R_C shows a binding row failing.
      - Run exists. The R_C sweep at ss and ff through ``vga_ac`` and ``step``
-       (*VGA*, section Sweep of R_C).
+       (*VGA*, section Sweep of R_C, 2026-12-24) finds no binding row failing
+       from the built law (39 to 50 dB/V) to the short (145 to 156 dB/V), so
+       no VT row is set and the short's miss stands as out of reach.
    * - 27
      - Two failing fault entries would have been swapped for passing ones.
      - Given in the review.
