@@ -93,20 +93,7 @@ def read_values(path, rows, corners):
 
 def run_logs(folder):
     """Notes and errors that a run folder's post script and ngspice log hold."""
-    notes, errors = [], []
-    for name in ("post.log", "run.log"):
-        path = Path(folder) / name
-        if not path.is_file():
-            continue
-        text = path.read_text(errors="replace")
-        if name == "post.log":
-            for line in text.splitlines():
-                if line.startswith("note: "):
-                    notes.append(line[6:].strip())
-                elif line.lower().startswith("error"):
-                    errors.append(line.strip())
-        else:
-            errors += spice.errors(text)
+    _, notes, errors = table.run_notes(folder)
     return notes, errors
 
 

@@ -88,21 +88,13 @@ def read_values(path, rows):
 
 def read_log(folder):
     """Figures, notes and errors that a run folder's post log and ngspice log hold."""
-    printed, notes, errors = {}, [], []
-    post, run = Path(folder) / "post.log", Path(folder) / "run.log"
-    if post.is_file():
-        text = post.read_text(errors="replace")
-        for line in text.splitlines():
-            if line.startswith("note: "):
-                notes.append(line[6:].strip())
-            elif line.lower().startswith("error"):
-                errors.append(line.strip())
+    post, notes, errors = table.run_notes(folder)
+    printed = {}
+    if post is not None:
         try:
-            printed = {name: values[-1] for name, values in spice.figures(text).items()}
+            printed = {name: values[-1] for name, values in spice.figures(post).items()}
         except spice.SimError as error:
-            raise SweepError(f"{post}: {error}") from None
-    if run.is_file():
-        errors += spice.errors(run.read_text(errors="replace"))
+            raise SweepError(f"{Path(folder) / 'post.log'}: {error}") from None
     return printed, notes, errors
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+
 
 LOGS = ("run.log", "run.out")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -90,3 +92,24 @@ def read_values(path, error):
             raise error(f"{path} line {number} gives {row} at {where} as {text!r}")
         found.append((number, row, where, value, netlist))
     return found
+
+
+def run_notes(folder):
+    """The post script's output (None without one), its notes and the errors of the post script and
+    the ngspice log, from a run folder that signoff leaves."""
+    post, notes, errors = None, [], []
+    for name in ("post.log", "run.log"):
+        path = Path(folder) / name
+        if not path.is_file():
+            continue
+        text = path.read_text(errors="replace")
+        if name == "run.log":
+            errors += spice.errors(text)
+            continue
+        post = text
+        for line in text.splitlines():
+            if line.startswith("note: "):
+                notes.append(line[6:].strip())
+            elif line.lower().startswith("error"):
+                errors.append(line.strip())
+    return post, notes, errors
