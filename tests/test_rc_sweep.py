@@ -114,6 +114,18 @@ def test_unexplained_gap_fails(tmp_path, capsys):
     assert status == 1 and "and no error in its run folder" in output.err
 
 
+def test_value_without_a_law_fails(tmp_path, capsys):
+    # vga_ac refused its window and the fine deck was not run there, so the value has no law to judge
+    work = make_sweep(tmp_path, ("l5p00",))
+    out = work / "l5p00" / rc_sweep.RUNS["vga_ac"].format(corner="ss")
+    (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n")
+    (out / "spec/vga_ac/ss/post.log").write_text(TOO_FEW)
+    status, table, output = run_main(work, tmp_path, capsys)
+    print(output.err)
+    assert status == 1 and not table.exists()
+    assert "L = 5 um, series at ss has no vt_v" in output.err and "sweep points" in output.err
+
+
 def test_missing_stamp_fails(tmp_path, capsys):
     work = make_sweep(tmp_path, ("l5p00",))
     (work / "stamp.txt").unlink()

@@ -234,6 +234,12 @@ def collect(work, rows):
             line.update(step["figures"])
             line["bounds"] = bounds(step["notes"])
             line["notes"] += [f"step: {text}" for text in step["errors"] + step["notes"]]
+
+            # refuse a value that no bench judged, so that a run without figures never reads as no miss
+            missing = [name for name in VGA + STEP if name not in line]
+            if missing:
+                raise SweepError(f"{label(line)} at {corner} has no {', '.join(missing)}: "
+                                 + " | ".join(line["notes"] or ["no error was printed"]))
             lines.append(line)
     return lines
 
