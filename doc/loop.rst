@@ -547,8 +547,10 @@ new draws, because the kit's mismatch is drawn device by device in netlist
 order and the bias block now holds devices ahead of the rest (the VGA's offset
 sigma moved from 4.42 to 4.82 mV though its stages are unchanged). The
 detector's bias also carries mismatch now. In 30 samples of ``agc_bias`` alone
-at tt, its outputs to the detector and the integrator have a sigma of 4.45 %
-and 4.07 %, and each stage's 10 uA one of 7.2 %. The detector's reference
+at tt (an operating point with the project's runner and the kit's mismatch
+models, seeds 1 to 30, 2026-12-24), its outputs to the detector and the
+integrator have a sigma of 4.45 % and 4.07 %, and each stage's 10 uA one of
+7.2 %. The detector's reference
 offset V_R is drawn from its ``ib``, so the settled level follows that current.
 Raising ``ib`` of the detector by 5 % at tt lifts the level at 12.5 mV from
 253.1 to 261.9 mV, while 5 % more into the integrator moves it by under
