@@ -23,17 +23,17 @@ cloadn outn 0 0.5p
 * the VGA's operating point at Vctrl = 1.65 V, as in vga_ac
 .nodeset v(iref)=1.37 v(xdut.xvga.vcascn)=1.37 v(xdut.xvga.xbias.hu)=1.25 v(xdut.xvga.xbias.hm)=1.14
 + v(xdut.xvga.xbias.hl)=1.03 v(xdut.xvga.xbias.gh)=0.92 v(xdut.xvga.xbias.hrp_mid)=1.75
-+ v(xdut.xvga.xbias.vbph)=2.19 v(xdut.xvga.xbias.vcasph)=1.30 v(xdut.outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xdut.xvga.ib1)=0.92
-+ v(xdut.xvga.ib2)=0.92 v(xdut.xvga.ib3)=0.92 v(xdut.xvga.ibc)=0.88 v(xdut.xvga.o1n)=1.65
++ v(xdut.xvga.xbias.vbph)=2.19 v(xdut.xvga.xbias.vcasph)=1.30 v(xdut.outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xdut.xvga.vgn)=0.92
++ v(xdut.xvga.ibc)=0.88 v(xdut.xvga.o1n)=1.65
 + v(xdut.xvga.o1p)=1.65 v(xdut.xvga.o2n)=1.65 v(xdut.xvga.o2p)=1.65 v(xdut.xvga.o3n)=1.65
 + v(xdut.xvga.o3p)=1.65 v(xdut.xvga.vcasc_ctrl)=1.14 v(xdut.xvga.vcasc_load)=1.25
 + v(xdut.xvga.vcascp)=1.30 v(xdut.xvga.vcm)=1.65 v(xdut.xvga.vtn)=0.90 v(xdut.xvga.vtp)=0.94
 + v(xdut.xvga.x1.cms)=1.65 v(xdut.xvga.x1.sa)=0.58 v(xdut.xvga.x1.sb)=0.58 v(xdut.xvga.x1.se)=0.58
-+ v(xdut.xvga.x1.sl)=0.47 v(xdut.xvga.x1.vpf)=2.09 v(xdut.xvga.x1.vpt)=2.13 v(xdut.xvga.x2.cms)=1.65
++ v(xdut.xvga.x1.sl)=0.47 v(xdut.xvga.vpf)=2.09 v(xdut.xvga.x1.vpt)=2.13 v(xdut.xvga.x2.cms)=1.65
 + v(xdut.xvga.x2.sa)=0.58 v(xdut.xvga.x2.sb)=0.58 v(xdut.xvga.x2.se)=0.58 v(xdut.xvga.x2.sl)=0.47
-+ v(xdut.xvga.x2.vpf)=2.09 v(xdut.xvga.x2.vpt)=2.13 v(xdut.xvga.x3.cms)=1.65 v(xdut.xvga.x3.sa)=0.58
-+ v(xdut.xvga.x3.sb)=0.58 v(xdut.xvga.x3.se)=0.58 v(xdut.xvga.x3.sl)=0.47 v(xdut.xvga.x3.vpf)=2.09
-+ v(xdut.xvga.x3.vpt)=2.13 v(xdut.xvga.xbias.g)=0.92 v(xdut.xvga.xbias.lower_mid)=1.03
++ v(xdut.xvga.x2.vpt)=2.13 v(xdut.xvga.x3.cms)=1.65 v(xdut.xvga.x3.sa)=0.58
++ v(xdut.xvga.x3.sb)=0.58 v(xdut.xvga.x3.se)=0.58 v(xdut.xvga.x3.sl)=0.47
++ v(xdut.xvga.x3.vpt)=2.13 v(xdut.xvga.xbias.lower_mid)=1.03
 + v(xdut.xvga.xbias.rp_mid)=1.75 v(xdut.xvga.xbias.vbp)=2.19 v(xdut.xvga.xctrl.da)=2.07
 + v(xdut.xvga.xctrl.db)=2.07 v(xdut.xvga.xctrl.rc_mid)=0.63 v(xdut.xvga.xctrl.sa)=0.63
 + v(xdut.xvga.xctrl.sb)=0.63 v(xdut.xvga.xout.sa)=0.56 v(xdut.xvga.xout.sb)=0.56

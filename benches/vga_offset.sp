@@ -26,15 +26,15 @@ cloadn outn 0 0.5p
 * the same start as vga_ac, so that each operating point converges without gmin stepping
 .nodeset v(iref)=1.37 v(xvga.vcascn)=1.37 v(xvga.xbias.hu)=1.25 v(xvga.xbias.hm)=1.14 v(xvga.xbias.hl)=1.03
 + v(xvga.xbias.gh)=0.92 v(xvga.xbias.hrp_mid)=1.75 v(xvga.xbias.vbph)=2.19 v(xvga.xbias.vcasph)=1.30
-+ v(outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xvga.ib1)=0.92 v(xvga.ib2)=0.92
-+ v(xvga.ib3)=0.92 v(xvga.ibc)=0.88 v(xvga.o1n)=1.65 v(xvga.o1p)=1.65 v(xvga.o2n)=1.65
++ v(outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xvga.vgn)=0.92
++ v(xvga.ibc)=0.88 v(xvga.o1n)=1.65 v(xvga.o1p)=1.65 v(xvga.o2n)=1.65
 + v(xvga.o2p)=1.65 v(xvga.o3n)=1.65 v(xvga.o3p)=1.65 v(xvga.vcasc_ctrl)=1.14 v(xvga.vcasc_load)=1.25
 + v(xvga.vcascp)=1.30 v(xvga.vcm)=1.65 v(xvga.vtn)=0.90 v(xvga.vtp)=0.94 v(xvga.x1.cms)=1.65
-+ v(xvga.x1.sa)=0.58 v(xvga.x1.sb)=0.58 v(xvga.x1.se)=0.58 v(xvga.x1.sl)=0.47 v(xvga.x1.vpf)=2.09
++ v(xvga.x1.sa)=0.58 v(xvga.x1.sb)=0.58 v(xvga.x1.se)=0.58 v(xvga.x1.sl)=0.47 v(xvga.vpf)=2.09
 + v(xvga.x1.vpt)=2.13 v(xvga.x2.cms)=1.65 v(xvga.x2.sa)=0.58 v(xvga.x2.sb)=0.58 v(xvga.x2.se)=0.58
-+ v(xvga.x2.sl)=0.47 v(xvga.x2.vpf)=2.09 v(xvga.x2.vpt)=2.13 v(xvga.x3.cms)=1.65 v(xvga.x3.sa)=0.58
-+ v(xvga.x3.sb)=0.58 v(xvga.x3.se)=0.58 v(xvga.x3.sl)=0.47 v(xvga.x3.vpf)=2.09 v(xvga.x3.vpt)=2.13
-+ v(xvga.xbias.g)=0.92 v(xvga.xbias.lower_mid)=1.03 v(xvga.xbias.rp_mid)=1.75 v(xvga.xbias.vbp)=2.19
++ v(xvga.x2.sl)=0.47 v(xvga.x2.vpt)=2.13 v(xvga.x3.cms)=1.65 v(xvga.x3.sa)=0.58
++ v(xvga.x3.sb)=0.58 v(xvga.x3.se)=0.58 v(xvga.x3.sl)=0.47 v(xvga.x3.vpt)=2.13
++ v(xvga.xbias.lower_mid)=1.03 v(xvga.xbias.rp_mid)=1.75 v(xvga.xbias.vbp)=2.19
 + v(xvga.xctrl.da)=2.07 v(xvga.xctrl.db)=2.07 v(xvga.xctrl.rc_mid)=0.63 v(xvga.xctrl.sa)=0.63
 + v(xvga.xctrl.sb)=0.63 v(xvga.xout.sa)=0.56 v(xvga.xout.sb)=0.56 v(xvga.xout.tail)=0.51
 

@@ -7,15 +7,16 @@
 xpairp1 vctrl drp hp ref sap sbp vss {{ cells.pair }}
 xpairp2 vctrl drp hp ref sap sbp vss {{ cells.pair }}
 xrsp sap tailp sbp tailp vss {{ cells.rs }}
-xtailp g tailp ib vss {{ cells.tail }}
 xloadp drp vctrl vcp vdd {{ cells.load }}
 
 * half-transconductor of hn
 xpairn1 vctrl drn hn ref san sbn vss {{ cells.pair }}
 xpairn2 vctrl drn hn ref san sbn vss {{ cells.pair }}
 xrsn san tailn sbn tailn vss {{ cells.rs }}
-xtailn g tailn ib vss {{ cells.tail }}
 xloadn drn vctrl vcp vdd {{ cells.load }}
+
+* both tails in one common-centroid source on g
+xtail g tailp tailn ib vss {{ cells.tail }}
 
 * both halves sum their currents into the integrating capacitor
 xcap vctrl vctrl vss vss {{ cells.cap }}
@@ -34,8 +35,9 @@ xdiv3 gl d3 d3 d4 vss {{ cells.divider }}
 xdiv4 d4 d5 d5 d6 vss {{ cells.divider }}
 xdiv5 d6 d7 d7 vss vss {{ cells.divider }}
 
-* bias: ib through rn into the NMOS diode line g; ib itself is the NMOS cascode bias
+* bias: ib through rn into the NMOS line g and its one reference; ib itself is the NMOS cascode bias
 xrn ib rn_mid rn_mid g vss {{ cells.rn }}
+xgref g g ib vss {{ cells.ref }}
 xpull g vcp ib vss {{ cells.pull }}
 xrp vbp rp_mid rp_mid vcp vss {{ cells.rp }}
 xline vbp vcp vcp vdd {{ cells.load }}

@@ -19,23 +19,22 @@ xref vdd vdd outcm outcm sr sr vss {{ cells.follower }}
 xrr1 ref rr_1 rr_1 rr_2 vss {{ cells.rr }}
 xrr2 rr_2 rr_3 rr_3 sr vss {{ cells.rr }}
 
-* bias: ib through rn into the NMOS diode line g; ib itself is the NMOS cascode bias
+* bias: ib through rn into the NMOS line g and its one reference; ib itself is the NMOS cascode bias
 xrn ib g ib g vss {{ cells.rn }}
-xsinkp g hp ib vss {{ cells.sink }}
-xsinkn g hn ib vss {{ cells.sink }}
+xgref g g ib vss {{ cells.ref }}
+xsink g hp hn ib vss {{ cells.sink }}
 xrefsink g sr ib vss {{ cells.ref_sink }}
-xrefsink2 g sr ib vss {{ cells.sink }}
 
-* The replicas' sinks have a diode line of their own, fed from a PMOS line of their own, so that
-* only like devices share g and vbp.
-xpull2 g vcp2 ib vss {{ cells.sink }}
+* The replicas' sinks have a line of their own, g2, fed from a PMOS line of their own, so that
+* only like devices share g2 and vbp2.
+xpull2 g vcp2 ib vss {{ cells.pull }}
 xrp2 vbp2 rp2_mid rp2_mid vcp2 vss {{ cells.rp }}
 xfeed vbp2 g2 vcp2 vdd {{ cells.feed }}
-xzerop g2 zp ib vss {{ cells.zero_sink }}
-xzeron g2 zn ib vss {{ cells.zero_sink }}
+xg2ref g2 g2 ib vss {{ cells.zero_ref }}
+xzero g2 zp zn ib vss {{ cells.zero_sink }}
 
 * the PMOS line: pulled through rp, which gives the PMOS cascode bias vcp
-xpull g vcp ib vss {{ cells.sink }}
+xpull g vcp ib vss {{ cells.pull }}
 xrp vbp rp_mid rp_mid vcp vss {{ cells.rp }}
 xvr vbp ref vcp vdd {{ cells.vr }}
 .ends {{ name }}

@@ -8,10 +8,9 @@ from groundwork_agc import blocks, cells, tech
 from groundwork_agc.blocks import Block
 
 PORTS = {
-    "agc_bias": "iref vcascn vcasc_load vcasc_ctrl vcascp vcm ib_stage1 ib_stage2 ib_stage3 ib_ctrl ib_peak ib_int "
-                "vdd vss",
-    "agc_vga_ctrl": "vctrl vcm vtp vtn ibias vcascn vcascp vdd vss",
-    "agc_vga_stage": "inp inn outp outn vtp vtn ibias vcm vcascn vcasc_load vcascp vdd vss",
+    "agc_bias": "iref vcascn vcasc_load vcasc_ctrl vcascp vcm vgn ib_ctrl ib_peak ib_int vdd vss",
+    "agc_vga_ctrl": "vctrl vcm itp itn vtp vtn vpf ibias vcasc_ctrl vcascn vcasc_load vcascp vdd vss",
+    "agc_vga_stage": "inp inn outp outn vtp vtn vpf vgn vcm vcascn vcasc_load vcascp vdd vss",
     "agc_vga_out": "inp inn outp outn outcm vdd vss",
     "agc_peak": "inp inn outcm hp hn ref zp zn ib vdd vss",
     "agc_integrator": "hp hn ref vctrl ib vdd vss",
@@ -92,27 +91,61 @@ def test_vga_holds_each_inner_block_once_with_three_stages():
 
 def test_peak_detector_replicas_keep_the_followers_density():
     # eight follower pairs on the common mode against one on the outputs; each replica side is
-    # sunk by a 1:4 mirror whose diode takes half of a 1:4 PMOS copy of the follower's current
+    # sunk by a source of eight units on g2, whose reference of four units takes a 1:4 PMOS copy
     peak = blocks.blocks()["agc_peak"]
     ports, body = subcircuits(peak.netlist())["agc_peak"]
     followers = [line.split() for line in body if line.split()[-1] == peak.cells["follower"]]
     zero = [fields for fields in followers if fields[3:7] == ["outcm", "outcm", "zp", "zn"]]
     assert len(zero) == 8
     assert [fields[3:7] for fields in followers].count(["inp", "inn", "hp", "hn"]) == 1
-    sinks = {line.split()[0]: line.split() for line in body if line.split()[-1].startswith("current_mirror")}
-    assert sinks["xsinkp"][1:3] == ["g", "hp"] and sinks["xsinkn"][1:3] == ["g", "hn"]
-    assert sinks["xfeed"][1:3] == ["vbp2", "g2"] and sinks["xfeed"][-1].startswith("current_mirror_p4")
-    assert [sinks[name][1] for name in ("xzerop", "xzeron")] == ["g2", "g2"]
-    assert peak.cells["zero_sink"].startswith("current_mirror_n4")
+    sources = {line.split()[0]: line.split() for line in body if line.split()[-1].startswith("current_")}
+    assert sources["xsink"][1:4] == ["g", "hp", "hn"]
+    assert sources["xfeed"][1:3] == ["vbp2", "g2"] and sources["xfeed"][-1].startswith("current_mirror_p4")
+    assert sources["xzero"][1:4] == ["g2", "zp", "zn"] and sources["xg2ref"][1:3] == ["g2", "g2"]
+    assert peak.library[peak.cells["zero_sink"]].units == 2 * peak.library[peak.cells["zero_ref"]].units
+
+
+def gate_lines(block):
+    """{gate net: (references, outputs)} of the current sources directly in BLOCK; a source whose
+    output is its own gate is the line's reference, and a mirror's reference side is one too."""
+    ports, body = subcircuits(block.netlist())[block.name]
+    lines = {}
+    for line in body:
+        fields = line.split()
+        cell = fields[-1]
+        if cell.startswith("current_source"):
+            refs, outs = lines.setdefault(fields[1], ([], []))
+            (refs if fields[2] == fields[1] else outs).append(fields[0])
+        elif cell.startswith("current_mirror"):
+            lines.setdefault(fields[1], ([], []))[0].append(fields[0])
+    return lines
+
+
+@pytest.mark.parametrize("name", ["agc_bias", "agc_vga_ctrl", "agc_vga_stage", "agc_peak", "agc_integrator"])
+def test_each_gate_line_has_one_reference(name):
+    block = blocks.blocks()[name]
+    ports = subcircuits(block.netlist())[name][0].split()
+    for net, (refs, outs) in sorted(gate_lines(block).items()):
+        print(f"{name}: {net} reference {refs}, outputs {outs}")
+        if net in ports and not refs:
+            continue        # the reference lies in the block that drives the port
+        assert len(refs) == 1, f"{name}: line {net} has references {refs}"
+
+
+def test_stage_takes_its_lines_from_outside_but_the_trim_line():
+    stage = blocks.blocks()["agc_vga_stage"]
+    lines = gate_lines(stage)
+    assert {net for net, (refs, _) in lines.items() if refs} == {"vpt"}
+    assert set(lines) == {"vtp", "vtn", "vpf", "vgn", "vpt"}
 
 
 @pytest.mark.parametrize("name", ["agc_peak", "agc_integrator"])
-def test_diode_line_g_holds_only_one_mirror_geometry(name):
-    # mirrors of unlike length share a diode line in a ratio that moves with the corner
+def test_line_g_holds_only_one_source_geometry(name):
+    # sources of unlike length share a line in a ratio that moves with the corner
     block = blocks.blocks()[name]
     ports, body = subcircuits(block.netlist())[name]
     on_g = {line.split()[-1] for line in body if line.split()[0].startswith("x") and line.split()[1] == "g"
-            and line.split()[-1].startswith("current_mirror")}
+            and line.split()[-1].startswith("current_")}
     assert len(on_g) >= 2
     assert len({(block.library[cell].w, block.library[cell].l) for cell in on_g}) == 1
 
@@ -144,18 +177,15 @@ def test_loop_takes_one_reference_and_each_block_its_own_branch():
 
     bias = blocks.blocks()["agc_bias"]
     ports, body = subcircuits(bias.netlist())["agc_bias"]
-    on_head = [line.split() for line in body if line.split()[1] == "vbph"
-               and line.split()[-1].startswith("current_mirror")]
+    on_head = [line.split() for line in body if line.split()[1] == "vbph" and line.split()[-1].startswith("current_")]
     outputs = sorted(fields[2] for fields in on_head)
-    print("branches on the head line:", outputs)
-    assert outputs == ["ib_int", "ib_peak", "ib_peak", "vcascn"]
+    print("sources on the head line:", outputs)
+    assert outputs == ["ib_int", "ib_peak", "vbph", "vcascn"]
     assert len({(bias.library[fields[-1]].w, bias.library[fields[-1]].l) for fields in on_head}) == 1
 
-    # 10 uA a diode: the head's 1:N output over four diodes, then each branch's ratio
+    # the head's 1:N output into the reference's units, then each branch's units
     head = next(line.split() for line in body if line.split()[0] == "xhead")
-    ratio = bias.library[head[-1]].ratio
-    per_diode = 10 * ratio / len(on_head)
-    branch = {}
-    for fields in on_head:
-        branch[fields[2]] = branch.get(fields[2], 0) + per_diode * bias.library[fields[-1]].ratio
+    reference = next(fields for fields in on_head if fields[2] == "vbph")
+    per_unit = 10 * bias.library[head[-1]].ratio / bias.library[reference[-1]].units
+    branch = {fields[2]: per_unit * bias.library[fields[-1]].units for fields in on_head if fields is not reference}
     assert branch == {"vcascn": 10, "ib_peak": 30, "ib_int": 40}

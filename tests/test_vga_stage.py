@@ -211,8 +211,8 @@ def test_command_line_prints_figures_and_fails_without_a_folder(tmp_path, capsys
 
 
 def test_runner_at_ss_gives_the_sign_off_range(tmp_path):
-    # signoff's ss takes high resistors and capacitors; range_db at ss in signoff sim
-    # signoff/agc.toml vga_stage --schematic of 2026-12-24, with the three cascode biases, is 12.7332 dB
+    # signoff's ss takes high resistors and capacitors; range_db at ss in signoff run
+    # signoff/agc.toml of 2026-12-24, with the stages on shared gate lines, is 12.8051 dB
     need("ngspice")
     from groundwork_agc import blocks
     for name in vga_stage.BLOCKS:
@@ -220,5 +220,5 @@ def test_runner_at_ss_gives_the_sign_off_range(tmp_path):
     print("running the vga_stage bench at ss", flush=True)
     vga_stage.run_bench(tmp_path, tmp_path / "run", corner="ss")
     found = vga_stage.measure(tmp_path / "run", VDD)[1]
-    print(f"range at ss: {found['range_db']:.4f} dB from the runner, 12.7332 dB from signoff")
-    assert found["range_db"] == pytest.approx(12.7332, abs=0.05)
+    print(f"range at ss: {found['range_db']:.4f} dB from the runner, 12.8051 dB from signoff")
+    assert found["range_db"] == pytest.approx(12.8051, abs=0.05)

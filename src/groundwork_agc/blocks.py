@@ -67,30 +67,33 @@ def blocks():
     """Every block that make builds, by name."""
     bias = Block("agc_bias", "agc_bias", {
             "string": "resistor_array_m", "head": "current_mirror_n4_m", "master": "current_mirror_n4_m",
-            "rp": "resistor_array_m", "feed": "current_mirror_p1_m", "feed_double": "current_mirror_p2_m",
-            "feed_quad": "current_mirror_p4_m", "stage": "current_mirror_p1_m", "ctrl": "current_mirror_p2_m",
+            "rp": "resistor_array_m", "line_ref": "current_source_p4_w", "feed_vga": "current_source_p1_w",
+            "feed_peak": "current_source_p3_w", "feed_int": "current_source_p4_w", "ctrl": "current_source_p2_w",
             "divider": "resistor_array_n"})
     control = Block("agc_vga_ctrl", "agc_vga_ctrl", {
-            "pair": "diff_pair_split", "rc": "resistor_array_s", "tail": "current_mirror_n4_m",
-            "offset": "current_mirror_n2_c", "out": "current_mirror_p4_m"})
+            "pair": "diff_pair_split", "rc": "resistor_array_s", "ref": "current_source_n4_r",
+            "tail": "current_source_n4d_w", "offset": "current_source_n2d_c", "out": "current_mirror_p4_m",
+            "ref_p": "current_source_n9_w", "ref_n": "current_source_n18_w", "copy_p": "current_source_n2_c",
+            "copy_n": "current_source_n4_c", "ref_f": "current_source_p2_w"})
     stage = Block("agc_vga_stage", "agc_vga_stage", {
             "input": "diff_pair_split", "rs": "resistor_array_w", "load": "diff_pair_s",
-            "tail": "current_mirror_n4_m", "load_tail": "current_mirror_n4_w", "tail_copy": "current_mirror_n2_c",
-            "fixed": "current_mirror_p4_m", "trim": "current_mirror_p1_s", "sense": "resistor_array_n",
-            "amp": "diff_pair_l", "amp_tail": "current_mirror_n4_m"})
+            "tail": "current_source_n4d_w", "load_tail": "current_source_n16_w", "fixed": "current_source_p4d_w",
+            "trim": "current_source_p2d_s", "trim_ref": "current_source_p2_t", "sense": "resistor_array_n",
+            "amp": "diff_pair_s", "amp_tail": "current_source_n4_w"})
     output = Block("agc_vga_out", "agc_vga_out", {
         "pair": "diff_pair_split", "rs": "resistor_array_d", "tail": "resistor_array_o", "load": "resistor_array_o",
         "sense": "resistor_array_n"})
     vga = Block("agc_vga", "agc_vga", {}, {"bias": bias, "control": control, "stage": stage, "output": output})
     peak = Block("agc_peak", "agc_peak", {
         "follower": "diff_pair_follow", "hold": "mim_array_l", "rd": "resistor_array_n", "rr": "resistor_array_r",
-        "rn": "resistor_array_l", "sink": "current_mirror_n1_x", "feed": "current_mirror_p4_m",
-        "zero_sink": "current_mirror_n4_w", "ref_sink": "current_mirror_n2_x", "rp": "resistor_array_l",
+        "rn": "resistor_array_l", "ref": "current_source_n12_x", "sink": "current_source_n2d_x",
+        "ref_sink": "current_source_n6_x", "pull": "current_source_n2_x", "feed": "current_mirror_p4_m",
+        "zero_ref": "current_source_n4_w", "zero_sink": "current_source_n8d_w", "rp": "resistor_array_l",
         "vr": "current_mirror_p1_x"})
     integrator = Block("agc_integrator", "agc_integrator", {
-        "pair": "diff_pair_follow", "rs": "resistor_array_m", "tail": "current_mirror_n2_x",
-        "load": "current_mirror_p1_x", "cap": "mim_array_i", "rn": "resistor_array_m",
-        "pull": "current_mirror_n1_x", "rp": "resistor_array_l", "clamp": "diff_pair_follow",
-        "clamp_tail": "current_mirror_n1_x", "divider": "resistor_array_n"})
+        "pair": "diff_pair_follow", "rs": "resistor_array_m", "ref": "current_source_n8_x",
+        "tail": "current_source_n4d_x", "load": "current_mirror_p1_x", "cap": "mim_array_i", "rn": "resistor_array_m",
+        "pull": "current_source_n2_x", "rp": "resistor_array_l", "clamp": "diff_pair_follow",
+        "clamp_tail": "current_source_n2_x", "divider": "resistor_array_n"})
     loop = Block("agc", "agc", {}, {"vga": vga, "peak": peak, "integrator": integrator})
     return {block.name: block for block in (bias, control, stage, output, vga, peak, integrator, loop)}

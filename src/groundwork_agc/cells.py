@@ -1,6 +1,7 @@
 """The library's cells at their three sizes"""
 
 from .layout.current_mirror import CurrentMirror
+from .layout.current_source import CurrentSource
 from .layout.diff_pair import DiffPair
 from .layout.mim_array import MimArray
 from .layout.resistor_array import ResistorArray
@@ -60,4 +61,18 @@ def library():
         CurrentMirror("current_mirror_p1_x", "p", 1, 10, 5, 1),
         CurrentMirror("current_mirror_n2_x", "n", 2, 10, 5, 1),
     ]
+
+    # output-only sources on the loop's shared gate lines, named by flavour, units a side, d for two
+    # outputs in common centroid, and size: w is W=10 L=1, c W=9.2 L=1, r W=9.6 L=1, t W=4 L=1,
+    # s W=2 L=1, x W=10 L=5 with cascodes of L=1
+    sizes = {"w": (10, 1, 1), "c": (9.2, 1, 1), "r": (9.6, 1, 1), "t": (4, 1, 1), "s": (2, 1, 1), "x": (10, 5, 1)}
+    for code in ("n4_w", "n4d_w", "n8d_w", "n9_w", "n16_w", "n18_w", "n2_c", "n4_c", "n2d_c", "n4_r",
+                 "p1_w", "p2_w", "p3_w", "p4_w", "p4d_w", "p2_t", "p2d_s",
+                 "n2_x", "n6_x", "n8_x", "n12_x", "n2d_x", "n4d_x"):
+        flavour, size = code[0], code[-1]
+        count = code[1:-2]
+        outputs = 2 if count.endswith("d") else 1
+        w, l, cascode_l = sizes[size]
+        cells.append(CurrentSource(f"current_source_{code}", flavour, int(count.rstrip("d")), w, l, cascode_l,
+                                   outputs=outputs))
     return {cell.name: cell for cell in cells}

@@ -29,14 +29,14 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 * the start of vga_ac
-.nodeset v(iref)=1.35 v(outcm)=2.80 v(outn)=2.80 v(outp)=2.80 v(xvga.ib1)=0.92
-+ v(xvga.ib2)=0.92 v(xvga.ib3)=0.92 v(xvga.ibc)=0.88 v(xvga.o1n)=1.64 v(xvga.o1p)=1.64
+.nodeset v(iref)=1.35 v(outcm)=2.80 v(outn)=2.80 v(outp)=2.80 v(xvga.vgn)=0.92
++ v(xvga.ibc)=0.88 v(xvga.o1n)=1.64 v(xvga.o1p)=1.64
 + v(xvga.o2n)=1.64 v(xvga.o2p)=1.64 v(xvga.o3n)=1.64 v(xvga.o3p)=1.64 v(xvga.vcascp)=1.30
 + v(xvga.vcm)=1.65 v(xvga.vtn)=0.94 v(xvga.vtp)=0.94 v(xvga.x1.cms)=1.64 v(xvga.x1.sa)=0.58
-+ v(xvga.x1.sb)=0.58 v(xvga.x1.se)=0.58 v(xvga.x1.sl)=0.46 v(xvga.x1.vpf)=2.10 v(xvga.x1.vpt)=2.12
++ v(xvga.x1.sb)=0.58 v(xvga.x1.se)=0.58 v(xvga.x1.sl)=0.46 v(xvga.vpf)=2.10 v(xvga.x1.vpt)=2.12
 + v(xvga.x2.cms)=1.64 v(xvga.x2.sa)=0.57 v(xvga.x2.sb)=0.57 v(xvga.x2.se)=0.58 v(xvga.x2.sl)=0.46
-+ v(xvga.x2.vpf)=2.10 v(xvga.x2.vpt)=2.12 v(xvga.x3.cms)=1.64 v(xvga.x3.sa)=0.57 v(xvga.x3.sb)=0.57
-+ v(xvga.x3.se)=0.58 v(xvga.x3.sl)=0.46 v(xvga.x3.vpf)=2.10 v(xvga.x3.vpt)=2.12 v(xvga.xbias.g)=0.92
++ v(xvga.x2.vpt)=2.12 v(xvga.x3.cms)=1.64 v(xvga.x3.sa)=0.57 v(xvga.x3.sb)=0.57
++ v(xvga.x3.se)=0.58 v(xvga.x3.sl)=0.46 v(xvga.x3.vpt)=2.12
 + v(xvga.xbias.rp_mid)=1.75 v(xvga.xbias.vbp)=2.19 v(xvga.xctrl.da)=2.07 v(xvga.xctrl.db)=2.07 v(xvga.xctrl.rc_mid)=0.63
 + v(xvga.xctrl.sa)=0.63 v(xvga.xctrl.sb)=0.63 v(xvga.xout.sa)=0.55 v(xvga.xout.sb)=0.55 v(xvga.xout.tail)=0.50
 

@@ -5,20 +5,20 @@ vga_stage_hand: small-signal figures of stage 1 and the control generator for ha
 
 vdd vdd 0 3.3
 iref vdd iref 10u
-xbias iref vcascn vcasc_load vcasc_ctrl vcascp vcm ib1 ib2 ib3 ibc ibd ibi vdd 0 agc_bias
+xbias iref vcascn vcasc_load vcasc_ctrl vcascp vcm vgn ibc ibd ibi vdd 0 agc_bias
 * the detector's and the integrator's bias outputs end at their levels in the loop
 vibd ibd 0 1.38
 vibi ibi 0 1.86
 vctrl vctrl 0 dc 1.65
-xctrl vctrl vcm ctrl_tp ctrl_tn ibc vcasc_ctrl vcascp vdd 0 agc_vga_ctrl
+xctrl vctrl vcm ctrl_tp ctrl_tn vtp vtn vpf ibc vcasc_ctrl vcascn vcasc_load vcascp vdd 0 agc_vga_ctrl
 vtp_meter ctrl_tp vtp 0
 vtn_meter ctrl_tn vtn 0
 vcm_in in_cm 0 1.65
 vinp inp in_cm dc 0 ac 0.5
 vinn inn in_cm dc 0 ac -0.5
-x1 inp inn o1p o1n vtp vtn ib1 vcm vcascn vcasc_load vcascp vdd 0 agc_vga_stage
-x2 o1p o1n o2p o2n vtp vtn ib2 vcm vcascn vcasc_load vcascp vdd 0 agc_vga_stage
-x3 o2p o2n o3p o3n vtp vtn ib3 vcm vcascn vcasc_load vcascp vdd 0 agc_vga_stage
+x1 inp inn o1p o1n vtp vtn vpf vgn vcm vcascn vcasc_load vcascp vdd 0 agc_vga_stage
+x2 o1p o1n o2p o2n vtp vtn vpf vgn vcm vcascn vcasc_load vcascp vdd 0 agc_vga_stage
+x3 o2p o2n o3p o3n vtp vtn vpf vgn vcm vcascn vcasc_load vcascp vdd 0 agc_vga_stage
 
 * R_S: both sections in parallel; R_C: both in series
 irs 0 rs_a 10u

@@ -75,94 +75,117 @@ class CurrentMirror(Primitive):
 
     # drawing
     def draw(self):
-        s = Script(self.name)
-        w, step = self.w, BUS + BUS_GAP
         mirror, cascode = self.rows()
-        width = max(mirror.width, cascode.width)
-        shift = {0: tech.snap((width - mirror.width) / 2), 1: tech.snap((width - cascode.width) / 2)}
+        return draw_rows(self.name, mirror, cascode, self.w, self.ring, self.rail, inner=("x1", "x2"),
+                         top=("iref", "out"), gate_to="iref", ports=("iref", "out", "vcasc"))
 
-        # buses from the bottom: rail, mirror gates, then x1 and x2 above the mirror row; x1, x2 and
-        # vcasc again below the cascode row, then iref and out above it
-        pad_drop = BAR_TOP + BAR_HEIGHT + BUS_FIRST
-        y = {"gate": -pad_drop}
-        y["rail"] = y["gate"] - step
-        y["x1_low"] = w + DRAIN_FIRST + BUS / 2
-        y["x2_low"] = y["x1_low"] + step
-        y["x1_high"] = y["x2_low"] + step
-        y["x2_high"] = y["x1_high"] + step
-        y["vcasc"] = y["x2_high"] + step
-        base = y["vcasc"] + pad_drop
-        y["iref"] = base + w + DRAIN_FIRST + BUS / 2
-        y["out"] = y["iref"] + step
 
-        straps = {"x1": -STRAP_PITCH, "gate": -2 * STRAP_PITCH, "x2": width + STRAP_PITCH}
-        bus_x1 = straps["gate"] - tech.VIA1_DRAWN
-        bus_x2 = straps["x2"] + tech.VIA1_DRAWN
+def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to, ports):
+    """Draw a mirror row and a cascode row over it, their metal2 buses and the ring.
 
-        # rows, each in its own coordinates
-        dummy_pads, rail_strips = [], []
-        for index, (row, y0) in enumerate(((mirror, 0.0), (cascode, base))):
-            part = Script(self.name)
-            strips, gates, pads = row.draw(part)
-            dx = shift[index]
-            for r in part.rects:
-                s.rect(r.layer, r.x1 + dx, r.y1 + y0, r.x2 + dx, r.y2 + y0)
-            dummy_pads += [(x + dx, y1 + y0, y2 + y0) for x, y1, y2 in pads]
-            half = STRIP_M1 / 2
-            pad_bottom = -BAR_TOP - BAR_HEIGHT + tech.LICON_POLY_ENC_END + y0
+    INNER names the nets between the rows (one bus for each below and above), TOP the cascode drains
+    above the cascode row. GATE_TO names the top net that the mirror gates are strapped to, or None
+    where the gate bus is a port of its own, "gate". PORTS are labelled on metal2 in their order, each
+    a bus's name or a pair of a label and the bus it marks.
+    """
+    s = Script(name)
+    step = BUS + BUS_GAP
+    width = max(mirror.width, cascode.width)
+    shift = {0: tech.snap((width - mirror.width) / 2), 1: tech.snap((width - cascode.width) / 2)}
 
-            # gate stubs down to the row's gate bus
-            target = y["gate"] if index == 0 else y["vcasc"]
-            for gate in gates:
-                x = gate.x + dx
-                s.rect("metal1", x - half, target, x + half, pad_bottom)
-                via1(s, x, target)
+    # buses from the bottom: rail, mirror gates, then the inner nets above the mirror row; the inner
+    # nets again and vcasc below the cascode row, then the top nets above it
+    pad_drop = BAR_TOP + BAR_HEIGHT + BUS_FIRST
+    y = {"gate": -pad_drop}
+    y["rail"] = y["gate"] - step
+    level = w + DRAIN_FIRST + BUS / 2
+    for suffix in ("_low", "_high"):
+        for net in inner:
+            y[net + suffix] = level
+            level += step
+    y["vcasc"] = level
+    base = y["vcasc"] + pad_drop
+    level = base + w + DRAIN_FIRST + BUS / 2
+    for net in top:
+        y[net] = level
+        level += step
 
-            # strips to their buses
-            for strip in strips:
-                x, top, bottom = strip.x + dx, strip.top + y0, strip.bottom + y0
-                if index == 0 and strip.net == self.rail:
-                    s.rect("metal1", x - half, y["rail"], x + half, top)
-                    via1(s, x, y["rail"])
-                    rail_strips.append(x)
-                elif index == 0:
-                    bus = y[f"{strip.net}_low"]
-                    s.rect("metal1", x - half, bottom, x + half, bus)
-                    via1(s, x, bus)
-                elif strip.net in ("x1", "x2"):
-                    bus = y[f"{strip.net}_high"]
-                    s.rect("metal1", x - half, bus, x + half, top)
-                    via1(s, x, bus)
-                else:
-                    bus = y[strip.net]
-                    s.rect("metal1", x - half, bottom, x + half, bus)
-                    via1(s, x, bus)
+    straps = {inner[0]: -STRAP_PITCH}
+    if gate_to is not None:
+        straps["gate"] = -2 * STRAP_PITCH
+    if len(inner) > 1:
+        straps[inner[1]] = width + STRAP_PITCH
+    bus_x1 = min(straps.values()) - tech.VIA1_DRAWN
+    bus_x2 = max(max(straps.values()), width + STRAP_PITCH) + tech.VIA1_DRAWN
 
-        # metal2 buses and the straps that join the split nets
-        for bus in y.values():
-            s.rect("metal2", bus_x1, bus - BUS / 2, bus_x2, bus + BUS / 2)
-        for net, ends in (("x1", ("x1_low", "x1_high")), ("x2", ("x2_low", "x2_high")), ("gate", ("gate", "iref"))):
-            x = straps[net]
-            low, high = y[ends[0]], y[ends[1]]
-            s.rect("metal1", x - STRIP_M1 / 2, low, x + STRIP_M1 / 2, high)
-            via1(s, x, low)
-            via1(s, x, high)
+    # rows, each in its own coordinates
+    dummy_pads, rail_strips = [], []
+    for index, (row, y0) in enumerate(((mirror, 0.0), (cascode, base))):
+        part = Script(name)
+        strips, gates, pads = row.draw(part)
+        dx = shift[index]
+        for r in part.rects:
+            s.rect(r.layer, r.x1 + dx, r.y1 + y0, r.x2 + dx, r.y2 + y0)
+        dummy_pads += [(x + dx, y1 + y0, y2 + y0) for x, y1, y2 in pads]
+        half = STRIP_M1 / 2
+        pad_bottom = -BAR_TOP - BAR_HEIGHT + tech.LICON_POLY_ENC_END + y0
 
-        # ring; rail strips and dummy gates reach into it
-        x1, y1, x2, y2 = s.bbox()
-        clearance = max(tech.RING_CLEARANCE, tech.DIFF_TO_TAP_MV, tech.PDIFF_TO_NTAP_MV)
-        ring = tuple(tech.snap(v) for v in (x1 - clearance - RING_WIDTH, y1 - clearance - RING_WIDTH,
-                                             x2 + clearance + RING_WIDTH, y2 + clearance + RING_WIDTH))
-        draw_ring(s, self.ring, *ring)
-        for x in rail_strips:
-            s.rect("metal1", x - STRIP_M1 / 2, ring[1] + RING_WIDTH / 2, x + STRIP_M1 / 2, y["rail"])
-        reach = RING_LI_INSET + tech.LI_WIDTH
-        for x, py1, py2 in dummy_pads:
-            end = ring[0] + reach if x < width / 2 else ring[2] - reach
-            s.rect("locali", min(x, end), py1, max(x, end), py2)
+        # gate stubs down to the row's gate bus
+        target = y["gate"] if index == 0 else y["vcasc"]
+        for gate in gates:
+            x = gate.x + dx
+            s.rect("metal1", x - half, target, x + half, pad_bottom)
+            via1(s, x, target)
 
-        # ports
-        for net in ("iref", "out", "vcasc"):
-            s.port(net, "metal2", bus_x1, y[net] - 0.1, bus_x1 + 0.2, y[net] + 0.1)
-        label_ring(s, self.ring, *ring)
-        return s
+        # strips to their buses
+        for strip in strips:
+            x, top_y, bottom = strip.x + dx, strip.top + y0, strip.bottom + y0
+            if index == 0 and strip.net == rail:
+                s.rect("metal1", x - half, y["rail"], x + half, top_y)
+                via1(s, x, y["rail"])
+                rail_strips.append(x)
+            elif index == 0:
+                bus = y[f"{strip.net}_low"]
+                s.rect("metal1", x - half, bottom, x + half, bus)
+                via1(s, x, bus)
+            elif strip.net in inner:
+                bus = y[f"{strip.net}_high"]
+                s.rect("metal1", x - half, bus, x + half, top_y)
+                via1(s, x, bus)
+            else:
+                bus = y[strip.net]
+                s.rect("metal1", x - half, bottom, x + half, bus)
+                via1(s, x, bus)
+
+    # metal2 buses and the straps that join the split nets
+    for bus in y.values():
+        s.rect("metal2", bus_x1, bus - BUS / 2, bus_x2, bus + BUS / 2)
+    joins = [(net, (f"{net}_low", f"{net}_high")) for net in inner]
+    if gate_to is not None:
+        joins.append(("gate", ("gate", gate_to)))
+    for net, ends in joins:
+        x = straps[net]
+        low, high = y[ends[0]], y[ends[1]]
+        s.rect("metal1", x - STRIP_M1 / 2, low, x + STRIP_M1 / 2, high)
+        via1(s, x, low)
+        via1(s, x, high)
+
+    # ring; rail strips and dummy gates reach into it
+    x1, y1, x2, y2 = s.bbox()
+    clearance = max(tech.RING_CLEARANCE, tech.DIFF_TO_TAP_MV, tech.PDIFF_TO_NTAP_MV)
+    ring = tuple(tech.snap(v) for v in (x1 - clearance - RING_WIDTH, y1 - clearance - RING_WIDTH,
+                                         x2 + clearance + RING_WIDTH, y2 + clearance + RING_WIDTH))
+    draw_ring(s, ring_flavour, *ring)
+    for x in rail_strips:
+        s.rect("metal1", x - STRIP_M1 / 2, ring[1] + RING_WIDTH / 2, x + STRIP_M1 / 2, y["rail"])
+    reach = RING_LI_INSET + tech.LI_WIDTH
+    for x, py1, py2 in dummy_pads:
+        end = ring[0] + reach if x < width / 2 else ring[2] - reach
+        s.rect("locali", min(x, end), py1, max(x, end), py2)
+
+    # ports
+    for port in ports:
+        text, bus = (port, port) if isinstance(port, str) else port
+        s.port(text, "metal2", bus_x1, y[bus] - 0.1, bus_x1 + 0.2, y[bus] + 0.1)
+    label_ring(s, ring_flavour, *ring)
+    return s

@@ -28,7 +28,7 @@ class HeadroomError(ValueError):
 
 @dataclass(frozen=True)
 class Device:
-    path: str        # instance path, as x1.xtaila.xcb1_1
+    path: str        # instance path, as x1.xtail.xca1_1
     model: str
     role: str
 
@@ -117,7 +117,7 @@ def devices(top, netlists):
             path = f"{prefix}.{name}" if prefix else name
             if cell not in definitions:
                 raise HeadroomError(f"{path} is an instance of {cell}, which no netlist defines")
-            if cell.startswith("current_mirror_"):
+            if cell.startswith(("current_mirror_", "current_source_")):
                 found += mirror_devices(path, definitions[cell])
             elif cell.startswith("agc"):
                 found += walk(path, definitions[cell])
