@@ -58,19 +58,20 @@ Circuit
      - eight ``diff_pair_follow`` in parallel, gates on ``outcm``
      - N = 8 times the follower at 8 I_f = 40 uA each
    * - follower sinks
-     - ``current_mirror_n1_x`` (W=10 L=5), one a side
+     - ``current_source_n2d_x`` (W=10 L=5), one output a side, on ``g``
      - I_f
    * - replica sinks
-     - ``current_mirror_n4_w``, one a side, on a diode line of their own
+     - ``current_source_n8d_w``, one output a side, on a line of their own,
+       ``g2``, with its reference ``current_source_n4_w``
      - 8 I_f
    * - replica line
-     - ``current_mirror_p4_m``, fed by one more ``current_mirror_n1_x``
-     - 4 I_f into the replica sinks' diodes
+     - ``current_mirror_p4_m``, fed by a ``current_source_n2_x`` on ``g``
+     - 4 I_f into the reference of ``g2``
    * - reference replica
      - one ``diff_pair_follow``, both sides on ``outcm``
      - 80 um2 at 2 I_f, so at the followers' current density
    * - reference sink
-     - ``current_mirror_n2_x`` and ``current_mirror_n1_x`` in parallel
+     - ``current_source_n6_x`` on ``g``
      - 2 I_f + I_R
    * - V_R
      - two ``resistor_array_r`` with all four sections in series, fed by
@@ -82,19 +83,19 @@ Circuit
      - the NMOS and PMOS cascode biases
 
 The bias current enters ``ib`` and drops across ``resistor_array_l`` into the
-diode line ``g``, where six mirror diodes of one geometry (W=10 L=5) share it,
-so I_f is one sixth of ``ib``. Only mirrors of one geometry stand on ``g``,
-because diodes of unlike length share a line in a ratio that moves with the
-corner. Two of the six pull the two PMOS lines. One line feeds I_R through a
-long 1:1 mirror, and the other feeds the replica sinks' own diode line ``g2``
-through a 1:4 mirror. The node ``ib`` itself is the NMOS cascode bias, as in
+line ``g`` and its one reference, ``current_source_n12_x`` with its output on
+its gate (twelve units of W=10 L=5), so each unit carries 2.5 uA and I_f, two
+units, is one sixth of ``ib``. Only sources of one geometry stand on ``g``,
+because devices of unlike length share a line in a ratio that moves with the
+corner. Two sources of two units pull the two PMOS lines. One line feeds I_R
+through a long 1:1 mirror, and the other feeds the replica sinks' own line
+``g2`` through a 1:4 mirror. The node ``ib`` itself is the NMOS cascode bias, as in
 the VGA's bias block, and each PMOS line gives its cascode bias from the drop
 across a ``resistor_array_l``. The detector draws 0.165 mA at tt, ``ib``
 included, against its budget of 0.3 mA.
 
-Every current that sets a follower's level comes from a mirror of 200 um2 a
-side at a low gm/Id (the follower sinks, the reference sink and the V_R
-source), because a few percent of error in one of these currents moves the
+Every current that sets a follower's level comes from devices of 200 um2 or more
+at a low gm/Id (the follower sinks, the reference sink and the V_R source), because a few percent of error in one of these currents moves the
 comparison point by a few mV. The first design took them from mirrors of
 20 um2 a side and gave a comparison offset of 3.80 mV sigma (see
 *Integrator*).

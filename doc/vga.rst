@@ -53,8 +53,9 @@ The reference first drops down a string of two ``resistor_array_m`` (four
 sections of about 10.5 kOhm in series) into the reference side of the head, a
 1:4 NMOS mirror whose cascode bias is ``iref`` itself. The head's 40 uA output
 pulls a PMOS line through a third ``resistor_array_m``, which gives that line
-its own cascode bias. Four reference diodes of one geometry (W=5 L=1) share the
-line, so each carries 10 uA, and each is the diode of one branch:
+its own cascode bias. The line has one reference, ``current_source_p4_w`` with
+its output on its gate (four units of W=10 L=1), so each unit carries 10 uA, and
+output-only sources of the same finger give each branch its current:
 
 .. list-table::
    :header-rows: 1
@@ -63,22 +64,23 @@ line, so each carries 10 uA, and each is the diode of one branch:
    * - Branch
      - Current
      - Feeds
-   * - ``current_mirror_p1_m``
+   * - ``current_source_p1_w``
      - 10 uA
      - the VGA's own reference at ``vcascn``
-   * - ``current_mirror_p2_m`` and ``current_mirror_p1_m``
+   * - ``current_source_p3_w``
      - 30 uA
      - ``ibd``, the detector's ``ib``
-   * - ``current_mirror_p4_m``
+   * - ``current_source_p4_w``
      - 40 uA
      - ``ibi``, the integrator's ``ib``
 
-The shares are set by the count of equal diodes, so no block's current depends
+The shares are set by the count of equal units, so no block's current depends
 on what another block's line carries, and a branch added later must come with
-its own diode and a head current raised to match. In ``agc_bias`` alone, with
-each output held at its level in the loop, the branches carry 10.02 to
-10.03 uA, 30.02 to 30.04 uA and 40.02 to 40.03 uA at the five corners (an
-operating point of the block with the project's runner, 2026-12-24).
+units of its own in the reference and a head current raised to match. With
+each output held at its level in the loop, the detector's and the integrator's
+branches and the control generator's feed carry 90.08 to 90.13 uA together at
+the five corners, against 30 + 40 + 20 = 90 uA by the counts (an operating point of ``agc_bias`` alone with the project's
+runner, on the tree of 5439225, 2026-12-24).
 
 The VGA's branch drops down a second string of the same kind into the
 reference side of the master, another 1:4 mirror, and the top of that string,
@@ -90,8 +92,10 @@ control generator's tails and offsets. Each tap sits a fixed number of sections
 above the master's own diode, so it follows the process as the diode does. The
 master's 40 uA output pulls the VGA's PMOS line through ``resistor_array_m``
 (sections in series, 21 kOhm), which puts ``vcascp`` about 0.84 V below the
-line. Four PMOS mirrors share that line: one gives each stage 10 uA and one
-gives the control generator 20 uA. A ``resistor_array_n`` divides the supply
+line. That line's one reference is another ``current_source_p4_w``, and a
+``current_source_p2_w`` on it gives the control generator 20 uA. The master's
+gate line leaves the block as ``vgn``: each stage's common-mode amplifier takes
+its 40 uA tail from it, at the density of the master's own reference side. A ``resistor_array_n`` divides the supply
 for ``vcm``, the mid-rail reference of the common-mode loops and of Vctrl.
 
 Each string's top carries its mirror's cascode bias, so no bias node depends
@@ -110,12 +114,25 @@ Control generator
 
 A split-source pair (``diff_pair_split``) compares Vctrl with ``vcm``. Its
 sources are joined by ``resistor_array_s`` (sections in series, R_C of about
-11.8 kOhm) and each sits on its own 1:4 tail (I_C, about 21 uA). Each drain
-also carries a fixed 1:2 offset I_k from a slightly narrower mirror
-(``current_mirror_n2_c``), and a 1:4 PMOS mirror copies each drain current into
-a tail line. When Vctrl is far from ``vcm`` the pair is fully steered and
-x = I_C / (I_C + I_k), about 0.69. The tails and offsets share one bias line,
-so the ratio I_k / I_C is set by mirror sizes alone.
+11.8 kOhm), and both sit on one two-output source (``current_source_n4d_w``,
+I_C of about 21 uA each). Each drain also carries a fixed offset I_k from a
+second two-output source (``current_source_n2d_c``), and a 1:4 PMOS mirror
+copies each drain current out at ``itp`` and ``itn``. When Vctrl is far from
+``vcm`` the pair is fully steered and x = I_C / (I_C + I_k), about 0.69. The
+tails and offsets share one bias line with its one reference
+(``current_source_n4_r``, 76.8 um, fed 20 uA), so the ratio I_k / I_C is set by
+their widths alone.
+
+The block also holds the one reference of each stage line. ``agc_vga`` joins
+``itp`` to ``vtp`` and ``itn`` to ``vtn``, and the references
+``current_source_n9_w`` (180 um) on ``vtp`` and ``current_source_n18_w``
+(360 um) on ``vtn`` take the lines' currents at the cascode biases of the
+sources they feed. Their widths keep the current density of the references that
+the stages' mirrors used to bring onto the lines (175.2 and 350.4 um), within
+2.7 %. Two copies, ``current_source_n2_c`` on ``vtp`` and
+``current_source_n4_c`` on ``vtn``, feed ``vpf``, the line of the stages' fixed
+PMOS loads, into its one reference ``current_source_p2_w``. The tail sum does
+not move with x, so one copy serves all three stages.
 
 .. list-table::
    :header-rows: 1
@@ -126,12 +143,16 @@ so the ratio I_k / I_C is set by mirror sizes alone.
      - control voltage, gain rises with it
    * - ``vcm``
      - mid-rail reference from ``agc_bias``
+   * - ``itp``, ``itn``
+     - the tail lines' currents, 4 (I_C + I_k)(1 + x) and 4 (I_C + I_k)(1 - x), about 123 uA each at x = 0
    * - ``vtp``, ``vtn``
-     - tail lines, 4 (I_C + I_k)(1 + x) and 4 (I_C + I_k)(1 - x), about 123 uA each at x = 0
+     - the tail lines, each with its reference here
+   * - ``vpf``
+     - the line of the stages' fixed loads, with its reference here
    * - ``ibias``
      - 20 uA from ``agc_bias``
-   * - ``vcascn``, ``vcascp``
-     - cascode biases (``vcasc_ctrl`` of ``agc_bias`` on ``vcascn``)
+   * - ``vcasc_ctrl``, ``vcascn``, ``vcasc_load``, ``vcascp``
+     - cascode biases from ``agc_bias``
    * - ``vdd``, ``vss``
      - supply
 
@@ -151,10 +172,10 @@ Stage
      - input, at 1.65 V common mode
    * - ``outp``, ``outn``
      - output, held at ``vcm`` by the common-mode loop
-   * - ``vtp``, ``vtn``
-     - tail lines from the control generator
-   * - ``ibias``
-     - 10 uA from ``agc_bias``, for the common-mode amplifier
+   * - ``vtp``, ``vtn``, ``vpf``
+     - tail lines and the fixed loads' line, from the control generator
+   * - ``vgn``
+     - the line of the common-mode amplifier's tail, from ``agc_bias``
    * - ``vcm``, ``vcascn``, ``vcasc_load``, ``vcascp``
      - references from ``agc_bias``
    * - ``vdd``, ``vss``
@@ -162,23 +183,30 @@ Stage
 
 The input pair is ``diff_pair_split`` (4 fingers of W=7.5 L=0.5 a side, 30 um),
 with ``resistor_array_w`` between its sources (both sections in parallel,
-R_S of about 750 Ohm) and a 1:4 mirror on ``vtp`` under each source. The load
-pair is ``diff_pair_s`` (8 um a side) with its drains on its gates and two 1:4
-mirrors of W=10 in parallel on ``vtn`` under its common source, at the lower
-cascode bias ``vcasc_load``. The input pair is 3.75 times
-wider than the load pair, which makes up for the gain that degeneration takes
-(design review, finding 14).
+R_S of about 750 Ohm) and one two-output source on ``vtp``
+(``current_source_n4d_w``, 80 um an output) under its sources. The load pair is
+``diff_pair_s`` (8 um a side) with its drains on its gates and one
+``current_source_n16_w`` (320 um) on ``vtn`` under its common source, at the
+lower cascode bias ``vcasc_load``. The input pair is 3.75 times wider than the
+load pair, which makes up for the gain that degeneration takes (design review,
+finding 14).
 
-Each output takes a 1:4 PMOS mirror whose line carries 1:2 copies of both tail
-lines, so this fixed part tracks the tail sum at every x and corner and gives
-about nine tenths of it. The rest comes from two 1:1 trim mirrors, which a
-common-mode amplifier (``diff_pair_l`` on 40 uA) steers from the midpoint of
-``resistor_array_n`` between the outputs. The trim loop alone sees the small trim
-mirrors, so its second pole is high. Broken at the amplifier's gate, the loop has
-47 dB of gain, 89 MHz of unity-gain frequency and 61 degrees of phase margin at
-tt, 69 degrees at ss and 53 degrees at ff. These come from a scratch AC run of
-2026-12-23 that is not kept in the repository, and no bench checks the loop's
-stability yet.
+The outputs take one two-output PMOS source on ``vpf``
+(``current_source_p4d_w``), whose line carries copies of both tail lines, so
+this fixed part tracks the tail sum at every x and corner and gives about nine
+tenths of it. The rest comes from a two-output trim source
+(``current_source_p2d_s``) on the stage's own line ``vpt``, which a
+common-mode amplifier (``diff_pair_s`` on 40 uA) drives into the line's
+reference (``current_source_p2_t``) from the midpoint of ``resistor_array_n``
+between the outputs. It is the smallest pair of the library, and every row holds
+with it; the loop's settling pays for it (*Loop*, section Transistor count).
+Every other source of the stage takes a line from outside, so the stage brings
+no reference onto ``vtp``, ``vtn``, ``vpf`` or ``vgn``. The loop's stability
+was last read with ``diff_pair_l`` and separate trim mirrors: broken at the
+amplifier's gate, the loop had 47 dB of gain, 89 MHz of unity-gain frequency
+and 61 degrees of phase margin at tt, 69 degrees at ss and 53 degrees at ff (a
+scratch AC run of 2026-12-23 that is not kept in the repository). It has not
+been read again with the present amplifier, and no bench checks it.
 
 By hand, the stage gain at x = 0 is gm / (1 + (gm + gmbs) R_S / 2) / gm_L with
 the simulated gm of the input and load pairs, 1.250 at tt. The simulation gives
@@ -296,61 +324,71 @@ Supply current
      - At Vctrl = 3.3 V (mA)
      - Budget (mA)
    * - stage, tt
-     - 0.315
-     - 0.315
-     - 0.3
+     - 0.256
+     - 0.256
+     - 0.33
    * - control generator, tt
-     - 0.306
-     - 0.306
-     - 0.15
+     - 0.356
+     - 0.356
+     - 0.35
 
-The stage's current moves by under 2 uA from rail to rail at every corner, so
+The stage's current moves by under 1 uA from rail to rail at every corner, so
 the supply current does not grow with gain (design review, finding 8). The
 control generator's current is mostly the two tail lines, which carry a quarter
-of every stage's tails. The architecture budgets 0.35 mA for the control
-generator and 0.33 mA for each stage, and the stage draws 0.3135 to
-0.3162 mA and the control generator 0.3060 to 0.3069 mA at five corners
-(``signoff sim signoff/agc.toml vga_stage --schematic`` of 2026-12-24, after
-the cascode biases below).
+of every stage's tails, and since the shared lines it also carries the one
+reference of ``vpf`` (about 50 uA), which each stage held for itself before.
+The stage draws 0.2545 to 0.2575 mA and the control generator 0.3550 to
+0.3568 mA at five corners (``signoff run signoff/agc.toml`` on the tree of
+5439225, 2026-12-24). The control generator is 6 uA over the architecture's
+0.35 mA (``miss:ctrl_supply_budget``), while the control generator and three
+stages together fell from 1.252 to 1.124 mA at tt.
 
 Cascode headroom
 ----------------
 
-Every mirror and cascode device of the VGA keeps a Vds - Vdsat of 50 mV or more
-with Vctrl at 0 V, 1.2 V, 2.1 V and 3.3 V at five corners.
-``groundwork_agc.measure.headroom`` runs the operating points of the
+Every mirror and cascode device of the VGA's mirrors and sources keeps a
+Vds - Vdsat of 50 mV or more with Vctrl at 0 V, 1.2 V, 2.1 V and 3.3 V at five
+corners. ``groundwork_agc.measure.headroom`` runs the operating points of the
 ``vga_stage`` circuit with the project's runner, reads Vds and Vdsat of every
-device of the VGA's mirrors (dummies left out, PMOS by magnitude) and fails on
-the first device under 50 mV, naming it. ``tests/test_headroom.py`` runs it at
-five corners (2026-12-24).
+device of the VGA's mirrors and sources (dummies left out, PMOS by magnitude)
+and fails on the first device under 50 mV, naming it. ``tests/test_headroom.py``
+runs it at five corners. The last column is from that test on the tree of
+5439225 (2026-12-24), with 940 devices at each point; the two before it are from
+the mirrors before the shared lines.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Least Vds - Vdsat, one bias (mV)
-     - Least Vds - Vdsat, three biases (mV)
-     - Device and Vctrl of the least, three biases
+     - Least, three biases (mV)
+     - Least, shared lines (mV)
+     - Device and Vctrl of the least, shared lines
    * - tt
      - 17.2
      - 108.0
+     - 104.7
      - control generator tail, mirror, 0 V
    * - ss
      - -82.0
      - 63.6
+     - 70.6
      - control generator tail, cascode, 0 V
    * - ff
      - 92.0
      - 88.1
+     - 83.7
      - control generator tail, mirror, 0 V
    * - sf
      - 105.9
      - 109.0
+     - 104.1
      - control generator tail, mirror, 0 V
    * - fs
      - -62.8
      - 66.2
-     - stage 1's load tail, cascode, 0 V
+     - 80.2
+     - control generator tail, cascode, 0 V
 
 With one ``vcascn`` for every NMOS mirror, the control generator's tail
 cascodes left saturation at 0 V and 1.2 V of Vctrl at ss and fs (by 41 and
@@ -358,8 +396,8 @@ cascodes left saturation at 0 V and 1.2 V of Vctrl at ss and fs (by 41 and
 worst point, because the pair's source on the Vctrl side then sits lowest. The
 control generator's tails now take ``vcasc_ctrl``. A single load tail had too
 narrow a window at fs for any one bias, because the tap moves with the resistor
-corner, so each stage now has two load tails in parallel at half the density,
-on ``vcasc_load``, with its copy on ``vtn`` doubled to keep the line's share.
+corner, so each stage's load tail runs at half the density of the input tails,
+on ``vcasc_load``, as does the reference of ``vtn``.
 
 Output stage
 ------------
@@ -491,10 +529,15 @@ sampled 30 times with the kit's mismatch models at tt, and its sigma must be
 The sigma was 5.02 mV, with the worst sample number 11 at -12.49 mV
 (``signoff run signoff/agc.toml`` of 2026-12-23). With the cascode biases below
 the same seeds draw other samples, and the sigma is 4.42 mV, with the worst
-sample number 13 at +10.61 mV (``.ci/run`` on a clean clone of 6f6b942), so the
-row misses. Scratch runs
-with mismatch in one primitive at a time (12 samples, Vctrl = 2.1 V, referred to
-the input through stage 1's gain) show where it comes from.
+sample number 13 at +10.61 mV (``.ci/run`` on a clean clone of 6f6b942), and
+4.82 mV after the loop took one reference current (``.ci/run`` on a clean clone
+of 861d341). Since each stage's two input tails and its two fixed loads are one
+two-output source each in common centroid, with no reference side between them,
+the sigma is 3.64 mV, with the worst sample number 9 at -7.60 mV
+(``signoff run signoff/agc.toml`` on the tree of 5439225, 2026-12-24), so the
+row still misses. Scratch runs with mismatch in one primitive at a time (12
+samples, Vctrl = 2.1 V, referred to the input through stage 1's gain, before the
+shared lines) show where it comes from.
 
 .. list-table::
    :header-rows: 1
