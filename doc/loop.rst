@@ -616,7 +616,7 @@ and 123 uA, and the lines' poles would fall by half. That was not tried.
 
 Every row was run again on the schematic, at five corners and in 30 samples,
 with ``signoff run signoff/agc.toml`` on the tree of 5439225 before it was
-committed (2026-12-24; 128 core-minutes of user time, 19.9 minutes of wall time
+committed (2026-12-24; 128 core-minutes of user and 2 of system time, 19.9 minutes of wall time
 on 8 cores). "Before" is ``.ci/run`` on a clean clone of 861d341. Every binding
 row holds.
 
@@ -772,6 +772,12 @@ The rows that moved the wrong way:
 - ``envelope_residue`` at ss rose from 0.0035 to 0.0044 dB, and the least
   ``vga_bandwidth`` fell from 102.9 to 102.4 MHz at ss; both stay far inside
   their rows.
+
+The study of crossed corners was run again with ``make crossings`` on
+3f73df3, whose one uncommitted change was to the README (*Crossed corners*).
+Its one miss stays: at ``ff_cold`` the least level is 191.5 mV against 190.5 mV
+before. Its ``settle_us`` lies between 0.543 and 0.763 us, against 0.464 to
+0.724 us before.
 
 ``vga_offset`` fell from 4.82 to 3.64 mV of sigma, because each stage's two
 tails and its two fixed loads are now one common-centroid source each, and the

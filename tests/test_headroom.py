@@ -173,6 +173,25 @@ def test_devices_leave_out_dummies_and_follow_the_hierarchy():
     assert found[0].spice_name == "m.xdut.xsink.xma1_1.msky130_fd_pr__nfet_g5v0d10v5"
 
 
+SOURCE = """.subckt current_source_n1_q vg out vcasc vss
+Xma1_1 x1 vg vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1
+Xdm1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1
+Xca1_1 out vcasc x1 vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1
+Xdc1 x1 vss x1 vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1
+.ends current_source_n1_q
+"""
+
+
+def test_devices_take_output_only_sources_too():
+    # a line's reference is a source with its output on its gate, and is checked like any output
+    block = BLOCK.replace("xsink iref out vcasc vss current_mirror_n1_q",
+                          "xref iref iref vcasc vss current_source_n1_q\nxcopy iref out vcasc vss current_source_n1_q")
+    found = headroom.devices("xdut iref out vcasc 0 agc_test\n", [SOURCE, block])
+    assert [device.path for device in found] == ["xdut.xref.xma1_1", "xdut.xref.xca1_1", "xdut.xcopy.xma1_1",
+                                                 "xdut.xcopy.xca1_1"]
+    assert [device.role for device in found] == ["mirror", "cascode"] * 2
+
+
 def test_devices_refuse_an_unknown_cell_or_device():
     with pytest.raises(HeadroomError, match="which no netlist defines"):
         headroom.devices("xdut iref out vcasc 0 agc_nothing\n", [MIRROR, BLOCK])

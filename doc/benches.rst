@@ -1,0 +1,153 @@
+=======
+Benches
+=======
+
+This guide lists the benches of ``signoff/agc.toml``, how often one sign-off
+runs each, and how long one run takes on one thread. You use it to see where the
+sign-off's time goes and what a change to the loop or to a bench form costs.
+
+What one sign-off runs
+----------------------
+
+``signoff run signoff/agc.toml`` runs each bench at the five corners, and the
+rows with ``samples = 30`` run their bench 30 more times at tt with the kit's
+mismatch models. Each planted fault runs the bench of the row it names again
+at the five corners, in a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Runs in the spec check
+     - Runs in the faults
+   * - ``vga_stage``
+     - ``agc_bias``, ``agc_vga_ctrl``, three ``agc_vga_stage``
+     - 5
+     - 0
+   * - ``vga_ac``
+     - ``agc_vga``
+     - 5
+     - 5 (``shorted_degeneration``)
+   * - ``vga_offset``
+     - ``agc_vga``
+     - 30 samples
+     - 0
+   * - ``pd_pole``
+     - ``agc_peak``
+     - 5
+     - 0
+   * - ``offset``
+     - ``agc_peak`` and ``agc_integrator``
+     - 5 and 30 samples
+     - 0
+   * - ``clamp``
+     - ``agc_integrator``
+     - 5
+     - 0
+   * - ``step``
+     - ``agc``
+     - 5
+     - 5 (``hold_cap_4x``)
+   * - ``envelope``
+     - ``agc``
+     - 5 and 30 samples
+     - 10 (the two open-net entries)
+   * - ``thd``
+     - ``agc``
+     - 5
+     - 0
+
+Time of one run
+---------------
+
+Each bench's run folder at tt (for ``vga_offset``, sample 1) was copied and its
+deck run again with ``ngspice -b``, one thread (``OMP_NUM_THREADS=1`` and the
+project's ``.spiceinit`` with ``set num_threads=1`` and the HSPICE compatibility
+that signoff uses), pinned to one core with ``taskset``, and timed with
+``/usr/bin/time``. "Before" is the loop of 861d341 (2,610 MOSFETs), whose run
+folders ``signoff sim signoff/agc.toml BENCH --corner tt --schematic`` made in
+a worktree of that commit. "After" is the loop of 5439225 (1,796 MOSFETs), whose
+run folders come from ``signoff run signoff/agc.toml`` on its tree. The two
+runs of each bench ran at the same time on two cores of an 8-core machine with
+nothing else of the project running, on 2026-12-24. The figures are user
+seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - After (s)
+     - After / before
+   * - ``vga_stage``
+     - 53.4
+     - 26.4
+     - 0.49
+   * - ``vga_ac``
+     - 48.4
+     - 22.1
+     - 0.46
+   * - ``vga_offset``
+     - 6.6
+     - 4.0
+     - 0.60
+   * - ``pd_pole``
+     - 54.4
+     - 54.7
+     - 1.01
+   * - ``offset``
+     - 15.5
+     - 11.3
+     - 0.73
+   * - ``clamp``
+     - 6.2
+     - 7.4
+     - 1.19
+   * - ``step``
+     - 175.6
+     - 121.4
+     - 0.69
+   * - ``envelope``
+     - 113.3
+     - 66.6
+     - 0.59
+   * - ``thd``
+     - 48.3
+     - 32.3
+     - 0.67
+
+One ``envelope`` run at tt, timed alone on an idle core with nothing else of
+the project running, took 77.4 s of user time after the change and 133.1 s
+before. Alone each took about 16 % longer than beside its twin, so allow that
+much spread between timings of this table on this machine.
+
+The benches of the VGA run in about half their time, because the VGA lost two
+fifths of its MOSFETs. The detector's and the integrator's benches barely move,
+because those blocks kept their count (the ``clamp`` bench is short enough that
+its spread is its own). The loop's benches run in 0.59 to 0.69 of their time.
+
+Weighted by the runs above, the ngspice runs of one spec check of
+``signoff/agc.toml`` add up to 111 core-minutes before and 69 after, and those
+of its faults to 38 and 23. The whole ``signoff run signoff/agc.toml`` took
+184 core-minutes before (the run of a17ed61's tree, 10,873 s of user and 171 s
+of system time) and 130 after (the run of 5439225's tree, 7,702 s of user and
+125 s of system time), which adds the post scripts, the fault copies' builds
+and signoff's own work. The ``envelope`` bench alone, 35 runs in the spec check
+and 10 in the faults, is 54 % of the ngspice time after the change and 57 %
+before.
+
+The budget
+----------
+
+The plan's budget for the whole ``.ci/run`` is 90 core-minutes, with extraction
+still to come (design review, finding 24). ``.ci/run`` took 212 core-minutes on
+a clean clone of 861d341. After the change the sign-off of the loop alone takes
+130 core-minutes, so the whole ``.ci/run`` stays over the budget before any
+extraction, and ``miss:agc_signoff_time`` stays listed with the time of the last
+``.ci/run``. The ratio of extracted to schematic run time, which step 3 of the
+order of work measures on ``agc_vga_stage``, is not known yet, so the count and
+the bench forms that fit the budget are not derived here yet. The bench form is
+the larger lever: the ``envelope`` bench's three levels of 1.5 us each at 1 ns
+steps are most of the time, and the post script reads only the last ten
+carrier periods of each level (0.5 us at 20 MHz).

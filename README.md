@@ -84,4 +84,4 @@ The loop's blocks are schematics of primitive instances, written from Jinja2 tem
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`, and the primitives, their figures and the bench times are described in `doc/primitives.rst`. The loop model, its derivation and its comparison with the B-source peer are in `doc/model.rst`. The closed loop at corners where the transistor and passive corners cross is in `doc/crossings.rst`.
+The design review table is in `doc/design_review.rst`, and the primitives, their figures and the bench times are described in `doc/primitives.rst`. The loop's benches and the time each run takes on one thread are in `doc/benches.rst`. You count the loop's MOSFETs with `.venv/bin/python -m groundwork_agc.measure.count build/netlists/agc.spice`, which prints the count of each block. The loop model, its derivation and its comparison with the B-source peer are in `doc/model.rst`. The closed loop at corners where the transistor and passive corners cross is in `doc/crossings.rst`.
