@@ -237,8 +237,8 @@ the clipped output charges the hold nodes as after a step up.
 
 ``doc/loop_envelope.svg`` and ``doc/loop_vctrl.svg`` show the envelope per
 carrier period and ``vctrl`` around the step up at 1.5 us and the step down at
-3 us at tt. The envelope is drawn up to 1 V, and the first period after the
-step up reads 1.45 V. You regenerate both from the last ``signoff run
+3 us at tt. The envelope is drawn up to 1 V, and the first periods after the
+step up lie above it. You regenerate both from the last ``signoff run
 signoff/agc.toml`` with ``make loop-plot``.
 
 Settling in mismatch
@@ -616,9 +616,9 @@ and 123 uA, and the lines' poles would fall by half. That was not tried.
 
 Every row was run again on the schematic, at five corners and in 30 samples,
 with ``signoff run signoff/agc.toml`` on the tree of 5439225 before it was
-committed (2026-12-24; 128 core-minutes of user and 2 of system time, 19.9 minutes of wall time
-on 8 cores). "Before" is ``.ci/run`` on a clean clone of 861d341. Every binding
-row holds.
+committed (2026-12-24, 128 core-minutes of user and 2 of system time and 19.9
+minutes of wall time on 8 cores). "Before" is ``.ci/run`` on a clean clone of
+861d341. Every binding row holds.
 
 .. list-table::
    :header-rows: 1

@@ -79,8 +79,9 @@ on what another block's line carries, and a branch added later must come with
 units of its own in the reference and a head current raised to match. With
 each output held at its level in the loop, the detector's and the integrator's
 branches and the control generator's feed carry 90.08 to 90.13 uA together at
-the five corners, against 30 + 40 + 20 = 90 uA by the counts (an operating point of ``agc_bias`` alone with the project's
-runner, on the tree of 5439225, 2026-12-24).
+the five corners, against 30 + 40 + 20 = 90 uA by the counts (an operating
+point of ``agc_bias`` alone with the project's runner, on the tree of 5439225,
+2026-12-24).
 
 The VGA's branch drops down a second string of the same kind into the
 reference side of the master, another 1:4 mirror, and the top of that string,
@@ -95,8 +96,9 @@ master's 40 uA output pulls the VGA's PMOS line through ``resistor_array_m``
 line. That line's one reference is another ``current_source_p4_w``, and a
 ``current_source_p2_w`` on it gives the control generator 20 uA. The master's
 gate line leaves the block as ``vgn``: each stage's common-mode amplifier takes
-its 40 uA tail from it, at the density of the master's own reference side. A ``resistor_array_n`` divides the supply
-for ``vcm``, the mid-rail reference of the common-mode loops and of Vctrl.
+its 40 uA tail from it, at the density of the master's own reference side. A
+``resistor_array_n`` divides the supply for ``vcm``, the mid-rail reference of
+the common-mode loops and of Vctrl.
 
 Each string's top carries its mirror's cascode bias, so no bias node depends
 on another block to start, and the operating point has no state without
@@ -221,14 +223,15 @@ bias block, so the tail lines carry the load of the VGA. Stage 1 is measured,
 stage 2 loads it and stage 3 loads stage 2. An AC analysis at the 20 MHz carrier
 runs at both rails and at every 10 mV of Vctrl from 1.2 to 2.1 V, and the
 operating point kept with each one gives the line currents, the supply currents
-and the common mode. x is taken from the currents of the two tail lines, which
-every tail mirrors 1:4. The post script ``groundwork_agc.measure.vga_stage``
+and the common mode. x is taken from the currents of the two tail lines, read
+between the control generator's copies and the lines' references, because every
+tail copies its line in a fixed ratio. The post script ``groundwork_agc.measure.vga_stage``
 prints the figures below. The line error is the largest departure from a
 least-squares line through the points whose gain lies in the middle two thirds of
 the range, as the VGA's row judges its central 20 dB of 31 dB.
 
-The figures come from ``signoff run signoff/agc.toml`` in ``.ci/run`` on a clean
-clone of 6f6b942 (2026-12-24), on the schematic.
+The figures come from ``signoff run signoff/agc.toml`` on the tree of 5439225
+(2026-12-24), on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -243,59 +246,57 @@ clone of 6f6b942 (2026-12-24), on the schematic.
      - x at 1.2 and 2.1 V
      - Largest abs(x)
    * - tt
-     - 14.07
-     - 0.23
-     - -6.29
-     - 7.78
-     - -7.64
-     - 8.79
-     - -0.627, 0.634
-     - 0.690
-   * - ss
-     - 12.73
-     - 0.20
-     - -5.67
-     - 7.06
-     - -7.56
-     - 8.53
-     - -0.598, 0.606
-     - 0.691
-   * - ff
-     - 15.39
-     - 0.26
-     - -6.89
-     - 8.49
-     - -7.70
-     - 9.08
-     - -0.653, 0.657
-     - 0.688
-   * - sf
      - 14.08
      - 0.24
-     - -6.28
-     - 7.80
-     - -7.58
-     - 8.78
-     - -0.628, 0.634
-     - 0.688
-   * - fs
-     - 14.04
-     - 0.23
-     - -6.29
-     - 7.76
+     - -6.40
+     - 7.68
      - -7.69
-     - 8.80
-     - -0.626, 0.633
-     - 0.691
+     - 8.65
+     - -0.625, 0.632
+     - 0.686
+   * - ss
+     - 12.81
+     - 0.19
+     - -5.77
+     - 7.03
+     - -7.59
+     - 8.43
+     - -0.597, 0.605
+     - 0.686
+   * - ff
+     - 15.33
+     - 0.27
+     - -7.00
+     - 8.33
+     - -7.79
+     - 8.89
+     - -0.651, 0.655
+     - 0.686
+   * - sf
+     - 14.02
+     - 0.24
+     - -6.40
+     - 7.62
+     - -7.66
+     - 8.56
+     - -0.627, 0.632
+     - 0.685
+   * - fs
+     - 14.11
+     - 0.23
+     - -6.38
+     - 7.73
+     - -7.72
+     - 8.73
+     - -0.624, 0.631
+     - 0.687
 
 The project's rows hold the range at 10.3 dB or more (a third of the 31 dB that
 the architecture sizes R_S and R_C for) and the largest abs(x) under 0.75. The
-output common mode stays within 74 mV of 1.65 V over 1.2 to 2.1 V at every
-corner (29, 5, 62, 73 and 6 mV at tt, ss, ff, sf and fs, ``signoff sim
-signoff/agc.toml vga_stage --schematic`` of 2026-12-24). The narrow copies of
-``vtn`` that set the PMOS loads' fixed part run at half their former density
-since the load tail was doubled (see Cascode headroom), and take a little more
-than their share of the line, which leaves more for the trim loop to correct.
+output common mode stays within 14 mV of 1.65 V over 1.2 to 2.1 V at every
+corner (6.4, 6.3, 7.3, 2.9 and 13.7 mV at tt, ss, ff, sf and fs, same run),
+where it strayed by up to 74 mV before the shared lines. The cause of the
+smaller error was not traced.
 
 The VGA must span -1 dB or lower to +29 dB or higher with an output stage of
 12 dB or less. Three stages at 2.1 V then ask the output stage for at least
