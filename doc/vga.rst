@@ -514,9 +514,10 @@ that the architecture expected, because three stages span 42 dB over 0.9 V.
 five corners. You regenerate both from the last ``signoff run
 signoff/agc.toml`` with ``make vga-plot``.
 
-The VGA draws 1.95 to 1.96 mA at tt at the two ends of Vctrl, 1.84 mA at ss and
-2.10 to 2.13 mA at ff, and moves by under 30 uA from 1.2 to 2.1 V at every
-corner.
+The VGA draws 1.91 mA at tt at both ends of the control range, 1.81 mA at ss and
+2.05 mA at ff, and moves by under 1.1 uA from 1.2 to 2.1 V at every corner
+(``vga_ac`` in ``signoff run signoff/agc.toml`` on the tree of 5439225,
+2026-12-24, with ``ibd`` and ``ibi`` held at their levels in the loop).
 
 Offset
 ------
