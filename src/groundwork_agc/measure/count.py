@@ -56,7 +56,11 @@ def subcircuits(text):
 
 def count(text, top):
     """(MOSFETs under TOP, {cell: MOSFETs in one instance of it}) for TOP and every cell beneath it."""
-    cells = subcircuits(text)
+    return tally(subcircuits(text), top)
+
+
+def tally(cells, top):
+    """count() on netlist text already read into CELLS."""
     memo = {}
 
     def walk(cell, path):
@@ -83,11 +87,8 @@ def count(text, top):
 def by_instance(text, top):
     """[(instance, cell, MOSFETs)] for each instance directly in TOP."""
     cells = subcircuits(text)
-    _, memo = count(text, top)
-    rows = []
-    for name, cell in cells[top.lower()]:
-        rows.append((name, cell, 1 if MOSFET.match(cell) else memo.get(cell, 0)))
-    return rows
+    _, memo = tally(cells, top)
+    return [(name, cell, 1 if MOSFET.match(cell) else memo.get(cell, 0)) for name, cell in cells[top.lower()]]
 
 
 def hold(total, held, top="agc"):
