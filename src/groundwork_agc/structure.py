@@ -12,9 +12,11 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "poly_res": (66, 13),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44),
+    "met5": (72, 20), "capm": (89, 44), "nwell": (64, 20),
 }
 CLEARANCE = 0.3           # device to the inner edge of its ring
+ROW_GAP = 2.0             # widest space between neighbours in one row, edge to edge
+UNDER_CAPM = ("diff", "tap", "poly", "li", "met1", "nwell")   # capm.10, which the KLayout deck lacks
 
 
 class StructureError(RuntimeError):
@@ -28,6 +30,14 @@ class Finding:
 
     def __str__(self):
         return f"{self.cell}: {self.feature}"
+
+
+@dataclass(frozen=True)
+class Ring:
+    outer: db.Box
+    inner: db.Box         # the opening less the clearance, or None for a loop with no room inside
+    net: int | None
+    flavour: str          # "n" for a tap loop in n-well, else "p"
 
 
 class Layout:
@@ -91,6 +101,7 @@ class Layout:
         self.l2n, self.shapes = l2n, shapes
         self.gates = (self.regions["poly"] & self.regions["diff"]).merged()
         self.res_bodies = (self.regions["poly"] & self.regions["poly_res"]).merged()
+        self.pmos = {p.bbox() for p in self.gates.inside(self.regions["nwell"].merged()).each()}
 
     def net(self, layer, box):
         """Cluster of the conductor on LAYER at the centre of BOX, or None where there is none."""
@@ -103,9 +114,11 @@ class Layout:
 
 
 def rings(cell):
-    """Closed tap loops and findings for tap that is not closed. Each ring is (outer box, opening, net)."""
+    """Closed tap loops as Rings, and findings for tap that is not closed."""
     found, findings = [], []
     met1 = cell.region("met1").merged()
+    nwell = cell.region("nwell").merged()
+    margin = int(round(CLEARANCE / cell.dbu))
     for polygon in cell.region("tap").merged().each():
         if polygon.holes() == 0:
             findings.append(Finding(cell.name, f"guard ring missing or open: tap at {cell.um(polygon.bbox())} "
@@ -114,6 +127,7 @@ def rings(cell):
         loop = db.Region(polygon)
         opening = db.Region(db.Polygon(polygon.bbox())) - loop
         opening = max(opening.each(), key=lambda p: p.area()) if not opening.is_empty() else None
+        inner = db.Region(opening).sized(-margin) if opening is not None else db.Region()
         covered = loop & met1
         contacts = (cell.region("licon") & loop).count()
         mcons = (cell.region("mcon") & covered).count()
@@ -124,26 +138,47 @@ def rings(cell):
         # the ring's net, probed just inside its lower left corner
         corner = polygon.bbox().p1
         probe = db.Box(corner.x + 20, corner.y + 20, corner.x + 22, corner.y + 22)
-        found.append((polygon.bbox(), opening, cell.net("tap", probe)))
+        flavour = "n" if (loop - nwell).is_empty() else "p"
+        found.append(Ring(polygon.bbox(), None if inner.is_empty() else inner.bbox(), cell.net("tap", probe), flavour))
     return found, findings
 
 
-def inside(cell, box, ring_list):
-    """The ring whose opening holds BOX with the clearance, or None."""
-    margin = int(round(CLEARANCE / cell.dbu))
-    for outer, opening, net in ring_list:
-        if opening is not None and db.Region(opening).sized(-margin).bbox().contains(box.p1) and \
-                db.Region(opening).sized(-margin).bbox().contains(box.p2):
-            return outer, opening, net
-    return None
+def innermost(box, ring_list):
+    """The smallest ring whose opening holds BOX with the clearance, or None."""
+    holding = [r for r in ring_list if r.inner is not None and r.inner.contains(box.p1) and r.inner.contains(box.p2)]
+    return min(holding, key=lambda r: r.outer.area(), default=None)
 
 
-def bands(boxes):
-    """Boxes grouped into rows by their vertical span, each row sorted along x."""
-    rows = {}
+def bands(boxes, owner, gap):
+    """Boxes grouped into rows, each sorted along x. A row shares one vertical span and one owner
+    ring, and no two neighbours in it are more than GAP apart."""
+    spans = {}
     for box in boxes:
-        rows.setdefault((box.bottom, box.top), []).append(box)
-    return [sorted(row, key=lambda b: b.left) for _, row in sorted(rows.items())]
+        spans.setdefault((box.bottom, box.top), []).append(box)
+    rows = []
+    for _, span in sorted(spans.items()):
+        span.sort(key=lambda b: b.left)
+        row = [span[0]]
+        for box in span[1:]:
+            if box.left - row[-1].right > gap or owner.get(box) is not owner.get(row[-1]):
+                rows.append(row)
+                row = []
+            row.append(box)
+        rows.append(row)
+    return rows
+
+
+def under_capm(cell):
+    """Findings for edges of the lower layers inside or on a MiM unit, one per layer and unit."""
+    findings = []
+    edges = {name: cell.region(name).merged().edges() for name in UNDER_CAPM}
+    for unit in cell.region("capm").merged().each():
+        for name in UNDER_CAPM:
+            inner = list((edges[name] & db.Region(unit)).each())
+            if inner:
+                first = min((e.bbox() for e in inner), key=lambda b: (b.left, b.bottom))
+                findings.append(Finding(cell.name, f"edge of {name} under capm at {cell.um(first)}"))
+    return findings
 
 
 def end_names(row):
@@ -153,38 +188,46 @@ def end_names(row):
 def check_cell(cell):
     """Every finding for one cell, sorted, so that the report does not depend on drawing order."""
     ring_list, findings = rings(cell)
+    findings += under_capm(cell)
     gates = [p.bbox() for p in cell.gates.each()]
     bodies = [p.bbox() for p in cell.res_bodies.each()]
     units = [p.bbox() for p in cell.region("capm").merged().each()]
-    devices = [("transistor", b) for b in gates] + [("resistor", b) for b in bodies] + [("MiM unit", b) for b in units]
+    devices = [("PMOS transistor", b, "n") if b in cell.pmos else ("NMOS transistor", b, "p") for b in gates]
+    devices += [("resistor", b, "p") for b in bodies] + [("MiM unit", b, "p") for b in units]
     if devices and not ring_list:
         findings.append(Finding(cell.name, "guard ring missing: no closed loop of tap around the devices"))
         return sorted(set(findings))
 
-    # every device inside a ring
+    # place every device in its innermost ring
     owner = {}
-    for kind, box in devices:
-        ring = inside(cell, box, ring_list)
+    for kind, box, flavour in devices:
+        ring = innermost(box, ring_list)
         if ring is None:
             findings.append(Finding(cell.name, f"{kind} at {cell.um(box)} lies outside its guard ring"))
-        else:
-            owner[box] = ring[2]
+            continue
+        owner[box] = ring
+        if ring.flavour != flavour:
+            findings.append(Finding(cell.name, f"{kind} at {cell.um(box)} lies outside a ring of its own type"))
+
+    def ring_net(box):
+        return owner[box].net if box in owner else None
 
     # transistor rows end in dummies, gates on the ring's net
-    for row in bands(gates):
+    gap = int(round(ROW_GAP / cell.dbu))
+    for row in bands(gates, owner, gap):
         for end, box in end_names(row):
-            net = owner.get(box)
+            net = ring_net(box)
             if net is None or cell.net("gate", box) != net:
                 findings.append(Finding(cell.name, f"row of transistors at y = {box.bottom * cell.dbu:.3f} "
                                                    f"lacks a dummy at its {end} end"))
 
     # resistor rows end in dummies, both ends on the ring's net
     poly = cell.region("poly") - cell.region("poly_res")
-    for row in bands(bodies):
+    for row in bands(bodies, owner, gap):
         for end, box in end_names(row):
             ends = poly.interacting(db.Region(box.enlarged(1, 1))).each()
             nets = {cell.net("poly_wire", piece.bbox()) for piece in ends}
-            if owner.get(box) is None or nets != {owner[box]}:
+            if ring_net(box) is None or nets != {ring_net(box)}:
                 findings.append(Finding(cell.name, f"row of resistors at y = {box.bottom * cell.dbu:.3f} "
                                                    f"lacks a dummy at its {end} end"))
 
@@ -196,7 +239,7 @@ def check_cell(cell):
             if box.left != left and box.right != right and box.bottom != bottom and box.top != top:
                 continue
             plates = {cell.net("capm", box), cell.net("met3", box)}
-            if owner.get(box) is None or plates != {owner[box]}:
+            if ring_net(box) is None or plates != {ring_net(box)}:
                 findings.append(Finding(cell.name, f"MiM unit at {cell.um(box)} on the array's edge is no dummy"))
     return sorted(set(findings))
 

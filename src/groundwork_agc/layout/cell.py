@@ -43,6 +43,10 @@ class Primitive:
     def draw(self):
         raise NotImplementedError
 
+    def build_core(self, build="build"):
+        """Write the ringless core that a block places, as build/mag/NAME_core.mag and build/gds/core/."""
+        return run_magic(self.draw(ring=False), build, gds_folder="gds/core")
+
     def build(self, build="build"):
         """Write build/netlists/NAME.spice and the Magic and GDS views; nothing is written when drawing fails."""
         build = Path(build)

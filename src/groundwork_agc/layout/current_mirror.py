@@ -10,6 +10,8 @@ from .shapes import via1
 
 BUS = 0.30
 BUS_GAP = 0.20
+CORE_BUS_GAP = 0.40                     # room for a via2 and a metal3 stub on every bus of a core
+TAP = 0.70                              # bus length left free for a block's via2 at its left end
 BUS_FIRST = 0.45                        # first bus below a row's gate pads
 DRAIN_FIRST = 0.30                      # first bus above a row
 STRAP_PITCH = 0.60
@@ -74,13 +76,18 @@ class CurrentMirror(Primitive):
                 "rail": self.rail, "model": FLAVOURS[self.flavour]["model"], "devices": self.devices()}
 
     # drawing
-    def draw(self):
+    def draw(self, ring=True):
         mirror, cascode = self.rows()
-        return draw_rows(self.name, mirror, cascode, self.w, self.ring, self.rail, inner=("x1", "x2"),
-                         top=("iref", "out"), gate_to="iref", ports=("iref", "out", "vcasc"))
+        name = self.name if ring else core_name(self.name)
+        return draw_rows(name, mirror, cascode, self.w, self.ring, self.rail, inner=("x1", "x2"),
+                         top=("iref", "out"), gate_to="iref", ports=("iref", "out", "vcasc"), ring=ring)
 
 
-def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to, ports):
+def core_name(name):
+    return f"{name}_core"
+
+
+def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to, ports, ring=True):
     """Draw a mirror row and a cascode row over it, their metal2 buses and the ring.
 
     INNER names the nets between the rows (one bus for each below and above), TOP the cascode drains
@@ -117,6 +124,10 @@ def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to,
         straps[inner[1]] = width + STRAP_PITCH
     bus_x1 = min(straps.values()) - tech.VIA1_DRAWN
     bus_x2 = max(max(straps.values()), width + STRAP_PITCH) + tech.VIA1_DRAWN
+    if not ring:
+        columns = (min(straps.values()) - STRAP_PITCH, max(max(straps.values()), width) + STRAP_PITCH)
+        bus_x1 = columns[0] - tech.VIA1_DRAWN - TAP
+        bus_x2 = columns[1] + tech.VIA1_DRAWN
 
     # rows, each in its own coordinates
     dummy_pads, rail_strips = [], []
@@ -170,6 +181,14 @@ def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to,
         via1(s, x, low)
         via1(s, x, high)
 
+    if not ring:
+        tie_dummies(s, dummy_pads, width, columns, y["rail"])
+        for port in ports:
+            text, bus = (port, port) if isinstance(port, str) else port
+            s.port(text, "metal2", bus_x1, y[bus] - 0.1, bus_x1 + 0.2, y[bus] + 0.1)
+        s.port(rail, "metal2", bus_x1, y["rail"] - 0.1, bus_x1 + 0.2, y["rail"] + 0.1)
+        return s
+
     # ring; rail strips and dummy gates reach into it
     x1, y1, x2, y2 = s.bbox()
     clearance = max(tech.RING_CLEARANCE, tech.DIFF_TO_TAP_MV, tech.PDIFF_TO_NTAP_MV)
@@ -189,3 +208,20 @@ def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to,
         s.port(text, "metal2", bus_x1, y[bus] - 0.1, bus_x1 + 0.2, y[bus] + 0.1)
     label_ring(s, ring_flavour, *ring)
     return s
+
+
+def tie_dummies(s, pads, width, columns, rail_y):
+    """Carry each dummy gate's li out to a metal1 column at its side of the row, down to the rail bus."""
+    half = STRIP_M1 / 2
+    reach = {0: [], 1: []}
+    for x, py1, py2 in pads:
+        side = 0 if x < width / 2 else 1
+        column = columns[side]
+        li_x1, li_x2 = sorted((x, column))
+        s.rect("locali", li_x1 - tech.LICON / 2 - tech.LI_ENC_END, py1, li_x2 + tech.LICON / 2 + tech.LI_ENC_END, py2)
+        s.rect("viali", column - tech.MCON / 2, py1, column + tech.MCON / 2, py2)
+        reach[side].append(py2 + tech.M1_MCON_ENC_END)
+    for side, tops in reach.items():
+        if tops:
+            s.rect("metal1", columns[side] - half, rail_y, columns[side] + half, max(tops))
+            via1(s, columns[side], rail_y)

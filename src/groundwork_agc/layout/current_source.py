@@ -2,7 +2,7 @@
 
 from .. import tech
 from .cell import Primitive, check_length
-from .current_mirror import draw_rows
+from .current_mirror import core_name, draw_rows
 from .rings import FLAVOURS as RING_FLAVOURS
 from .rows import FLAVOURS, Row
 
@@ -84,7 +84,8 @@ class CurrentSource(Primitive):
                 "w": self.w, "l": self.l, "cascode_l": self.cascode_l, "tops": self.tops,
                 "rail": self.rail, "model": FLAVOURS[self.flavour]["model"], "devices": self.devices()}
 
-    def draw(self):
+    def draw(self, ring=True):
         mirror, cascode = self.rows()
-        return draw_rows(self.name, mirror, cascode, self.w, self.ring, self.rail, inner=self.inner,
-                         top=self.tops, gate_to=None, ports=(("vg", "gate"),) + self.tops + ("vcasc",))
+        name = self.name if ring else core_name(self.name)
+        return draw_rows(name, mirror, cascode, self.w, self.ring, self.rail, inner=self.inner,
+                         top=self.tops, gate_to=None, ports=(("vg", "gate"),) + self.tops + ("vcasc",), ring=ring)

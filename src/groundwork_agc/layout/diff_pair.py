@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from .. import tech
 from .cell import Primitive, check_length
 from .magic import Script
+from .current_mirror import CORE_BUS_GAP, TAP, core_name, tie_dummies
 from .rings import RING_LI_INSET, RING_WIDTH, draw_ring, label_ring
 from .rows import BAR_HEIGHT, BAR_TOP, PAD_Y1, STRIP, STRIP_M1, Row
 from .shapes import via1
@@ -110,11 +111,13 @@ class DiffPair(Primitive):
                 "split": self.split, "ports": " ".join(self.ports), "model": tech.NFET, "devices": self.devices()}
 
     # drawing
-    def draw(self):
-        s = Script(self.name)
+    def draw(self, ring=True):
+        if not ring and self.rows != 1:
+            raise tech.ParameterError(f"{self.name}: a core for a block is drawn in one row, not {self.rows}")
+        s = Script(self.name if ring else core_name(self.name))
         w = self.w
         width = self.row_width()
-        step = BUS + BUS_GAP
+        step = BUS + (BUS_GAP if ring else CORE_BUS_GAP)
 
         # source buses flank the gate buses, so both gates see the same neighbours
         inner, outer = ("sa", "sb") if self.split else ("s_inner", "s")
@@ -140,6 +143,10 @@ class DiffPair(Primitive):
         straps = {"ga": -STRAP_PITCH, "s": -2 * STRAP_PITCH, "gb": width + STRAP_PITCH}
         bus_x1 = (straps["s"] if self.rows == 2 else 0) - tech.VIA1_DRAWN
         bus_x2 = (width + 2 * STRAP_PITCH if self.rows == 2 else width) + tech.VIA1_DRAWN
+        if not ring:
+            columns = (-STRAP_PITCH, width + STRAP_PITCH)
+            bus_x1 = columns[0] - tech.VIA1_DRAWN - TAP
+            bus_x2 = columns[1] + tech.VIA1_DRAWN
 
         # each row in its own coordinates, the second mirrored into place
         dummy_pads = []
@@ -162,6 +169,18 @@ class DiffPair(Primitive):
                 s.rect("metal1", x - STRIP_M1 / 2, y1, x + STRIP_M1 / 2, y2)
                 via1(s, x, y1)
                 via1(s, x, y2)
+
+        # a core ties its dummy gates to a vss bus below the gate buses
+        if not ring:
+            vss_y = gate_y[outer] - step
+            s.rect("metal2", bus_x1, vss_y - BUS / 2, bus_x2, vss_y + BUS / 2)
+            tie_dummies(s, dummy_pads, width, columns, vss_y)
+            for net in ("da", "db"):
+                s.port(net, "metal2", bus_x1, drain_y[net] - 0.1, bus_x1 + 0.2, drain_y[net] + 0.1)
+            for net in ["ga", "gb"] + list(dict.fromkeys(self.sources.values())):
+                s.port(net, "metal2", bus_x1, gate_y[net] - 0.1, bus_x1 + 0.2, gate_y[net] + 0.1)
+            s.port("vss", "metal2", bus_x1, vss_y - 0.1, bus_x1 + 0.2, vss_y + 0.1)
+            return s
 
         # ring around everything drawn so far; the dummy gates reach its li
         x1, y1, x2, y2 = s.bbox()

@@ -36,6 +36,15 @@ class Label:
     port: int
 
 
+@dataclass(frozen=True)
+class Placement:
+    cell: str
+    instance: str
+    x: float
+    y: float
+    flipped: bool
+
+
 MAGIC_ERROR = re.compile(r"Unrecognized layer|Error parsing|invalid command name|not a valid layer", re.I)
 
 
@@ -55,6 +64,7 @@ class Script:
         self.cell = cell
         self.rects = []
         self.labels = []
+        self.cells = []
 
     # drawing
     def rect(self, layer, x1, y1, x2, y2):
@@ -65,6 +75,10 @@ class Script:
         shape = Rect(layer, x1, y1, x2, y2)
         self.rects.append(shape)
         return shape
+
+    def place(self, cell, instance, x, y, flipped=False):
+        """Place subcell CELL with its origin at (x, y), upside down where FLIPPED."""
+        self.cells.append(Placement(cell, instance, tech.snap(x), tech.snap(y), flipped))
 
     def port(self, text, layer, x1, y1, x2, y2):
         shape = Rect(layer, *(tech.snap(v) for v in (x1, y1, x2, y2)))
@@ -79,6 +93,13 @@ class Script:
     def tcl(self):
         """The script, run in the folder that receives CELL.mag and CELL.gds."""
         lines = ["units microns", "snap internal", f"load {self.cell} -silent"]
+
+        # subcells, each placed with its origin at a point of this cell
+        for place in self.cells:
+            orientation = " v" if place.flipped else ""
+            lines.append(f"box {_micron(place.x)} {_micron(place.y)} {_micron(place.x)} {_micron(place.y)}")
+            lines.append(f"getcell {place.cell}{orientation} child 0 0 parent {_micron(place.x)} {_micron(place.y)}")
+            lines.append(f"identify {place.instance}")
 
         # paint, contacts last so that they are not painted over
         contacts = {"mvndiffc", "mvpdiffc", "mvpsubdiffcont", "mvnsubdiffcont", "polycont", "viali", "via1",
@@ -100,11 +121,14 @@ class Script:
         return "\n".join(line for line in lines if line) + "\n"
 
 
-def run_magic(script, build, timeout=300):
-    """Write SCRIPT's cell as build/mag/CELL.mag and build/gds/CELL.gds. Nothing is left behind on failure."""
+def run_magic(script, build, timeout=300, gds_folder="gds"):
+    """Write SCRIPT's cell as build/mag/CELL.mag and build/GDS_FOLDER/CELL.gds. Nothing is left behind on failure.
+
+    Subcells are read from build/mag, where their own runs left them.
+    """
     kit = tech.kit_path()
     build = Path(build).resolve()
-    mag_dir, gds_dir, tcl_dir = build / "mag", build / "gds", build / "tcl"
+    mag_dir, gds_dir, tcl_dir = build / "mag", build / gds_folder, build / "tcl"
     for folder in (mag_dir, gds_dir, tcl_dir):
         folder.mkdir(parents=True, exist_ok=True)
 
@@ -114,6 +138,8 @@ def run_magic(script, build, timeout=300):
         tcl = scratch / f"{script.cell}.tcl"
         tcl.write_text(script.tcl())
         rc = kit / "libs.tech" / "magic" / f"{tech.KIT}.magicrc"
+        if script.cells:
+            tcl.write_text(f"addpath {mag_dir}\n" + script.tcl())
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name]
         env = dict(os.environ, HOME=str(scratch))
         try:

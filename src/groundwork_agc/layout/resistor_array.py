@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from .. import tech
 from .cell import Primitive, check_length
 from .magic import Script
+from .current_mirror import CORE_BUS_GAP, TAP, core_name
 from .rings import RING_WIDTH, draw_ring, label_ring
 from .shapes import spread, via1
 
@@ -13,6 +14,7 @@ PORTS = ("a1", "a2", "b1", "b2")
 BUS = 0.30                              # metal2 bus width
 BUS_GAP = 0.20
 BUS_FIRST = 0.30                        # first bus beyond the end's metal1
+STRAP_PITCH = 0.60                      # a core's metal1 columns beside its end dummies
 STUB = tech.MCON + 2 * tech.M1_MCON_ENC
 CLEARANCE = max(tech.RING_CLEARANCE, tech.RESISTOR_SPACE)
 
@@ -115,8 +117,9 @@ class ResistorArray(Primitive):
                 "length": self.length, "model": model_name(self.w), "devices": self.devices()}
 
     # drawing
-    def draw(self):
-        script = Script(self.name)
+    def draw(self, ring=True):
+        script = Script(self.name if ring else core_name(self.name))
+        gap = BUS_GAP if ring else CORE_BUS_GAP
         w, l = self.w, self.l
         devices = self.devices()
         end_y = {"bottom": (-tech.RESISTOR_END, 0.0), "top": (l, l + tech.RESISTOR_END)}
@@ -144,11 +147,14 @@ class ResistorArray(Primitive):
         # joins on the tracks nearest the ends, ports on full-width tracks outside them
         pad = tech.VIA1_DRAWN / 2 + (tech.VIA1_M1_ENC_END - tech.VIA1_M1_ENC)
         full_width = (self.pitch + w / 2 - pad, self.segments * self.pitch + w / 2 + pad)
+        columns = (-STRAP_PITCH, (self.segments + 1) * self.pitch + w + STRAP_PITCH)
+        if not ring:
+            full_width = (columns[0] - tech.VIA1_DRAWN - TAP, full_width[1])
         labels = {}
         for end, nets in reach.items():
             joins = sorted((net for net in nets if net not in PORTS), key=lambda net: min(nets[net]))
             spans = {net: (min(nets[net]) - pad, max(nets[net]) + pad) for net in joins}
-            tracks = dict(zip(joins, pack([spans[net] for net in joins], BUS_GAP)))
+            tracks = dict(zip(joins, pack([spans[net] for net in joins], gap)))
             used = max(tracks.values(), default=-1) + 1
             for offset, net in enumerate(sorted(net for net in nets if net in PORTS)):
                 spans[net] = full_width
@@ -156,13 +162,30 @@ class ResistorArray(Primitive):
 
             edge, outward = (end_y[end][0], -1) if end == "bottom" else (end_y[end][1], 1)
             for net, (bus_x1, bus_x2) in spans.items():
-                y = edge + outward * (BUS_FIRST + BUS / 2 + tracks[net] * (BUS + BUS_GAP))
+                y = edge + outward * (BUS_FIRST + BUS / 2 + tracks[net] * (BUS + gap))
                 script.rect("metal2", bus_x1, y - BUS / 2, bus_x2, y + BUS / 2)
                 for centre in nets[net]:
                     script.rect("metal1", centre - STUB / 2, min(y, edge), centre + STUB / 2, max(y, edge))
                     via1(script, centre, y)
                 if net in PORTS:
                     labels[net] = (bus_x1, y)
+
+        # a core ties its dummies' ends to a vss bus below the bottom buses through a column at each side
+        if not ring:
+            vss_y = script.bbox(["metal2"])[1] - gap - BUS / 2
+            script.rect("metal2", full_width[0], vss_y - BUS / 2, columns[1] + tech.VIA1_DRAWN, vss_y + BUS / 2)
+            middle = (columns[0] + columns[1]) / 2
+            for end_x1, end_x2, end_y1, end_y2 in dummy_ends:
+                column = columns[0] if end_x1 < middle else columns[1]
+                script.rect("metal1", min(column - STUB / 2, end_x1), end_y1, max(column + STUB / 2, end_x2), end_y2)
+            for column in columns:
+                script.rect("metal1", column - STUB / 2, vss_y, column + STUB / 2, l + tech.RESISTOR_END)
+                via1(script, column, vss_y)
+            for net in PORTS:
+                bus_x1, y = labels[net]
+                script.port(net, "metal2", bus_x1, y - 0.1, bus_x1 + 0.2, y + 0.1)
+            script.port("vss", "metal2", full_width[0], vss_y - 0.1, full_width[0] + 0.2, vss_y + 0.1)
+            return script
 
         # ring around everything drawn so far; the dummies' ends reach its metal1 sideways
         x1, y1, x2, y2 = script.bbox()
