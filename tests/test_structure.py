@@ -20,6 +20,16 @@ def built(tmp_path_factory):
     return folder / "gds"
 
 
+@pytest.fixture(scope="module")
+def mim(tmp_path_factory):
+    need("magic")
+    folder = tmp_path_factory.mktemp("mim")
+    array = cells.library()["mim_array_s"]
+    print("building", array.name, flush=True)
+    array.build(folder)
+    return folder / "gds" / "mim_array_s.gds"
+
+
 def edit(source, target, change):
     """Copy a flat GDS with CHANGE(layout, cell, layers) applied."""
     layout = db.Layout()
@@ -216,18 +226,13 @@ def test_main_passes_good_layouts(built, capsys):
     assert "2 of 2 layouts passed" in capsys.readouterr().out
 
 
-def test_mim_edge_unit_with_a_floating_top_plate_fails(tmp_path):
-    need("magic")
-    array = cells.library()["mim_array_s"]
-    print("building", array.name, flush=True)
-    array.build(tmp_path)
-    source = tmp_path / "gds" / "mim_array_s.gds"
-    assert check(source) == []
-    layout = Layout(source)
+def test_mim_edge_unit_with_a_floating_top_plate_fails(mim, tmp_path):
+    assert check(mim) == []
+    layout = Layout(mim)
     corner = min((p.bbox() for p in layout.region("capm").merged().each()), key=lambda b: (b.bottom, b.left))
     dbu = layout.dbu
     box = (corner.left * dbu, corner.bottom * dbu, corner.right * dbu, corner.top * dbu)
-    findings = check(edit(source, tmp_path / "floating.gds", cut(["via3"], box)))
+    findings = check(edit(mim, tmp_path / "floating.gds", cut(["via3"], box)))
     print(findings)
     assert [f.feature for f in findings] == [
         f"MiM unit at ({box[0]:.3f}, {box[1]:.3f}) on the array's edge is no dummy"]

@@ -21,6 +21,14 @@ PAD = {
 }
 
 
+# narrowest pad that encloses the vias on each side
+ENCLOSED = {
+    "metal1": 0.32,   # via1 and via.5a on both axes
+    "metal2": 0.37,   # via2 and via2.4a on both axes
+    "metal3": 0.33,   # via2 and met3.4
+}
+
+
 class RouteError(tech.ParameterError):
     """A route that would break a metal rule or join two nets."""
 
@@ -64,9 +72,10 @@ class Router:
             raise RouteError(f"claim of {net} {_where(shape)} is empty")
         self.shapes[layer].append((net, shape))
 
-    def via_stack(self, net, x, y, bottom="metal2", top="metal3"):
+    def via_stack(self, net, x, y, bottom="metal2", top="metal3", pads=None):
+        """Join BOTTOM up to TOP at (x, y). PADS narrows a layer's pad where a wire of that width covers it."""
         self._check_net(net)
-        return self._paint(net, self._stack(net, x, y, bottom, top))
+        return self._paint(net, self._stack(net, x, y, bottom, top, pads))
 
     def straight(self, net, x1, y1, x2, y2, width=None):
         self._check_net(net)
@@ -122,14 +131,17 @@ class Router:
                 plan.append(self._wire(net, start, end))
         return plan
 
-    def _stack(self, net, x, y, bottom, top):
+    def _stack(self, net, x, y, bottom, top, pads=None):
         if bottom not in LAYERS or top not in LAYERS or LAYERS.index(bottom) >= LAYERS.index(top):
             raise RouteError(f"via stack of {net}: cannot join {bottom!r} up to {top!r}")
         x, y = tech.snap(x), tech.snap(y)
         layers = LAYERS[LAYERS.index(bottom):LAYERS.index(top) + 1]
         plan = []
+        sizes = dict(PAD, **(pads or {}))
         for layer in layers:
-            half = PAD[layer] / 2
+            if sizes[layer] < ENCLOSED[layer] - 1e-9:
+                raise RouteError(f"via stack of {net}: a {sizes[layer]} um pad on {layer} does not enclose its via")
+            half = sizes[layer] / 2
             plan.append(_box(layer, x - half, y - half, x + half, y + half))
         for layer in layers[:-1]:
             via, size = VIAS[layer]

@@ -1,0 +1,15 @@
+"""Block layouts"""
+
+from . import agc_bias, agc_vga_ctrl, agc_vga_stage
+from .base import BlockError, BlockLayout
+
+FLOORPLANS = {module.NAME: module for module in (agc_bias, agc_vga_ctrl, agc_vga_stage)}
+
+
+def layout(block):
+    """The drawing of BLOCK, or None for a block that has no layout yet."""
+    plan = FLOORPLANS.get(block.name)
+    return None if plan is None else BlockLayout(block, plan.NMOS, plan.PMOS)
+
+
+__all__ = ["BlockError", "BlockLayout", "FLOORPLANS", "layout"]

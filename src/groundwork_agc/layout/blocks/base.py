@@ -1,0 +1,330 @@
+"""Block floorplan and routing"""
+
+import re
+import threading
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ... import tech
+from ..current_mirror import TAP
+from ..magic import Script, run_magic
+from ..rings import FLAVOURS, RING_WIDTH, draw_ring, label_ring
+from ..route import Router, RouteError
+
+PITCH = 0.70              # channel tracks and trunks
+STUB = 0.34               # metal3 stub and trunk width, met3.4 around a via2 at its end
+TRACK_FIRST = 0.60        # first channel track left of its column
+CHANNEL_EDGE = 1.00       # last channel track to the column on its left
+CORE_GAP = 1.00           # cores stacked in one column
+CLEARANCE = 0.80          # cores and tracks to a ring's inner edge
+BAND_EDGE = 1.50          # ring to the nearest trunk
+TRUNK_LENGTH = 1.00       # shortest trunk, for met3.6
+RAILS = {"p": "vss", "n": "vdd"}
+
+_core_lock = threading.Lock()
+
+
+class BlockError(tech.ParameterError):
+    """A floorplan that does not fit its schematic."""
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: dict
+
+
+@dataclass
+class Core:
+    """One primitive placed without its ring."""
+    instance: Instance
+    script: Script
+    x: float = 0.0
+    y: float = 0.0
+    buses: list = field(default_factory=list)     # (net, left end x, centre y) in the block
+
+    @property
+    def size(self):
+        x1, y1, x2, y2 = self.script.bbox()
+        return x2 - x1, y2 - y1
+
+    def box(self):
+        x1, y1, x2, y2 = self.script.bbox()
+        return self.x + x1, self.y + y1, self.x + x2, self.y + y2
+
+    def move_to(self, left, bottom):
+        x1, y1, _, _ = self.script.bbox()
+        self.x, self.y = tech.snap(left - x1), tech.snap(bottom - y1)
+
+
+def parse_subcircuit(text, name):
+    """Ports and instances of subcircuit NAME in a rendered netlist."""
+    lines, joined = text.splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    ports, instances, inside = None, [], False
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0].lower() == "x":
+            instances.append((words[0], words[-1], words[1:-1]))
+    if ports is None:
+        raise BlockError(f"{name}: no .subckt {name} in its netlist")
+    return ports, instances
+
+
+def subcircuit_ports(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise BlockError(f"no .subckt {name} in the primitive's netlist")
+    return match.group(1).split()
+
+
+class BlockLayout:
+    """Ringless cores in columns, NMOS and passives in one p-tap ring, PMOS above in one n-tap ring,
+    and a band of metal3 trunks between the rings that joins every net."""
+
+    def __init__(self, block, nmos, pmos):
+        self.block, self.name = block, block.name
+        self.ports, found = parse_subcircuit(block.subcircuit(), block.name)
+        self.instances = {}
+        for name, cell, nets in found:
+            primitive = block.library[cell]
+            names = subcircuit_ports(primitive.netlist(), cell)
+            if len(names) != len(nets):
+                raise BlockError(f"{self.name}: {name} has {len(nets)} nets for {cell}'s {len(names)} ports")
+            self.instances[name] = Instance(name, cell, dict(zip(names, nets)))
+        placed = [name for column in nmos + pmos for name in column]
+        missing = sorted(set(self.instances) - set(placed))
+        extra = sorted(set(placed) - set(self.instances))
+        twice = sorted({name for name in placed if placed.count(name) > 1})
+        if missing or extra or twice:
+            raise BlockError(f"{self.name}: floorplan misses {missing}, names unknown {extra}, repeats {twice}")
+        self.nmos, self.pmos = nmos, pmos
+
+    # cores
+    def core(self, name):
+        instance = self.instances[name]
+        script = self.block.library[instance.cell].draw(ring=False)
+        core = Core(instance, script)
+        return core
+
+    def build_cores(self, build):
+        """Write each core once; blocks built in parallel share them."""
+        with _core_lock:
+            for cell in sorted({instance.cell for instance in self.instances.values()}):
+                primitive = self.block.library[cell]
+                script = primitive.draw(ring=False)
+                mag = Path(build) / "mag" / f"{script.cell}.mag"
+                if not mag.is_file():
+                    script.labels = []
+                    run_magic(script, build, gds_folder="gds/core")
+
+    @staticmethod
+    def buses(core):
+        """Each labelled metal2 bus of a core as (net, left end, centre y) in the block."""
+        found = []
+        for label in core.script.labels:
+            if label.layer != "metal2":
+                continue
+            holding = [r for r in core.script.rects if r.layer == "metal2" and r.x1 <= label.rect.x1
+                       and r.x2 >= label.rect.x2 and r.y1 <= label.rect.y1 and r.y2 >= label.rect.y2]
+            if not holding:
+                raise BlockError(f"{core.script.cell}: label {label.text} lies on no metal2 bus")
+            bus = max(holding, key=lambda r: r.width)
+            net = core.instance.nets.get(label.text)
+            if net is None:
+                raise BlockError(f"{core.script.cell}: label {label.text} names no port of {core.instance.cell}")
+            found.append((net, core.x + bus.x1, core.y + (bus.y1 + bus.y2) / 2, bus))
+        unlabelled = set(core.instance.nets) - {label.text for label in core.script.labels}
+        if unlabelled:
+            raise BlockError(f"{core.script.cell}: ports {sorted(unlabelled)} have no bus")
+        return found
+
+    # floorplan
+    def place_row(self, columns, bottom, avoid=()):
+        """Stack each column's cores from BOTTOM up, columns left to right, each with its channel on its left.
+        A channel is moved right until it clears every x range in AVOID."""
+        cores, channels, cursor = [], [], 0.0
+        for names in columns:
+            stack = [self.core(name) for name in names]
+            nets = list(dict.fromkeys(net for core in stack for net in self.net_order(core)))
+            width = TRACK_FIRST + (len(nets) - 1) * PITCH
+            left = cursor + CHANNEL_EDGE + width
+            while True:
+                span = (left - width - 0.5, left - TRACK_FIRST + 0.5)
+                clash = [b for a, b in avoid if a < span[1] and b > span[0]]
+                if not clash:
+                    break
+                left = max(clash) + CHANNEL_EDGE + width
+            y = bottom
+            for core in stack:
+                core.move_to(left, y)
+                y += core.size[1] + CORE_GAP
+            tracks = {net: tech.snap(left - TRACK_FIRST - k * PITCH) for k, net in enumerate(nets)}
+            channels.append((stack, tracks))
+            cores += stack
+            cursor = left + max(core.size[0] for core in stack)
+        return cores, channels
+
+    def net_order(self, core):
+        order = []
+        for label in core.script.labels:
+            if label.layer == "metal2":
+                order.append(core.instance.nets[label.text])
+        return order
+
+    # drawing
+    def draw(self):
+        s = Script(self.name)
+        router = Router(s)
+
+        # NMOS and passives from y = 0 up
+        nmos_cores, nmos_channels = self.place_row(self.nmos, 0.0)
+        nmos_spans = [(min(t.values()) - 0.5, max(t.values()) + 0.5) for _, t in nmos_channels]
+        p_box = self.enclose(nmos_cores, nmos_channels)
+
+        # trunks: vss lowest, vdd highest, so the ring drops cross no other trunk
+        nets = self.trunk_nets(nmos_channels)
+        pmos_cores, pmos_channels = self.place_row(self.pmos, 0.0, avoid=nmos_spans) if self.pmos else ([], [])
+        nets = self.trunk_nets(nmos_channels + pmos_channels)
+        trunk_y = {}
+        y = p_box[3] + RING_WIDTH + BAND_EDGE
+        for net in nets:
+            trunk_y[net] = tech.snap(y)
+            y += PITCH
+        band_top = y - PITCH
+
+        # PMOS above the band
+        n_box = None
+        if self.pmos:
+            bottom = band_top + BAND_EDGE + tech.NWELL_ENC_MVTAP + RING_WIDTH + CLEARANCE
+            lowest = min(core.box()[1] for core in pmos_cores)
+            for core in pmos_cores:
+                core.x, core.y = core.x, tech.snap(core.y + bottom - lowest)
+            n_box = self.enclose(pmos_cores, pmos_channels)
+
+        # cores and their metal2, claimed for the router
+        for core in nmos_cores + pmos_cores:
+            s.place(core.script.cell, core.instance.name, core.x, core.y)
+            core.buses = self.buses(core)
+            self.claim_core(router, core)
+
+        # rings, with their metal1 claimed as the rail
+        rings = {"p": self.ring_box(p_box)}
+        if n_box:
+            rings["n"] = self.ring_box(n_box)
+        for flavour, box in rings.items():
+            draw_ring(s, flavour, *box)
+            x1, y1, x2, y2 = box
+            for side in ((x1, y1, x2, y1 + RING_WIDTH), (x1, y2 - RING_WIDTH, x2, y2),
+                         (x1, y1, x1 + RING_WIDTH, y2), (x2 - RING_WIDTH, y1, x2, y2)):
+                router.claim(RAILS[flavour], "metal1", *side)
+
+        # stubs from every bus to its channel track, tracks to their trunks
+        spans = {}
+        for channels, upward in ((nmos_channels, True), (pmos_channels, False)):
+            for stack, tracks in channels:
+                reach = {}
+                for core in stack:
+                    for net, left, y, _ in core.buses:
+                        x = tech.snap(left + 0.2)
+                        self.stub(router, net, x, y, tracks[net])
+                        reach.setdefault(net, []).append(y)
+                for net, ys in reach.items():
+                    x = tracks[net]
+                    if net not in trunk_y:
+                        continue
+                    ends = ys + [trunk_y[net]]
+                    router.straight(net, x, min(ends), x, max(ends))
+                    router.via_stack(net, x, trunk_y[net], pads={"metal3": STUB})
+                    spans.setdefault(net, []).append(x)
+
+        # rails join their rings at the right end
+        right = {}
+        for flavour, (x1, y1, x2, y2) in rings.items():
+            net = RAILS[flavour]
+            if net not in trunk_y:
+                raise BlockError(f"{self.name}: no core reaches {net}")
+            x = tech.snap(x2 - RING_WIDTH - 1.0)
+            ring_y = tech.snap(y2 - RING_WIDTH / 2) if flavour == "p" else tech.snap(y1 + RING_WIDTH / 2)
+            router.via_stack(net, x, ring_y, bottom="metal1", top="metal2")
+            router.straight(net, x, ring_y, x, trunk_y[net])
+            router.via_stack(net, x, trunk_y[net], pads={"metal3": STUB})
+            spans.setdefault(net, []).append(x)
+            right[net] = x
+
+        # trunks
+        for net, xs in spans.items():
+            x1, x2 = min(xs), max(xs)
+            if x2 - x1 < TRUNK_LENGTH:
+                x2 = x1 + TRUNK_LENGTH
+            router.straight(net, x1, trunk_y[net], x2, trunk_y[net], width=STUB)
+            spans[net] = (x1, x2)
+
+        # ports in the schematic's order, the rails on their rings
+        for port in self.ports:
+            if port in RAILS.values():
+                flavour = "p" if port == "vss" else "n"
+                if flavour not in rings:
+                    raise BlockError(f"{self.name}: port {port} has no ring")
+                label_ring(s, flavour, *rings[flavour])
+            elif port in spans:
+                x1, _ = spans[port]
+                y = trunk_y[port]
+                s.port(port, "metal3", x1 - 0.1, y - 0.1, x1 + 0.1, y + 0.1)
+            else:
+                raise BlockError(f"{self.name}: port {port} reaches no core")
+        return s
+
+    def trunk_nets(self, channels):
+        """Nets that need a trunk, vss first and vdd last: every port and every net on two buses or more."""
+        count = {}
+        for stack, _ in channels:
+            for core in stack:
+                for net in self.net_order(core):
+                    count[net] = count.get(net, 0) + 1
+        nets = [net for net in count if count[net] > 1 or net in self.ports]
+        middle = sorted(net for net in nets if net not in RAILS.values())
+        return [net for net in ("vss",) if net in nets] + middle + [net for net in ("vdd",) if net in nets]
+
+    def enclose(self, cores, channels):
+        x1 = min(min(t.values()) for _, t in channels) - PITCH / 2
+        y1 = min(core.box()[1] for core in cores)
+        x2 = max(core.box()[2] for core in cores)
+        y2 = max(core.box()[3] for core in cores)
+        return x1, y1, x2, y2
+
+    @staticmethod
+    def ring_box(box):
+        x1, y1, x2, y2 = box
+        margin = CLEARANCE + RING_WIDTH
+        return tuple(tech.snap(v) for v in (x1 - margin, y1 - margin, x2 + margin, y2 + margin))
+
+    def claim_core(self, router, core):
+        """Claim a core's metal2: its labelled buses and what touches them under their nets, the rest apart."""
+        named = [(net, bus) for net, _, _, bus in core.buses]
+        for index, rect in enumerate(r for r in core.script.rects if r.layer == "metal2"):
+            net = next((net for net, bus in named if rect.x1 <= bus.x2 and rect.x2 >= bus.x1
+                        and rect.y1 <= bus.y2 and rect.y2 >= bus.y1), f"{core.instance.name}/{index}")
+            router.claim(net, "metal2", core.x + rect.x1, core.y + rect.y1, core.x + rect.x2, core.y + rect.y2)
+
+    @staticmethod
+    def stub(router, net, x, y, track):
+        router.via_stack(net, x, y, pads={"metal3": STUB})
+        router.straight(net, track, y, x, y, width=STUB)
+        router.via_stack(net, track, y, pads={"metal3": STUB})
+
+    def build(self, build):
+        self.build_cores(build)
+        return run_magic(self.draw(), build)
+
+
+__all__ = ["BlockLayout", "BlockError", "RouteError", "TAP"]
