@@ -96,7 +96,7 @@ def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to,
     a bus's name or a pair of a label and the bus it marks.
     """
     s = Script(name)
-    step = BUS + BUS_GAP
+    step = BUS + (BUS_GAP if ring else CORE_BUS_GAP)
     width = max(mirror.width, cascode.width)
     shift = {0: tech.snap((width - mirror.width) / 2), 1: tech.snap((width - cascode.width) / 2)}
 

@@ -45,7 +45,8 @@ class Placement:
     flipped: bool
 
 
-MAGIC_ERROR = re.compile(r"Unrecognized layer|Error parsing|invalid command name|not a valid layer", re.I)
+MAGIC_ERROR = re.compile(r"Unrecognized layer|Error parsing|invalid command name|not a valid layer"
+                         r"|couldn't be read|There isn't a selected subcell", re.I)
 
 
 class MagicError(RuntimeError):
@@ -139,6 +140,8 @@ def run_magic(script, build, timeout=300, gds_folder="gds"):
         tcl.write_text(script.tcl())
         rc = kit / "libs.tech" / "magic" / f"{tech.KIT}.magicrc"
         if script.cells:
+            # Magic would load the cell's last view from the search path and place the subcells over it
+            (mag_dir / f"{script.cell}.mag").unlink(missing_ok=True)
             tcl.write_text(f"addpath {mag_dir}\n" + script.tcl())
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name]
         env = dict(os.environ, HOME=str(scratch))

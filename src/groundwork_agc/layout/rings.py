@@ -61,6 +61,22 @@ def draw_ring(script, flavour, x1, y1, x2, y2):
     return kind["net"]
 
 
+def draw_strip(script, flavour, x1, y1, x2):
+    """Paint a straight tap bar RING_WIDTH high from (x1, y1) to x2, contacted to li and metal1 like a ring's
+    side; an n-tap bar relies on the well of its ring."""
+    kind = FLAVOURS[flavour]
+    w = RING_WIDTH
+    if x2 - x1 < w:
+        raise tech.ParameterError(f"{script.cell}: tap strip of {x2 - x1:.3f} um is too short")
+    for layer, inset in ((kind["tap"], 0.0), ("locali", RING_LI_INSET), ("metal1", RING_M1_INSET)):
+        script.rect(layer, x1 + inset, y1 + inset, x2 - inset, y1 + w - inset)
+    edge = tech.LICON_TAP_ENC_END
+    licon_row(script, kind["contact"], y1 + edge, x1 + edge, x2 - edge)
+    mcon_edge = (w - tech.MCON) / 2
+    mcon_row(script, y1 + mcon_edge, x1 + mcon_edge, x2 - mcon_edge)
+    return kind["net"]
+
+
 def label_ring(script, flavour, x1, y1, x2, y2):
     """Label the ring's net on its metal1, at the middle of the bottom side."""
     kind = FLAVOURS[flavour]

@@ -8,20 +8,21 @@ from pathlib import Path
 from ... import tech
 from ..current_mirror import TAP
 from ..magic import Script, run_magic
-from ..rings import FLAVOURS, RING_WIDTH, draw_ring, label_ring
+from ..rings import FLAVOURS, RING_WIDTH, draw_ring, draw_strip, label_ring
 from ..route import Router, RouteError
 
 PITCH = 0.70              # channel tracks and trunks
 STUB = 0.34               # metal3 stub and trunk width, met3.4 around a via2 at its end
 TRACK_FIRST = 0.60        # first channel track left of its column
 CHANNEL_EDGE = 1.00       # last channel track to the column on its left
-CORE_GAP = 1.00           # cores stacked in one column
-CLEARANCE = 0.80          # cores and tracks to a ring's inner edge
+CLEARANCE = 0.80          # cores and tracks to a ring's inner edge, cores to a tap strip
+CORE_GAP = 2 * CLEARANCE + RING_WIDTH     # cores stacked in one column, a tap strip between them
 BAND_EDGE = 1.50          # ring to the nearest trunk
 TRUNK_LENGTH = 1.00       # shortest trunk, for met3.6
 RAILS = {"p": "vss", "n": "vdd"}
 
 _core_lock = threading.Lock()
+_cores_built = set()
 
 
 class BlockError(tech.ParameterError):
@@ -122,10 +123,11 @@ class BlockLayout:
             for cell in sorted({instance.cell for instance in self.instances.values()}):
                 primitive = self.block.library[cell]
                 script = primitive.draw(ring=False)
-                mag = Path(build) / "mag" / f"{script.cell}.mag"
-                if not mag.is_file():
+                key = (str(Path(build).resolve()), script.cell)
+                if key not in _cores_built:
                     script.labels = []
                     run_magic(script, build, gds_folder="gds/core")
+                    _cores_built.add(key)
 
     @staticmethod
     def buses(core):
@@ -228,6 +230,20 @@ class BlockLayout:
                          (x1, y1, x1 + RING_WIDTH, y2), (x2 - RING_WIDTH, y1, x2, y2)):
                 router.claim(RAILS[flavour], "metal1", *side)
 
+        # a tap strip over every core keeps each device within reach of a tap (LU.2, LU.3), tied to its channel's rail
+        for channels, flavour in ((nmos_channels, "p"), (pmos_channels, "n")):
+            for stack, tracks in channels:
+                rail = RAILS[flavour]
+                if rail not in tracks:
+                    raise BlockError(f"{self.name}: a column of {stack[0].instance.name} has no {rail} bus")
+                x1 = tech.snap(tracks[rail] - STUB)
+                x2 = max(core.box()[2] for core in stack)
+                for core in stack:
+                    y1 = tech.snap(core.box()[3] + CLEARANCE)
+                    draw_strip(s, flavour, x1, y1, x2)
+                    router.claim(rail, "metal1", x1, y1, x2, y1 + RING_WIDTH)
+                    router.via_stack(rail, tracks[rail], tech.snap(y1 + RING_WIDTH / 2), bottom="metal1", top="metal2")
+
         # stubs from every bus to its channel track, tracks to their trunks
         spans = {}
         for channels, upward in ((nmos_channels, True), (pmos_channels, False)):
@@ -299,7 +315,7 @@ class BlockLayout:
         x1 = min(min(t.values()) for _, t in channels) - PITCH / 2
         y1 = min(core.box()[1] for core in cores)
         x2 = max(core.box()[2] for core in cores)
-        y2 = max(core.box()[3] for core in cores)
+        y2 = max(core.box()[3] for core in cores) + CLEARANCE + RING_WIDTH
         return x1, y1, x2, y2
 
     @staticmethod
