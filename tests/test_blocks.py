@@ -75,9 +75,10 @@ def test_unknown_primitive_and_kit_are_refused():
 
 
 def test_block_build_writes_its_netlist(tmp_path):
-    path = blocks.blocks()["agc_vga_stage"].build(tmp_path)
-    assert path == tmp_path / "netlists" / "agc_vga_stage.spice"
-    assert path.read_text().startswith("* agc_vga_stage:")
+    path = blocks.blocks()["agc_vga_out"].build(tmp_path)
+    assert path == tmp_path / "netlists" / "agc_vga_out.spice"
+    assert path.read_text().startswith("* agc_vga_out:")
+    assert not (tmp_path / "gds").exists()
 
 
 def test_vga_holds_each_inner_block_once_with_three_stages():

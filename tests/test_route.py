@@ -9,7 +9,7 @@ import pytest
 from conftest import need
 from groundwork_agc import tech
 from groundwork_agc.layout.magic import Script, run_magic
-from groundwork_agc.layout.route import PAD, SPACE, WIRE, RouteError, Router
+from groundwork_agc.layout.route import ENCLOSED, PAD, SPACE, WIRE, RouteError, Router
 
 
 def covers(shapes, layer, x, y):
@@ -76,6 +76,33 @@ def test_via_stack_joins_metal1_to_metal3():
 
     # meet met3.6 with a lone pad
     assert PAD["metal3"] ** 2 >= 0.24
+
+
+def test_narrowed_pad_is_painted_at_its_width():
+    script, router = fresh()
+    painted = router.via_stack("a", 1, 1, pads={"metal3": 0.34})
+    widths = {r.layer: (r.width, r.height) for r in painted if r.layer.startswith("metal")}
+    print("narrowed stack:", widths)
+    assert widths == {"metal2": (PAD["metal2"], PAD["metal2"]), "metal3": (0.34, 0.34)}
+
+
+@pytest.mark.parametrize("layer", ["metal2", "metal3"])
+def test_pad_that_does_not_enclose_its_via_is_refused(layer):
+    script, router = fresh()
+    narrow = round(ENCLOSED[layer] - 0.01, 3)
+    print(f"{layer} pad of {narrow} um")
+    with pytest.raises(RouteError, match=layer):
+        router.via_stack("a", 1, 1, pads={layer: narrow})
+    assert script.rects == []
+
+    # the narrowest that encloses passes
+    router.via_stack("a", 1, 1, pads={layer: ENCLOSED[layer]})
+
+
+def test_pad_on_a_layer_outside_the_stack_is_refused():
+    script, router = fresh()
+    with pytest.raises(RouteError, match="metal1"):
+        router.via_stack("a", 1, 1, pads={"metal1": 0.4})
 
 
 def test_route_onto_another_net_is_refused():

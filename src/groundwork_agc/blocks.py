@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import cells as library_cells
 from . import tech
+from .layout.blocks import layout
 from .layout.cell import check_name
 from .netlist import render
 
@@ -14,7 +15,7 @@ class Block:
     blocks, named by role in BLOCKS.
 
     The netlist holds the block's subcircuit followed by every block and primitive it uses, so that
-    it simulates and compares on its own. A block has no layout until it is drawn.
+    it simulates and compares on its own. A block whose floorplan is in layout.blocks is drawn too.
     """
 
     def __init__(self, name, template, cells, blocks=None, kit=tech.KIT):
@@ -54,13 +55,16 @@ class Block:
         return "\n".join(parts)
 
     def build(self, build="build"):
-        """Write build/netlists/NAME.spice; a block has no layout yet."""
+        """Write build/netlists/NAME.spice, and build/mag/NAME.mag and build/gds/NAME.gds where it is drawn."""
         folder = Path(build) / "netlists"
         folder.mkdir(parents=True, exist_ok=True)
         part = folder / f".{self.name}.spice.part"
         part.write_text(self.netlist())
         os.replace(part, folder / f"{self.name}.spice")
-        return folder / f"{self.name}.spice"
+        drawing = layout(self)
+        if drawing is None:
+            return folder / f"{self.name}.spice"
+        return drawing.build(build)
 
 
 def blocks():

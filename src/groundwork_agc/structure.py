@@ -12,7 +12,7 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "poly_res": (66, 13),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44), "nwell": (64, 20),
+    "met5": (72, 20), "capm": (89, 44), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20),
 }
 CLEARANCE = 0.3           # device to the inner edge of its ring
 ROW_GAP = 2.0             # widest space between neighbours in one row, edge to edge
@@ -32,12 +32,12 @@ class Finding:
         return f"{self.cell}: {self.feature}"
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, eq=False)
 class Ring:
     outer: db.Box
-    inner: db.Box         # the opening less the clearance, or None for a loop with no room inside
+    inner: db.Region      # one opening less the clearance, empty where there is no room inside
     net: int | None
-    flavour: str          # "n" for a tap loop in n-well, else "p"
+    flavour: str | None   # "n" for n-tap in n-well, "p" for p-tap outside it, None for neither
 
 
 class Layout:
@@ -101,7 +101,14 @@ class Layout:
         self.l2n, self.shapes = l2n, shapes
         self.gates = (self.regions["poly"] & self.regions["diff"]).merged()
         self.res_bodies = (self.regions["poly"] & self.regions["poly_res"]).merged()
-        self.pmos = {p.bbox() for p in self.gates.inside(self.regions["nwell"].merged()).each()}
+
+        # the implant decides a gate's type, the well only where there is no implant
+        def boxes(region):
+            return {p.bbox() for p in region.each()}
+        self.in_well = boxes(self.gates.inside(self.regions["nwell"].merged()))
+        p_implant = boxes(self.gates.inside(self.regions["psdm"].merged()))
+        n_implant = boxes(self.gates.inside(self.regions["nsdm"].merged()))
+        self.pmos = p_implant | (self.in_well - n_implant)
 
     def net(self, layer, box):
         """Cluster of the conductor on LAYER at the centre of BOX, or None where there is none."""
@@ -113,21 +120,37 @@ class Layout:
         return f"({box.left * self.dbu:.3f}, {box.bottom * self.dbu:.3f})"
 
 
+def flavour_of(loop, cell):
+    """A tap loop's type: n for n-tap in n-well, p for p-tap clear of it, None for anything else."""
+    nwell = cell.region("nwell")
+    if (loop - nwell).is_empty() and (loop & cell.region("psdm")).is_empty():
+        return "n"
+    if (loop & nwell).is_empty() and (loop & cell.region("nsdm")).is_empty():
+        return "p"
+    return None
+
+
+def holes(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+
+
 def rings(cell):
-    """Closed tap loops as Rings, and findings for tap that is not closed."""
+    """A Ring for every opening of a closed tap loop, and findings for tap that is not closed."""
     found, findings = [], []
     met1 = cell.region("met1").merged()
-    nwell = cell.region("nwell").merged()
     margin = int(round(CLEARANCE / cell.dbu))
-    for polygon in cell.region("tap").merged().each():
+    taps = list(cell.region("tap").merged().each())
+    openings = db.Region([hole for polygon in taps for hole in holes(polygon)])
+
+    # A block draws a straight tap strip over each core inside its ring, so a bar in an opening is no open ring.
+    for polygon in taps:
         if polygon.holes() == 0:
+            if polygon.is_box() and (db.Region(polygon) - openings).is_empty():
+                continue
             findings.append(Finding(cell.name, f"guard ring missing or open: tap at {cell.um(polygon.bbox())} "
                                                f"is no closed loop"))
             continue
         loop = db.Region(polygon)
-        opening = db.Region(db.Polygon(polygon.bbox())) - loop
-        opening = max(opening.each(), key=lambda p: p.area()) if not opening.is_empty() else None
-        inner = db.Region(opening).sized(-margin) if opening is not None else db.Region()
         covered = loop & met1
         contacts = (cell.region("licon") & loop).count()
         mcons = (cell.region("mcon") & covered).count()
@@ -135,17 +158,26 @@ def rings(cell):
             findings.append(Finding(cell.name, f"guard ring at {cell.um(polygon.bbox())} has no closed metal1 loop"))
         elif contacts == 0 or mcons == 0:
             findings.append(Finding(cell.name, f"guard ring at {cell.um(polygon.bbox())} has no contacts"))
+        flavour = flavour_of(loop, cell)
+        if flavour is None:
+            findings.append(Finding(cell.name, f"guard ring at {cell.um(polygon.bbox())} is neither an n-tap "
+                                               f"in n-well nor a p-tap outside it"))
+
         # the ring's net, probed just inside its lower left corner
         corner = polygon.bbox().p1
         probe = db.Box(corner.x + 20, corner.y + 20, corner.x + 22, corner.y + 22)
-        flavour = "n" if (loop - nwell).is_empty() else "p"
-        found.append(Ring(polygon.bbox(), None if inner.is_empty() else inner.bbox(), cell.net("tap", probe), flavour))
+        net = cell.net("tap", probe)
+
+        # A tap bar across the opening splits it, so every hole is an opening of its own.
+        for hole in holes(polygon):
+            found.append(Ring(polygon.bbox(), db.Region(hole).sized(-margin), net, flavour))
     return found, findings
 
 
 def innermost(box, ring_list):
     """The smallest ring whose opening holds BOX with the clearance, or None."""
-    holding = [r for r in ring_list if r.inner is not None and r.inner.contains(box.p1) and r.inner.contains(box.p2)]
+    shape = db.Region(box)
+    holding = [r for r in ring_list if not r.inner.is_empty() and (shape - r.inner).is_empty()]
     return min(holding, key=lambda r: r.outer.area(), default=None)
 
 
@@ -169,12 +201,14 @@ def bands(boxes, owner, gap):
 
 
 def under_capm(cell):
-    """Findings for edges of the lower layers inside or on a MiM unit, one per layer and unit."""
+    """Findings for edges of the lower layers inside a MiM unit, one per layer and unit. An edge that runs
+    along the unit's own edge is not under it, because the layer then abuts or covers the plate without
+    straddling it."""
     findings = []
     edges = {name: cell.region(name).merged().edges() for name in UNDER_CAPM}
     for unit in cell.region("capm").merged().each():
         for name in UNDER_CAPM:
-            inner = list((edges[name] & db.Region(unit)).each())
+            inner = list(edges[name].inside_part(db.Region(unit)).each())
             if inner:
                 first = min((e.bbox() for e in inner), key=lambda b: (b.left, b.bottom))
                 findings.append(Finding(cell.name, f"edge of {name} under capm at {cell.um(first)}"))
@@ -206,7 +240,8 @@ def check_cell(cell):
             findings.append(Finding(cell.name, f"{kind} at {cell.um(box)} lies outside its guard ring"))
             continue
         owner[box] = ring
-        if ring.flavour != flavour:
+        wrong_well = "transistor" in kind and (box in cell.in_well) != (flavour == "n")
+        if ring.flavour != flavour or wrong_well:
             findings.append(Finding(cell.name, f"{kind} at {cell.um(box)} lies outside a ring of its own type"))
 
     def ring_net(box):
@@ -218,7 +253,7 @@ def check_cell(cell):
         for end, box in end_names(row):
             net = ring_net(box)
             if net is None or cell.net("gate", box) != net:
-                findings.append(Finding(cell.name, f"row of transistors at y = {box.bottom * cell.dbu:.3f} "
+                findings.append(Finding(cell.name, f"row of transistors at {cell.um(row[0])} "
                                                    f"lacks a dummy at its {end} end"))
 
     # resistor rows end in dummies, both ends on the ring's net
@@ -228,19 +263,20 @@ def check_cell(cell):
             ends = poly.interacting(db.Region(box.enlarged(1, 1))).each()
             nets = {cell.net("poly_wire", piece.bbox()) for piece in ends}
             if ring_net(box) is None or nets != {ring_net(box)}:
-                findings.append(Finding(cell.name, f"row of resistors at y = {box.bottom * cell.dbu:.3f} "
+                findings.append(Finding(cell.name, f"row of resistors at {cell.um(row[0])} "
                                                    f"lacks a dummy at its {end} end"))
 
     # MiM arrays have a ring of dummy units, both plates on the ring's net
-    if units:
-        left, right = min(b.left for b in units), max(b.right for b in units)
-        bottom, top = min(b.bottom for b in units), max(b.top for b in units)
-        for box in units:
-            if box.left != left and box.right != right and box.bottom != bottom and box.top != top:
-                continue
-            plates = {cell.net("capm", box), cell.net("met3", box)}
-            if ring_net(box) is None or plates != {ring_net(box)}:
-                findings.append(Finding(cell.name, f"MiM unit at {cell.um(box)} on the array's edge is no dummy"))
+    # Units no more than the row gap apart form one array, so two arrays side by side are judged apart. A unit
+    # with a neighbour on all eight sides lies inside the halo of units grown by half that gap.
+    half = gap // 2
+    halo = db.Region([box.enlarged(half, half) for box in units]).merged()
+    for box in units:
+        if (db.Region(box.enlarged(half + 1, half + 1)) - halo).is_empty():
+            continue
+        plates = {cell.net("capm", box), cell.net("met3", box)}
+        if ring_net(box) is None or plates != {ring_net(box)}:
+            findings.append(Finding(cell.name, f"MiM unit at {cell.um(box)} on the array's edge is no dummy"))
     return sorted(set(findings))
 
 

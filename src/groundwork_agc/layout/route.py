@@ -137,6 +137,9 @@ class Router:
         x, y = tech.snap(x), tech.snap(y)
         layers = LAYERS[LAYERS.index(bottom):LAYERS.index(top) + 1]
         plan = []
+        stray = sorted(set(pads or {}) - set(layers))
+        if stray:
+            raise RouteError(f"via stack of {net} from {bottom} to {top} has no pad on {', '.join(stray)}")
         sizes = dict(PAD, **(pads or {}))
         for layer in layers:
             if sizes[layer] < ENCLOSED[layer] - 1e-9:

@@ -1,0 +1,109 @@
+"""Block floorplans and drawn blocks"""
+
+import klayout.db as db
+import pytest
+
+from conftest import need
+from groundwork_agc import blocks
+from groundwork_agc.layout.blocks import FLOORPLANS, BlockError, BlockLayout, layout
+from test_blocks import PORTS
+
+DRAWN = sorted(FLOORPLANS)
+
+
+def plan(name):
+    module = FLOORPLANS[name]
+    return [list(column) for column in module.NMOS], [list(column) for column in module.PMOS]
+
+
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory):
+    need("magic")
+    folder = tmp_path_factory.mktemp("blocks")
+    print("drawing agc_vga_stage", flush=True)
+    gds = blocks.blocks()["agc_vga_stage"].build(folder)
+    return folder, gds
+
+
+# floorplans
+@pytest.mark.parametrize("name", DRAWN)
+def test_floorplan_places_every_instance_once(name):
+    drawing = layout(blocks.blocks()[name])
+    placed = [instance for column in drawing.nmos + drawing.pmos for instance in column]
+    print(name, len(placed), "instances placed")
+    assert sorted(placed) == sorted(drawing.instances)
+
+
+def test_undrawn_block_has_no_layout():
+    assert layout(blocks.blocks()["agc_vga_out"]) is None
+
+
+def test_floorplan_that_misses_an_instance_fails():
+    nmos, pmos = plan("agc_vga_stage")
+    nmos[0].remove("xrs")
+    with pytest.raises(BlockError, match=r"misses \['xrs'\]"):
+        BlockLayout(blocks.blocks()["agc_vga_stage"], nmos, pmos)
+
+
+def test_floorplan_with_an_unknown_instance_fails():
+    nmos, pmos = plan("agc_vga_stage")
+    pmos[0].append("xnone")
+    with pytest.raises(BlockError, match=r"names unknown \['xnone'\]"):
+        BlockLayout(blocks.blocks()["agc_vga_stage"], nmos, pmos)
+
+
+def test_floorplan_that_places_an_instance_twice_fails():
+    nmos, pmos = plan("agc_vga_stage")
+    nmos[2].append("xtail")
+    with pytest.raises(BlockError, match=r"repeats \['xtail'\]"):
+        BlockLayout(blocks.blocks()["agc_vga_stage"], nmos, pmos)
+
+
+# the drawn stage
+def labels(gds):
+    source = db.Layout()
+    source.read(str(gds))
+    top = source.top_cell()
+    found = []
+    for index in source.layer_indexes():
+        info = source.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text.string, info.layer))
+    return top.name, found
+
+
+def test_stage_labels_every_port_once_in_its_top_cell(stage):
+    _, gds = stage
+    name, found = labels(gds)
+    print(name, sorted(found))
+    assert name == "agc_vga_stage"
+    texts = [text for text, _ in found]
+    assert sorted(set(texts)) == sorted(PORTS["agc_vga_stage"].split())
+    assert texts.count("vss") == 1 and texts.count("vdd") == 1
+
+    # metal1 to metal3 label layers: 68, 69, 70
+    assert {layer for _, layer in found} <= {68, 69, 70}
+
+
+def test_stage_ports_follow_the_schematic_order(stage):
+    folder, _ = stage
+    order = {}
+    text = None
+    for line in (folder / "mag" / "agc_vga_stage.mag").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("flabel", "rlabel"):
+            text = words[-1]
+        elif words and words[0] == "port" and text is not None:
+            order[text] = int(words[1])
+    print(order)
+    assert sorted(order, key=order.get) == PORTS["agc_vga_stage"].split()
+
+
+def test_stage_cores_are_subcells_without_rings(stage):
+    _, gds = stage
+    source = db.Layout()
+    source.read(str(gds))
+    children = sorted({source.cell(index).name for index in source.top_cell().each_child_cell()})
+    print(children)
+    assert children and all(child.endswith("_core") for child in children)
