@@ -7,7 +7,10 @@ PY := PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all layouts blocks model model-vs-loop step-long vga-table vga-plot pd-plot loop-plot level-plot crossings rc-sweep check check-structure test clean
+# blocks that have a layout
+DRAWN := agc_bias agc_vga_ctrl agc_vga_stage
+
+.PHONY: all layouts blocks block-area block-pictures model model-vs-loop step-long vga-table vga-plot pd-plot loop-plot level-plot crossings rc-sweep check check-structure test clean
 
 all: layouts model
 
@@ -82,10 +85,18 @@ crossings: layouts
 rc-sweep: $(VENV)/installed
 	$(PY) benches/studies/rc_sweep.py --work $(BUILD)/rc_sweep --jobs 3 --table doc/rc_sweep.csv
 
+# each drawn block's area and wiring capacitance from the last sign-off run of signoff/agc.toml, beside its
+# primitives drawn alone, and its picture, for the layout guide
+block-area: $(VENV)/installed
+	$(PY) -m groundwork_agc.layout.footprint --run $(BUILD)/signoff/agc --gds $(BUILD)/gds --table doc/block_area.csv
+
+block-pictures: $(VENV)/installed
+	$(PY) -m groundwork_agc.layout.picture --gds $(BUILD)/gds --doc doc $(DRAWN)
+
 test: $(VENV)/installed
 	$(PY) -m pytest -q
 
-# guard rings and dummies of every built primitive
+# guard rings, tap types, dummies and capm.10 of every built primitive and block
 check-structure: $(VENV)/installed
 	$(PY) -m groundwork_agc.structure $(sort $(wildcard $(BUILD)/gds/*.gds))
 

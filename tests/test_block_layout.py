@@ -21,8 +21,8 @@ def stage(tmp_path_factory):
     need("magic")
     folder = tmp_path_factory.mktemp("blocks")
     print("drawing agc_vga_stage", flush=True)
-    gds = blocks.blocks()["agc_vga_stage"].build(folder)
-    return folder, gds
+    blocks.blocks()["agc_vga_stage"].build(folder)
+    return folder, folder / "gds" / "agc_vga_stage.gds"
 
 
 # floorplans
@@ -40,7 +40,7 @@ def test_undrawn_block_has_no_layout():
 
 def test_floorplan_that_misses_an_instance_fails():
     nmos, pmos = plan("agc_vga_stage")
-    nmos[0].remove("xrs")
+    nmos[1].remove("xrs")
     with pytest.raises(BlockError, match=r"misses \['xrs'\]"):
         BlockLayout(blocks.blocks()["agc_vga_stage"], nmos, pmos)
 

@@ -55,16 +55,17 @@ class Block:
         return "\n".join(parts)
 
     def build(self, build="build"):
-        """Write build/netlists/NAME.spice, and build/mag/NAME.mag and build/gds/NAME.gds where it is drawn."""
+        """Write build/netlists/NAME.spice, and build/mag/NAME.mag and build/gds/NAME.gds where it is drawn.
+        Returns the netlist's path."""
         folder = Path(build) / "netlists"
         folder.mkdir(parents=True, exist_ok=True)
         part = folder / f".{self.name}.spice.part"
         part.write_text(self.netlist())
         os.replace(part, folder / f"{self.name}.spice")
         drawing = layout(self)
-        if drawing is None:
-            return folder / f"{self.name}.spice"
-        return drawing.build(build)
+        if drawing is not None:
+            drawing.build(build)
+        return folder / f"{self.name}.spice"
 
 
 def blocks():

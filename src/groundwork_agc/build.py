@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import blocks, cells, tech
@@ -25,8 +26,9 @@ def main(argv=None):
 
     # one Magic per cell; a block writes its netlist only
     def one(cell):
+        started = time.monotonic()
         view = cell.build(args.build)
-        print(f"built {cell.name}: {view}", flush=True)
+        print(f"built {cell.name} in {time.monotonic() - started:.1f} s: {view}", flush=True)
 
     failed = 0
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:

@@ -2,11 +2,11 @@
 
 NAME = "agc_bias"
 
-# columns of cores, bottom to top; the resistor strings sit beside the mirrors that they feed
+# the two mirrors share a column, each resistor string stands in a column of its own
 NMOS = [
-    ["xhead", "xhupper", "xhlower"],
-    ["xhrp", "xupper"],
-    ["xmaster", "xlower", "xrp"],
+    ["xhead", "xmaster"],
+    ["xhupper", "xhlower", "xhrp"],
+    ["xupper", "xlower", "xrp"],
     ["xdivider"],
 ]
 PMOS = [

@@ -1,12 +1,13 @@
-"""VGA control floorplan"""
+"""Control generator floorplan"""
 
 NAME = "agc_vga_ctrl"
 
+# each line's reference under its own copy or tail, the small pair and R_C in the last column
 NMOS = [
-    ["xtail", "xpair", "xrc"],
-    ["xref", "xoffset"],
-    ["xrefp", "xcopyp"],
-    ["xrefn", "xcopyn"],
+    ["xrefn", "xtail"],
+    ["xrefp", "xoffset"],
+    ["xref", "xcopyn"],
+    ["xcopyp", "xpair", "xrc"],
 ]
 PMOS = [
     ["xoutp", "xoutn"],

@@ -2,14 +2,13 @@
 
 NAME = "agc_vga_stage"
 
-# the input pair sits on its tail with rs above; the load pair and the amplifier share the load tail's column
+# the two long tails share a column, the input pair and rs sit on the amplifier's tail
 NMOS = [
-    ["xtail", "xinput", "xrs"],
-    ["xtaill", "xload", "xamp"],
-    ["xamptail"],
+    ["xtaill", "xtail"],
+    ["xamptail", "xinput", "xrs"],
     ["xsense"],
+    ["xload", "xamp"],
 ]
 PMOS = [
-    ["xfixed"],
-    ["xtrim", "xtrimref"],
+    ["xfixed", "xtrim", "xtrimref"],
 ]

@@ -18,6 +18,7 @@ CHANNEL_EDGE = 1.00       # last channel track to the column on its left
 CLEARANCE = 0.80          # cores and tracks to a ring's inner edge, cores to a tap strip
 CORE_GAP = 2 * CLEARANCE + RING_WIDTH     # cores stacked in one column, a tap strip between them
 BAND_EDGE = 1.50          # ring to the nearest trunk
+RING_GAP = 1.50           # p-tap ring to n-tap ring, outer edges
 TRUNK_LENGTH = 1.00       # shortest trunk, for met3.6
 RAILS = {"p": "vss", "n": "vdd"}
 
@@ -151,22 +152,16 @@ class BlockLayout:
         return found
 
     # floorplan
-    def place_row(self, columns, bottom, avoid=()):
-        """Stack each column's cores from BOTTOM up, columns left to right, each with its channel on its left.
-        A channel is moved right until it clears every x range in AVOID."""
-        cores, channels, cursor = [], [], 0.0
+    def place_row(self, columns, start):
+        """Stack each column's cores from y = 0 up, columns left to right from x = START, each with its channel
+        on its left. Returns the cores, each column's cores and tracks, and the right edge of the last column."""
+        cores, channels, cursor = [], [], start
         for names in columns:
             stack = [self.core(name) for name in names]
             nets = list(dict.fromkeys(net for core in stack for net in self.net_order(core)))
             width = TRACK_FIRST + (len(nets) - 1) * PITCH
             left = cursor + CHANNEL_EDGE + width
-            while True:
-                span = (left - width - 0.5, left - TRACK_FIRST + 0.5)
-                clash = [b for a, b in avoid if a < span[1] and b > span[0]]
-                if not clash:
-                    break
-                left = max(clash) + CHANNEL_EDGE + width
-            y = bottom
+            y = 0.0
             for core in stack:
                 core.move_to(left, y)
                 y += core.size[1] + CORE_GAP
@@ -174,7 +169,7 @@ class BlockLayout:
             channels.append((stack, tracks))
             cores += stack
             cursor = left + max(core.size[0] for core in stack)
-        return cores, channels
+        return cores, channels, cursor
 
     def net_order(self, core):
         order = []
@@ -188,30 +183,23 @@ class BlockLayout:
         s = Script(self.name)
         router = Router(s)
 
-        # NMOS and passives from y = 0 up
-        nmos_cores, nmos_channels = self.place_row(self.nmos, 0.0)
-        nmos_spans = [(min(t.values()) - 0.5, max(t.values()) + 0.5) for _, t in nmos_channels]
+        # NMOS and passives from the left, PMOS to their right in a ring of their own
+        nmos_cores, nmos_channels, _ = self.place_row(self.nmos, 0.0)
         p_box = self.enclose(nmos_cores, nmos_channels)
+        n_box, pmos_cores, pmos_channels = None, [], []
+        if self.pmos:
+            start = self.ring_box(p_box)[2] + RING_GAP + RING_WIDTH + CLEARANCE + PITCH / 2 - CHANNEL_EDGE
+            pmos_cores, pmos_channels, _ = self.place_row(self.pmos, start)
+            n_box = self.enclose(pmos_cores, pmos_channels)
 
-        # trunks: vss lowest, vdd highest, so the ring drops cross no other trunk
-        nets = self.trunk_nets(nmos_channels)
-        pmos_cores, pmos_channels = self.place_row(self.pmos, 0.0, avoid=nmos_spans) if self.pmos else ([], [])
+        # trunks over both rings, vss lowest and vdd highest
         nets = self.trunk_nets(nmos_channels + pmos_channels)
+        top = max(self.ring_box(box)[3] for box in (p_box, n_box) if box)
         trunk_y = {}
-        y = p_box[3] + RING_WIDTH + BAND_EDGE
+        y = top + BAND_EDGE
         for net in nets:
             trunk_y[net] = tech.snap(y)
             y += PITCH
-        band_top = y - PITCH
-
-        # PMOS above the band
-        n_box = None
-        if self.pmos:
-            bottom = band_top + BAND_EDGE + tech.NWELL_ENC_MVTAP + RING_WIDTH + CLEARANCE
-            lowest = min(core.box()[1] for core in pmos_cores)
-            for core in pmos_cores:
-                core.x, core.y = core.x, tech.snap(core.y + bottom - lowest)
-            n_box = self.enclose(pmos_cores, pmos_channels)
 
         # cores and their metal2, claimed for the router
         for core in nmos_cores + pmos_cores:
@@ -244,24 +232,27 @@ class BlockLayout:
                     router.claim(rail, "metal1", x1, y1, x2, y1 + RING_WIDTH)
                     router.via_stack(rail, tracks[rail], tech.snap(y1 + RING_WIDTH / 2), bottom="metal1", top="metal2")
 
-        # stubs from every bus to its channel track, tracks to their trunks
+        # stubs from the buses to their channel track; a track runs up to its trunk, or joins its own buses only
         spans = {}
-        for channels, upward in ((nmos_channels, True), (pmos_channels, False)):
-            for stack, tracks in channels:
-                reach = {}
-                for core in stack:
-                    for net, left, y, _ in core.buses:
-                        x = tech.snap(left + 0.2)
-                        self.stub(router, net, x, y, tracks[net])
-                        reach.setdefault(net, []).append(y)
-                for net, ys in reach.items():
-                    x = tracks[net]
-                    if net not in trunk_y:
-                        continue
-                    ends = ys + [trunk_y[net]]
-                    router.straight(net, x, min(ends), x, max(ends))
+        for stack, tracks in nmos_channels + pmos_channels:
+            reach = {}
+            for core in stack:
+                for net, left, y, _ in core.buses:
+                    reach.setdefault(net, []).append((tech.snap(left + 0.2), y))
+            for net, ends in reach.items():
+                x = tracks[net]
+                ys = [y for _, y in ends]
+                if net not in trunk_y and len(ends) < 2:
+                    continue
+                for via_x, y in ends:
+                    self.stub(router, net, via_x, y, x)
+                if net in trunk_y:
+                    ys.append(trunk_y[net])
+                    router.straight(net, x, min(ys), x, max(ys))
                     router.via_stack(net, x, trunk_y[net], pads={"metal3": STUB})
                     spans.setdefault(net, []).append(x)
+                else:
+                    router.straight(net, x, min(ys), x, max(ys))
 
         # rails join their rings at the right end
         right = {}
@@ -270,7 +261,7 @@ class BlockLayout:
             if net not in trunk_y:
                 raise BlockError(f"{self.name}: no core reaches {net}")
             x = tech.snap(x2 - RING_WIDTH - 1.0)
-            ring_y = tech.snap(y2 - RING_WIDTH / 2) if flavour == "p" else tech.snap(y1 + RING_WIDTH / 2)
+            ring_y = tech.snap(y2 - RING_WIDTH / 2)
             router.via_stack(net, x, ring_y, bottom="metal1", top="metal2")
             router.straight(net, x, ring_y, x, trunk_y[net])
             router.via_stack(net, x, trunk_y[net], pads={"metal3": STUB})
@@ -301,13 +292,12 @@ class BlockLayout:
         return s
 
     def trunk_nets(self, channels):
-        """Nets that need a trunk, vss first and vdd last: every port and every net on two buses or more."""
+        """Nets that need a trunk, vss first and vdd last: the rails, every port and every net in two channels or more."""
         count = {}
         for stack, _ in channels:
-            for core in stack:
-                for net in self.net_order(core):
-                    count[net] = count.get(net, 0) + 1
-        nets = [net for net in count if count[net] > 1 or net in self.ports]
+            for net in {net for core in stack for net in self.net_order(core)}:
+                count[net] = count.get(net, 0) + 1
+        nets = [net for net in count if count[net] > 1 or net in self.ports or net in RAILS.values()]
         middle = sorted(net for net in nets if net not in RAILS.values())
         return [net for net in ("vss",) if net in nets] + middle + [net for net in ("vdd",) if net in nets]
 

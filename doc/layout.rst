@@ -1,0 +1,137 @@
+============
+Block layout
+============
+
+A block is drawn from its schematic. ``src/groundwork_agc/layout/blocks/``
+holds one floorplan module for each drawn block, which lists the block's
+primitive instances in columns, and ``BlockLayout`` in ``base.py`` places and
+wires them. The instance names, their cells and their nets come from the
+block's rendered subcircuit, so a layout cannot drift from the schematic that
+signoff compares it with. ``make`` draws every block that has a floorplan
+(``Block.build``) and writes ``build/mag/BLOCK.mag`` and
+``build/gds/BLOCK.gds`` beside the block's netlist.
+
+Cores
+-----
+
+Each primitive inside a block is placed as a subcell without its own guard
+ring. ``draw(ring=False)`` gives this core, named ``CELL_core``, with the same
+devices, dummies and straps as the primitive drawn alone. Three things differ
+from the ringed primitive:
+
+- the metal2 buses run 0.7 um apart instead of 0.5 um, so that every bus can
+  take a via2 and a metal3 stub at its left end without two stubs coming
+  closer than met3.2 allows,
+- each bus reaches 0.7 um further left, past the strap columns, to leave room
+  for that via,
+- the dummy gates are carried on li to a metal1 column at each side of their
+  row and down to the rail bus, since no ring is there to take them.
+
+The cores are written once for each build folder, before the first block
+that needs them, into ``build/mag`` and ``build/gds/core``. Their labels are
+left out. Signoff flattens a block before it extracts it, and two cores'
+labels of the same name would otherwise join nets that the schematic keeps
+apart.
+
+Floorplan
+---------
+
+The NMOS cores and the passives stand in columns from the bottom of the
+block. The PMOS cores stand in columns above them. Each column keeps a
+channel on its left with one vertical metal2 track for every net of its
+cores, 0.7 um apart. Between the two groups of columns lies a band of
+horizontal metal3 trunks, one for every port and every net that two buses or
+more share, with ``vss`` lowest and ``vdd`` highest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - NMOS and passive columns, bottom to top
+     - PMOS columns, bottom to top
+   * - ``agc_bias``
+     - ``xhead xhupper xhlower``, ``xhrp xupper``, ``xmaster xlower xrp``,
+       ``xdivider``
+     - ``xheadref xfeedvga``, ``xfeedpeak xfeedint``, ``xref xctrl``
+   * - ``agc_vga_ctrl``
+     - ``xtail xpair xrc``, ``xref xoffset``, ``xrefp xcopyp``,
+       ``xrefn xcopyn``
+     - ``xoutp xoutn``, ``xreff``
+   * - ``agc_vga_stage``
+     - ``xtail xinput xrs``, ``xtaill xload xamp``, ``xamptail``, ``xsense``
+     - ``xfixed``, ``xtrim xtrimref``
+
+A floorplan must name every instance of the schematic exactly once. One that
+misses an instance, names one that the schematic does not hold or names one
+twice is refused with the names.
+
+Rings and taps
+--------------
+
+One p-tap ring surrounds every NMOS core and passive, and one n-tap ring in
+its own n-well surrounds the PMOS cores. The rings clear the cores by 0.8 um.
+A core can be 50 um wide and 26 um high, so a ring alone leaves devices in
+the middle of a column more than the 15 um from a tap that the latch-up
+rules LU.2 and LU.3 allow. A straight tap strip, drawn like a side of a ring,
+therefore lies 0.8 um above every core. Its metal1 reaches left across the
+channel and meets the column's ``vss`` (or ``vdd``) track through a via1.
+The cores of a column stand 2.01 um apart to make room for the strip.
+
+The structure check (``make check-structure``) judges a block as it judges a
+primitive. It fails when a PMOS does not lie in an n-tap ring in n-well or an
+NMOS in a p-tap ring, when a tap other than a straight strip inside a ring is
+no closed loop, when a row of devices or a MiM array lacks its dummies, and
+when an edge of diff, tap, poly, li1, metal1 or n-well lies under capm. The
+last is the kit's capm.10, which the DRC deck that signoff runs does not
+contain (design review, finding 25). Devices more than 2.0 um apart form
+separate rows, and each row needs its own end dummies.
+
+Routing
+-------
+
+Every labelled bus of a core gets a via2 0.2 um in from its left end and a
+metal3 stub 0.34 um wide to its net's track in the column's channel. Each
+track runs from its lowest bus up (or from its highest bus down) to its
+trunk, where a via2 joins it. A trunk spans all the tracks of its net. The
+rails join their rings through a via1 stack near the right-hand side of each
+ring.
+
+The wires are painted through ``Router`` in ``layout/route.py``, which knows
+every shape that it painted or that was claimed for a net, and refuses a wire
+or a via that would touch another net or come closer to it than the metal
+rule allows, with both nets named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Draws
+   * - ``straight(net, x1, y1, x2, y2)``
+     - a vertical wire on metal2 or a horizontal one on metal3, half its
+       width past each end
+   * - ``l_route(net, start, end)``
+     - two legs with a via stack at the corner
+   * - ``u_route(net, start, end, through)``
+     - three legs with a via stack at each corner
+   * - ``via_stack(net, x, y, bottom, top, pads)``
+     - square pads from ``bottom`` up to ``top`` with their vias; ``pads``
+       narrows a pad, never below the size that encloses its via
+   * - ``claim(net, layer, x1, y1, x2, y2)``
+     - nothing; marks a shape drawn elsewhere, such as a core's bus
+
+Ports
+-----
+
+Every port is labelled in the block's top cell in the schematic's port
+order. ``vss`` and ``vdd`` are labelled once each, on the metal1 of their
+rings, and every other port on metal3 at the left end of its trunk.
+
+Area and wiring
+---------------
+
+AREA_TABLE
+
+Pictures
+--------
+
+PICTURES
