@@ -137,17 +137,80 @@ and signoff's own work. The ``envelope`` bench alone, 35 runs in the spec check
 and 10 in the faults, is 54 % of the ngspice time after the change and 57 %
 before.
 
+Run time after extraction
+-------------------------
+
+Once every cell that a bench holds has a layout, signoff runs the bench on the
+extracted netlists, which add the wiring capacitance (parasitics "c") to the
+devices. The ``vga_stage`` bench is the first: ``agc_bias``, ``agc_vga_ctrl``
+and ``agc_vga_stage`` are drawn, and its extracted cells hold 824 devices and
+685 capacitors. Its run folder at tt from ``signoff run signoff/agc.toml`` on
+the tree of ef84349 (extracted) and from ``signoff sim signoff/agc.toml
+vga_stage --corner tt --schematic`` (schematic) were run again as above, one
+after the other on the same core, four times each, on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - User time of four runs (s)
+     - Mean (s)
+   * - schematic
+     - 10.96, 12.37, 11.95, 13.08
+     - 12.09
+   * - extracted
+     - 12.92, 13.83, 12.03, 14.59
+     - 13.34
+
+The extracted run takes 1.10 times as long as the schematic (1.01 to 1.18 for
+the four pairs). Note that this machine is faster than the one of the table
+above: the schematic run took 12.1 s here and 26.4 s there.
+
 The budget
 ----------
 
-The plan's budget for the whole ``.ci/run`` is 90 core-minutes, with extraction
-still to come (design review, finding 24). ``.ci/run`` took 212 core-minutes on
-a clean clone of 861d341. After the change the sign-off of the loop alone takes
-130 core-minutes, so the whole ``.ci/run`` stays over the budget before any
-extraction, and ``miss:agc_signoff_time`` stays listed with the time of the last
-``.ci/run``. The ratio of extracted to schematic run time, which step 3 of the
-order of work measures on ``agc_vga_stage``, is not known yet, so the count and
-the bench forms that fit the budget are not derived here yet. The bench form is
-the larger lever: the ``envelope`` bench's three levels of 1.5 us each at 1 ns
-steps are most of the time, and the post script reads only the last ten
-carrier periods of each level (0.5 us at 20 MHz).
+The plan's budget for the whole ``.ci/run`` is 90 core-minutes, extraction
+included (design review, finding 24). ``.ci/run`` on a clean clone of the
+branch of this change at 90104d8 (2026-12-25) took 73.7
+core-minutes (4,337 s of user and 85 s of system time, 959 s of wall time on
+8 cores), with the three blocks above extracted. In that run the sign-off of
+the loop took about 66 core-minutes, of which ngspice took all but about
+1 minute. Read from the run folders of ``signoff run signoff/agc.toml`` on
+the tree of ef84349, the runs split as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Share of the loop's ngspice time
+   * - ``envelope`` (35 runs, and 10 in the faults)
+     - 56 %
+   * - ``step`` (5 runs, and 5 in the faults)
+     - 20 %
+   * - ``vga_ac`` (5 runs, and 5 in the faults)
+     - 8 %
+   * - ``offset`` (35 runs)
+     - 6 %
+   * - the other five benches
+     - 10 %
+
+When every block is drawn, every bench runs extracted. At 1.10 times the
+schematic's time, the loop's 65 core-minutes of ngspice grow by about
+6.5 core-minutes, and ``.ci/run`` comes to about 80 core-minutes. The budget
+therefore holds at the present count of 1,796 MOSFETs and with the present
+bench forms, with about 10 core-minutes to spare, and the count target of
+1,300 is not needed for time.
+
+The margin belongs to this machine. On the machine of the table above,
+``.ci/run`` took 212 core-minutes on a clean clone of 861d341 and the loop's
+sign-off 130 on the tree of 5439225, both before any extraction. A machine that runs the same deck 2.2
+times slower, as the one of the table above did, would need about 176
+core-minutes, and would meet 90 only with the loop's ngspice time cut to
+about 33 core-minutes of this machine. Run time grows with the MOSFET count
+to a power of about 1.2 (the loop's benches ran in 0.59 to 0.69 of their
+time when the count fell from 2,610 to 1,796), so the count alone would have
+to fall to about 940, under the 1,325 that the gate width allows. On such a
+machine the bench forms must carry most of the cut: the ``envelope`` bench,
+whose post script reads only the last 0.5 us of each 1.5 us level, is the
+place to start. If ``parasitics`` must become "rc" for the VGA (the issue
+after this one compares the two), the ratio above must be measured again.

@@ -13,8 +13,10 @@ generator makes x nearly linear in Vctrl over 1.2 to 2.1 V, and holds abs(x)
 under 0.75 with Vctrl at either rail.
 
 The VGA (``agc_vga``) holds the bias block, the control generator, three stages
-and a fixed-gain output stage. Every block is built as a schematic, and no block
-has a layout until release 0.3. Every device is an instance of a primitive, and
+and a fixed-gain output stage. The bias block, the control generator and the
+stage are drawn (*Block layout*), and the ``vga_stage`` bench runs on their
+extracted netlists. The output stage and ``agc_vga`` itself are schematics
+until they are drawn, so the VGA's own rows still run on the schematic. Every device is an instance of a primitive, and
 no block holds a source or another ideal element.
 
 The gain follows the law G = alpha exp(Vctrl / VT) over its central 20 dB, with
@@ -231,7 +233,9 @@ least-squares line through the points whose gain lies in the middle two thirds o
 the range, as the VGA's row judges its central 20 dB of 31 dB.
 
 The figures come from ``signoff run signoff/agc.toml`` on the tree of 5439225
-(2026-12-24), on the schematic.
+(2026-12-24), on the schematic. After extraction the range falls by about
+0.03 dB at every corner and the clamp does not move (*Block layout*, section
+After extraction).
 
 .. list-table::
    :header-rows: 1
