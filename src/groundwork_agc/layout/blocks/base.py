@@ -6,9 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ... import tech
-from ..current_mirror import TAP
 from ..magic import Script, run_magic
-from ..rings import FLAVOURS, RING_WIDTH, draw_ring, draw_strip, label_ring
+from ..rings import RING_WIDTH, draw_ring, draw_strip, label_ring
 from ..route import Router, RouteError
 
 PITCH = 0.70              # channel tracks and trunks
@@ -255,7 +254,6 @@ class BlockLayout:
                     router.straight(net, x, min(ys), x, max(ys))
 
         # rails join their rings at the right end
-        right = {}
         for flavour, (x1, y1, x2, y2) in rings.items():
             net = RAILS[flavour]
             if net not in trunk_y:
@@ -266,7 +264,6 @@ class BlockLayout:
             router.straight(net, x, ring_y, x, trunk_y[net])
             router.via_stack(net, x, trunk_y[net], pads={"metal3": STUB})
             spans.setdefault(net, []).append(x)
-            right[net] = x
 
         # trunks
         for net, xs in spans.items():
@@ -333,4 +330,4 @@ class BlockLayout:
         return run_magic(self.draw(), build)
 
 
-__all__ = ["BlockLayout", "BlockError", "RouteError", "TAP"]
+__all__ = ["BlockLayout", "BlockError", "RouteError"]
