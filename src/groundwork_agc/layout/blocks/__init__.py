@@ -1,9 +1,9 @@
 """Block layouts"""
 
-from . import agc_bias, agc_vga_ctrl, agc_vga_stage
+from . import agc_bias, agc_vga_ctrl, agc_vga_out, agc_vga_stage
 from .base import BlockError, BlockLayout
 
-FLOORPLANS = {module.NAME: module for module in (agc_bias, agc_vga_ctrl, agc_vga_stage)}
+FLOORPLANS = {module.NAME: module for module in (agc_bias, agc_vga_ctrl, agc_vga_out, agc_vga_stage)}
 
 
 def layout(block):

@@ -9,6 +9,7 @@ from ... import tech
 from ..magic import Script, run_magic
 from ..rings import RING_WIDTH, draw_ring, draw_strip, label_ring
 from ..route import Router, RouteError
+from .band import Band
 
 PITCH = 0.70              # channel tracks and trunks
 STUB = 0.34               # metal3 stub and trunk width, met3.4 around a via2 at its end
@@ -16,9 +17,7 @@ TRACK_FIRST = 0.60        # first channel track left of its column
 CHANNEL_EDGE = 1.00       # last channel track to the column on its left
 CLEARANCE = 0.80          # cores and tracks to a ring's inner edge, cores to a tap strip
 CORE_GAP = 2 * CLEARANCE + RING_WIDTH     # cores stacked in one column, a tap strip between them
-BAND_EDGE = 1.50          # ring to the nearest trunk
 RING_GAP = 1.50           # p-tap ring to n-tap ring, outer edges
-TRUNK_LENGTH = 1.00       # shortest trunk, for met3.6
 RAILS = {"p": "vss", "n": "vdd"}
 
 _core_lock = threading.Lock()
@@ -191,14 +190,11 @@ class BlockLayout:
             pmos_cores, pmos_channels, _ = self.place_row(self.pmos, start)
             n_box = self.enclose(pmos_cores, pmos_channels)
 
-        # trunks over both rings, vss lowest and vdd highest
+        # trunks over both rings
         nets = self.trunk_nets(nmos_channels + pmos_channels)
         top = max(self.ring_box(box)[3] for box in (p_box, n_box) if box)
-        trunk_y = {}
-        y = top + BAND_EDGE
-        for net in nets:
-            trunk_y[net] = tech.snap(y)
-            y += PITCH
+        band = Band(router, nets, self.ports, top)
+        trunk_y = band.y
 
         # cores and their metal2, claimed for the router
         for core in nmos_cores + pmos_cores:
@@ -231,8 +227,7 @@ class BlockLayout:
                     router.claim(rail, "metal1", x1, y1, x2, y1 + RING_WIDTH)
                     router.via_stack(rail, tracks[rail], tech.snap(y1 + RING_WIDTH / 2), bottom="metal1", top="metal2")
 
-        # stubs from the buses to their channel track; a track runs up to its trunk, or joins its own buses only
-        spans = {}
+        # stubs from the buses to their channel track; a track rises to its trunk, or joins its own buses only
         for stack, tracks in nmos_channels + pmos_channels:
             reach = {}
             for core in stack:
@@ -246,14 +241,11 @@ class BlockLayout:
                 for via_x, y in ends:
                     self.stub(router, net, via_x, y, x)
                 if net in trunk_y:
-                    ys.append(trunk_y[net])
-                    router.straight(net, x, min(ys), x, max(ys))
-                    router.via_stack(net, x, trunk_y[net], pads={"metal3": STUB})
-                    spans.setdefault(net, []).append(x)
+                    band.rise(net, x, min(ys))
                 else:
                     router.straight(net, x, min(ys), x, max(ys))
 
-        # rails join their rings at the right end
+        # rails leave their rings near the right-hand corner
         for flavour, (x1, y1, x2, y2) in rings.items():
             net = RAILS[flavour]
             if net not in trunk_y:
@@ -261,42 +253,26 @@ class BlockLayout:
             x = tech.snap(x2 - RING_WIDTH - 1.0)
             ring_y = tech.snap(y2 - RING_WIDTH / 2)
             router.via_stack(net, x, ring_y, bottom="metal1", top="metal2")
-            router.straight(net, x, ring_y, x, trunk_y[net])
-            router.via_stack(net, x, trunk_y[net], pads={"metal3": STUB})
-            spans.setdefault(net, []).append(x)
+            band.rise(net, x, ring_y)
+        self.pins = band.finish()
 
-        # trunks
-        for net, xs in spans.items():
-            x1, x2 = min(xs), max(xs)
-            if x2 - x1 < TRUNK_LENGTH:
-                x2 = x1 + TRUNK_LENGTH
-            router.straight(net, x1, trunk_y[net], x2, trunk_y[net], width=STUB)
-            spans[net] = (x1, x2)
-
-        # ports in the schematic's order, the rails on their rings
+        # ports in the schematic's order; a rail with a ring is labelled on it
         for port in self.ports:
-            if port in RAILS.values():
-                flavour = "p" if port == "vss" else "n"
-                if flavour not in rings:
-                    raise BlockError(f"{self.name}: port {port} has no ring")
+            flavour = next((f for f, rail in RAILS.items() if rail == port), None)
+            if flavour in rings:
                 label_ring(s, flavour, *rings[flavour])
-            elif port in spans:
-                x1, _ = spans[port]
-                y = trunk_y[port]
-                s.port(port, "metal3", x1 - 0.1, y - 0.1, x1 + 0.1, y + 0.1)
             else:
-                raise BlockError(f"{self.name}: port {port} reaches no core")
+                band.label(s, port)
+        self.outline = s.bbox()
         return s
 
     def trunk_nets(self, channels):
-        """Nets that need a trunk, vss first and vdd last: the rails, every port and every net in two channels or more."""
+        """Nets that need a trunk: the rails, every port and every net in two channels or more."""
         count = {}
         for stack, _ in channels:
             for net in {net for core in stack for net in self.net_order(core)}:
                 count[net] = count.get(net, 0) + 1
-        nets = [net for net in count if count[net] > 1 or net in self.ports or net in RAILS.values()]
-        middle = sorted(net for net in nets if net not in RAILS.values())
-        return [net for net in ("vss",) if net in nets] + middle + [net for net in ("vdd",) if net in nets]
+        return [net for net in count if count[net] > 1 or net in self.ports or net in RAILS.values()]
 
     def enclose(self, cores, channels):
         x1 = min(min(t.values()) for _, t in channels) - PITCH / 2
