@@ -34,14 +34,20 @@ class Band:
         self.router.via_stack(net, x, self.y[net], pads={"metal3": STUB})
         self.reach[net].append(x)
 
-    def finish(self):
-        """Draw the pins right of every arrival, then the trunks; returns {port: (x, top)}."""
+    def finish(self, places=None):
+        """Draw the pins, then the trunks; returns {port: (x, top)}. A port's pin stands at its x in PLACES,
+        or else right of every arrival."""
         arrivals = [x for xs in self.reach.values() for x in xs]
         if not arrivals:
             raise tech.ParameterError(f"{self.router.script.cell}: nothing rises to the band")
+        places = dict(places or {})
         first = max(arrivals) + PIN_EDGE
-        for k, port in enumerate(self.ports):
-            x = tech.snap(first + k * PITCH)
+        for port in self.ports:
+            if port not in places:
+                places[port] = first
+                first += PITCH
+        for port in self.ports:
+            x = tech.snap(places[port])
             self.router.via_stack(port, x, self.y[port], pads={"metal3": STUB})
             self.router.straight(port, x, self.y[port], x, self.top)
             self.reach[port].append(x)

@@ -1,0 +1,107 @@
+"""Blocks of drawn blocks"""
+
+from pathlib import Path
+
+from ... import tech
+from ..magic import Script, run_magic
+from ..route import Router
+from .band import PITCH, Band
+from .base import BlockError, Instance, _core_lock, _cores_built, parse_subcircuit, subcircuit_ports
+
+BLOCK_GAP = 3.00          # drawn blocks side by side, outline to outline
+PIN_CLEARANCE = 1.50      # a pin in a gap to the outlines on either side
+
+
+class Assembly:
+    """Drawn blocks side by side from left to right, bottoms aligned, each with its own rings, and one band of
+    trunks over them that their pins rise to."""
+
+    def __init__(self, block, order, drawing):
+        self.block, self.name = block, block.name
+        self.ports, found = parse_subcircuit(block.subcircuit(), block.name)
+        inner = {child.name: child for child in block.inner()}
+        self.instances, self.children = {}, {}
+        for name, cell, nets in found:
+            if cell not in inner:
+                raise BlockError(f"{self.name}: {name} is a {cell}, which is no drawn block")
+            child = inner[cell]
+            names = subcircuit_ports(child.subcircuit(), cell)
+            if len(names) != len(nets):
+                raise BlockError(f"{self.name}: {name} has {len(nets)} nets for {cell}'s {len(names)} ports")
+            self.instances[name] = Instance(name, cell, dict(zip(names, nets)))
+            if cell not in self.children:
+                self.children[cell] = drawing(child)
+                if self.children[cell] is None:
+                    raise BlockError(f"{self.name}: {cell} has no layout")
+        missing = sorted(set(self.instances) - set(order))
+        extra = sorted(set(order) - set(self.instances))
+        twice = sorted({name for name in order if order.count(name) > 1})
+        if missing or extra or twice:
+            raise BlockError(f"{self.name}: floorplan misses {missing}, names unknown {extra}, repeats {twice}")
+        self.order = list(order)
+
+    def build_cores(self, build):
+        """Write each drawn block that this one places, without its labels, as CELL_core."""
+        for cell, child in sorted(self.children.items()):
+            child.build_cores(build)
+            with _core_lock:
+                key = (str(Path(build).resolve()), f"{cell}_core")
+                if key not in _cores_built:
+                    script = child.draw()
+                    script.cell, script.labels = f"{cell}_core", []
+                    run_magic(script, build, gds_folder="gds/core")
+                    _cores_built.add(key)
+
+    def draw(self):
+        s = Script(self.name)
+        router = Router(s)
+
+        # each port's pin stands in the gap after the last child that reaches its net
+        gaps = {}
+        for port in self.ports:
+            last = max((k for k, name in enumerate(self.order) if port in self.instances[name].nets.values()),
+                       default=len(self.order) - 1)
+            gaps.setdefault(last, []).append(port)
+
+        # children from the left, bottoms on y = 0
+        placed, cursor, places = [], 0.0, {}
+        for k, name in enumerate(self.order):
+            instance = self.instances[name]
+            child = self.children[instance.cell]
+            child.draw()
+            x1, y1, x2, y2 = child.outline
+            x, y = tech.snap(cursor - x1), tech.snap(-y1)
+            s.place(f"{instance.cell}_core", name, x, y)
+            placed.append((instance, child, x, y))
+            cursor = x + x2 + BLOCK_GAP
+            if k in gaps:
+                for index, port in enumerate(gaps[k]):
+                    places[port] = x + x2 + PIN_CLEARANCE + index * PITCH
+                cursor = max(cursor, x + x2 + 2 * PIN_CLEARANCE + (len(gaps[k]) - 1) * PITCH)
+        top = max(y + child.outline[3] for _, child, _, y in placed)
+
+        # every pin of a child rises to its net's trunk; a net that reaches one pin and no port is left open
+        count = {}
+        for instance, child, _, _ in placed:
+            for port in child.pins:
+                net = instance.nets[port]
+                count[net] = count.get(net, 0) + 1
+        nets = [net for net in count if count[net] > 1 or net in self.ports]
+        band = Band(router, nets, self.ports, top)
+        for instance, child, x, y in placed:
+            for port, (pin_x, pin_top) in child.pins.items():
+                net = instance.nets[port]
+                if net in band.y:
+                    band.rise(net, x + pin_x, y + pin_top)
+        self.pins = band.finish(places)
+
+        # every port on its pin, in the schematic's order
+        for port in self.ports:
+            band.label(s, port)
+        x1, y1, x2, y2 = s.bbox()
+        self.outline = (min(x1, 0.0), min(y1, 0.0), max(x2, cursor - BLOCK_GAP), y2)
+        return s
+
+    def build(self, build):
+        self.build_cores(build)
+        return run_magic(self.draw(), build)
