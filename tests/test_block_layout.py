@@ -5,7 +5,7 @@ import pytest
 
 from conftest import need
 from groundwork_agc import blocks
-from groundwork_agc.layout.blocks import FLOORPLANS, BlockError, BlockLayout, layout
+from groundwork_agc.layout.blocks import FLOORPLANS, Assembly, BlockError, BlockLayout, layout
 from test_blocks import PORTS
 
 DRAWN = sorted(FLOORPLANS)
@@ -35,7 +35,7 @@ def test_floorplan_places_every_instance_once(name):
 
 
 def test_undrawn_block_has_no_layout():
-    assert layout(blocks.blocks()["agc_vga_out"]) is None
+    assert layout(blocks.blocks()["agc_peak"]) is None
 
 
 def test_floorplan_that_misses_an_instance_fails():
@@ -107,3 +107,33 @@ def test_stage_cores_are_subcells_without_rings(stage):
     children = sorted({source.cell(index).name for index in source.top_cell().each_child_cell()})
     print(children)
     assert children and all(child.endswith("_core") for child in children)
+
+
+# assemblies of drawn blocks
+def test_vga_assembly_places_each_block_once():
+    drawing = layout(blocks.blocks()["agc_vga"])
+    print(drawing.order)
+    assert sorted(drawing.order) == sorted(drawing.instances)
+    assert set(drawing.children) == {"agc_bias", "agc_vga_ctrl", "agc_vga_stage", "agc_vga_out"}
+
+
+@pytest.mark.parametrize("order, message", [
+    (["xbias", "xctrl", "x1", "x2", "x3"], r"misses \['xout'\]"),
+    (["xbias", "xctrl", "x1", "x2", "x3", "xout", "x4"], r"names unknown \['x4'\]"),
+    (["xbias", "xctrl", "x1", "x2", "x2", "x3", "xout"], r"repeats \['x2'\]"),
+])
+def test_vga_assembly_with_a_wrong_order_fails(order, message):
+    with pytest.raises(BlockError, match=message):
+        Assembly(blocks.blocks()["agc_vga"], order, layout)
+
+
+def test_vga_ports_stand_beside_the_blocks_they_reach():
+    drawing = layout(blocks.blocks()["agc_vga"])
+    drawing.draw()
+    pins = drawing.pins
+    print({port: round(x, 2) for port, (x, _) in pins.items()})
+
+    # the inputs stand left of the first stage, the outputs right of every stage
+    assert pins["inp"][0] < pins["vctrl"][0] < pins["outp"][0]
+    assert pins["inn"][0] < pins["outn"][0]
+    assert all(top == pins["vss"][1] for _, top in pins.values())

@@ -75,9 +75,9 @@ def test_unknown_primitive_and_kit_are_refused():
 
 
 def test_block_build_writes_its_netlist(tmp_path):
-    path = blocks.blocks()["agc_vga_out"].build(tmp_path)
-    assert path == tmp_path / "netlists" / "agc_vga_out.spice"
-    assert path.read_text().startswith("* agc_vga_out:")
+    path = blocks.blocks()["agc_peak"].build(tmp_path)
+    assert path == tmp_path / "netlists" / "agc_peak.spice"
+    assert path.read_text().startswith("* agc_peak:")
     assert not (tmp_path / "gds").exists()
 
 

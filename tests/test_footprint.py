@@ -5,6 +5,7 @@ import json
 import klayout.db as db
 import pytest
 
+from groundwork_agc import cells
 from groundwork_agc.layout import footprint
 
 # agc_bias holds 15 primitives, read off its subcircuit: six resistor_array_m, two current_mirror_n4_m,
@@ -78,3 +79,13 @@ def test_main_fails_without_a_run(tmp_path, capsys):
     assert footprint.main(["--run", str(tmp_path), "--gds", str(tmp_path), "--table", str(tmp_path / "t.csv")]) == 1
     assert "no sign-off report" in capsys.readouterr().err
     assert not (tmp_path / "t.csv").exists()
+
+
+def test_vga_counts_the_primitives_of_its_blocks(tmp_path):
+    # 15 in agc_bias, 12 in agc_vga_ctrl, 11 in each of three stages and 6 in agc_vga_out, read off their subcircuits
+    for name in cells.library():
+        box_gds(tmp_path / f"{name}.gds", name, 10, 10)
+    count, total = footprint.primitives("agc_vga", tmp_path)
+    print(count, total)
+    assert count == 15 + 12 + 3 * 11 + 6
+    assert total == pytest.approx(100 * count)

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import blocks
-from .blocks import FLOORPLANS, layout
+from .blocks import ASSEMBLIES, FLOORPLANS, layout
 
 FIELDS = ["block", "instances", "primitives_um2", "width_um", "height_um", "area_um2", "area_ratio", "wiring_fF"]
 
@@ -48,21 +48,32 @@ def figures(report):
     return found
 
 
-def row(name, gds_folder, found):
-    """One block's line of the table; each primitive counts with its own ring, as drawn alone."""
+def primitives(name, gds_folder):
+    """Instances and summed area of the primitives inside block NAME at every depth, each drawn alone with its
+    own ring."""
     drawing = layout(blocks.blocks()[name])
     if drawing is None:
         raise FootprintError(f"{name} has no floorplan")
-    total = 0.0
+    count, total = 0, 0.0
     for instance in drawing.instances.values():
-        width, height = outline(Path(gds_folder) / f"{instance.cell}.gds")
-        total += width * height
+        if instance.cell in blocks.blocks():
+            inner_count, inner_total = primitives(instance.cell, gds_folder)
+            count, total = count + inner_count, total + inner_total
+        else:
+            width, height = outline(Path(gds_folder) / f"{instance.cell}.gds")
+            count, total = count + 1, total + width * height
+    return count, total
+
+
+def row(name, gds_folder, found):
+    """One block's line of the table."""
+    count, total = primitives(name, gds_folder)
     width, height = outline(Path(gds_folder) / f"{name}.gds")
     for key in (f"{name}.area_um2", f"{name}.wiring_fF"):
         if not isinstance(found.get(key), (int, float)):
             raise FootprintError(f"the sign-off report has no figure {key}")
     area = found[f"{name}.area_um2"]
-    return {"block": name, "instances": len(drawing.instances), "primitives_um2": round(total),
+    return {"block": name, "instances": count, "primitives_um2": round(total),
             "width_um": round(width, 2), "height_um": round(height, 2), "area_um2": round(area),
             "area_ratio": round(area / total, 2), "wiring_fF": round(found[f"{name}.wiring_fF"], 1)}
 
@@ -76,7 +87,7 @@ def main(argv=None):
     try:
         found = figures(Path(args.run) / "report.json")
         rows = []
-        for name in sorted(FLOORPLANS):
+        for name in sorted(FLOORPLANS) + sorted(ASSEMBLIES):
             print(f"footprint of {name}", flush=True)
             rows.append(row(name, args.gds, found))
     except FootprintError as error:

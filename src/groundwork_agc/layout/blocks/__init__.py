@@ -11,9 +11,12 @@ ASSEMBLIES = {module.NAME: module for module in (agc_vga,)}
 def layout(block):
     """The drawing of BLOCK, or None for a block that has no layout yet."""
     if block.name in ASSEMBLIES:
-        return Assembly(block, ASSEMBLIES[block.name].ORDER, layout)
+        plan = ASSEMBLIES[block.name]
+        return Assembly(block, plan.ORDER, layout, getattr(plan, "SIGNALS", ()))
     plan = FLOORPLANS.get(block.name)
-    return None if plan is None else BlockLayout(block, plan.NMOS, plan.PMOS)
+    if plan is None:
+        return None
+    return BlockLayout(block, plan.NMOS, plan.PMOS, getattr(plan, "LEFT", ()), getattr(plan, "SIGNALS", ()))
 
 
 __all__ = ["ASSEMBLIES", "Assembly", "BlockError", "BlockLayout", "FLOORPLANS", "layout"]

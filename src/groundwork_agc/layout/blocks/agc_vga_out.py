@@ -9,3 +9,9 @@ NMOS = [
     ["xsense"],
 ]
 PMOS = []
+
+# the inputs leave on the left, so that the stage before reaches them across one gap
+LEFT = ["inp", "inn"]
+
+# the signal path, whose wiring capacitance sets the bandwidth
+SIGNALS = ["inp", "inn", "outp", "outn"]

@@ -7,8 +7,14 @@ NMOS = [
     ["xtaill", "xtail"],
     ["xamptail", "xinput", "xrs"],
     ["xsense"],
-    ["xload", "xamp"],
+    ["xamp", "xload"],
 ]
 PMOS = [
     ["xfixed", "xtrim", "xtrimref"],
 ]
+
+# the inputs leave on the left, so that the stage before reaches them across one gap
+LEFT = ["inp", "inn"]
+
+# the signal path, whose wiring capacitance sets the bandwidth
+SIGNALS = ["inp", "inn", "outp", "outn"]

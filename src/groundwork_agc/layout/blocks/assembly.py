@@ -16,7 +16,7 @@ class Assembly:
     """Drawn blocks side by side from left to right, bottoms aligned, each with its own rings, and one band of
     trunks over them that their pins rise to."""
 
-    def __init__(self, block, order, drawing):
+    def __init__(self, block, order, drawing, signals=()):
         self.block, self.name = block, block.name
         self.ports, found = parse_subcircuit(block.subcircuit(), block.name)
         inner = {child.name: child for child in block.inner()}
@@ -39,6 +39,7 @@ class Assembly:
         if missing or extra or twice:
             raise BlockError(f"{self.name}: floorplan misses {missing}, names unknown {extra}, repeats {twice}")
         self.order = list(order)
+        self.left, self.signals = [], list(signals)
 
     def build_cores(self, build):
         """Write each drawn block that this one places, without its labels, as CELL_core."""
@@ -56,28 +57,37 @@ class Assembly:
         s = Script(self.name)
         router = Router(s)
 
-        # each port's pin stands in the gap after the last child that reaches its net
+        # A port that reaches one child's left pin stands in the gap before that child, any other in the gap
+        # after the last child that it reaches.
         gaps = {}
         for port in self.ports:
-            last = max((k for k, name in enumerate(self.order) if port in self.instances[name].nets.values()),
-                       default=len(self.order) - 1)
-            gaps.setdefault(last, []).append(port)
+            reached = [k for k, name in enumerate(self.order) if port in self.instances[name].nets.values()]
+            gap = len(self.order)
+            if reached:
+                gap = reached[-1] + 1
+                instance = self.instances[self.order[reached[0]]]
+                inner = [pin for pin, net in instance.nets.items() if net == port]
+                if len(reached) == 1 and all(pin in self.children[instance.cell].left for pin in inner):
+                    gap = reached[0]
+            gaps.setdefault(gap, []).append(port)
 
-        # children from the left, bottoms on y = 0
+        # children from the left, bottoms on y = 0, with room for the pins of each gap
         placed, cursor, places = [], 0.0, {}
-        for k, name in enumerate(self.order):
-            instance = self.instances[name]
+        for k in range(len(self.order) + 1):
+            for index, port in enumerate(gaps.get(k, [])):
+                places[port] = cursor - BLOCK_GAP + PIN_CLEARANCE + index * PITCH
+            if k in gaps:
+                cursor += 2 * PIN_CLEARANCE + (len(gaps[k]) - 1) * PITCH - BLOCK_GAP
+            if k == len(self.order):
+                break
+            instance = self.instances[self.order[k]]
             child = self.children[instance.cell]
             child.draw()
             x1, y1, x2, y2 = child.outline
             x, y = tech.snap(cursor - x1), tech.snap(-y1)
-            s.place(f"{instance.cell}_core", name, x, y)
+            s.place(f"{instance.cell}_core", instance.name, x, y)
             placed.append((instance, child, x, y))
             cursor = x + x2 + BLOCK_GAP
-            if k in gaps:
-                for index, port in enumerate(gaps[k]):
-                    places[port] = x + x2 + PIN_CLEARANCE + index * PITCH
-                cursor = max(cursor, x + x2 + 2 * PIN_CLEARANCE + (len(gaps[k]) - 1) * PITCH)
         top = max(y + child.outline[3] for _, child, _, y in placed)
 
         # every pin of a child rises to its net's trunk; a net that reaches one pin and no port is left open
@@ -87,7 +97,7 @@ class Assembly:
                 net = instance.nets[port]
                 count[net] = count.get(net, 0) + 1
         nets = [net for net in count if count[net] > 1 or net in self.ports]
-        band = Band(router, nets, self.ports, top)
+        band = Band(router, nets, self.ports, top, self.signals)
         for instance, child, x, y in placed:
             for port, (pin_x, pin_top) in child.pins.items():
                 net = instance.nets[port]
@@ -99,7 +109,7 @@ class Assembly:
         for port in self.ports:
             band.label(s, port)
         x1, y1, x2, y2 = s.bbox()
-        self.outline = (min(x1, 0.0), min(y1, 0.0), max(x2, cursor - BLOCK_GAP), y2)
+        self.outline = (min(x1, 0.0), min(y1, 0.0), max(x2, cursor), y2)
         return s
 
     def build(self, build):

@@ -12,19 +12,44 @@ TRUNK_LENGTH = 1.00       # shortest trunk, for met3.6
 RAILS = ("vss", "vdd")
 
 
+def apart(nets):
+    """NETS with the p half of each differential pair (xp beside xn) moved to the end, so that the two
+    halves never run side by side and their coupling does not load the differential signal twice over."""
+    nets = list(nets)
+    halves = [net for net in nets if net.endswith("p") and net[:-1] + "n" in nets]
+    return [net for net in nets if net not in halves] + halves
+
+
+def slotted(nets, signals):
+    """NETS in order with an empty slot (None) on either side of each signal net."""
+    slots = []
+    for net in nets:
+        if net in signals:
+            if slots and slots[-1] is not None:
+                slots.append(None)
+            slots += [net, None]
+        else:
+            slots.append(net)
+    return slots
+
+
 class Band:
     """Horizontal metal3 trunks over a cell, vss lowest and vdd highest, each joined to the vertical metal2
     wires that rise to it, and a metal2 pin for every port that runs from its trunk up to the band's top edge."""
 
-    def __init__(self, router: Router, nets, ports, bottom):
+    def __init__(self, router: Router, nets, ports, bottom, signals=()):
         missing = [port for port in ports if port not in nets]
         if missing:
             raise tech.ParameterError(f"{router.script.cell}: ports {missing} reach nothing inside")
-        middle = sorted(net for net in nets if net not in RAILS)
-        self.order = [net for net in ("vss",) if net in nets] + middle + [net for net in ("vdd",) if net in nets]
+        fast = apart(sorted(net for net in nets if net in signals and net not in RAILS))
+        rest = apart(sorted(net for net in nets if net not in signals and net not in RAILS))
+        self.order = [net for net in ("vss",) if net in nets] + fast + rest + [net for net in ("vdd",) if net in nets]
         self.router, self.ports = router, list(ports)
-        self.y = {net: tech.snap(bottom + BAND_EDGE + k * PITCH) for k, net in enumerate(self.order)}
-        self.top = tech.snap(bottom + BAND_EDGE + (len(self.order) - 1) * PITCH + PIN_TOP)
+
+        # signal trunks lowest, so that their wires rise least, each with an empty slot on either side
+        slots = slotted(self.order, signals)
+        self.y = {net: tech.snap(bottom + BAND_EDGE + k * PITCH) for k, net in enumerate(slots) if net}
+        self.top = tech.snap(bottom + BAND_EDGE + (len(slots) - 1) * PITCH + PIN_TOP)
         self.reach = {net: [] for net in self.order}
         self.pins = {}
 
@@ -34,16 +59,21 @@ class Band:
         self.router.via_stack(net, x, self.y[net], pads={"metal3": STUB})
         self.reach[net].append(x)
 
-    def finish(self, places=None):
+    def finish(self, places=None, left=()):
         """Draw the pins, then the trunks; returns {port: (x, top)}. A port's pin stands at its x in PLACES,
-        or else right of every arrival."""
+        left of every arrival where it is in LEFT, or else right of every arrival."""
         arrivals = [x for xs in self.reach.values() for x in xs]
         if not arrivals:
             raise tech.ParameterError(f"{self.router.script.cell}: nothing rises to the band")
         places = dict(places or {})
-        first = max(arrivals) + PIN_EDGE
+        first, last = max(arrivals) + PIN_EDGE, min(arrivals) - PIN_EDGE
         for port in self.ports:
-            if port not in places:
+            if port in places:
+                continue
+            if port in left:
+                places[port] = last
+                last -= PITCH
+            else:
                 places[port] = first
                 first += PITCH
         for port in self.ports:

@@ -9,7 +9,7 @@ from ... import tech
 from ..magic import Script, run_magic
 from ..rings import RING_WIDTH, draw_ring, draw_strip, label_ring
 from ..route import Router, RouteError
-from .band import Band
+from .band import Band, apart, slotted
 
 PITCH = 0.70              # channel tracks and trunks
 STUB = 0.34               # metal3 stub and trunk width, met3.4 around a via2 at its end
@@ -91,8 +91,9 @@ class BlockLayout:
     """Ringless cores in columns, NMOS and passives in one p-tap ring, PMOS above in one n-tap ring,
     and a band of metal3 trunks between the rings that joins every net."""
 
-    def __init__(self, block, nmos, pmos):
+    def __init__(self, block, nmos, pmos, left=(), signals=()):
         self.block, self.name = block, block.name
+        self.left, self.signals = list(left), list(signals)
         self.ports, found = parse_subcircuit(block.subcircuit(), block.name)
         self.instances = {}
         for name, cell, nets in found:
@@ -156,14 +157,16 @@ class BlockLayout:
         cores, channels, cursor = [], [], start
         for names in columns:
             stack = [self.core(name) for name in names]
-            nets = list(dict.fromkeys(net for core in stack for net in self.net_order(core)))
+            found = list(dict.fromkeys(net for core in stack for net in self.net_order(core)))
+            nets = slotted(apart([net for net in found if net in self.signals])
+                           + apart([net for net in found if net not in self.signals]), self.signals)
             width = TRACK_FIRST + (len(nets) - 1) * PITCH
             left = cursor + CHANNEL_EDGE + width
             y = 0.0
             for core in stack:
                 core.move_to(left, y)
                 y += core.size[1] + CORE_GAP
-            tracks = {net: tech.snap(left - TRACK_FIRST - k * PITCH) for k, net in enumerate(nets)}
+            tracks = {net: tech.snap(left - TRACK_FIRST - k * PITCH) for k, net in enumerate(nets) if net}
             channels.append((stack, tracks))
             cores += stack
             cursor = left + max(core.size[0] for core in stack)
@@ -193,7 +196,7 @@ class BlockLayout:
         # trunks over both rings
         nets = self.trunk_nets(nmos_channels + pmos_channels)
         top = max(self.ring_box(box)[3] for box in (p_box, n_box) if box)
-        band = Band(router, nets, self.ports, top)
+        band = Band(router, nets, self.ports, top, self.signals)
         trunk_y = band.y
 
         # cores and their metal2, claimed for the router
@@ -254,7 +257,7 @@ class BlockLayout:
             ring_y = tech.snap(y2 - RING_WIDTH / 2)
             router.via_stack(net, x, ring_y, bottom="metal1", top="metal2")
             band.rise(net, x, ring_y)
-        self.pins = band.finish()
+        self.pins = band.finish(left=self.left)
 
         # ports in the schematic's order; a rail with a ring is labelled on it
         for port in self.ports:
