@@ -115,7 +115,7 @@ def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to,
     level = base + w + DRAIN_FIRST + BUS / 2
     for net in top:
         y[net] = level
-        level += step
+        level += step if ring else 2 * step
 
     straps = {inner[0]: -STRAP_PITCH}
     if gate_to is not None:

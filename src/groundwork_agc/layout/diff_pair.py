@@ -122,8 +122,11 @@ class DiffPair(Primitive):
         # source buses flank the gate buses, so both gates see the same neighbours
         inner, outer = ("sa", "sb") if self.split else ("s_inner", "s")
         gate_y = {inner: -(BAR_TOP + BAR_HEIGHT + BUS_FIRST)}
+        # A core leaves an empty track between the two halves of each differential pair of buses, which
+        # would otherwise couple across the block's signal path.
+        apart = step if ring else 2 * step
         gate_y["ga"] = gate_y[inner] - step
-        gate_y["gb"] = gate_y["ga"] - step
+        gate_y["gb"] = gate_y["ga"] - apart
         gate_y[outer] = gate_y["gb"] - step
 
         # a single row gets source buses on both sides of its drain buses; two rows share the
@@ -131,7 +134,7 @@ class DiffPair(Primitive):
         first = w + DRAIN_FIRST + BUS / 2
         if self.rows == 1:
             low, high = ("sa", "sb") if self.split else ("s_low", "s_high")
-            drain_y = {low: first, "da": first + step, "db": first + 2 * step, high: first + 3 * step}
+            drain_y = {low: first, "da": first + step, "db": first + step + apart, high: first + 2 * step + apart}
         else:
             drain_y = {"da": first, "db": first + step}
         mirror_at = (w + drain_y["db"] + BUS / 2 + DRAIN_FIRST) / 2

@@ -33,6 +33,19 @@ def slotted(nets, signals):
     return slots
 
 
+def spread(nets, signals):
+    """NETS in slots, signals first and the p halves of differential pairs last, so that the two halves of a
+    pair stand on either side of every other net, each signal with an empty slot on either side."""
+    nets = list(nets)
+    halves = [net for net in nets if net in signals and net.endswith("p") and net[:-1] + "n" in nets]
+    first = [net for net in nets if net in signals and net not in halves]
+    others = [net for net in nets if net not in signals]
+    slots = slotted(first, signals) + others + slotted(halves, signals)
+    if others and halves and slots[-len(slotted(halves, signals)) - 1] is not None:
+        slots.insert(len(slots) - len(slotted(halves, signals)), None)
+    return slots
+
+
 class Band:
     """Horizontal metal3 trunks over a cell, vss lowest and vdd highest, each joined to the vertical metal2
     wires that rise to it, and a metal2 pin for every port that runs from its trunk up to the band's top edge."""
@@ -44,7 +57,7 @@ class Band:
         fast = apart(sorted(net for net in nets if net in signals and net not in RAILS))
         rest = apart(sorted(net for net in nets if net not in signals and net not in RAILS))
         self.order = [net for net in ("vss",) if net in nets] + fast + rest + [net for net in ("vdd",) if net in nets]
-        self.router, self.ports = router, list(ports)
+        self.router, self.ports, self.signals = router, list(ports), list(signals)
 
         # signal trunks lowest, so that their wires rise least, each with an empty slot on either side
         slots = slotted(self.order, signals)
@@ -66,16 +79,14 @@ class Band:
         if not arrivals:
             raise tech.ParameterError(f"{self.router.script.cell}: nothing rises to the band")
         places = dict(places or {})
-        first, last = max(arrivals) + PIN_EDGE, min(arrivals) - PIN_EDGE
-        for port in self.ports:
-            if port in places:
-                continue
-            if port in left:
-                places[port] = last
-                last -= PITCH
-            else:
-                places[port] = first
-                first += PITCH
+        right = spread([port for port in self.ports if port not in places and port not in left], self.signals)
+        for k, port in enumerate(right):
+            if port:
+                places[port] = max(arrivals) + PIN_EDGE + k * PITCH
+        leftward = spread([port for port in self.ports if port not in places and port in left], self.signals)
+        for k, port in enumerate(leftward):
+            if port:
+                places[port] = min(arrivals) - PIN_EDGE - k * PITCH
         for port in self.ports:
             x = tech.snap(places[port])
             self.router.via_stack(port, x, self.y[port], pads={"metal3": STUB})

@@ -9,7 +9,7 @@ from ... import tech
 from ..magic import Script, run_magic
 from ..rings import RING_WIDTH, draw_ring, draw_strip, label_ring
 from ..route import Router, RouteError
-from .band import Band, apart, slotted
+from .band import Band, spread
 
 PITCH = 0.70              # channel tracks and trunks
 STUB = 0.34               # metal3 stub and trunk width, met3.4 around a via2 at its end
@@ -158,8 +158,7 @@ class BlockLayout:
         for names in columns:
             stack = [self.core(name) for name in names]
             found = list(dict.fromkeys(net for core in stack for net in self.net_order(core)))
-            nets = slotted(apart([net for net in found if net in self.signals])
-                           + apart([net for net in found if net not in self.signals]), self.signals)
+            nets = spread(found, self.signals)
             width = TRACK_FIRST + (len(nets) - 1) * PITCH
             left = cursor + CHANNEL_EDGE + width
             y = 0.0
