@@ -25,7 +25,10 @@ from the ringed primitive:
 - each bus reaches 0.7 um further left, past the strap columns, to leave room
   for that via,
 - the dummy gates are carried on li to a metal1 column at each side of their
-  row and down to the rail bus, since no ring is there to take them.
+  row and down to the rail bus, since no ring is there to take them,
+- the two buses of a differential pair (the drains and the gates of a pair,
+  the two outputs of a dual source) have an empty track between them, so that
+  their coupling does not load the signal path twice over.
 
 The cores are written once for each build folder, before the first block
 that needs them, into ``build/mag`` and ``build/gds/core``. Their labels are
@@ -45,6 +48,13 @@ channels or more, with ``vss`` lowest and ``vdd`` highest. A net that stays in
 one channel is joined by its track alone. The floorplans stack the cores so
 that the columns come out about equally high.
 
+A floorplan can name signal nets (``SIGNALS``). Their trunks lie lowest in
+the band, above ``vss``, so that their tracks rise least, and each signal
+track, trunk and pin has an empty slot on either side. The p half of a
+differential pair (``outp`` beside ``outn``) stands on the far side of every
+other net in its channel and among the pins, so the two halves never run side
+by side.
+
 .. list-table::
    :header-rows: 1
 
@@ -52,16 +62,19 @@ that the columns come out about equally high.
      - NMOS and passive columns, bottom to top
      - PMOS columns, bottom to top
    * - ``agc_bias``
-     - ``xhead xhupper xhlower``, ``xhrp xupper``, ``xmaster xlower xrp``,
+     - ``xhead xmaster``, ``xhupper xhlower xhrp``, ``xupper xlower xrp``,
        ``xdivider``
      - ``xheadref xfeedvga``, ``xfeedpeak xfeedint``, ``xref xctrl``
    * - ``agc_vga_ctrl``
-     - ``xtail xpair xrc``, ``xref xoffset``, ``xrefp xcopyp``,
-       ``xrefn xcopyn``
+     - ``xrefn xtail``, ``xrefp xoffset``, ``xref xcopyn``,
+       ``xcopyp xpair xrc``
      - ``xoutp xoutn``, ``xreff``
    * - ``agc_vga_stage``
-     - ``xtail xinput xrs``, ``xtaill xload xamp``, ``xamptail``, ``xsense``
-     - ``xfixed``, ``xtrim xtrimref``
+     - ``xtaill xtail``, ``xamptail xinput xrs``, ``xsense``, ``xamp xload``
+     - ``xfixed xtrim xtrimref``
+   * - ``agc_vga_out``
+     - ``xtail xload``, ``xrs xpair1 xpair2``, ``xsense``
+     - none
 
 A floorplan must name every instance of the schematic exactly once. One that
 misses an instance, names one that the schematic does not hold or names one
@@ -125,26 +138,45 @@ rule allows, with both nets named.
 Ports
 -----
 
-Every port is labelled in the block's top cell in the schematic's port
-order. ``vss`` and ``vdd`` are labelled once each, on the metal1 of their
-rings, and every other port on metal3 at the left end of its trunk.
+Every port has a pin, a metal2 wire from its trunk up to the top edge of the
+band, to the right of every track, or to the left of them for the ports that
+the floorplan names in ``LEFT`` (the stages' and the output stage's inputs).
+Every port is labelled in the block's top cell in the schematic's port order.
+``vss`` and ``vdd`` are labelled once each, on the metal1 of their rings, or
+on their pins where the block has no ring of that type (``vdd`` of
+``agc_vga_out``), and every other port at the top of its pin.
+
+Blocks of blocks
+----------------
+
+``agc_vga`` is drawn from drawn blocks (``Assembly`` in ``assembly.py``). Its
+floorplan module lists the blocks from left to right, and each is placed as a
+subcell, a copy of the drawn block without its labels named ``BLOCK_core``,
+with its own rings. The bottoms line up, and one more band of trunks lies over
+all of them. Every pin of a block rises on metal2 to the trunk of its net in
+the band above. A port that reaches one block's left pin has its own pin in
+the gap before that block, and any other port in the gap after the last block
+that it reaches, so ``inp`` and ``inn`` stand left of the first stage and the
+outputs right of the output stage. The order (``xbias``, ``xctrl``, ``x1``,
+``x2``, ``x3``, ``xout``) puts each stage's outputs across one gap from the
+next stage's inputs.
 
 Area and wiring
 ---------------
 
 The table comes from ``make block-area`` on ``signoff run
-signoff/agc.toml`` of the tree of ef84349 (2026-12-25), and is kept in
+signoff/agc.toml`` of the tree of 80e8cfc (2026-12-25), and is kept in
 ``doc/block_area.csv``. The area is signoff's ``CELL.area_um2``, the
 bounding box of the layout. The wiring capacitance is signoff's
 ``CELL.wiring_fF`` from Magic's extraction with parasitics "c". The
-primitives' column adds up each instance's primitive as it is drawn alone,
-with its own ring.
+primitives' column adds up each primitive instance, at every depth, as it is
+drawn alone with its own ring.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Instances
+     - Primitives
      - Primitives alone (um2)
      - Block (um)
      - Block (um2)
@@ -153,34 +185,50 @@ with its own ring.
    * - ``agc_bias``
      - 15
      - 6,529
-     - 173.1 x 81.4
-     - 14,092
-     - 2.16
-     - 1,190
+     - 180.7 x 82.4
+     - 14,889
+     - 2.28
+     - 1,275
    * - ``agc_vga_ctrl``
      - 12
      - 6,602
-     - 194.7 x 73.4
-     - 14,300
-     - 2.17
-     - 1,290
+     - 203.8 x 75.8
+     - 15,446
+     - 2.34
+     - 1,405
    * - ``agc_vga_stage``
      - 11
      - 4,811
-     - 152.1 x 76.4
-     - 11,625
-     - 2.42
-     - 1,025
+     - 172.3 x 82.3
+     - 14,176
+     - 2.95
+     - 1,152
+   * - ``agc_vga_out``
+     - 6
+     - 3,158
+     - 111.5 x 66.9
+     - 7,461
+     - 2.36
+     - 252
+   * - ``agc_vga``
+     - 66
+     - 30,724
+     - 1,034.8 x 111.2
+     - 115,018
+     - 3.74
+     - 7,168
 
 The saved rings do not pay for the routing. A primitive's own ring is only
-about 5 % of its area, because the ringless cores add up to 6,188, 6,175
-and 4,569 um2 for the three blocks. The cores cover 0.39 to 0.44 of each
-block, and the channels, the tap strips between the cores, the two rings and
-the band of trunks take the rest. An earlier floorplan with the PMOS ring
-above the band and unbalanced columns gave 17,007, 17,998 and 13,849 um2
-(2.60, 2.73 and 2.88 times the primitives). At 2.2 to 2.4 times, the whole
-loop would take about 175,000 to 195,000 um2 against the 80,800 um2 of the
-project row ``loop_area``, which stays open until ``agc`` is drawn.
+about 5 % of its area (the ringless cores of the first three blocks add up to
+6,188, 6,175 and 4,569 um2 in their first floorplans). The cores cover less
+than half of each block, and the channels, the tap strips between the cores,
+the rings and the bands of trunks take the rest. The first floorplans, with
+the PMOS ring above the band and unbalanced columns, gave 2.60, 2.73 and 2.88
+times the primitives for the first three blocks, and the balanced columns of
+the next 2.16 to 2.42 times, before the signal slots and the spaced pairs
+added width. ``agc_vga`` adds its band of trunks and the gaps between its
+blocks, and comes to 115,018 um2 against the 80,800 um2 that the project row
+``loop_area`` allows the whole loop, which stays open until ``agc`` is drawn.
 
 After extraction
 ----------------
@@ -221,13 +269,103 @@ ef84349, the schematic figures from ``signoff sim signoff/agc.toml vga_stage
 
 The range must be at least 10.3 dB and the clamp at most 0.75. The wiring
 capacitance lowers the range by about 0.03 dB at every corner. The clamp is
-a DC figure, which capacitance does not move.
+a DC figure, which capacitance does not move. With the stage's floorplan of 80e8cfc
+(signoff run of that tree) the extracted range is 14.058, 12.786, 15.304,
+14.003 and 14.086 dB at tt, ss, ff, sf and fs, and the clamp is unchanged.
+
+The VGA after extraction
+------------------------
+
+With every block of the VGA drawn, ``vga_ac`` runs on the extracted
+``agc_vga``. The table gives each row on the schematic and after extraction
+(``signoff sim signoff/agc.toml vga_ac``, with and without ``--schematic``,
+on the tree of 80e8cfc, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - ``vga_bandwidth`` (at least 80 MHz)
+     - 108.0 / 78.7
+     - 102.4 / 76.0
+     - 114.6 / 81.9
+     - 108.5 / 79.3
+     - 107.8 / 78.3
+   * - ``gain_range`` (at least 24 dB)
+     - 42.20 / 42.13
+     - 38.38 / 38.32
+     - 45.94 / 45.87
+     - 42.05 / 41.98
+     - 42.28 / 42.21
+   * - ``db_linearity`` (at most 1.5 dB)
+     - 0.35 / 0.36
+     - 0.38 / 0.38
+     - 0.37 / 0.37
+     - 0.37 / 0.41
+     - 0.34 / 0.34
+   * - ``vga_span_low`` (at most -1 dB)
+     - -8.74 / -8.77
+     - -6.88 / -6.92
+     - -10.65 / -10.68
+     - -8.48 / -8.51
+     - -9.03 / -9.07
+   * - ``vga_span_high`` (at least 29 dB)
+     - 33.46 / 33.36
+     - 31.50 / 31.40
+     - 35.29 / 35.20
+     - 33.57 / 33.47
+     - 33.24 / 33.14
+
+The gain rows barely move, but the bandwidth falls by about 26 % and misses
+its row at four corners (``miss:vga_bandwidth_extracted``). The signal path
+is the cause. Each stage output (``o1p`` to ``o3n``) carries 83 to 96 fF of
+wiring after extraction. A scratch run at ss without that wiring reaches
+93.9 MHz, without only the coupling between the two halves of each output
+81.1 MHz, and without only their coupling to ``vss`` 81.1 MHz.
+
+The wiring of a stage output splits into the primitives' own and the
+block's. The primitives on ``outp`` of one stage (the input pair's drain,
+the load pair's drain and gate, the fixed and trim sources' outputs) carry
+34.2 fF of wiring when each is drawn alone (``signoff run
+signoff/primitives.toml``). The stage drawn alone gives ``outp`` 67.6 fF
+(``signoff extract``), which leaves 33.4 fF for the block's routes. As a hand
+check, the routes that ``Router`` painted for ``outp`` hold 207.1 um of
+metal2 (62.6 um2, 429.8 um of edge) and 161.2 um of metal3 (54.8 um2,
+338.7 um of edge). The kit's Magic extraction rules give 17.5 aF/um2 and
+37.76 aF/um of edge for metal2 over the substrate, and 12.37 aF/um2 and
+40.99 aF/um for metal3, which makes 17.3 fF and 14.6 fF, 31.9 fF in all,
+within 5 % of the 33.4 fF that Magic extracted. The stage's input ``inp``
+adds 10.5 fF by the same count.
+
+Five attempts at ss raised the bandwidth from 58.2 MHz in the first drawing
+to 76.0 MHz (the open list gives each). A stage is about 160 um wide, and the
+signal path of one stage output spans it. To meet the row it must get
+shorter, through a narrower stage or local signal lanes under the band, or
+the stages must gain bandwidth on the schematic.
+
+Resistance of the wiring
+------------------------
+
+With parasitics "rc" on ``agc_vga`` (a scratch copy of ``signoff/agc.toml``,
+``signoff sim ... vga_ac --corner tt`` on the tree of 80e8cfc, 2026-12-25),
+the bandwidth at tt is 94.7 MHz against 78.7 MHz with "c". The whole operating
+point moves with it, though: the gain range falls from 42.1 to 31.3 dB, the
+highest gain from 33.4 to 26.7 dB, below ``vga_span_high``, and the supply
+current rises from 1.91 to 2.19 mA. The two bandwidths are therefore taken at
+different gains and cannot be compared, and the cause of the shift is not
+found yet. The one corner took about 27 minutes against about 20 s with "c".
+The VGA stays on "c" (``miss:vga_rc_extraction``).
 
 Pictures
 --------
 
 ``make block-pictures`` draws each block from ``build/gds`` in the kit's
-layer colours. The pictures below were drawn from the build of ef84349.
+layer colours. The pictures below were drawn from the build of 80e8cfc.
 
 .. image:: agc_bias.png
    :alt: agc_bias layout
@@ -237,3 +375,9 @@ layer colours. The pictures below were drawn from the build of ef84349.
 
 .. image:: agc_vga_stage.png
    :alt: agc_vga_stage layout
+
+.. image:: agc_vga_out.png
+   :alt: agc_vga_out layout
+
+.. image:: agc_vga.png
+   :alt: agc_vga layout

@@ -13,10 +13,8 @@ generator makes x nearly linear in Vctrl over 1.2 to 2.1 V, and holds abs(x)
 under 0.75 with Vctrl at either rail.
 
 The VGA (``agc_vga``) holds the bias block, the control generator, three stages
-and a fixed-gain output stage. The bias block, the control generator and the
-stage are drawn (*Block layout*), and the ``vga_stage`` bench runs on their
-extracted netlists. The output stage and ``agc_vga`` itself are schematics
-until they are drawn, so the VGA's own rows still run on the schematic. Every device is an instance of a primitive, and
+and a fixed-gain output stage. Every block of the VGA is drawn (*Block
+layout*), and its benches run on the extracted netlists. Every device is an instance of a primitive, and
 no block holds a source or another ideal element.
 
 The gain follows the law G = alpha exp(Vctrl / VT) over its central 20 dB, with
