@@ -201,6 +201,14 @@ therefore holds at the present count of 1,796 MOSFETs and with the present
 bench forms, with about 10 core-minutes to spare, and the count target of
 1,300 is not needed for time.
 
+With the whole VGA drawn, ``.ci/run`` on a clean clone of 71a6019 took 86.4
+core-minutes (5,081 s of user and 103 s of system time, 1,153 s of wall time
+on 8 cores, 2026-12-25). Besides the extracted ``vga_ac`` and the 30 extracted
+samples of ``vga_offset``, every fault copy now draws the five blocks again
+before it runs. The projection above is therefore too low, and with the
+detector, the integrator and the loop still to be extracted the budget is
+expected to be missed (``miss:agc_signoff_time``).
+
 The margin belongs to this machine. On the machine of the table above,
 ``.ci/run`` took 212 core-minutes on a clean clone of 861d341 and the loop's
 sign-off 130 on the tree of 5439225, both before any extraction. A machine that runs the same deck 2.2

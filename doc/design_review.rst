@@ -467,12 +467,11 @@ step of *Order of work for release 0.3* that will cover them.
      - Given in the review.
      - high
      - The bench forms and the device count are set from measured run times.
-     - Done on this machine. The extracted ``vga_stage`` runs 1.10 times as
-       long as its schematic, and ``.ci/run`` took 73.7 core-minutes with
-       three blocks extracted (about 80 projected with every block), so
-       ``miss:agc_signoff_time`` was dropped. A machine 2.2 times slower per
-       core would not meet it (*Benches*, sections Run time after extraction
-       and The budget).
+     - Open. The extracted ``vga_stage`` runs 1.10 times as long as its
+       schematic. ``.ci/run`` took 73.7 core-minutes with three blocks
+       extracted and 86.4 with the whole VGA, so ``miss:agc_signoff_time``
+       stands again with the CI core-minutes of each change (*Benches*,
+       sections Run time after extraction and The budget).
    * - 25
      - A MiM array over devices breaks capm.10, which sign-off does not see.
      - Given in the review.

@@ -482,8 +482,9 @@ with up to three runs of another study beside it, of which the agc run's spec
 check took 940 s and its four faults 564 s. On a faster machine, with
 ``agc_bias``, ``agc_vga_ctrl`` and ``agc_vga_stage`` drawn and extracted,
 ``.ci/run`` took 73.7 core-minutes (a clean clone of 90104d8, 2026-12-25),
-under the 90 of the plan, and ``miss:agc_signoff_time`` was dropped (*Benches*,
-section The budget).
+under the 90 of the plan. With the whole VGA drawn it took 86.4 core-minutes
+(a clean clone of 71a6019), and ``miss:agc_signoff_time`` stands again
+(*Benches*, section The budget).
 
 A scratch run at tt compared maximum time steps of 0.5, 1 and 2 ns over the
 step up. The envelope at 1 ns stays within 0.5 mV of the one at 0.5 ns and the
