@@ -3,7 +3,7 @@
 import pytest
 
 from groundwork_agc import tech
-from groundwork_agc.layout.blocks.band import PITCH, Band, apart, slotted
+from groundwork_agc.layout.blocks.band import PITCH, Band, apart, slotted, spread
 from groundwork_agc.layout.magic import Script
 from groundwork_agc.layout.route import Router
 
@@ -24,6 +24,16 @@ def test_differential_halves_never_sit_side_by_side():
 def test_each_signal_has_an_empty_slot_on_either_side():
     assert slotted(["vss", "inn", "inp", "vcm"], ["inn", "inp"]) == ["vss", None, "inn", None, "inp", None, "vcm"]
     assert slotted(["a", "b"], []) == ["a", "b"]
+
+
+@pytest.mark.parametrize("nets", [["outp", "cms", "outn", "vss"], ["vss", "outn", "cms", "outp"]])
+def test_halves_of_a_pair_stand_on_either_side_of_the_other_nets(nets):
+    slots = spread(nets, ["outp", "outn"])
+    print(nets, "->", slots)
+    assert slots == ["outn", None, "cms", "vss", None, "outp", None] or \
+        slots == ["outn", None, "vss", "cms", None, "outp", None]
+    assert spread(["outn", "outp"], ["outp", "outn"]) == ["outn", None, "outp", None]
+    assert spread(["vss", "vcm"], ["outp"]) == ["vss", "vcm"]
 
 
 def test_rails_end_the_band_and_signals_lie_lowest():

@@ -40,10 +40,10 @@ def spread(nets, signals):
     halves = [net for net in nets if net in signals and net.endswith("p") and net[:-1] + "n" in nets]
     first = [net for net in nets if net in signals and net not in halves]
     others = [net for net in nets if net not in signals]
-    slots = slotted(first, signals) + others + slotted(halves, signals)
-    if others and halves and slots[-len(slotted(halves, signals)) - 1] is not None:
-        slots.insert(len(slots) - len(slotted(halves, signals)), None)
-    return slots
+    slots, tail = slotted(first, signals) + others, slotted(halves, signals)
+    if tail and slots and slots[-1] is not None:
+        slots.append(None)
+    return slots + tail
 
 
 class Band:
