@@ -356,10 +356,22 @@ With parasitics "rc" on ``agc_vga`` (a scratch copy of ``signoff/agc.toml``,
 the bandwidth at tt is 94.7 MHz against 78.7 MHz with "c". The whole operating
 point moves with it, though: the gain range falls from 42.1 to 31.3 dB, the
 highest gain from 33.4 to 26.7 dB, below ``vga_span_high``, and the supply
-current rises from 1.91 to 2.19 mA. The two bandwidths are therefore taken at
-different gains and cannot be compared, and the cause of the shift is not
-found yet. The one corner took about 27 minutes against about 20 s with "c".
-The VGA stays on "c" (``miss:vga_rc_extraction``).
+current rises from 1.91 to 2.19 mA. The extracted netlist splits ``vss`` and
+``vdd`` into pieces joined by resistors of up to 9.7e14 Ohm (3,887 of its
+72,999 resistors lie above 1 GOhm, nearly all on the rails), so the devices'
+bodies hang off their rails. The one corner took about 27 minutes against
+about 20 s with "c". The VGA therefore stays on "c", and the open list
+carries the extraction as a fault of the tool (``miss:vga_rc_extraction``).
+
+A hand count stands in for it. The routes that ``Router`` painted for
+``outp`` of ``agc_vga_out`` run at most 34.0 um of metal2 (0.3 um wide,
+125 mOhm per square) and 108.5 um of metal3 (0.34 um wide, 47 mOhm per
+square) from a load to the pin, which with the pin and two via2 comes to about
+40 Ohm. With the specification's 0.5 pF that is a pole near 8 GHz. A stage
+output runs at most 65.8 um of metal2 and 113.6 um of metal3, about 52 Ohm
+with its vias, and carries about 90 fF, a pole near 34 GHz. Against an
+80 MHz bandwidth the wiring's resistance moves the response by far less than
+the 2 % at which the plan would sign the VGA off with "rc".
 
 Pictures
 --------
