@@ -44,8 +44,11 @@ class Primitive:
         raise NotImplementedError
 
     def build_core(self, build="build"):
-        """Write the ringless core that a block places, as build/mag/NAME_core.mag and build/gds/core/."""
-        return run_magic(self.draw(ring=False), build, gds_folder="gds/core")
+        """Write the ringless core that a block places, as build/mag/NAME_core.mag and build/gds/core/.
+        Its labels are left out: signoff flattens a block, and two cores' labels of one name would join nets."""
+        script = self.draw(ring=False)
+        script.labels = []
+        return run_magic(script, build, gds_folder="gds/core")
 
     def build(self, build="build"):
         """Write build/netlists/NAME.spice and the Magic and GDS views; nothing is written when drawing fails."""

@@ -42,7 +42,6 @@ class Placement:
     instance: str
     x: float
     y: float
-    flipped: bool
 
 
 MAGIC_ERROR = re.compile(r"Unrecognized layer|Error parsing|invalid command name|not a valid layer"
@@ -77,9 +76,9 @@ class Script:
         self.rects.append(shape)
         return shape
 
-    def place(self, cell, instance, x, y, flipped=False):
-        """Place subcell CELL with its origin at (x, y), upside down where FLIPPED."""
-        self.cells.append(Placement(cell, instance, tech.snap(x), tech.snap(y), flipped))
+    def place(self, cell, instance, x, y):
+        """Place subcell CELL with its origin at (x, y)."""
+        self.cells.append(Placement(cell, instance, tech.snap(x), tech.snap(y)))
 
     def port(self, text, layer, x1, y1, x2, y2):
         shape = Rect(layer, *(tech.snap(v) for v in (x1, y1, x2, y2)))
@@ -97,9 +96,8 @@ class Script:
 
         # subcells, each placed with its origin at a point of this cell
         for place in self.cells:
-            orientation = " v" if place.flipped else ""
             lines.append(f"box {_micron(place.x)} {_micron(place.y)} {_micron(place.x)} {_micron(place.y)}")
-            lines.append(f"getcell {place.cell}{orientation} child 0 0 parent {_micron(place.x)} {_micron(place.y)}")
+            lines.append(f"getcell {place.cell} child 0 0 parent {_micron(place.x)} {_micron(place.y)}")
             lines.append(f"identify {place.instance}")
 
         # paint, contacts last so that they are not painted over
@@ -123,7 +121,8 @@ class Script:
 
 
 def run_magic(script, build, timeout=300, gds_folder="gds"):
-    """Write SCRIPT's cell as build/mag/CELL.mag and build/GDS_FOLDER/CELL.gds. Nothing is left behind on failure.
+    """Write SCRIPT's cell as build/mag/CELL.mag and build/GDS_FOLDER/CELL.gds. Nothing is left behind on failure,
+    except that a cell with subcells loses its old view before it is drawn again.
 
     Subcells are read from build/mag, where their own runs left them.
     """
@@ -137,12 +136,13 @@ def run_magic(script, build, timeout=300, gds_folder="gds"):
     with tempfile.TemporaryDirectory(prefix=f"{script.cell}.", dir=build) as scratch:
         scratch = Path(scratch)
         tcl = scratch / f"{script.cell}.tcl"
-        tcl.write_text(script.tcl())
         rc = kit / "libs.tech" / "magic" / f"{tech.KIT}.magicrc"
+        text = script.tcl()
         if script.cells:
             # Magic would load the cell's last view from the search path and place the subcells over it
             (mag_dir / f"{script.cell}.mag").unlink(missing_ok=True)
-            tcl.write_text(f"addpath {mag_dir}\n" + script.tcl())
+            text = f"addpath {mag_dir}\n" + text
+        tcl.write_text(text)
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name]
         env = dict(os.environ, HOME=str(scratch))
         try:

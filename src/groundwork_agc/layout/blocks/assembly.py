@@ -6,7 +6,7 @@ from ... import tech
 from ..magic import Script, run_magic
 from ..route import Router
 from .band import PITCH, Band
-from .base import BlockError, Instance, _core_lock, _cores_built, parse_subcircuit, subcircuit_ports
+from .base import BlockError, Instance, _core_lock, _cores_built, check_floorplan, parse_subcircuit, subcircuit_ports
 
 BLOCK_GAP = 3.00          # drawn blocks side by side, outline to outline
 PIN_CLEARANCE = 1.50      # a pin in a gap to the outlines on either side
@@ -33,11 +33,7 @@ class Assembly:
                 self.children[cell] = drawing(child)
                 if self.children[cell] is None:
                     raise BlockError(f"{self.name}: {cell} has no layout")
-        missing = sorted(set(self.instances) - set(order))
-        extra = sorted(set(order) - set(self.instances))
-        twice = sorted({name for name in order if order.count(name) > 1})
-        if missing or extra or twice:
-            raise BlockError(f"{self.name}: floorplan misses {missing}, names unknown {extra}, repeats {twice}")
+        check_floorplan(self.name, self.instances, list(order))
         self.order = list(order)
         self.left, self.signals = [], list(signals)
 

@@ -80,6 +80,15 @@ def parse_subcircuit(text, name):
     return ports, instances
 
 
+def check_floorplan(block, instances, placed):
+    """Refuse a floorplan that does not place every instance of the schematic exactly once."""
+    missing = sorted(set(instances) - set(placed))
+    extra = sorted(set(placed) - set(instances))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if missing or extra or twice:
+        raise BlockError(f"{block}: floorplan misses {missing}, names unknown {extra}, repeats {twice}")
+
+
 def subcircuit_ports(text, name):
     match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
     if not match:
@@ -102,12 +111,7 @@ class BlockLayout:
             if len(names) != len(nets):
                 raise BlockError(f"{self.name}: {name} has {len(nets)} nets for {cell}'s {len(names)} ports")
             self.instances[name] = Instance(name, cell, dict(zip(names, nets)))
-        placed = [name for column in nmos + pmos for name in column]
-        missing = sorted(set(self.instances) - set(placed))
-        extra = sorted(set(placed) - set(self.instances))
-        twice = sorted({name for name in placed if placed.count(name) > 1})
-        if missing or extra or twice:
-            raise BlockError(f"{self.name}: floorplan misses {missing}, names unknown {extra}, repeats {twice}")
+        check_floorplan(self.name, self.instances, [name for column in nmos + pmos for name in column])
         self.nmos, self.pmos = nmos, pmos
 
     # cores
@@ -121,12 +125,9 @@ class BlockLayout:
         """Write each core once; blocks built in parallel share them."""
         with _core_lock:
             for cell in sorted({instance.cell for instance in self.instances.values()}):
-                primitive = self.block.library[cell]
-                script = primitive.draw(ring=False)
-                key = (str(Path(build).resolve()), script.cell)
+                key = (str(Path(build).resolve()), cell)
                 if key not in _cores_built:
-                    script.labels = []
-                    run_magic(script, build, gds_folder="gds/core")
+                    self.block.library[cell].build_core(build)
                     _cores_built.add(key)
 
     @staticmethod
