@@ -46,7 +46,7 @@ cloadn outn 0 0.5p
 .nodeset v(xdut.ibd)=1.38 v(xdut.ibi)=1.86 v(xdut.hn)=1.51 v(xdut.hp)=1.51 v(xdut.ref)=1.55
 + v(xdut.xint.d1)=2.97 v(xdut.xint.d2)=2.64 v(xdut.xint.d3)=1.65 v(xdut.xint.d4)=1.32
 + v(xdut.xint.d5)=0.99 v(xdut.xint.d6)=0.66 v(xdut.xint.d7)=0.33 v(xdut.xint.drn)=2.03
-+ v(xdut.xint.drp)=2.03 v(xdut.xint.g)=0.97 v(xdut.xint.gl)=1.98 v(xdut.xint.rn_mid)=1.41
++ v(xdut.xint.drp)=2.03 v(xdut.xint.g)=0.97 v(xdut.xint.gl)=1.98
 + v(xdut.xint.rp_mid)=1.97 v(xdut.xint.san)=0.50 v(xdut.xint.sap)=0.50 v(xdut.xint.sbn)=0.53
 + v(xdut.xint.sbp)=0.53 v(xdut.xint.sc)=1.10 v(xdut.xint.tailn)=0.41 v(xdut.xint.tailp)=0.41
 + v(xdut.xint.vbp)=2.12 v(xdut.xint.vcp)=1.81 v(xdut.xint.vh)=2.31 v(xdut.xpeak.g)=0.91

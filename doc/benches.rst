@@ -25,6 +25,10 @@ at the five corners, in a copy of the project.
      - ``agc_bias``, ``agc_vga_ctrl``, three ``agc_vga_stage``
      - 5
      - 0
+   * - ``cm_loop``
+     - ``agc_bias``, ``agc_vga_ctrl``, two ``agc_vga_stage``, one of them opened
+     - 5
+     - 0
    * - ``vga_ac``
      - ``agc_vga``
      - 5

@@ -165,7 +165,8 @@ Area and wiring
 ---------------
 
 The table comes from ``make block-area`` on ``signoff run
-signoff/agc.toml`` of the tree of 80e8cfc (2026-12-25), and is kept in
+signoff/agc.toml`` of the tree of 2c5d457 with the sources of four or more
+units a side in their present order (2026-12-25), and is kept in
 ``doc/block_area.csv``. The area is signoff's ``CELL.area_um2``, the
 bounding box of the layout. The wiring capacitance is signoff's
 ``CELL.wiring_fF`` from Magic's extraction with parasitics "c". The
@@ -191,18 +192,18 @@ drawn alone with its own ring.
      - 1,275
    * - ``agc_vga_ctrl``
      - 12
-     - 6,602
+     - 6,619
      - 203.8 x 75.8
      - 15,446
-     - 2.34
-     - 1,405
+     - 2.33
+     - 1,407
    * - ``agc_vga_stage``
      - 11
-     - 4,811
-     - 172.3 x 82.3
-     - 14,176
-     - 2.95
-     - 1,152
+     - 4,845
+     - 172.8 x 82.3
+     - 14,225
+     - 2.94
+     - 1,161
    * - ``agc_vga_out``
      - 6
      - 3,158
@@ -212,11 +213,11 @@ drawn alone with its own ring.
      - 252
    * - ``agc_vga``
      - 66
-     - 30,724
-     - 1,034.8 x 111.2
-     - 115,018
+     - 30,841
+     - 1,036.5 x 111.2
+     - 115,214
      - 3.74
-     - 7,168
+     - 7,200
 
 The saved rings do not pay for the routing. A primitive's own ring is only
 about 5 % of its area (the ringless cores of the first three blocks add up to
@@ -227,7 +228,7 @@ the PMOS ring above the band and unbalanced columns, gave 2.60, 2.73 and 2.88
 times the primitives for the first three blocks, and the balanced columns of
 the next 2.16 to 2.42 times, before the signal slots and the spaced pairs
 added width. ``agc_vga`` adds its band of trunks and the gaps between its
-blocks, and comes to 115,018 um2 against the 80,800 um2 that the project row
+blocks, and comes to 115,214 um2 against the 80,800 um2 that the project row
 ``loop_area`` allows the whole loop, which stays open until ``agc`` is drawn.
 
 After extraction

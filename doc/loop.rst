@@ -403,7 +403,11 @@ between peaks 1 us apart, so the loop settles with the output near 0.9 V
 differential peak,
 where the output stage compresses, and the third harmonic dominates (-13.5 to
 -14.9 dB, the second under -63 dB). ``thd_db`` is -10.8 to -11.9 dB against the
-stretch row's -30 dB, as the plan expected (design review, finding 11); the
+stretch row's -30 dB, as the plan expected (design review, finding 11). On the
+tree that lowers the integrator's NMOS cascode bias to 0.24 V above its line
+and reorders the sources of four or more units a side it is -10.0 to -10.4 dB
+(``signoff run signoff/agc.toml``, 2026-12-25; which change moved it was not
+traced); the
 ping-pong hold is the open study ``later:study:ping_pong_hold``.
 ``tests/test_thd.py`` checks the FFT on a sine with a known second and third
 harmonic (-39.03 dB by hand, -39.03 dB measured).
@@ -607,8 +611,9 @@ column is the same command on the netlist of 861d341.
      - 2,610
      - 1,796
 
-The plan's target of 1,300 is not reached (``miss:agc_transistor_count``). The
-count now follows the gate width that the rows need. The loop's devices, dummies
+The architecture has withdrawn its first target of 1,300 and holds the loop at
+1,796, which ``tests/test_count.py`` enforces by failing on one MOSFET more. The
+count follows the gate width that the rows need. The loop's devices, dummies
 left out, have 13,250 um of gate width, of which the VGA has 8,490 um, so even
 with every finger 10 um wide and no dummies the loop would hold 1,325 MOSFETs,
 and each row of devices adds two dummies. Below that, width must go: the
@@ -799,8 +804,6 @@ Open points
   ``settled_spread`` (``agc:faults:open_integrator_net``).
 - The detector's bias branch adds about 8 mV of sigma to the settled level
   (section One reference current).
-- The loop holds 1,796 MOSFETs against the plan's 1,300
-  (``miss:agc_transistor_count``), and its settling after the step up lost
-  0.1 to 0.2 us to the shared lines and the smaller common-mode amplifiers
-  (section Transistor count).
+- The loop's settling after the step up lost 0.1 to 0.2 us to the shared lines
+  and the smaller common-mode amplifiers (section Transistor count).
 - THD at 1 MHz misses its stretch row (``miss:thd_1mhz``).

@@ -35,8 +35,10 @@ xdiv3 gl d3 d3 d4 vss {{ cells.divider }}
 xdiv4 d4 d5 d5 d6 vss {{ cells.divider }}
 xdiv5 d6 d7 d7 vss vss {{ cells.divider }}
 
-* bias: ib through rn into the NMOS line g and its one reference; ib itself is the NMOS cascode bias
-xrn ib rn_mid rn_mid g vss {{ cells.rn }}
+* bias: ib through rn into the NMOS line g and its one reference; ib itself is the NMOS cascode bias,
+* one section of rn above g, so that the tails' cascodes stay in saturation with the tails near
+* 0.4 V; rn's other section lies on vss beside it
+xrn ib g vss vss vss {{ cells.rn }}
 xgref g g ib vss {{ cells.ref }}
 xpull g vcp ib vss {{ cells.pull }}
 xrp vbp rp_mid rp_mid vcp vss {{ cells.rp }}

@@ -27,6 +27,19 @@ def test_two_outputs_share_one_centroid(units):
         assert sum(places) / len(places) == pytest.approx((len(order) - 1) / 2)
 
 
+@pytest.mark.parametrize("units", [4, 8])
+def test_from_four_units_each_output_holds_one_end_and_curvature_cancels(units):
+    order = pattern(units, 2)
+    assert {order[0], order[-1]} == {"a", "b"}
+    moments = [sum(i * i for i, s in enumerate(order) if s == side) for side in "ab"]
+    assert moments[0] == moments[1]
+
+
+def test_two_units_a_side_stand_abba():
+    assert pattern(2, 2) == "abba"
+    assert pattern(4, 2) == "abbabaab"
+
+
 def test_parameters_the_layout_cannot_place_are_refused():
     with pytest.raises(tech.ParameterError, match="common centroid"):
         CurrentSource("s", "n", 3, 10, 1, outputs=2)

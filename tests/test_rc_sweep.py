@@ -1,6 +1,10 @@
 """R_C sweep table from the sweep's run folders"""
 
 import csv
+import importlib.util
+import os
+import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -279,3 +283,119 @@ def test_fine_deck_follows_the_vga_ac_bench():
         ("while point < 2.1005", "while point < 2.1001"),
         ("  let point = point + 0.01", "  let point = point + 0.002"),
     ]
+
+
+# the driver, with a stub signoff on PATH
+STUB = """#!{python}
+import os, sys, time
+from pathlib import Path
+
+arguments = sys.argv[1:]
+bench, corner, out = arguments[2], arguments[arguments.index("--corner") + 1], arguments[arguments.index("--out") + 1]
+value = Path.cwd().name
+with open(os.environ["STUB_CALLS"], "a") as calls:
+    calls.write(f"{{value}} {{bench}} {{corner}}\\n")
+case = f"{{bench}}:{{value}}"
+if case in os.environ.get("STUB_SLOW", "").split():
+    time.sleep(60)
+if case in os.environ.get("STUB_REFUSE", "").split():
+    post = Path(out) / "spec" / bench / corner / "post.log"
+    post.parent.mkdir(parents=True, exist_ok=True)
+    post.write_text("error: only 14 sweep points lie in the central 20 dB, at least 20 are needed\\n")
+    print(f"{{bench}} {{corner}}: the post of bench {{bench}} exited with 1")
+    sys.exit(1)
+if case in os.environ.get("STUB_FAIL", "").split():
+    print(f"{{bench}} {{corner}}: planted failure")
+    sys.exit(1)
+(Path(out) / "spec").mkdir(parents=True, exist_ok=True)
+(Path(out) / "spec" / "values.csv").write_text("row,where,value,unit,netlist\\n")
+"""
+
+
+def load_driver():
+    spec = importlib.util.spec_from_file_location("rc_sweep_driver", ROOT / "benches" / "studies" / "rc_sweep.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def driver(tmp_path, monkeypatch):
+    """The driver module with a stub signoff first on PATH, which logs each call to STUB_CALLS."""
+    stub = tmp_path / "bin" / "signoff"
+    stub.parent.mkdir()
+    stub.write_text(STUB.format(python=sys.executable))
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("STUB_CALLS", str(tmp_path / "calls"))
+    module = load_driver()
+    monkeypatch.setattr(module, "POLL_S", 0.05)
+    return module
+
+
+def calls(tmp_path):
+    path = tmp_path / "calls"
+    return path.read_text().splitlines() if path.is_file() else []
+
+
+def make_jobs(driver, work, cases):
+    """Jobs of signoff/agc.toml, one per (value, bench), at ss."""
+    jobs = []
+    for value, bench in cases:
+        (work / value).mkdir(parents=True, exist_ok=True)
+        jobs.append(driver.Job(work / value, "signoff/agc.toml", bench, "ss", f"build/signoff/agc.sim.{bench}.ss"))
+    return jobs
+
+
+def test_driver_runs_every_sim(driver, tmp_path):
+    cases = [("l5p00", "step"), ("l5p00", "vga_ac"), ("l2p50", "step"), ("l2p50", "vga_ac")]
+    driver.run_jobs(make_jobs(driver, tmp_path / "work", cases), 3)
+    print("\n".join(calls(tmp_path)))
+    assert sorted(calls(tmp_path)) == sorted(f"{value} {bench} ss" for value, bench in cases)
+
+
+def test_refused_window_of_vga_ac_goes_on(driver, tmp_path, monkeypatch):
+    monkeypatch.setenv("STUB_REFUSE", "vga_ac:short")
+    cases = [("short", "vga_ac"), ("short", "step"), ("l5p00", "vga_ac")]
+    driver.run_jobs(make_jobs(driver, tmp_path / "work", cases), 1)
+    assert len(calls(tmp_path)) == 3
+
+
+def test_refusal_outside_vga_ac_stops(driver, tmp_path, monkeypatch):
+    monkeypatch.setenv("STUB_REFUSE", "step:short")
+    with pytest.raises(driver.SimFailed, match=r"signoff sim of step at short \(ss\) failed \(exit 1\)"):
+        driver.run_jobs(make_jobs(driver, tmp_path / "work", [("short", "step")]), 1)
+
+
+def test_failed_sim_stops_the_run(driver, tmp_path, monkeypatch):
+    monkeypatch.setenv("STUB_FAIL", "vga_ac:l2p50")
+    monkeypatch.setenv("STUB_SLOW", "step:l5p00")
+    jobs = make_jobs(driver, tmp_path / "work", [("l5p00", "step"), ("l2p50", "vga_ac"), ("l0p50", "step")])
+    start = time.monotonic()
+    with pytest.raises(driver.SimFailed) as failure:
+        driver.run_jobs(jobs, 2)
+    elapsed = time.monotonic() - start
+    print(failure.value, f"after {elapsed:.1f} s")
+    assert str(failure.value).startswith("signoff sim of vga_ac at l2p50 (ss) failed (exit 1)")
+    assert str(jobs[1].log) in str(failure.value)
+    assert "planted failure" in jobs[1].log.read_text()
+
+    # the slow sim is stopped and the waiting one never starts
+    assert elapsed < 30 and jobs[0].process.returncode is not None and jobs[0].process.returncode < 0
+    assert sorted(calls(tmp_path)) == ["l2p50 vga_ac ss", "l5p00 step ss"]
+
+
+def test_failed_sim_ends_the_sweep_without_a_table(driver, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("STUB_FAIL", "vga_ac:l2p50")
+    work = tmp_path / "work"
+    for value in ("l5p00", "l2p50"):
+        (work / value / "build" / "netlists").mkdir(parents=True)
+        (work / value / "build" / "netlists" / "agc.spice").write_text("* kept build\n")
+    table = tmp_path / "rc_sweep.csv"
+    status = driver.main(["--work", str(work), "--only", "l5p00", "l2p50", "--reuse", "--commit", "0123abc",
+                          "--jobs", "1", "--table", str(table)])
+    output = capsys.readouterr()
+    print(output.out, output.err)
+    assert status == 1 and not table.exists()
+    assert "error: signoff sim of vga_ac at l2p50 (ss) failed (exit 1)" in output.err
+    assert not any("vga_ac_fine" in line for line in calls(tmp_path))

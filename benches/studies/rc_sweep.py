@@ -5,7 +5,9 @@ import argparse
 import csv
 import datetime
 import os
+import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -27,6 +29,14 @@ VALUES = (("l5p00", None), ("l3p75", (3.75, "series")), ("l2p50", (2.5, "series"
           ("l0p50", (0.5, "series")), ("l2p50_parallel", (2.5, "parallel")), ("l0p50_parallel", (0.5, "parallel")),
           ("short", "short"))
 BASELINE = "l5p00"
+POLL_S = 2
+
+# vga_ac's post refuses a law with too few points in its window, which the fine deck then measures
+REFUSED_WINDOW = re.compile(r"^error: only \d+ sweep points lie in the central", re.MULTILINE)
+
+
+class SimFailed(RuntimeError):
+    """A signoff sim that exited non-zero, other than a vga_ac window that the fine deck answers."""
 
 
 def log(text):
@@ -98,7 +108,7 @@ def sim_command(config, bench, corner, out):
 
 class Job:
     def __init__(self, folder, config, bench, corner, out):
-        self.folder, self.bench, self.corner = folder, bench, corner
+        self.folder, self.bench, self.corner, self.out = folder, bench, corner, out
         self.command = sim_command(config, bench, corner, out)
         self.log = folder / "sims" / f"{bench}.{corner.replace(',', '_')}.log"
         self.process = None
@@ -106,7 +116,9 @@ class Job:
     def start(self):
         self.log.parent.mkdir(exist_ok=True)
         self.output = open(self.log, "w")
-        self.process = subprocess.Popen(self.command, cwd=self.folder, stdout=self.output, stderr=subprocess.STDOUT)
+        # a session of its own, so that a stop reaches the sim's ngspice runs too
+        self.process = subprocess.Popen(self.command, cwd=self.folder, stdout=self.output, stderr=subprocess.STDOUT,
+                                        start_new_session=True)
         log(f"started {self.folder.name}: {' '.join(self.command)} (pid {self.process.pid})")
 
     def done(self):
@@ -115,14 +127,47 @@ class Job:
             return False
         self.output.close()
         log(f"finished {self.folder.name} {self.bench} {self.corner}: exit {code}")
+        if code != 0 and not self.refused_window():
+            raise SimFailed(f"signoff sim of {self.bench} at {self.folder.name} ({self.corner}) failed (exit {code}); "
+                            f"its output is in {self.log}")
         return True
+
+    def refused_window(self):
+        """True when vga_ac's post refused its window at the job's one corner, which the fine deck answers."""
+        if self.bench != "vga_ac":
+            return False
+        post = self.folder / self.out / "spec" / self.bench / self.corner / "post.log"
+        if not (post.is_file() and REFUSED_WINDOW.search(post.read_text(errors="replace"))):
+            return False
+        log(f"vga_ac at {self.folder.name} ({self.corner}) refused its window; the fine deck measures the law there")
+        return True
+
+    def stop(self):
+        if self.process.poll() is None:
+            log(f"stopping {self.folder.name} {self.bench} {self.corner} (pid {self.process.pid})")
+            os.killpg(self.process.pid, signal.SIGTERM)
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                os.killpg(self.process.pid, signal.SIGKILL)
+                self.process.wait()
+        self.output.close()
 
 
 def run_jobs(jobs, width):
-    """Run JOBS, WIDTH at a time, never two sims of one bench in one folder at once."""
+    """Run JOBS, WIDTH at a time, never two sims of one bench in one folder at once.
+
+    The first sim that fails stops the others and raises SimFailed.
+    """
     waiting, running = list(jobs), []
     while waiting or running:
-        running = [job for job in running if not job.done()]
+        try:
+            running = [job for job in running if not job.done()]
+        except SimFailed:
+            for job in running:
+                if job.process.returncode is None:
+                    job.stop()
+            raise
         busy = {(job.folder, job.bench) for job in running}
         for job in list(waiting):
             if len(running) >= width:
@@ -132,7 +177,8 @@ def run_jobs(jobs, width):
                 job.start()
                 running.append(job)
                 busy.add((job.folder, job.bench))
-        time.sleep(2)
+        if running:
+            time.sleep(POLL_S)
 
 
 def has_figures(folder, corner):
@@ -181,13 +227,17 @@ def main(argv=None):
             for bench in BENCHES for name, _ in chosen for corner in CORNERS]
     if BASELINE in dict(chosen):
         jobs.append(Job(work / BASELINE, STUDY, "rc_dc", ",".join(CORNERS), "build/signoff/rc_sweep.rc_dc"))
-    run_jobs(jobs, args.jobs)
+    try:
+        run_jobs(jobs, args.jobs)
 
-    # repeat a vga_ac run that gave no figures on the fine deck
-    fine = [Job(work / name, STUDY, "vga_ac_fine", corner, f"build/signoff/rc_sweep.vga_ac_fine.{corner}")
-            for name, _ in chosen for corner in CORNERS
-            if args.fine == "always" or not has_figures(work / name, corner)]
-    run_jobs(fine, args.jobs)
+        # repeat a vga_ac run that gave no figures on the fine deck
+        fine = [Job(work / name, STUDY, "vga_ac_fine", corner, f"build/signoff/rc_sweep.vga_ac_fine.{corner}")
+                for name, _ in chosen for corner in CORNERS
+                if args.fine == "always" or not has_figures(work / name, corner)]
+        run_jobs(fine, args.jobs)
+    except SimFailed as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     # write the table
     log(f"writing {args.table}")

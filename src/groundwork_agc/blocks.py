@@ -97,7 +97,7 @@ def blocks():
         "vr": "current_mirror_p1_x"})
     integrator = Block("agc_integrator", "agc_integrator", {
         "pair": "diff_pair_follow", "rs": "resistor_array_m", "ref": "current_source_n8_x",
-        "tail": "current_source_n4d_x", "load": "current_mirror_p1_x", "cap": "mim_array_i", "rn": "resistor_array_m",
+        "tail": "current_source_n4d_x", "load": "current_mirror_p1_x", "cap": "mim_array_i", "rn": "resistor_array_s",
         "pull": "current_source_n2_x", "rp": "resistor_array_l", "clamp": "diff_pair_follow",
         "clamp_tail": "current_source_n2_x", "divider": "resistor_array_n"})
     loop = Block("agc", "agc", {}, {"vga": vga, "peak": peak, "integrator": integrator})

@@ -10,10 +10,15 @@ MAX_FINGER = 10.0          # the widest finger that the blocks take, in um
 
 
 def pattern(units, outputs):
-    """Order of the units along a row: one output's units, or two outputs' in common centroid."""
+    """Order of the units along a row: one output's units, or two outputs' in common centroid.
+
+    Two outputs take groups of four in turn abba and baab, so that from four units a side each
+    output holds one end of the row, whose outer finger has a source strip of its own beside the
+    dummy, and a gradient that curves along the row cancels too.
+    """
     if outputs == 1:
         return "a" * units
-    return "abba" * (units // 2)
+    return "".join("abba" if index % 2 == 0 else "baab" for index in range(units // 2))
 
 
 class CurrentSource(Primitive):

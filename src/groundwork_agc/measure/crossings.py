@@ -25,10 +25,12 @@ COLUMNS = (
     ("spread_db", "envelope.spread_db", None),
     ("Level, least (mV)", "envelope.level_mv", min),
     ("Level, greatest (mV)", "envelope.level_mv", max),
+    ("residue_db", "envelope.residue_db", None),
     ("idd_ma", "envelope.idd_ma", None),
 )
 MANY = {"envelope.level_mv"}
-DIGITS = {"us": 3, "db": 3, "mv": 1, "ma": 3}
+# decimals by figure, else by unit; the residue's clean values lie near 0.0001 dB
+DIGITS = {"residue_db": 4, "us": 3, "db": 3, "mv": 1, "ma": 3}
 
 # the step post prints a phase's length in place of the settling figures of a phase that has not settled
 UNSETTLED = {"up": ("step.settle_us", "step.settle_strict_us"), "down": ("step.settle_down_us",),
@@ -176,7 +178,8 @@ def limit_text(row):
 
 
 def figure_text(value, figure):
-    return f"{value:.{DIGITS.get(figure.rsplit('_', 1)[-1], 3)}f}"
+    name = figure.split(".")[-1]
+    return f"{value:.{DIGITS.get(name, DIGITS.get(name.rsplit('_', 1)[-1], 3))}f}"
 
 
 def read_stamp(path):
@@ -282,7 +285,10 @@ def write_page(path, corners, results, gaps, notes, limited, other, stamp, comma
     lines += heading("Figures")
     bounded = {name: unsettled(notes[name]) for name in names}
     text = (f"The figures come from the runs of ``make crossings`` on {stamp['date']}, on commit "
-            f"{stamp['commit']}{tree}. Settling times are in us.")
+            f"{stamp['commit']}{tree}. Settling times are in us. The residue is the change in dB "
+            "between the mean envelope of an input level's last five carrier periods and the five before, "
+            "the largest of the three levels, so a level that still moves at the end of its 1.5 us shows "
+            "there.")
     if any(bounded.values()):
         text += (" A figure marked not settled is the length of a phase that had not settled, and the "
                  "settling time is longer than that.")
@@ -339,8 +345,8 @@ def write_page(path, corners, results, gaps, notes, limited, other, stamp, comma
             left.append(f"The row ``{row['name']}`` sets no limit on ``{figure}``, so the figure is shown "
                         "and not judged.")
     left.append("The levels, ``vctrl`` and output DC of each step phase, the two starts (``startup_low_us``, "
-                "``startup_high_us``) and the supply current at each input level are printed in each run's "
-                "log and are left out of the table.")
+                "``startup_high_us``) and the supply current and residue at each input level are printed in "
+                "each run's log and are left out of the table.")
     lines += [f"- {item}" for item in left] + [""]
     Path(path).write_text("\n".join(lines))
     return misses
