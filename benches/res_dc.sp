@@ -29,10 +29,15 @@ ia_n 0 a1_n dc 10u
 ib_n 0 b1_n dc 10u
 xn a1_n 0 b1_n 0 0 resistor_array_n
 
-* the output stage's load, widest segments in series
+* the output stage's tail, widest segments in series
 ia_o 0 a1_o dc 10u
 ib_o 0 b1_o dc 10u
 xo a1_o 0 b1_o 0 0 resistor_array_o
+
+* the output stage's load, widest segments in series, shorter than its tail
+ia_q 0 a1_q dc 10u
+ib_q 0 b1_q dc 10u
+xq a1_q 0 b1_q 0 0 resistor_array_q
 
 * the output stage's degeneration, widest segments in parallel
 ia_d 0 a1_d dc 10u
@@ -62,6 +67,8 @@ let r_a_n = v(a1_n) / 10e-6
 let r_b_n = v(b1_n) / 10e-6
 let r_a_o = v(a1_o) / 10e-6
 let r_b_o = v(b1_o) / 10e-6
+let r_a_q = v(a1_q) / 10e-6
+let r_b_q = v(b1_q) / 10e-6
 let r_a_d = v(a1_d) / 10e-6
 let r_b_d = v(b1_d) / 10e-6
 let r_a_r = v(a1_r) / 10e-6
@@ -96,6 +103,10 @@ let ratio_o = 100 * abs(r_a_o - r_b_o) / ((r_a_o + r_b_o) / 2)
 echo "r_a_ohm_o = $&r_a_o"
 echo "r_b_ohm_o = $&r_b_o"
 echo "ratio_error_pct = $&ratio_o"
+let ratio_q = 100 * abs(r_a_q - r_b_q) / ((r_a_q + r_b_q) / 2)
+echo "r_a_ohm_q = $&r_a_q"
+echo "r_b_ohm_q = $&r_b_q"
+echo "ratio_error_pct = $&ratio_q"
 let ratio_d = 100 * abs(r_a_d - r_b_d) / ((r_a_d + r_b_d) / 2)
 echo "r_a_ohm_d = $&r_a_d"
 echo "r_b_ohm_d = $&r_b_d"

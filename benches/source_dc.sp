@@ -151,7 +151,7 @@ vout_p1_w out_p1_w hold_p1_w 0
 xp1_w g_p1_w out_p1_w c_p1_w vdd current_source_p1_w
 
 * current_source_p2_w: the bias block's branch to the control generator, 10 uA a unit, 0.84 V,
-* 2.4 to 2.55 V below vdd (it is also the reference of vpf)
+* 2.4 to 2.55 V below vdd
 iref_p2_w rin_p2_w 0 10u
 vref_p2_w g_p2_w rin_p2_w 0
 xm1_p2_w rx_p2_w g_p2_w vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
@@ -189,19 +189,32 @@ bhold_p4_w hold_p4_w 0 v = v(vdd) - 1.05 - 1.2 * v(sweep)
 vout_p4_w out_p4_w hold_p4_w 0
 xp4_w g_p4_w out_p4_w c_p4_w vdd current_source_p4_w
 
-* current_source_p4d_w: a stage's fixed loads on vpf, 24.9 uA a unit, 0.75 V, outputs 1.45 to
-* 1.85 V below vdd, the stage's output common mode with room for the carrier
-iref_p4d_w rin_p4d_w 0 24.9u
-vref_p4d_w g_p4d_w rin_p4d_w 0
-xm1_p4d_w rx_p4d_w g_p4d_w vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
-xm2_p4d_w rx_p4d_w g_p4d_w vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
-xc1_p4d_w g_p4d_w c_p4d_w rx_p4d_w vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
-xc2_p4d_w g_p4d_w c_p4d_w rx_p4d_w vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
-vshift_p4d_w g_p4d_w c_p4d_w dc 0.75
-bhold_p4d_w hold_p4d_w 0 v = v(vdd) - 1.45 - 0.4 * v(sweep)
-vouta_p4d_w outa_p4d_w hold_p4d_w 0
-voutb_p4d_w outb_p4d_w hold_p4d_w 0
-xp4d_w g_p4d_w outa_p4d_w outb_p4d_w c_p4d_w vdd current_source_p4d_w
+* current_source_p2_v: the reference of vpf, its output held where the line sits, 24.9 uA a unit,
+* 0.75 V, 1.05 to 1.4 V below vdd; its cascodes are W=5 as in its own finger
+iref_p2_v rin_p2_v 0 24.9u
+vref_p2_v g_p2_v rin_p2_v 0
+xm1_p2_v rx_p2_v g_p2_v vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
+xm2_p2_v rx_p2_v g_p2_v vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
+xc1_p2_v g_p2_v c_p2_v rx_p2_v vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+xc2_p2_v g_p2_v c_p2_v rx_p2_v vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+vshift_p2_v g_p2_v c_p2_v dc 0.75
+bhold_p2_v hold_p2_v 0 v = v(vdd) - 1.05 - 0.35 * v(sweep)
+vout_p2_v out_p2_v hold_p2_v 0
+xp2_v g_p2_v out_p2_v c_p2_v vdd current_source_p2_v
+
+* current_source_p4d_v: a stage's fixed loads on vpf, 24.9 uA a unit, 0.75 V, outputs 1.45 to
+* 1.85 V below vdd, the stage's output common mode with room for the carrier; cascodes W=5
+iref_p4d_v rin_p4d_v 0 24.9u
+vref_p4d_v g_p4d_v rin_p4d_v 0
+xm1_p4d_v rx_p4d_v g_p4d_v vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
+xm2_p4d_v rx_p4d_v g_p4d_v vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
+xc1_p4d_v g_p4d_v c_p4d_v rx_p4d_v vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+xc2_p4d_v g_p4d_v c_p4d_v rx_p4d_v vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1
+vshift_p4d_v g_p4d_v c_p4d_v dc 0.75
+bhold_p4d_v hold_p4d_v 0 v = v(vdd) - 1.45 - 0.4 * v(sweep)
+vouta_p4d_v outa_p4d_v hold_p4d_v 0
+voutb_p4d_v outb_p4d_v hold_p4d_v 0
+xp4d_v g_p4d_v outa_p4d_v outb_p4d_v c_p4d_v vdd current_source_p4d_v
 
 * current_source_p2_t: the reference of a stage's trim line vpt, 7.3 uA a unit, 0.80 V, 1.1 to
 * 1.25 V below vdd
@@ -329,7 +342,8 @@ wrdata source_dc.txt i(vref_n4_w) i(vout_n4_w)
 + i(vref_p2_w) i(vout_p2_w)
 + i(vref_p3_w) i(vout_p3_w)
 + i(vref_p4_w) i(vout_p4_w)
-+ i(vref_p4d_w) i(vouta_p4d_w) i(voutb_p4d_w)
++ i(vref_p2_v) i(vout_p2_v)
++ i(vref_p4d_v) i(vouta_p4d_v) i(voutb_p4d_v)
 + i(vref_p2_t) i(vout_p2_t)
 + i(vref_p2d_s) i(vouta_p2d_s) i(voutb_p2d_s)
 + i(vref_n2_x) i(vout_n2_x)

@@ -165,8 +165,8 @@ Area and wiring
 ---------------
 
 The table comes from ``make block-area`` on ``signoff run
-signoff/agc.toml`` of the tree of 2c5d457 with the sources of four or more
-units a side in their present order (2026-12-25), and is kept in
+signoff/agc.toml`` on the tree of the commit that narrows the fixed loads'
+cascodes and shortens the output stage's load (2026-12-25), and is kept in
 ``doc/block_area.csv``. The area is signoff's ``CELL.area_um2``, the
 bounding box of the layout. The wiring capacitance is signoff's
 ``CELL.wiring_fF`` from Magic's extraction with parasitics "c". The
@@ -192,32 +192,32 @@ drawn alone with its own ring.
      - 1,275
    * - ``agc_vga_ctrl``
      - 12
-     - 6,619
+     - 6,559
      - 203.8 x 75.8
      - 15,446
-     - 2.33
-     - 1,407
+     - 2.35
+     - 1,401
    * - ``agc_vga_stage``
      - 11
-     - 4,845
+     - 4,693
      - 172.8 x 82.3
      - 14,225
-     - 2.94
-     - 1,161
+     - 3.03
+     - 1,116
    * - ``agc_vga_out``
      - 6
-     - 3,158
-     - 111.5 x 66.9
-     - 7,461
-     - 2.36
-     - 252
+     - 3,080
+     - 111.5 x 65.0
+     - 7,238
+     - 2.35
+     - 249
    * - ``agc_vga``
      - 66
-     - 30,841
+     - 30,247
      - 1,036.5 x 111.2
      - 115,214
-     - 3.74
-     - 7,200
+     - 3.81
+     - 7,059
 
 The saved rings do not pay for the routing. A primitive's own ring is only
 about 5 % of its area (the ringless cores of the first three blocks add up to
@@ -279,8 +279,10 @@ The VGA after extraction
 
 With every block of the VGA drawn, ``vga_ac`` runs on the extracted
 ``agc_vga``. The table gives each row on the schematic and after extraction
-(``signoff sim signoff/agc.toml vga_ac``, with and without ``--schematic``,
-on the tree of 80e8cfc, 2026-12-25).
+(``signoff sim signoff/agc.toml vga_ac --schematic`` and ``signoff run
+signoff/agc.toml``, on the tree of the commit that narrows the fixed loads'
+cascodes and shortens the output stage's load, 2026-12-25). Every row holds
+after extraction at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -292,62 +294,98 @@ on the tree of 80e8cfc, 2026-12-25).
      - sf
      - fs
    * - ``vga_bandwidth`` (at least 80 MHz)
-     - 108.0 / 78.7
-     - 102.4 / 76.0
-     - 114.6 / 81.9
-     - 108.5 / 79.3
-     - 107.8 / 78.3
+     - 120.7 / 86.2
+     - 114.6 / 83.5
+     - 127.7 / 89.4
+     - 121.2 / 86.9
+     - 120.4 / 85.7
    * - ``gain_range`` (at least 24 dB)
-     - 42.20 / 42.13
-     - 38.38 / 38.32
-     - 45.94 / 45.87
-     - 42.05 / 41.98
-     - 42.28 / 42.21
+     - 42.21 / 42.15
+     - 38.39 / 38.33
+     - 45.95 / 45.89
+     - 42.05 / 42.00
+     - 42.29 / 42.22
    * - ``db_linearity`` (at most 1.5 dB)
      - 0.35 / 0.36
      - 0.38 / 0.38
      - 0.37 / 0.37
-     - 0.37 / 0.41
+     - 0.37 / 0.40
      - 0.34 / 0.34
    * - ``vga_span_low`` (at most -1 dB)
-     - -8.74 / -8.77
-     - -6.88 / -6.92
-     - -10.65 / -10.68
-     - -8.48 / -8.51
-     - -9.03 / -9.07
+     - -9.65 / -9.68
+     - -7.80 / -7.83
+     - -11.55 / -11.57
+     - -9.38 / -9.40
+     - -9.95 / -9.98
    * - ``vga_span_high`` (at least 29 dB)
-     - 33.46 / 33.36
-     - 31.50 / 31.40
-     - 35.29 / 35.20
-     - 33.57 / 33.47
-     - 33.24 / 33.14
+     - 32.56 / 32.47
+     - 30.59 / 30.50
+     - 34.40 / 34.32
+     - 32.68 / 32.59
+     - 32.33 / 32.24
 
-The gain rows barely move, but the bandwidth falls by about 26 % and misses
-its row at four corners (``miss:vga_bandwidth_extracted``). The signal path
-is the cause. Each stage output (``o1p`` to ``o3n``) carries 83 to 96 fF of
-wiring after extraction. A scratch run at ss without that wiring reaches
-93.9 MHz, without only the coupling between the two halves of each output
-81.1 MHz, and without only their coupling to ``vss`` 81.1 MHz.
+The gain rows barely move, and the bandwidth falls by about 28 %. On the tree
+of 80e8cfc it fell from 102.4 to 114.6 MHz on the schematic to 75.97 to
+81.93 MHz after extraction and missed its row at four corners. The signal path
+is the cause. Each stage output (``o1p`` to ``o3n``) carries 79 to 91 fF of
+wiring after extraction (83 to 96 fF before). Scratch runs of the bandwidth
+alone at ss on the extracted netlist of 6af04bf (75.8 MHz) weighed the parts,
+each with the others left as drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in the extracted netlist
+     - Bandwidth at ss (MHz)
+   * - none
+     - 75.8
+   * - the stage outputs' wiring removed
+     - 93.8
+   * - half of that wiring
+     - 84.3
+   * - only their coupling to vss removed
+     - 80.8
+   * - only the coupling between the two halves of each output removed
+     - 79.7
+   * - the fixed loads' cascodes at half width (W=5)
+     - 78.5
+   * - the output stage's loads 0.89 times as long
+     - 79.5 (0.8 times: 82.8)
+   * - the output load halved to 0.25 pF, not a design change
+     - 90.6
+   * - both the narrow cascodes and the loads 0.89 times as long
+     - 82.6
+
+Two changes came out of that. Each stage's fixed loads (``current_source_p4d_v``)
+and the reference of their line (``current_source_p2_v``) take cascodes 5 um
+wide under mirror devices of 10 um, which takes drain junction and overlap
+capacitance off the stage outputs. The output stage's loads take
+``resistor_array_q``, with segments 14 um long where the tail's are 16 um,
+which lifts its output pole with 0.5 pF on each output and lowers the VGA's
+highest gain by 0.9 dB at every corner. With both, the bandwidth after
+extraction is 83.5 MHz at ss and 85.7 to 89.4 MHz at the other corners. The
+budget of the output stage does not move, because its tail resistor is
+unchanged.
 
 The wiring of a stage output splits into the primitives' own and the
 block's. The primitives on ``outp`` of one stage (the input pair's drain,
-the load pair's drain and gate, the fixed and trim sources' outputs) carry
-34.2 fF of wiring when each is drawn alone (``signoff run
-signoff/primitives.toml``). The stage drawn alone gives ``outp`` 67.6 fF
-(``signoff extract``), which leaves 33.4 fF for the block's routes. As a hand
-check, the routes that ``Router`` painted for ``outp`` hold 207.1 um of
-metal2 (62.6 um2, 429.8 um of edge) and 161.2 um of metal3 (54.8 um2,
-338.7 um of edge). The kit's Magic extraction rules give 17.5 aF/um2 and
-37.76 aF/um of edge for metal2 over the substrate, and 12.37 aF/um2 and
-40.99 aF/um for metal3, which makes 17.3 fF and 14.6 fF, 31.9 fF in all,
-within 5 % of the 33.4 fF that Magic extracted. The stage's input ``inp``
-adds 10.5 fF by the same count.
+the load pair's drain and gate, the fixed and trim sources' outputs and the
+sense resistor) carry 31.0 fF of wiring when each is drawn alone (``signoff
+run signoff/primitives.toml``, 2026-12-25). The stage drawn alone gives
+``outp`` 63.3 fF in ``signoff run signoff/agc.toml``, which leaves 32.3 fF for
+the block's routes. As a hand check, the routes that ``Router`` painted for
+``outp`` hold 212 um of metal2 and 162 um of metal3, 0.3 and 0.34 um wide. The
+kit's Magic extraction rules give 17.5 aF/um2 and 37.76 aF/um of edge for
+metal2 over the substrate, and 12.37 aF/um2 and 40.99 aF/um for metal3, which
+makes 32.3 fF, the figure that Magic extracted to the first decimal. The
+stage's input ``inp`` adds 10.5 fF by the same count.
 
-Five attempts at ss raised the bandwidth from 58.2 MHz in the first drawing
-to 76.0 MHz (the open list gives each). A stage is about 160 um wide, and the
-signal path of one stage output spans it. To meet the row it must get
-shorter, through a narrower stage or local signal lanes under the band, or
-the stages must gain bandwidth on the schematic.
+A stage is about 170 um wide, and the signal path of one stage output spans
+it: the output net runs from one stage's input pair to the next stage's input
+pair. Scratch floorplans of the stage with the output-side cores at the tops of
+their columns, or with the tails stacked elsewhere, cut the routes' share by 1
+to 3 fF only (the routes' hand count for each floorplan, without Magic,
+2026-12-25), so the floorplan is unchanged.
 
 Resistance of the wiring
 ------------------------
@@ -361,8 +399,13 @@ current rises from 1.91 to 2.19 mA. The extracted netlist splits ``vss`` and
 ``vdd`` into pieces joined by resistors of up to 9.7e14 Ohm (3,887 of its
 72,999 resistors lie above 1 GOhm, nearly all on the rails), so the devices'
 bodies hang off their rails. The one corner took about 27 minutes against
-about 20 s with "c". The VGA therefore stays on "c", and the open list
-carries the extraction as a fault of the tool (``miss:vga_rc_extraction``).
+about 20 s with "c". On the tree that narrows the fixed loads' cascodes the
+same copy gave a netlist with 4,037 of its 75,683 resistors above 1 GOhm, and
+its ``vga_ac`` at tt did not finish within signoff's 30 minutes. The deck's
+bandwidth part alone, run with the project's runner on that netlist, gives
+104.2 MHz with a gain of 26.0 dB at 1 MHz, against 86.2 MHz and 32.7 dB with
+"c" (2026-12-25). The VGA therefore stays on "c", and the open list carries the
+extraction as a fault of the tool (``miss:vga_rc_extraction``).
 
 A hand count stands in for it. The routes that ``Router`` painted for
 ``outp`` of ``agc_vga_out`` run at most 34.0 um of metal2 (0.3 um wide,
@@ -378,7 +421,8 @@ Pictures
 --------
 
 ``make block-pictures`` draws each block from ``build/gds`` in the kit's
-layer colours. The pictures below were drawn from the build of 80e8cfc.
+layer colours. The pictures below were drawn from the build of the commit that
+narrows the fixed loads' cascodes (2026-12-25).
 
 .. image:: agc_bias.png
    :alt: agc_bias layout

@@ -36,7 +36,7 @@ else, and every device in them is an instance of a primitive.
    * - ``inp``, ``inn``
      - input, at 1.65 V common mode, 12.5 to 200 mV differential peak
    * - ``outp``, ``outn``
-     - output, about 2.75 V common mode, 0.5 pF on each side
+     - output, about 2.8 V common mode, 0.5 pF on each side
    * - ``vctrl``
      - the control voltage on C_I, brought out for a bench to watch or preset
    * - ``iref``

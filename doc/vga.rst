@@ -133,8 +133,9 @@ sources they feed. Their widths keep the current density of the references that
 the stages' mirrors used to bring onto the lines (175.2 and 350.4 um), within
 2.7 %. Two copies, ``current_source_n2_c`` on ``vtp`` and
 ``current_source_n4_c`` on ``vtn``, feed ``vpf``, the line of the stages' fixed
-PMOS loads, into its one reference ``current_source_p2_w``. The tail sum does
-not move with x, so one copy serves all three stages.
+PMOS loads, into its one reference ``current_source_p2_v``, whose cascodes are
+5 um wide like those of the loads (section Stage). The tail sum does not move
+with x, so one copy serves all three stages.
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +195,16 @@ load pair, which makes up for the gain that degeneration takes (design review,
 finding 14).
 
 The outputs take one two-output PMOS source on ``vpf``
-(``current_source_p4d_w``), whose line carries copies of both tail lines, so
+(``current_source_p4d_v``), whose line carries copies of both tail lines, so
 this fixed part tracks the tail sum at every x and corner and gives about nine
-tenths of it. The rest comes from a two-output trim source
+tenths of it. Its cascodes are 5 um wide under mirror devices of 10 um. Their
+drains sit on the outputs, and at the full width their overlap and junction
+capacitance cost the extracted VGA about 2.7 MHz of bandwidth at ss (a scratch
+run of ``vga_ac``'s bandwidth on the extracted netlist of 6af04bf with only
+those devices narrowed, 75.8 to 78.5 MHz, 2026-12-25). The reference of
+``vpf`` takes the same narrow cascodes, so that the loads' mirror devices see
+the reference's Vds; with cascodes of 10 um in the reference, the loads copied
+it 2.3 % low (a scratch operating point at tt). The rest comes from a two-output trim source
 (``current_source_p2d_s``) on the stage's own line ``vpt``, which a
 common-mode amplifier (``diff_pair_s`` on 40 uA) drives into the line's
 reference (``current_source_p2_t``) from the midpoint of ``resistor_array_n``
@@ -207,8 +215,8 @@ no reference onto ``vtp``, ``vtn``, ``vpf`` or ``vgn``. The section
 Common-mode loop gives the loop's stability.
 
 By hand, the stage gain at x = 0 is gm / (1 + (gm + gmbs) R_S / 2) / gm_L with
-the simulated gm of the input and load pairs, 1.250 at tt. The simulation gives
-1.127, because the sense resistors and the output conductances also load the
+the simulated gm of the input and load pairs, 1.242 at tt. The simulation gives
+1.120, because the sense resistors and the output conductances also load the
 outputs (``tests/test_vga_hand.py``).
 
 Gain law
@@ -431,11 +439,10 @@ rail then gives the overshoot of the output common mode, as a share of the
 step.
 
 The extracted figures come from ``signoff run signoff/agc.toml`` on the tree
-of the commit that adds the bench (2026-12-25), the schematic ones from
-``signoff sim signoff/agc.toml cm_loop --schematic`` on the same tree before
-the sources of four or more units a side took their present order, which
-changes no device of the schematic. The margin is the least of the four points, the unity-gain
-frequency the greatest, and the overshoot the greater of the two rails.
+of the commit that narrows the fixed loads' cascodes (2026-12-25), the
+schematic ones from ``signoff sim signoff/agc.toml cm_loop --schematic`` on the
+same tree. The margin is the least of the four points, the unity-gain frequency
+the greatest, and the overshoot the greater of the two rails.
 
 .. list-table::
    :header-rows: 1
@@ -447,42 +454,45 @@ frequency the greatest, and the overshoot the greater of the two rails.
      - Crossing, schematic (MHz)
      - Overshoot, extracted
    * - tt
-     - 63.2
-     - 63.2
-     - 32.7
-     - 71.6
-     - 0.068
+     - 62.2
+     - 58.5
+     - 35.2
+     - 79.3
+     - 0.062
    * - ss
-     - 64.2
-     - 65.5
-     - 29.6
-     - 63.5
-     - 0.065
+     - 63.4
+     - 61.3
+     - 31.8
+     - 70.2
+     - 0.060
    * - ff
-     - 63.3
-     - 64.7
-     - 34.3
-     - 74.5
-     - 0.072
+     - 62.9
+     - 59.8
+     - 37.2
+     - 82.6
+     - 0.065
    * - sf
-     - 61.8
-     - 61.9
-     - 34.1
-     - 73.7
-     - 0.068
+     - 60.5
+     - 56.9
+     - 37.0
+     - 82.0
+     - 0.061
    * - fs
-     - 66.2
-     - 68.9
-     - 29.5
-     - 63.0
-     - 0.066
+     - 65.7
+     - 64.8
+     - 31.5
+     - 69.9
+     - 0.062
 
 The least margin lies at 2.1 V of Vctrl at tt, ss, sf and fs and at 1.2 V at
-ff, and the two rails stay within 1.9 degrees of it after extraction. The
-crossing falls by about half after extraction. The wiring on each output (83 to
-96 fF, *Block layout*, section VGA after extraction) adds about three quarters
-to the 120 fF that the devices and the next stage put there, and the rest of
-the fall was not traced. The margin moves by under 2.8 degrees.
+ff, and the two rails stay within 2.4 degrees of it after extraction. The
+crossing falls by a little more than half after extraction. The wiring on each
+output (79 to 91 fF, *Block layout*, section The VGA after extraction) adds
+about two thirds to the capacitance that the devices and the next stage put
+there, and the rest of the fall was not traced. Extraction raises the margin
+by 0.9 to 3.7 degrees. With the fixed loads' cascodes at the mirror's width
+(the tree of 6af04bf) the margin was 61.8 to 66.2 degrees after extraction and
+61.9 to 68.9 degrees on the schematic.
 
 By hand, the crossing is (gm_A / 2) (gm_T / gm_R) / (2 pi C_out). Here gm_A is
 the amplifier's side whose drain is ``vpt``, which takes half of a move of
@@ -490,8 +500,10 @@ the amplifier's side whose drain is ``vpt``, which takes half of a move of
 side of the trim source, and C_out is one output's capacitance with the loop
 held open. ``tests/test_cm_loop.py`` reads them from an operating point and a
 10 MHz AC run of ``tests/cases/cm_hand.sp`` on the schematic at tt, with Vctrl
-on the high rail (gm_A 216.8 uS, gm_R 136.3 uS, gm_T 73.5 uS, C_out 119.6 fF),
-which gives 77.9 MHz against the bench's 71.6 MHz. The estimate leaves out the
+on the high rail (gm_A 215.8 uS, gm_R 135.8 uS, gm_T 73.3 uS, C_out 109.9 fF),
+which gives 84.4 MHz against the bench's 79.3 MHz (2026-12-25; 77.9 against
+71.6 MHz with the fixed loads' cascodes at full width, where C_out was
+119.6 fF). The estimate leaves out the
 pole that the sense resistors form with the amplifier's gates, which lowers the
 crossing. The test allows 30 %, so a factor of 2 fails.
 
@@ -507,22 +519,28 @@ Output stage
 at L = 0.5 um). Each source reaches a common tail node through one section of
 ``resistor_array_d`` (about 190 Ohm), and the tail node returns to vss through
 both sections of ``resistor_array_o`` in parallel (about 1 kOhm). Each drain
-carries one section of ``resistor_array_o`` (about 2 kOhm) to vdd. The stage
-gives about 10.4 dB at every corner, because its gain is a ratio of two
-res_high_po resistors once degeneration takes part. Its tail current is set by
+carries one section of ``resistor_array_q`` (about 1.8 kOhm, segments 14 um
+long against the tail's 16 um) to vdd. The stage gives about 9.5 dB at every
+corner, because its gain is a ratio of two res_high_po resistors once
+degeneration takes part. With ``resistor_array_o`` as the load it gave about
+10.4 dB, and the shorter load lifted the output pole for the extracted VGA's
+bandwidth (*Block layout*, section The VGA after extraction); the VGA's highest
+gain fell by 0.9 dB with it at every corner. Its tail current is set by
 the tail resistor, so it moves with the resistor corner, about 0.55 mA at tt.
 ``resistor_array_n`` between the outputs gives their common mode at ``outcm``
 and loads each output by 82 kOhm.
 
-The outputs sit one load drop below vdd, about 2.75 V at tt and within 0.1 V of
-that at every corner, and not at 1.65 V. The detector's followers and replicas
+The outputs sit one load drop below vdd, about 2.8 V at tt, and not at
+1.65 V. The detector's followers and replicas
 therefore take ``outcm`` as their common mode.
 
 By hand, the output pole is 1/(2 pi R_L (0.5 pF + C_node)), where R_L is read
 from the load current and C_node from the pole of the bare stage. At tt this
-gives 154 MHz against 171 MHz simulated, because the source capacitance bypasses
-part of the degeneration near the pole, and the VGA's bandwidth of 108 MHz lies
-under both (``tests/test_vga_hand.py``).
+gives R_L = 1750 Ohm and 174.5 MHz against 190.8 MHz simulated, because the
+source capacitance bypasses part of the degeneration near the pole, and the
+VGA's bandwidth of 120.6 MHz on the schematic lies under both
+(``tests/test_vga_hand.py``, 2026-12-25; 154 and 171 MHz with the longer
+load).
 
 The whole VGA
 -------------
@@ -608,11 +626,20 @@ hand from the points at 1.5 and 1.8 V of the run of 2026-12-23, VT at tt was
 0.2005 V against 0.1985 V fitted (``tests/test_vga_ac.py``). The fitted VT lies under the 0.3 to 0.4 V
 that the architecture expected, because three stages span 42 dB over 0.9 V.
 
+The output stage's shorter load and the fixed loads' narrow cascodes came
+later, for the bandwidth after extraction. On the schematic they raise the
+bandwidth to 114.6 to 127.7 MHz, and the highest gain lies 0.9 to 1.5 dB under
+the table above, 30.59 dB at ss (``signoff sim signoff/agc.toml vga_ac --schematic``,
+2026-12-25). *Block layout*, section The VGA after extraction, gives every row
+of that tree on the schematic and after extraction.
+
 .. image:: vga_gain.svg
 
 ``doc/vga_gain.svg`` and ``doc/vga_gain.csv`` hold the gain against Vctrl at the
-five corners. You regenerate both from the last ``signoff run
-signoff/agc.toml`` with ``make vga-plot``.
+five corners, here from ``signoff run signoff/agc.toml`` on the extracted VGA
+of the commit that narrows the fixed loads' cascodes (2026-12-25). You
+regenerate both from the last ``signoff run signoff/agc.toml`` with ``make
+vga-plot``.
 
 The VGA draws 1.91 mA at tt at both ends of the control range, 1.81 mA at ss and
 2.05 mA at ff, and moves by under 1.1 uA from 1.2 to 2.1 V at every corner

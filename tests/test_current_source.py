@@ -40,6 +40,21 @@ def test_two_units_a_side_stand_abba():
     assert pattern(4, 2) == "abbabaab"
 
 
+def test_narrow_cascodes_are_listed_at_their_width():
+    source = CurrentSource("s", "p", 2, 10, 1, outputs=2, cascode_w=5)
+    found = source.devices()
+    widths = {kind: {d[5] for d in found if d[0][0] == kind} for kind in "mcd"}
+    assert widths["m"] == {10} and widths["c"] == {5}
+    text = source.netlist()
+    assert sum(" W=5 " in line for line in text.splitlines() if line.startswith("Xc")) == 2 * 4
+    assert all(" W=10 " in line for line in text.splitlines() if line.startswith("Xm"))
+    # a cascode wider than its mirror device, or under the narrowest finger, is refused
+    with pytest.raises(tech.ParameterError, match="over the mirror"):
+        CurrentSource("s", "p", 2, 5, 1, cascode_w=5.005)
+    with pytest.raises(tech.ParameterError, match="cascode W"):
+        CurrentSource("s", "p", 2, 5, 1, cascode_w=0.1)
+
+
 def test_parameters_the_layout_cannot_place_are_refused():
     with pytest.raises(tech.ParameterError, match="common centroid"):
         CurrentSource("s", "n", 3, 10, 1, outputs=2)
@@ -88,17 +103,18 @@ def test_layout_draws_the_template_devices(name):
 
 def test_source_gds_has_every_port_on_metal(tmp_path):
     need("magic")
-    source = cells.library()["current_source_p4d_w"]
+    source = cells.library()["current_source_p4d_v"]
     source.build(tmp_path)
     _, texts = port_labels(tmp_path / "gds" / f"{source.name}.gds")
     assert texts == {"vg": "met2", "outa": "met2", "outb": "met2", "vcasc": "met2", "vdd": "met1"}
 
 
 def test_outputs_copy_the_line_by_their_units(tmp_path):
-    # four units against a reference of four units copy its 40 uA; sixteen copy four times that
+    # four units against a reference of four units copy its 40 uA, or of two units twice its 20 uA;
+    # sixteen copy four times the line
     need("ngspice")
-    names = ["current_source_n4_w", "current_source_n4d_w", "current_source_n16_w", "current_source_p4_w",
-             "current_source_p4d_w"]
+    names = ["current_source_n4_w", "current_source_n4d_w", "current_source_n16_w", "current_source_p2_v",
+             "current_source_p4d_v"]
     netlists = template_netlists(tmp_path, names)
     values = run(ROOT / "tests" / "cases" / "source_copy.sp", netlists, tmp_path / "run", corner="tt",
                  expect=["ratio_na", "ratio_nb", "ratio_n16", "ratio_pa", "ratio_pb"])

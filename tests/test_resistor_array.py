@@ -15,8 +15,9 @@ from groundwork_agc.measure.spice import run
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SIZES = {"resistor_array_s": (4, 0.69, 5), "resistor_array_m": (8, 1.41, 10), "resistor_array_l": (12, 1.41, 20)}
-VGA_ARRAYS = ["resistor_array_w", "resistor_array_n", "resistor_array_o", "resistor_array_d", "resistor_array_r"]
-SUFFIXES = ("s", "m", "l", "pm", "w", "n", "o", "d", "r")
+VGA_ARRAYS = ["resistor_array_w", "resistor_array_n", "resistor_array_o", "resistor_array_q", "resistor_array_d",
+              "resistor_array_r"]
+SUFFIXES = ("s", "m", "l", "pm", "w", "n", "o", "q", "d", "r")
 GDS = {"tap": (65, 44), "poly": (66, 20), "met1_label": (68, 5), "met2_label": (69, 5)}
 
 

@@ -69,19 +69,19 @@ def test_exact_copies_read_zero(tmp_path):
 
 
 def test_figures_match_a_hand_calculation(tmp_path):
-    # p4d_w on a 24.9 uA unit: outputs of 99.1 and 99.9 uA against 4 x 24.9 = 99.6 uA are 0.502 %
+    # p4d_v on a 24.9 uA unit: outputs of 99.1 and 99.9 uA against 4 x 24.9 = 99.6 uA are 0.502 %
     # and 0.301 % off, and 0.8 uA apart over their mean of 99.5 uA is a spread of 0.804 %, or 800 nA
     columns = columns_of()
-    columns["i(vref_p4d_w)"] = np.full(POINTS, 24.9e-6)
-    columns["i(vouta_p4d_w)"] = np.full(POINTS, 99.1e-6)
-    columns["i(voutb_p4d_w)"] = np.full(POINTS, 99.9e-6)
+    columns["i(vref_p4d_v)"] = np.full(POINTS, 24.9e-6)
+    columns["i(vouta_p4d_v)"] = np.full(POINTS, 99.1e-6)
+    columns["i(voutb_p4d_v)"] = np.full(POINTS, 99.9e-6)
     found, holders = measure(write_case(tmp_path, columns=columns))
     print(found, holders)
     assert found["ratio_error_pct"] == pytest.approx(0.502, abs=0.001)
     assert found["output_spread_pct"] == pytest.approx(0.804, abs=0.001)
     assert found["output_spread_na"] == pytest.approx(800, abs=0.01)
-    assert holders == {"ratio_error_pct": "current_source_p4d_w", "output_spread_pct": "current_source_p4d_w",
-                       "output_spread_na": "current_source_p4d_w"}
+    assert holders == {"ratio_error_pct": "current_source_p4d_v", "output_spread_pct": "current_source_p4d_v",
+                       "output_spread_na": "current_source_p4d_v"}
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -96,12 +96,12 @@ def test_ratio_error_just_past_the_row(tmp_path, sign):
 
 
 def test_spread_just_past_the_row(tmp_path):
-    # p4d_w's outputs of 4 x 10 uA, moved apart by the limit plus or minus 1 nA
+    # p4d_v's outputs of 4 x 10 uA, moved apart by the limit plus or minus 1 nA
     limit = row_limit("source_spread")
     for step, past in ((1, True), (-1, False)):
         apart = (limit + step) * 1e-9 / (4 * REFERENCE)
-        found, _ = measure(write_case(tmp_path / f"{step}", {"i(vouta_p4d_w)": 1 + apart / 2,
-                                                              "i(voutb_p4d_w)": 1 - apart / 2}))
+        found, _ = measure(write_case(tmp_path / f"{step}", {"i(vouta_p4d_v)": 1 + apart / 2,
+                                                              "i(voutb_p4d_v)": 1 - apart / 2}))
         print(step, found["output_spread_na"])
         assert (found["output_spread_na"] > limit) is past
         assert found["output_spread_na"] == pytest.approx(limit + step, abs=1e-6)
@@ -141,10 +141,10 @@ def test_widest_spread_is_taken_over_the_cells_in_either_order(tmp_path, wide, n
     assert holders["output_spread_pct"] == f"current_source_{wide}"
 
 
-@pytest.mark.parametrize("far, near", [("p4d_w", "n2d_x"), ("n2d_x", "p4d_w")])
+@pytest.mark.parametrize("far, near", [("p4d_v", "n2d_x"), ("n2d_x", "p4d_v")])
 def test_farthest_spread_in_current_is_taken_over_the_cells_in_either_order(tmp_path, far, near):
-    # p4d_w carries 40 uA an output, n2d_x 20 uA: 30 nA and 20 nA apart
-    units = {"p4d_w": 4, "n2d_x": 2}
+    # p4d_v carries 40 uA an output, n2d_x 20 uA: 30 nA and 20 nA apart
+    units = {"p4d_v": 4, "n2d_x": 2}
     apart = {far: 30e-9, near: 20e-9}
     changes = {}
     for code in (far, near):

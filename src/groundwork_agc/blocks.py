@@ -79,14 +79,14 @@ def blocks():
             "pair": "diff_pair_split", "rc": "resistor_array_s", "ref": "current_source_n4_r",
             "tail": "current_source_n4d_w", "offset": "current_source_n2d_c", "out": "current_mirror_p4_m",
             "ref_p": "current_source_n9_w", "ref_n": "current_source_n18_w", "copy_p": "current_source_n2_c",
-            "copy_n": "current_source_n4_c", "ref_f": "current_source_p2_w"})
+            "copy_n": "current_source_n4_c", "ref_f": "current_source_p2_v"})
     stage = Block("agc_vga_stage", "agc_vga_stage", {
             "input": "diff_pair_split", "rs": "resistor_array_w", "load": "diff_pair_s",
-            "tail": "current_source_n4d_w", "load_tail": "current_source_n16_w", "fixed": "current_source_p4d_w",
+            "tail": "current_source_n4d_w", "load_tail": "current_source_n16_w", "fixed": "current_source_p4d_v",
             "trim": "current_source_p2d_s", "trim_ref": "current_source_p2_t", "sense": "resistor_array_n",
             "amp": "diff_pair_s", "amp_tail": "current_source_n4_w"})
     output = Block("agc_vga_out", "agc_vga_out", {
-        "pair": "diff_pair_split", "rs": "resistor_array_d", "tail": "resistor_array_o", "load": "resistor_array_o",
+        "pair": "diff_pair_split", "rs": "resistor_array_d", "tail": "resistor_array_o", "load": "resistor_array_q",
         "sense": "resistor_array_n"})
     vga = Block("agc_vga", "agc_vga", {}, {"bias": bias, "control": control, "stage": stage, "output": output})
     peak = Block("agc_peak", "agc_peak", {

@@ -29,8 +29,9 @@ def library():
         ResistorArray("resistor_array_pm", segments=8, w=1.41, l=10, join="parallel"),
         ResistorArray("resistor_array_w", segments=4, w=2.85, l=5),
         ResistorArray("resistor_array_n", segments=4, w=0.35, l=40),
-        # output stage load and degeneration
+        # output stage tail and degeneration, and its load, shorter than the tail for the output pole
         ResistorArray("resistor_array_o", segments=4, w=5.73, l=16),
+        ResistorArray("resistor_array_q", segments=4, w=5.73, l=14),
         ResistorArray("resistor_array_d", segments=16, w=1.41, l=5, join="parallel"),
         # the detector's V_R, both sections in series
         ResistorArray("resistor_array_r", segments=8, w=1.41, l=31.5, join="parallel"),
@@ -64,15 +65,17 @@ def library():
 
     # output-only sources on the loop's shared gate lines, named by flavour, units a side, d for two
     # outputs in common centroid, and size: w is W=10 L=1, c W=9.2 L=1, r W=9.6 L=1, t W=4 L=1,
-    # s W=2 L=1, x W=10 L=5 with cascodes of L=1
-    sizes = {"w": (10, 1, 1), "c": (9.2, 1, 1), "r": (9.6, 1, 1), "t": (4, 1, 1), "s": (2, 1, 1), "x": (10, 5, 1)}
+    # s W=2 L=1, x W=10 L=5 with cascodes of L=1, v W=10 L=1 with cascodes of W=5 (a stage's fixed
+    # loads, whose cascodes' drains sit on the stage's outputs, and the reference of their line vpf)
+    sizes = {"w": (10, 1, 1, 10), "c": (9.2, 1, 1, 9.2), "r": (9.6, 1, 1, 9.6), "t": (4, 1, 1, 4), "s": (2, 1, 1, 2),
+             "x": (10, 5, 1, 10), "v": (10, 1, 1, 5)}
     for code in ("n4_w", "n4d_w", "n8d_w", "n9_w", "n16_w", "n18_w", "n2_c", "n4_c", "n2d_c", "n4_r",
-                 "p1_w", "p2_w", "p3_w", "p4_w", "p4d_w", "p2_t", "p2d_s",
+                 "p1_w", "p2_w", "p3_w", "p4_w", "p2_v", "p4d_v", "p2_t", "p2d_s",
                  "n2_x", "n6_x", "n8_x", "n12_x", "n2d_x", "n4d_x"):
         flavour, size = code[0], code[-1]
         count = code[1:-2]
         outputs = 2 if count.endswith("d") else 1
-        w, l, cascode_l = sizes[size]
+        w, l, cascode_l, cascode_w = sizes[size]
         cells.append(CurrentSource(f"current_source_{code}", flavour, int(count.rstrip("d")), w, l, cascode_l,
-                                   outputs=outputs))
+                                   outputs=outputs, cascode_w=cascode_w))
     return {cell.name: cell for cell in cells}

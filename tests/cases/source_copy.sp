@@ -1,8 +1,10 @@
 source_copy: output-only sources against a reference of the same finger on one gate line
 * An NMOS line: current_source_n4_w tied as the reference and fed 40 uA, current_source_n4d_w gives
-* two outputs of the same four units and current_source_n16_w four times that. A PMOS line the same
-* way with current_source_p4_w and current_source_p4d_w. The cascode gates sit 0.4 V beyond a diode
-* copy of the line, as in the mirror_dc bench, and every output is held 1.5 V from its rail.
+* two outputs of the same four units and current_source_n16_w four times that. A PMOS line of the
+* narrow-cascode finger: current_source_p2_v tied as the reference and fed 20 uA, and
+* current_source_p4d_v, whose two outputs of four units copy twice that. The cascode gates sit 0.4 V
+* beyond a diode copy of the line, as in the mirror_dc bench, and every output is held 1.5 V from its
+* rail.
 
 vsupply vdd 0 3.3
 
@@ -22,21 +24,21 @@ xdual_n line_n outa_n outb_n casc_n 0 current_source_n4d_w
 xwide_n line_n out16_n casc_n 0 current_source_n16_w
 
 * PMOS line
-iline_p line_p 0 40u
+iline_p line_p 0 20u
 idiode_p diode_p 0 40u
 xdiode_p1 diode_p diode_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
 xdiode_p2 diode_p diode_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
 xdiode_p3 diode_p diode_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
 xdiode_p4 diode_p diode_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1
 vshift_p diode_p casc_p dc 0.4
-xref_p line_p line_p casc_p vdd current_source_p4_w
+xref_p line_p line_p casc_p vdd current_source_p2_v
 vouta_p outa_p 0 1.8
 voutb_p outb_p 0 1.8
-xdual_p line_p outa_p outb_p casc_p vdd current_source_p4d_w
+xdual_p line_p outa_p outb_p casc_p vdd current_source_p4d_v
 
 .control
 op
-* current of each output over the line's current
+* current of each output over the 40 uA that four units carry
 let ratio_na = abs(i(vouta_n)) / 40e-6
 let ratio_nb = abs(i(voutb_n)) / 40e-6
 let ratio_n16 = abs(i(vout16_n)) / 40e-6

@@ -79,7 +79,7 @@ class CurrentMirror(Primitive):
     def draw(self, ring=True):
         mirror, cascode = self.rows()
         name = self.name if ring else core_name(self.name)
-        return draw_rows(name, mirror, cascode, self.w, self.ring, self.rail, inner=("x1", "x2"),
+        return draw_rows(name, mirror, cascode, self.ring, self.rail, inner=("x1", "x2"),
                          top=("iref", "out"), gate_to="iref", ports=("iref", "out", "vcasc"), ring=ring)
 
 
@@ -87,7 +87,7 @@ def core_name(name):
     return f"{name}_core"
 
 
-def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to, ports, ring=True):
+def draw_rows(name, mirror, cascode, ring_flavour, rail, inner, top, gate_to, ports, ring=True):
     """Draw a mirror row and a cascode row over it, their metal2 buses and the ring.
 
     INNER names the nets between the rows (one bus for each below and above), TOP the cascode drains
@@ -105,14 +105,14 @@ def draw_rows(name, mirror, cascode, w, ring_flavour, rail, inner, top, gate_to,
     pad_drop = BAR_TOP + BAR_HEIGHT + BUS_FIRST
     y = {"gate": -pad_drop}
     y["rail"] = y["gate"] - step
-    level = w + DRAIN_FIRST + BUS / 2
+    level = mirror.w + DRAIN_FIRST + BUS / 2
     for suffix in ("_low", "_high"):
         for net in inner:
             y[net + suffix] = level
             level += step
     y["vcasc"] = level
     base = y["vcasc"] + pad_drop
-    level = base + w + DRAIN_FIRST + BUS / 2
+    level = base + cascode.w + DRAIN_FIRST + BUS / 2
     for net in top:
         y[net] = level
         level += step if ring else 2 * step

@@ -28,11 +28,13 @@ class CurrentSource(Primitive):
     One output (out) or two (outa and outb) in common centroid, each of UNITS two-finger units.
     Sources sit on the ring's net: vss for the NMOS flavour in a p-tap ring, vdd for the PMOS
     flavour in an n-tap ring. With out tied to vg, a single-output source is a line's reference.
+    The cascodes may be narrower than the mirror devices (cascode_w), which takes capacitance off
+    the outputs where a source loads a fast node.
     """
 
     template = "current_source"
 
-    def __init__(self, name, flavour, units, w, l, cascode_l=None, outputs=1, kit=tech.KIT):
+    def __init__(self, name, flavour, units, w, l, cascode_l=None, outputs=1, cascode_w=None, kit=tech.KIT):
         super().__init__(name, kit)
         if flavour not in FLAVOURS:
             raise tech.ParameterError(f"{name}: flavour {flavour!r} is neither 'n' nor 'p'")
@@ -49,7 +51,12 @@ class CurrentSource(Primitive):
         check_length(name, "L", l, tech.MIN_LENGTH)
         cascode_l = l if cascode_l is None else cascode_l
         check_length(name, "cascode L", cascode_l, tech.MIN_LENGTH)
+        cascode_w = w if cascode_w is None else cascode_w
+        check_length(name, "cascode W", cascode_w, tech.MIN_WIDTH)
+        if cascode_w > w + 1e-9:
+            raise tech.ParameterError(f"{name}: cascode W = {cascode_w} um is over the mirror's W = {w} um")
         self.flavour, self.units, self.w, self.l, self.cascode_l = flavour, units, w, l, cascode_l
+        self.cascode_w = cascode_w
         self.outputs = outputs
         self.ring = "p" if flavour == "n" else "n"
         self.rail = RING_FLAVOURS[self.ring]["net"]
@@ -68,29 +75,31 @@ class CurrentSource(Primitive):
         inner = dict(zip(sides, self.inner))
         tops = dict(zip(sides, self.tops))
         mirror = Row(self.flavour, order, {side: rail for side in sides}, inner, self.w, self.l)
-        cascode = Row(self.flavour, order, inner, tops, self.w, self.cascode_l)
+        cascode = Row(self.flavour, order, inner, tops, self.cascode_w, self.cascode_l)
         return mirror, cascode
 
     def devices(self):
-        """Name, drain, gate, source and length of every finger, mirror row first."""
+        """Name, drain, gate, source, length and width of every finger, mirror row first."""
         rail = self.rail
         found = []
         for row, gate, prefix in zip(self.rows(), ("vg", "vcasc"), "mc"):
             strips, gates, dummies, _ = row.layout()
             for index, (_, side, _) in enumerate(gates, 1):
                 for finger in (1, 2):
-                    found.append((f"{prefix}{side}{index}_{finger}", row.drains[side], gate, row.sources[side], row.l))
+                    found.append((f"{prefix}{side}{index}_{finger}", row.drains[side], gate, row.sources[side], row.l,
+                                  row.w))
             for index, (_, net, side) in enumerate(s for s in strips if s[2] == "dummy"):
-                found.append((f"d{prefix}{index + 1}", net, rail, net, row.l))
+                found.append((f"d{prefix}{index + 1}", net, rail, net, row.l, row.w))
         return found
 
     def values(self):
         return {"name": self.name, "flavour": self.flavour, "units": self.units, "outputs": self.outputs,
-                "w": self.w, "l": self.l, "cascode_l": self.cascode_l, "tops": self.tops,
+                "w": self.w, "l": self.l, "cascode_l": self.cascode_l, "cascode_w": self.cascode_w,
+                "tops": self.tops,
                 "rail": self.rail, "model": FLAVOURS[self.flavour]["model"], "devices": self.devices()}
 
     def draw(self, ring=True):
         mirror, cascode = self.rows()
         name = self.name if ring else core_name(self.name)
-        return draw_rows(name, mirror, cascode, self.w, self.ring, self.rail, inner=self.inner,
+        return draw_rows(name, mirror, cascode, self.ring, self.rail, inner=self.inner,
                          top=self.tops, gate_to=None, ports=(("vg", "gate"),) + self.tops + ("vcasc",), ring=ring)
