@@ -213,6 +213,13 @@ before it runs. The projection above is therefore too low, and with the
 detector, the integrator and the loop still to be extracted the budget is
 expected to be missed (``miss:agc_signoff_time``).
 
+With the ``cm_loop`` bench, the ``source_dc`` bench of the primitives and the
+R_C fault drawn into the layout, ``.ci/run`` on a clean clone of 8798641 took
+134.1 core-minutes (7,810 s of user and 237 s of system time, 1,747 s of wall
+time on 8 cores, 2026-12-25, with nothing else running). That run was on
+another machine than the one of 71a6019, and how much of the rise comes from
+the machine and how much from the added benches and fault was not measured.
+
 The margin belongs to this machine. On the machine of the table above,
 ``.ci/run`` took 212 core-minutes on a clean clone of 861d341 and the loop's
 sign-off 130 on the tree of 5439225, both before any extraction. A machine that runs the same deck 2.2
