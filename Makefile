@@ -8,7 +8,7 @@ BUILD := build
 JOBS ?= 2
 
 # blocks that have a layout
-DRAWN := agc_bias agc_vga_ctrl agc_vga_stage agc_vga_out agc_vga
+DRAWN := agc_bias agc_vga_ctrl agc_vga_stage agc_vga_out agc_vga agc_peak agc_integrator
 
 .PHONY: all layouts blocks block-area block-pictures model model-vs-loop step-long vga-table vga-plot pd-plot loop-plot level-plot crossings rc-sweep check check-structure test clean
 

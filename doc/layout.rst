@@ -165,8 +165,8 @@ Area and wiring
 ---------------
 
 The table comes from ``make block-area`` on ``signoff run
-signoff/agc.toml`` on the tree of the commit that narrows the fixed loads'
-cascodes and shortens the output stage's load (2026-12-25), and is kept in
+signoff/agc.toml`` on the tree of the commit that draws the detector and the
+integrator (2026-12-25), and is kept in
 ``doc/block_area.csv``. The area is signoff's ``CELL.area_um2``, the
 bounding box of the layout. The wiring capacitance is signoff's
 ``CELL.wiring_fF`` from Magic's extraction with parasitics "c". The
@@ -218,6 +218,20 @@ drawn alone with its own ring.
      - 115,214
      - 3.81
      - 7,059
+   * - ``agc_peak``
+     - 26
+     - 27,715
+     - 599.9 x 101.1
+     - 60,653
+     - 2.19
+     - 3,358
+   * - ``agc_integrator``
+     - 23
+     - 22,913
+     - 513.0 x 94.5
+     - 48,484
+     - 2.12
+     - 2,878
 
 The saved rings do not pay for the routing. A primitive's own ring is only
 about 5 % of its area (the ringless cores of the first three blocks add up to
@@ -228,7 +242,9 @@ the PMOS ring above the band and unbalanced columns, gave 2.60, 2.73 and 2.88
 times the primitives for the first three blocks, and the balanced columns of
 the next 2.16 to 2.42 times, before the signal slots and the spaced pairs
 added width. ``agc_vga`` adds its band of trunks and the gaps between its
-blocks, and comes to 115,214 um2 against the 80,800 um2 that the project row
+blocks, and comes to 115,214 um2; with the detector (60,653 um2) and the
+integrator (48,484 um2) the three blocks come to 224,351 um2 against the
+80,800 um2 that the project row
 ``loop_area`` allows the whole loop, which stays open until ``agc`` is drawn.
 
 After extraction
@@ -422,7 +438,7 @@ Pictures
 
 ``make block-pictures`` draws each block from ``build/gds`` in the kit's
 layer colours. The pictures below were drawn from the build of the commit that
-narrows the fixed loads' cascodes (2026-12-25).
+draws the detector and the integrator (2026-12-25).
 
 .. image:: agc_bias.png
    :alt: agc_bias layout
@@ -438,3 +454,9 @@ narrows the fixed loads' cascodes (2026-12-25).
 
 .. image:: agc_vga.png
    :alt: agc_vga layout
+
+.. image:: agc_peak.png
+   :alt: agc_peak layout
+
+.. image:: agc_integrator.png
+   :alt: agc_integrator layout

@@ -35,7 +35,7 @@ def test_floorplan_places_every_instance_once(name):
 
 
 def test_undrawn_block_has_no_layout():
-    assert layout(blocks.blocks()["agc_peak"]) is None
+    assert layout(blocks.blocks()["agc"]) is None
 
 
 def test_floorplan_that_misses_an_instance_fails():

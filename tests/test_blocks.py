@@ -75,9 +75,10 @@ def test_unknown_primitive_and_kit_are_refused():
 
 
 def test_block_build_writes_its_netlist(tmp_path):
-    path = blocks.blocks()["agc_peak"].build(tmp_path)
-    assert path == tmp_path / "netlists" / "agc_peak.spice"
-    assert path.read_text().startswith("* agc_peak:")
+    # agc has no layout yet, so its build writes the netlist alone
+    path = blocks.blocks()["agc"].build(tmp_path)
+    assert path == tmp_path / "netlists" / "agc.spice"
+    assert path.read_text().startswith("* agc:")
     assert not (tmp_path / "gds").exists()
 
 

@@ -220,3 +220,45 @@ def test_ratio_error_is_the_same_in_both_orders(tmp_path, sections):
     assert values["ratio_error_pct"] == pytest.approx([100 / 100.5] * 4, rel=1e-3)
     assert values["c_a_ff_m"][0] == pytest.approx(sections[0], rel=1e-3)
     assert values["c_b_ff_l"][0] == pytest.approx(sections[1], rel=1e-3)
+
+
+# the ringless core that a block places
+@pytest.mark.parametrize("name", ["mim_array_l", "mim_array_i"])
+def test_core_has_a_metal2_bus_a_net_below_the_array(name):
+    script = cells.library()[name].draw(ring=False)
+    labels = [(label.text, label.layer, label.rect.y1) for label in script.labels]
+    print(labels)
+    assert [text for text, _, _ in labels] == ["ta", "vss", "b", "tb"]
+    assert {layer for _, layer, _ in labels} == {"metal2"}
+    assert [y for _, _, y in labels] == sorted((y for _, _, y in labels), reverse=True)
+    capm = [r for r in script.rects if r.layer == "mimcap"]
+    assert max(y for _, _, y in labels) < min(r.y1 for r in capm)
+
+
+@pytest.mark.parametrize("name", ["mim_array_l", "mim_array_i"])
+def test_core_has_no_ring_and_no_metal1(name):
+    script = cells.library()[name].draw(ring=False)
+    layers = {r.layer for r in script.rects}
+    print(sorted(layers))
+    assert not layers & {"metal1", "locali", "viali", "mvpsubdiff", "mvpsubdiffcont", "psubdiff", "psubdiffcont", "nwell"}
+
+
+@pytest.mark.parametrize("name", ["mim_array_l", "mim_array_i"])
+def test_core_drops_cross_no_other_bus(name):
+    # a drop is a vertical metal2 wire from the array to its own bus; a bus runs from the core's left
+    # edge to its drop, so the buses are ordered by their drops' x, the leftmost highest
+    script = cells.library()[name].draw(ring=False)
+    width = 0.30
+    metal2 = [r for r in script.rects if r.layer == "metal2"]
+    buses = {}
+    for label in script.labels:
+        bus = max((r for r in metal2 if r.x1 <= label.rect.x1 and r.x2 >= label.rect.x2
+                   and r.y1 <= label.rect.y1 and r.y2 >= label.rect.y2), key=lambda r: r.width)
+        buses[label.text] = bus
+    drops = {net: next(r for r in metal2 if abs(r.width - width) < 1e-6 and r.y1 <= bus.y1 + 1e-6
+                       and r.y2 > bus.y2 and abs(r.x2 - bus.x2) < 1e-6) for net, bus in buses.items()}
+    for net, drop in drops.items():
+        for other, bus in buses.items():
+            if other != net:
+                crosses = drop.x1 < bus.x2 and drop.x2 > bus.x1 and drop.y1 < bus.y2 and drop.y2 > bus.y1
+                assert not crosses, f"{net}'s drop crosses {other}'s bus"

@@ -33,6 +33,14 @@ PAD_CLEARANCE = 1.4         # from the dummies' mimcaps, over capm.11
 STUB = 0.5                  # metal2 width under the frame
 CORNER_TAB = 0.5            # metal1 from the ring's inner corner to its via1
 
+# the ringless core that a block places: each net drops on metal2 to a bus of its own below the array
+CORE_BUS = 0.30             # metal2 bus, as a mirror core's
+CORE_STEP = 0.70            # bus pitch, room for a block's via2 and metal3 stub on every bus
+CORE_TAP = 0.70             # bus length left free for a block's via2 at its left end
+CORE_FIRST = 0.75           # the b pad's lower edge to the first bus
+DROP_PAD = {"metal2": 0.37, "metal3": 0.5}   # via pads, as the block router draws them
+FOOT = 1.0                  # section bus below its lowest strap, for the via3 of its drop
+
 
 @dataclass(frozen=True)
 class Unit:
@@ -108,8 +116,8 @@ class MimArray(Primitive):
                 "model": tech.MIM, "devices": self.devices()}
 
     # drawing
-    def draw(self):
-        script = Script(self.name)
+    def draw(self, ring=True):
+        script = Script(self.name if ring else f"{self.name}_core")
         n, unit, pitch, span = self.rows, self.unit, self.pitch, self.span
         # A unit side that is an odd number of grid steps has no centre on the grid, so its centre is taken
         # half a step low and everything drawn about it stays on the grid.
@@ -193,6 +201,9 @@ class MimArray(Primitive):
             self.via2(script, middle, pad_via)
             self.via2(script, middle, sheet_via)
 
+        if not ring:
+            return self.core_buses(script, bus_x1, bus_x2, low, high, middle, pad_top - PAD_HEIGHT, pad_y)
+
         # p-tap ring around everything
         x1, y1, x2, y2 = script.bbox()
         clearance = tech.RING_CLEARANCE + RING_WIDTH
@@ -225,6 +236,43 @@ class MimArray(Primitive):
         script.port("b", "metal3", middle - 0.1, pad_y - 0.1, middle + 0.1, pad_y + 0.1)
         label_ring(script, "p", *ring)
         return script
+
+    def core_buses(self, script, bus_x1, bus_x2, low, high, middle, pad_bottom, pad_y):
+        """Metal2 buses below the array for ta, vss, b and tb, in that order downwards, each from the
+        core's left edge to its net's drop, so that no drop crosses another net's bus."""
+        span = self.span
+        # each section bus reaches FOOT below its lowest strap, so that its via3 stands clear of the via4s
+        script.rect("metal4", bus_x1, low - FOOT, bus_x2, low)
+        script.rect("metal4", span - bus_x2, span - high - FOOT, span - bus_x1, span - high)
+        drops = {
+            "ta": ((bus_x1 + bus_x2) / 2, low - FOOT / 2, "metal4"),
+            "vss": (-FRAME_OUT / 2, -FRAME_OUT / 2, "metal3"),                 # the frame's lower left corner
+            "b": (middle, pad_y, "metal2"),                                     # the bottom plate's pad stub
+            "tb": (span - (bus_x1 + bus_x2) / 2, span - high - FOOT / 2, "metal4"),
+        }
+        left = tech.snap(bus_x1 - CORE_TAP)
+        y = tech.snap(pad_bottom - CORE_FIRST)
+        for net, (x, top, layer) in drops.items():
+            x, top = tech.snap(x), tech.snap(top)
+            if layer == "metal4":
+                self.via3(script, x, top)
+                script.rect("metal3", x - DROP_PAD["metal3"] / 2, top - 0.85, x + DROP_PAD["metal3"] / 2,
+                            top + DROP_PAD["metal3"] / 2)
+                top = tech.snap(top - 0.6)
+            if layer in ("metal4", "metal3"):
+                self.via2(script, x, top)
+                script.rect("metal2", x - DROP_PAD["metal2"] / 2, top - DROP_PAD["metal2"] / 2,
+                            x + DROP_PAD["metal2"] / 2, top + DROP_PAD["metal2"] / 2)
+            script.rect("metal2", x - CORE_BUS / 2, y - CORE_BUS / 2, x + CORE_BUS / 2, top)
+            script.rect("metal2", left, y - CORE_BUS / 2, x + CORE_BUS / 2, y + CORE_BUS / 2)
+            script.port(net, "metal2", left, y - 0.1, left + 0.2, y + 0.1)
+            y = tech.snap(y - CORE_STEP)
+        return script
+
+    @staticmethod
+    def via3(script, x, y):
+        half = tech.VIA3_DRAWN / 2
+        script.rect("via3", x - half, y - half, x + half, y + half)
 
     @staticmethod
     def frame(script, out1, out2, in1, in2):

@@ -1,10 +1,10 @@
 """Block layouts"""
 
-from . import agc_bias, agc_vga, agc_vga_ctrl, agc_vga_out, agc_vga_stage
+from . import agc_bias, agc_integrator, agc_peak, agc_vga, agc_vga_ctrl, agc_vga_out, agc_vga_stage
 from .assembly import Assembly
 from .base import BlockError, BlockLayout
 
-FLOORPLANS = {module.NAME: module for module in (agc_bias, agc_vga_ctrl, agc_vga_out, agc_vga_stage)}
+FLOORPLANS = {module.NAME: module for module in (agc_bias, agc_vga_ctrl, agc_vga_out, agc_vga_stage, agc_peak, agc_integrator)}
 ASSEMBLIES = {module.NAME: module for module in (agc_vga,)}
 
 
