@@ -219,6 +219,9 @@ R_C fault drawn into the layout, ``.ci/run`` on a clean clone of 8798641 took
 time on 8 cores, 2026-12-25, with nothing else running). That run was on
 another machine than the one of 71a6019, and how much of the rise comes from
 the machine and how much from the added benches and fault was not measured.
+With the detector and the integrator drawn, ``.ci/run`` on a clean clone of
+911806f took about 161.6 core-minutes (9,408 s of user and 285 s of system
+time, 2,108 s of wall time, 2026-12-25, the machine otherwise idle).
 
 The margin belongs to this machine. On the machine of the table above,
 ``.ci/run`` took 212 core-minutes on a clean clone of 861d341 and the loop's

@@ -40,6 +40,7 @@ CORE_TAP = 0.70             # bus length left free for a block's via2 at its lef
 CORE_FIRST = 0.75           # the b pad's lower edge to the first bus
 DROP_PAD = {"metal2": 0.37, "metal3": 0.5}   # via pads, as the block router draws them
 FOOT = 1.0                  # section bus below its lowest strap, for the via3 of its drop
+VIA_DROP = 0.6              # a drop's via2 below its via3, both on one metal3 pad
 
 
 @dataclass(frozen=True)
@@ -256,9 +257,9 @@ class MimArray(Primitive):
             x, top = tech.snap(x), tech.snap(top)
             if layer == "metal4":
                 self.via3(script, x, top)
-                script.rect("metal3", x - DROP_PAD["metal3"] / 2, top - 0.85, x + DROP_PAD["metal3"] / 2,
-                            top + DROP_PAD["metal3"] / 2)
-                top = tech.snap(top - 0.6)
+                script.rect("metal3", x - DROP_PAD["metal3"] / 2, top - VIA_DROP - DROP_PAD["metal3"] / 2,
+                            x + DROP_PAD["metal3"] / 2, top + DROP_PAD["metal3"] / 2)
+                top = tech.snap(top - VIA_DROP)
             if layer in ("metal4", "metal3"):
                 self.via2(script, x, top)
                 script.rect("metal2", x - DROP_PAD["metal2"] / 2, top - DROP_PAD["metal2"] / 2,
