@@ -1,6 +1,6 @@
 vga_ac: gain of the whole VGA against Vctrl at the 20 MHz carrier, its bandwidth and supply current
 * The input sits at 1.65 V common mode with 1 V of differential AC, and each output carries the
-* specification's 0.5 pF. An AC analysis at 20 MHz runs at every 10 mV of Vctrl from 1.2 to 2.1 V
+* specification's 0.5 pF and the peak detector, as the loop wires them. An AC analysis at 20 MHz runs at every 10 mV of Vctrl from 1.2 to 2.1 V
 * and echoes "gain VCTRL MAGNITUDE"; the post script fits the law to those lines. The bandwidth is
 * taken at the Vctrl of the highest gain, and the supply current at both ends of the range.
 
@@ -14,8 +14,12 @@ vinp inp in_cm dc 0 ac 0.5
 vinn inn in_cm dc 0 ac -0.5
 
 xvga inp inn outp outn outcm vctrl iref ibd ibi vdd 0 agc_vga
-* the detector's and the integrator's bias outputs end at their levels in the loop
-vibd ibd 0 1.38
+* the detector on the outputs, fed from the VGA's bias output ibd as in the loop; its hold nodes
+* end on its own hold capacitors and discharge resistors, and the integrator's bias output ends at
+* its level in the loop
+xpeak outp outn outcm hp hn ref zp zn ibd vddp 0 agc_peak
+* the detector draws from a supply of its own, so that the supply current is the VGA's alone
+vddp vddp 0 {vdd}
 vibi ibi 0 1.86
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
