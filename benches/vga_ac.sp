@@ -34,7 +34,7 @@ cloadn outn 0 0.5p
 * operating point of the VGA falls back to gmin stepping in HSPICE compatibility, about 4 s each.
 .nodeset v(iref)=1.37 v(xvga.vcascn)=1.37 v(xvga.xbias.hu)=1.25 v(xvga.xbias.hm)=1.14 v(xvga.xbias.hl)=1.03
 + v(xvga.xbias.gh)=0.92 v(xvga.xbias.hrp_mid)=1.75 v(xvga.xbias.vbph)=2.19 v(xvga.xbias.vcasph)=1.30
-+ v(outcm)=2.79 v(outn)=2.79 v(outp)=2.79 v(xvga.vgn)=0.92
++ v(outcm)=2.97 v(outn)=2.97 v(outp)=2.97 v(xvga.vgn)=0.92
 + v(xvga.ibc)=0.88 v(xvga.o1n)=1.65 v(xvga.o1p)=1.65 v(xvga.o2n)=1.65
 + v(xvga.o2p)=1.65 v(xvga.o3n)=1.65 v(xvga.o3p)=1.65 v(xvga.vcasc_ctrl)=1.14 v(xvga.vcasc_load)=1.25
 + v(xvga.vcascp)=1.30 v(xvga.vcm)=1.65 v(xvga.vtn)=0.90 v(xvga.vtp)=0.94 v(xvga.x1.cms)=1.65
@@ -44,7 +44,10 @@ cloadn outn 0 0.5p
 + v(xvga.x3.sb)=0.58 v(xvga.x3.se)=0.58 v(xvga.x3.sl)=0.47 v(xvga.x3.vpt)=2.13
 + v(xvga.xbias.lower_mid)=1.03 v(xvga.xbias.rp_mid)=1.75 v(xvga.xbias.vbp)=2.19
 + v(xvga.xctrl.da)=2.07 v(xvga.xctrl.db)=2.07 v(xvga.xctrl.rc_mid)=0.63 v(xvga.xctrl.sa)=0.63
-+ v(xvga.xctrl.sb)=0.63 v(xvga.xout.sa)=0.56 v(xvga.xout.sb)=0.56 v(xvga.xout.tail)=0.51
++ v(xvga.xctrl.sb)=0.63 v(xvga.xout.sa)=0.56 v(xvga.xout.sb)=0.56 v(xvga.xout.tail)=0.55
++ v(ibd)=1.38 v(hp)=1.66 v(hn)=1.66 v(zp)=1.66 v(zn)=1.66 v(ref)=1.70 v(xpeak.sr)=1.66
++ v(xpeak.g)=0.91 v(xpeak.g2)=0.88 v(xpeak.vbp)=2.12 v(xpeak.vbp2)=2.24 v(xpeak.vcp)=1.81
++ v(xpeak.vcp2)=1.92
 
 .control
 set wr_singlescale

@@ -30,7 +30,7 @@ at the five corners, in a copy of the project.
      - 5
      - 0
    * - ``vga_ac``
-     - ``agc_vga``
+     - ``agc_vga``, with ``agc_peak`` on its outputs
      - 5
      - 5 (``shorted_degeneration``)
    * - ``vga_offset``

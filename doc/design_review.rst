@@ -498,9 +498,11 @@ step of *Order of work for release 0.3* that will cover them.
        entry.
      - Run exists. ``open_integrator_net`` still names ``settled_spread`` and
        does not catch, and ``open_integrator_net_residue`` names
-       ``envelope_residue`` with the same patch and catches at tt, ss, ff and
-       sf (``signoff run signoff/agc.toml``, 2026-12-24).
-       ``shorted_degeneration`` keeps its entry and its miss.
+       ``envelope_residue`` with the same patch and caught at tt, ss, ff and
+       sf (``signoff run signoff/agc.toml``, 2026-12-24); since the output
+       stage's resistors were shortened it catches nowhere, and both entries
+       stay listed (*Loop*). ``shorted_degeneration`` keeps its entry and its
+       miss.
    * - 28
      - An unsettled mismatch sample would pass unnoticed.
      - Given in the review.
@@ -509,6 +511,13 @@ step of *Order of work for release 0.3* that will cover them.
        samples, on the runs of ``settled_spread_mc``.
      - Run exists. The greatest residue over the 30 samples is 0.0031 dB
        against 0.02 dB (*Loop*, section One reference current).
+   * - 29
+     - The VGA's bandwidth row was judged without the detector on its outputs.
+     - 75.8 MHz at tt after extraction with it.
+     - high
+     - ``vga_ac`` carries the detector; shorter output load, followers beside
+       their pins.
+     - Run exists: 88.3 to 92.7 MHz (*VGA*).
 
 Second review of the plan
 -------------------------

@@ -165,8 +165,8 @@ Area and wiring
 ---------------
 
 The table comes from ``make block-area`` on ``signoff run
-signoff/agc.toml`` on the tree of the commit that draws the detector and the
-integrator (2026-12-25), and is kept in
+signoff/agc.toml`` on the tree that moves the detector's followers beside its
+input pins and shortens the output stage's resistors (2026-12-25), and is kept in
 ``doc/block_area.csv``. The area is signoff's ``CELL.area_um2``, the
 bounding box of the layout. The wiring capacitance is signoff's
 ``CELL.wiring_fF`` from Magic's extraction with parasitics "c". The
@@ -206,25 +206,25 @@ drawn alone with its own ring.
      - 1,116
    * - ``agc_vga_out``
      - 6
-     - 3,080
-     - 111.5 x 65.0
-     - 7,238
-     - 2.35
-     - 249
+     - 2,781
+     - 111.5 x 63.9
+     - 7,123
+     - 2.56
+     - 248
    * - ``agc_vga``
      - 66
-     - 30,247
+     - 29,948
      - 1,036.5 x 111.2
      - 115,214
-     - 3.81
-     - 7,059
+     - 3.85
+     - 7,058
    * - ``agc_peak``
      - 26
      - 27,715
-     - 599.9 x 101.1
-     - 60,653
-     - 2.19
-     - 3,358
+     - 601.2 x 103.2
+     - 62,048
+     - 2.24
+     - 3,274
    * - ``agc_integrator``
      - 23
      - 22,913
@@ -242,8 +242,8 @@ the PMOS ring above the band and unbalanced columns, gave 2.60, 2.73 and 2.88
 times the primitives for the first three blocks, and the balanced columns of
 the next 2.16 to 2.42 times, before the signal slots and the spaced pairs
 added width. ``agc_vga`` adds its band of trunks and the gaps between its
-blocks, and comes to 115,214 um2; with the detector (60,653 um2) and the
-integrator (48,484 um2) the three blocks come to 224,351 um2 against the
+blocks, and comes to 115,214 um2; with the detector (62,048 um2) and the
+integrator (48,484 um2) the three blocks come to 225,746 um2 against the
 80,800 um2 that the project row
 ``loop_area`` allows the whole loop, which stays open until ``agc`` is drawn.
 
@@ -293,12 +293,14 @@ a DC figure, which capacitance does not move. With the stage's floorplan of 80e8
 The VGA after extraction
 ------------------------
 
-With every block of the VGA drawn, ``vga_ac`` runs on the extracted
-``agc_vga``. The table gives each row on the schematic and after extraction
-(``signoff sim signoff/agc.toml vga_ac --schematic`` and ``signoff run
-signoff/agc.toml``, on the tree of the commit that narrows the fixed loads'
-cascodes and shortens the output stage's load, 2026-12-25). Every row holds
-after extraction at the five corners.
+``vga_ac`` runs on the extracted ``agc_vga`` with the extracted ``agc_peak``
+on its outputs, beside the specification's 0.5 pF, as the loop wires them. The
+bandwidth in the table is therefore measured with the detector on the outputs.
+The table gives each row on the schematic and after extraction (``signoff sim
+signoff/agc.toml vga_ac --schematic`` and ``signoff run signoff/agc.toml``, on
+the tree that shortens the output stage's resistors and moves the detector's
+followers beside its input pins, 2026-12-25). Every row holds after extraction
+at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -310,17 +312,17 @@ after extraction at the five corners.
      - sf
      - fs
    * - ``vga_bandwidth`` (at least 80 MHz)
-     - 120.7 / 86.2
-     - 114.6 / 83.5
-     - 127.7 / 89.4
-     - 121.2 / 86.9
-     - 120.4 / 85.7
+     - 130.5 / 90.2
+     - 125.7 / 88.3
+     - 136.2 / 92.7
+     - 130.9 / 90.9
+     - 130.5 / 89.8
    * - ``gain_range`` (at least 24 dB)
      - 42.21 / 42.15
      - 38.39 / 38.33
-     - 45.95 / 45.89
-     - 42.05 / 42.00
-     - 42.29 / 42.22
+     - 45.95 / 45.88
+     - 42.05 / 41.99
+     - 42.28 / 42.22
    * - ``db_linearity`` (at most 1.5 dB)
      - 0.35 / 0.36
      - 0.38 / 0.38
@@ -328,30 +330,31 @@ after extraction at the five corners.
      - 0.37 / 0.40
      - 0.34 / 0.34
    * - ``vga_span_low`` (at most -1 dB)
-     - -9.65 / -9.68
-     - -7.80 / -7.83
-     - -11.55 / -11.57
-     - -9.38 / -9.40
-     - -9.95 / -9.98
+     - -9.70 / -9.73
+     - -7.87 / -7.91
+     - -11.62 / -11.64
+     - -9.31 / -9.34
+     - -10.14 / -10.17
    * - ``vga_span_high`` (at least 29 dB)
-     - 32.56 / 32.47
-     - 30.59 / 30.50
-     - 34.40 / 34.32
-     - 32.68 / 32.59
-     - 32.33 / 32.24
+     - 32.51 / 32.42
+     - 30.52 / 30.43
+     - 34.33 / 34.24
+     - 32.74 / 32.65
+     - 32.14 / 32.05
 
-The gain rows barely move, and the bandwidth falls by about 28 %. On the tree
-of 80e8cfc it fell from 102.4 to 114.6 MHz on the schematic to 75.97 to
-81.93 MHz after extraction and missed its row at four corners. The signal path
-is the cause. Each stage output (``o1p`` to ``o3n``) carries 79 to 91 fF of
-wiring after extraction (83 to 96 fF before). Scratch runs of the bandwidth
-alone at ss on the extracted netlist of 6af04bf (75.8 MHz) weighed the parts,
-each with the others left as drawn:
+The gain rows barely move after extraction, and the bandwidth falls by about
+30 %. Two loads set it: the wiring on the stage outputs, and the load on
+the VGA's outputs.
+
+Each stage output (``o1p`` to ``o3n``) carries 79 to 91 fF of wiring after
+extraction. Scratch runs of the bandwidth alone at ss on the extracted netlist
+of 6af04bf (75.8 MHz there, without the detector) weighed the parts of that
+tree, each with the others left as drawn:
 
 .. list-table::
    :header-rows: 1
 
-   * - Change in the extracted netlist
+   * - Change in the extracted netlist of 6af04bf
      - Bandwidth at ss (MHz)
    * - none
      - 75.8
@@ -372,16 +375,31 @@ each with the others left as drawn:
    * - both the narrow cascodes and the loads 0.89 times as long
      - 82.6
 
-Two changes came out of that. Each stage's fixed loads (``current_source_p4d_v``)
-and the reference of their line (``current_source_p2_v``) take cascodes 5 um
-wide under mirror devices of 10 um, which takes drain junction and overlap
-capacitance off the stage outputs. The output stage's loads take
-``resistor_array_q``, with segments 14 um long where the tail's are 16 um,
-which lifts its output pole with 0.5 pF on each output and lowers the VGA's
-highest gain by 0.9 dB at every corner. With both, the bandwidth after
-extraction is 83.5 MHz at ss and 85.7 to 89.4 MHz at the other corners. The
-budget of the output stage does not move, because its tail resistor is
-unchanged.
+Each stage's fixed loads (``current_source_p4d_v``) and the reference of their
+line (``current_source_p2_v``) therefore take cascodes 5 um wide under mirror
+devices of 10 um, which takes drain junction and overlap capacitance off the
+stage outputs.
+
+In the loop each VGA output also drives one follower of the detector
+(``diff_pair_follow``, 40 um2 of gate, whose source the hold capacitor holds
+still at the carrier) and the detector's input wiring. On the extracted
+netlists of the tree of the first table, the VGA gives 94.42 MHz at tt and 93.21 MHz at ss with only the
+0.5 pF on each output, and 90.25 and 88.30 MHz with the detector as well; at tt
+the detector weighs a little more than 0.1 pF on each output (90.58 MHz with
+0.1 pF in its place). Two things keep that load small and the pole high:
+
+- the detector's followers stand beside its input pins, so that each input
+  carries about 20 fF of wiring in the block (*Peak detector*, section Layout);
+- the output stage's load is short, about 1.2 kOhm, with a short degeneration
+  to keep its gain (*VGA*, section Output stage).
+
+The route from the VGA's outputs to the detector's inputs in the loop's layout
+is not drawn yet. The design leaves room for 50 fF on each output: with 50 fF
+more on each, the extracted VGA and detector give 86.14 MHz at ss and
+88.36 MHz at tt. The row holds up to about 0.2 pF a side, where it gives
+80.02 MHz at ss. These are scratch runs of the deck's bandwidth part with the project's
+runner on the netlists that ``signoff sim signoff/agc.toml vga_ac`` extracted
+from the same tree (2026-12-25).
 
 The wiring of a stage output splits into the primitives' own and the
 block's. The primitives on ``outp`` of one stage (the input pair's drain,
@@ -437,8 +455,9 @@ Pictures
 --------
 
 ``make block-pictures`` draws each block from ``build/gds`` in the kit's
-layer colours. The pictures below were drawn from the build of the commit that
-draws the detector and the integrator (2026-12-25).
+layer colours. The pictures below were drawn from the build of the tree that
+moves the detector's followers beside its input pins and shortens the output
+stage's resistors (2026-12-25).
 
 .. image:: agc_bias.png
    :alt: agc_bias layout

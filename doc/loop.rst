@@ -435,9 +435,11 @@ are a stretch row and a row without a limit, which a fault entry cannot name.
 The entry therefore names ``settled_spread``, as the plan does. Through the
 ``envelope`` bench the loop still reaches every level, with a spread of 0.63
 to 0.90 dB against 0.64 to 0.87 dB clean, so that entry does not catch it
-(``agc:faults:open_integrator_net``). Its 50 mV level still moves at the end
-of its 1.5 us, and a second entry with the same patch,
-``open_integrator_net_residue``, names ``envelope_residue`` and catches it.
+(``agc:faults:open_integrator_net``). A second entry with the same patch,
+``open_integrator_net_residue``, names ``envelope_residue``, which reports a
+level still moving at the end of its 1.5 us. It no longer catches the fault:
+the open net's levels now settle within the row at every corner
+(``agc:faults:open_integrator_net_residue``).
 
 .. list-table:: residue_db of the envelope bench, clean and with the open net (dB)
    :header-rows: 1
@@ -447,24 +449,26 @@ of its 1.5 us, and a second entry with the same patch,
      - Open net
    * - tt
      - 0.0001
-     - 0.047
+     - 0.0026
    * - ss
-     - 0.0035
-     - 0.025
+     - 0.0005
+     - 0.0163
    * - ff
-     - 0.0001
-     - 0.042
+     - 0.00004
+     - 0.0018
    * - sf
-     - 0.0002
-     - 0.131
+     - 0.0001
+     - 0.0031
    * - fs
      - 0.0003
-     - 0.016
+     - 0.0046
 
-The figures come from ``signoff run signoff/agc.toml`` on the tree of a17ed61
-(2026-12-24), and ``.ci/run`` on a clean clone of 411cb58 gave the same. At fs
-the open net settles within the row, so the entry catches the fault at four
-corners of five.
+The figures come from ``signoff run signoff/agc.toml`` on the tree that
+shortens the output stage's resistors (2026-12-25), on the schematic. On that
+tree the step bench with the open net (``signoff sim signoff/agc.toml step
+--schematic`` in a patched copy) gives ``settle_us`` of 0.17 to 0.37 us, and
+``settle_down_us`` of 1.06 to 2.0 us at every corner, which only the stretch
+row ``settling_down`` judges.
 
 Running the bench
 -----------------
@@ -800,8 +804,9 @@ Open points
 
 - The loop model does not predict the settling after a step up within a factor
   of 2 (``miss:model_step_up``).
-- The open-net fault is caught by ``envelope_residue`` and not by
-  ``settled_spread`` (``agc:faults:open_integrator_net``).
+- The open-net fault flips no binding row: neither ``settled_spread`` nor
+  ``envelope_residue`` catches it (``agc:faults:open_integrator_net`` and
+  ``agc:faults:open_integrator_net_residue``).
 - The detector's bias branch adds about 8 mV of sigma to the settled level
   (section One reference current).
 - The loop's settling after the step up lost 0.1 to 0.2 us to the shared lines

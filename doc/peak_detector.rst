@@ -350,16 +350,21 @@ Layout
 ------
 
 ``agc_peak`` is drawn from its schematic as the VGA's blocks are (*Block
-layout*), with the floorplan in ``layout/blocks/agc_peak.py``. The hold
-capacitors (``mim_array_l``, hp on section A's top plates, hn on B's, vss on
-the bottom plate) take a column of their own at the left, so no device edge
-lies under capm (capm.10). The followers and the reference replica stand
-next to it, the eight zero-signal replicas in three columns after them, then
-R_D, V_R's resistors, the long sources and the bias resistors, and the two
-PMOS mirrors in an n-tap ring of their own. The block is 599.7 x 101.1 um,
-60,653 um2, and passes DRC, LVS, extraction and the structure check
-(``signoff run signoff/agc.toml`` on the tree of the commit that draws it,
-2026-12-25).
+layout*), with the floorplan in ``layout/blocks/agc_peak.py``. The followers
+and the reference replica stand in the first column, beside the input pins on
+the block's left edge, so that the inputs, which load the VGA's output pole,
+run only across that column's channel: 19.7 and 20.9 fF of wiring on ``inp``
+and ``inn`` after extraction, against 127 fF each when the pins stood at the
+right end and the inputs ran the length of the band (``signoff extract``,
+2026-12-25). The inputs are signal nets, each with an empty slot on either
+side. The hold capacitors (``mim_array_l``, hp on section A's top plates, hn on
+B's, vss on the bottom plate) take the next column, on their own, so no device
+edge lies under capm (capm.10). The eight zero-signal replicas follow in three
+columns, then R_D, V_R's resistors, the long sources and the bias resistors,
+and the two PMOS mirrors in an n-tap ring of their own. The block is
+601.2 x 103.2 um, 62,048 um2, and passes DRC, LVS, extraction and the structure
+check (``signoff run signoff/agc.toml`` on the tree that moves the followers
+beside the input pins, 2026-12-25).
 
 With the detector and the integrator drawn, ``pd_pole`` and ``offset`` run on
 their extracted netlists. The table gives each figure on the schematic and
@@ -376,35 +381,37 @@ after extraction (``signoff sim signoff/agc.toml pd_pole --schematic`` and
      - sf
      - fs
    * - ``ref_error_mv`` (-12 to 15.5)
-     - 0.14 / -0.86
-     - 3.68 / 3.08
-     - -3.32 / -4.88
-     - -0.05 / -1.03
-     - 0.33 / -0.67
+     - 0.14 / -1.51
+     - 3.68 / 2.48
+     - -3.32 / -5.59
+     - -0.05 / -1.69
+     - 0.33 / -1.33
    * - ``replica_move_mv`` (at most 2), worse side
-     - 1.31 / 1.34
-     - 1.22 / 1.24
-     - 1.43 / 1.48
+     - 1.31 / 1.35
+     - 1.22 / 1.25
+     - 1.43 / 1.49
      - 1.31 / 1.35
      - 1.30 / 1.34
    * - pole (MHz), stretch row
-     - 8.11 / 5.52
-     - 7.31 / 5.22
-     - 8.76 / 5.69
-     - 8.13 / 5.51
-     - 8.10 / 5.52
+     - 8.11 / 6.81
+     - 7.31 / 6.24
+     - 8.76 / 7.35
+     - 8.13 / 6.89
+     - 8.10 / 6.73
    * - slope at 125 mV a side (V/V)
-     - 0.506 / 0.512
-     - 0.519 / 0.523
-     - 0.487 / 0.498
-     - 0.508 / 0.514
-     - 0.504 / 0.510
+     - 0.506 / 0.520
+     - 0.519 / 0.529
+     - 0.487 / 0.506
+     - 0.508 / 0.522
+     - 0.504 / 0.518
 
-The rows hold after extraction. The pole falls by about a third, because each
-hold node carries 474 (hp) and 477 fF (hn) of wiring after extraction on top of
-C_H = 2.39 pF: 203 and 219 fF to vss, 138 fF between hp and hn, about 50 fF to
-the VGA output or the bias line beside its route, and the rest to other nets,
-the zero-level nodes among them. A hand count of the array's own share gives about 110 fF between
+The rows hold after extraction. The pole falls by about a sixth, because each
+hold node carries 485 (hp) and 478 fF (hn) of wiring after extraction on top of
+C_H = 2.39 pF: 197 and 215 fF to vss, 138 fF between hp and hn, and the rest to
+other nets, the zero-level nodes among them. Each input couples 4.3 fF to its
+own hold node; with the inputs routed the length of the band, as before the
+followers stood beside the input pins, that coupling was 53 fF and the pole
+fitted 5.22 to 5.69 MHz. A hand count of the array's own share gives about 110 fF between
 the two hold nodes: each section's metal5 straps cross the other section's
 top plates 18 times (1.6 x 7.8 um at 68.33 aF/um2 and 82.82 aF/um of edge,
 the kit's Magic rules for metal5 over metal4, about 2.1 fF each, 76 fF in
@@ -412,8 +419,9 @@ all), the neighbouring top plates add about 14 fF and the parallel straps
 about 20 fF, against 138 fF extracted. Toward vss the straps over the bottom
 plate (19.63 aF/um2 and 54.15 aF/um for metal5 over metal3) and the top
 plates' edges over it (70.52 aF/um) give about 97 fF a node and the section
-bus about 5 fF, and the routes (about 300 um of metal3 and the tracks) about
-36 fF, about 140 fF against 203 fF extracted; the rest was not traced. With
+bus about 5 fF, and the routes (about 300 um of metal3 and the tracks, counted
+on the floorplan that first drew the detector) about 36 fF, about 140 fF
+against 197 fF extracted; the rest was not traced. With
 about 20 % more capacitance on the hold nodes, the slope rises by 0.006 to
 0.011 V/V.
 
@@ -421,7 +429,7 @@ Open points
 -----------
 
 - The pole is about ten times 1/(2 pi R_D C_H) (``miss:pd_pole_rc``).
-- The hold nodes' wiring (about 0.47 pF each) slows the pole after extraction;
+- The hold nodes' wiring (about 0.48 pF each) slows the pole after extraction;
   the loop's rows see it only once ``agc`` is drawn.
 - The followers' and replicas' mismatch is judged with the integrator's
   comparison offset (*Integrator*).

@@ -517,36 +517,49 @@ Output stage
 
 ``agc_vga_out`` is two ``diff_pair_split`` instances in parallel (60 um a side
 at L = 0.5 um). Each source reaches a common tail node through one section of
-``resistor_array_d`` (about 190 Ohm), and the tail node returns to vss through
-both sections of ``resistor_array_o`` in parallel (about 1 kOhm). Each drain
-carries one section of ``resistor_array_q`` (about 1.8 kOhm, segments 14 um
-long against the tail's 16 um) to vdd. The stage gives about 9.5 dB at every
-corner, because its gain is a ratio of two res_high_po resistors once
-degeneration takes part. With ``resistor_array_o`` as the load it gave about
-10.4 dB, and the shorter load lifted the output pole for the extracted VGA's
-bandwidth (*Block layout*, section The VGA after extraction); the VGA's highest
-gain fell by 0.9 dB with it at every corner. Its tail current is set by
-the tail resistor, so it moves with the resistor corner, about 0.55 mA at tt.
-``resistor_array_n`` between the outputs gives their common mode at ``outcm``
-and loads each output by 82 kOhm.
+``resistor_array_d`` (segments 1 um long, about 78 Ohm extracted at tt), and
+the tail node returns to vss through both sections of ``resistor_array_o`` in
+parallel (about 1.0 kOhm). Each drain carries one section of
+``resistor_array_q`` (about 1.2 kOhm, segments 9.5 um long against the tail's
+16.5 um) to vdd. The stage gives about 9.5 dB at tt and ss (2.98 and 2.97
+times, the VGA's gain at its outputs over that at stage 3's outputs, at
+Vctrl = 2.1 V after extraction). Its tail current is set by the tail resistor,
+so it moves with the resistor corner: the stage draws 0.587 mA at tt, inside
+the architecture's 0.6 mA. ``resistor_array_n`` between the outputs gives
+their common mode at ``outcm`` and loads each output by 82 kOhm.
 
-The outputs sit one load drop below vdd, about 2.8 V at tt, and not at
-1.65 V. The detector's followers and replicas
-therefore take ``outcm`` as their common mode.
+The output pole sets the VGA's bandwidth at the highest gain. In the loop each
+output carries the peak detector's followers as well as the specification's
+0.5 pF, so the load is short for a high pole, and the degeneration is small,
+so that the stage keeps its gain at the tail's current. The price is
+linearity: with 100 mV of differential input (about 300 mV out) the stage's
+gain lies 0.20 dB at tt and 0.24 dB at ss under its small-signal gain, against
+0.08 dB with the 190 Ohm of degeneration and the longer load of the tree of
+8154b49 (a DC sweep of the stage alone on its template netlist, with the
+project's runner, 2026-12-25).
+
+The outputs sit one load drop below vdd, about 2.93 V at tt, and not at
+1.65 V. The detector's followers and replicas therefore take ``outcm`` as
+their common mode.
 
 By hand, the output pole is 1/(2 pi R_L (0.5 pF + C_node)), where R_L is read
 from the load current and C_node from the pole of the bare stage. At tt this
-gives R_L = 1750 Ohm and 174.5 MHz against 190.8 MHz simulated, because the
-source capacitance bypasses part of the degeneration near the pole, and the
-VGA's bandwidth of 120.6 MHz on the schematic lies under both
-(``tests/test_vga_hand.py``, 2026-12-25; 154 and 171 MHz with the longer
-load).
+gives R_L = 1240 Ohm, C_node = 17.6 fF and 248.0 MHz against 268.0 MHz
+simulated, because the source capacitance bypasses part of the degeneration
+near the pole; the bare stage's own pole lies at 7.3 GHz for the same reason.
+The VGA's bandwidth of 139.3 MHz on the schematic, without the detector, lies
+under both (``tests/test_vga_hand.py`` with its case ``vga_bw_hand.sp``, run
+with the project's runner on the tree that shortens the output stage's
+resistors, 2026-12-25).
 
 The whole VGA
 -------------
 
 The ``vga_ac`` bench drives ``agc_vga`` with 1 V of differential AC at 1.65 V
-common mode and 0.5 pF on each output. An AC analysis at 20 MHz runs at every
+common mode. Each output carries the specification's 0.5 pF and the peak
+detector ``agc_peak``, fed from the VGA's ``ibd`` as the loop wires it, so the
+VGA is judged on the load that it drives in the loop. The detector draws from a
+supply of its own, so that the supply current is the VGA's. An AC analysis at 20 MHz runs at every
 10 mV of Vctrl from 1.2 to 2.1 V. The post script
 ``groundwork_agc.measure.vga_ac`` takes the range and the lowest and highest
 gain, and fits a least-squares line in dB against Vctrl to the points inside the
@@ -556,16 +569,18 @@ G = alpha exp(Vctrl / VT). At least 20 points must lie in that window, or the
 post script fails. The deck also prints the -3 dB bandwidth at the Vctrl of the
 highest gain, and the supply current at 1.2 and 2.1 V.
 
-The figures below come from ``signoff run signoff/agc.toml`` in ``.ci/run`` on a
-clean clone of 6f6b942 (2026-12-24), on the schematic. The limits are the
-specification's for the bandwidth, the range and the linear-in-dB error, and
-the project's own for the span (-1 dB or lower, +29 dB or higher).
+The figures below come from ``signoff run signoff/agc.toml`` on the tree that
+moves the detector's followers beside its input pins and shortens the output
+stage's resistors (2026-12-25), after extraction, with the detector on the
+VGA's outputs. The limits are the specification's for the bandwidth, the range
+and the linear-in-dB error, and the project's own for the span (-1 dB or lower,
++29 dB or higher).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bandwidth (MHz), at least 80
+     - Bandwidth with the detector (MHz), at least 80
      - Range (dB), at least 24
      - Line error (dB), at most 1.5
      - Lowest gain (dB), at most -1
@@ -574,77 +589,71 @@ the project's own for the span (-1 dB or lower, +29 dB or higher).
      - alpha
      - Points in the window
    * - tt
-     - 108.1
-     - 42.13
-     - 0.35
-     - -8.34
-     - 33.78
-     - 0.199
-     - 1.18e-03
+     - 90.25
+     - 42.15
+     - 0.36
+     - -9.73
+     - 32.42
+     - 0.197
+     - 9.55e-04
      - 44
    * - ss
-     - 102.9
-     - 38.18
-     - 0.37
-     - -6.59
-     - 31.59
-     - 0.223
-     - 2.77e-03
-     - 51
+     - 88.30
+     - 38.33
+     - 0.38
+     - -7.91
+     - 30.43
+     - 0.221
+     - 2.24e-03
+     - 50
    * - ff
-     - 114.1
-     - 46.00
-     - 0.36
-     - -10.17
-     - 35.83
-     - 0.173
-     - 3.64e-04
+     - 92.68
+     - 45.88
+     - 0.37
+     - -11.64
+     - 34.24
+     - 0.172
+     - 2.96e-04
      - 39
    * - sf
-     - 108.0
-     - 42.07
-     - 0.36
-     - -7.92
-     - 34.15
-     - 0.198
-     - 1.23e-03
-     - 44
-   * - fs
-     - 108.4
-     - 42.14
-     - 0.34
-     - -8.86
-     - 33.28
-     - 0.199
-     - 1.13e-03
+     - 90.87
+     - 41.99
+     - 0.40
+     - -9.34
+     - 32.65
+     - 0.197
+     - 9.91e-04
      - 45
+   * - fs
+     - 89.81
+     - 42.22
+     - 0.34
+     - -10.17
+     - 32.05
+     - 0.197
+     - 9.02e-04
+     - 44
 
-The smallest margins are at ss: 22.9 MHz of bandwidth and 2.6 dB above the
-span's top. The range at tt, 42.13 dB, is three times the stage's 14.07 dB less
-0.09 dB, so the output stage and the loading of stage 3 leave the law alone. By
-hand from the points at 1.5 and 1.8 V of the run of 2026-12-23, VT at tt was
-0.2005 V against 0.1985 V fitted (``tests/test_vga_ac.py``). The fitted VT lies under the 0.3 to 0.4 V
-that the architecture expected, because three stages span 42 dB over 0.9 V.
-
-The output stage's shorter load and the fixed loads' narrow cascodes came
-later, for the bandwidth after extraction. On the schematic they raise the
-bandwidth to 114.6 to 127.7 MHz, and the highest gain lies 0.9 to 1.5 dB under
-the table above, 30.59 dB at ss (``signoff sim signoff/agc.toml vga_ac --schematic``,
-2026-12-25). *Block layout*, section The VGA after extraction, gives every row
-of that tree on the schematic and after extraction.
+The smallest margins are at ss: 8.3 MHz of bandwidth and 1.4 dB above the
+span's top. *Block layout*, section The VGA after extraction, gives every row
+on the schematic beside these figures, what the detector costs the bandwidth
+and the room left for the route to it. The range at tt, 42.15 dB, is three
+times the stage's 14.06 dB (same run) less 0.04 dB, so the output stage and the loading of
+stage 3 leave the law alone. By hand from the points at 1.5 and 1.8 V of the
+run of 2026-12-23, VT at tt was 0.2005 V against 0.1985 V fitted
+(``tests/test_vga_ac.py``). The fitted VT lies under the 0.3 to 0.4 V that the
+architecture expected, because three stages span 42 dB over 0.9 V.
 
 .. image:: vga_gain.svg
 
 ``doc/vga_gain.svg`` and ``doc/vga_gain.csv`` hold the gain against Vctrl at the
-five corners, here from ``signoff run signoff/agc.toml`` on the extracted VGA
-of the commit that narrows the fixed loads' cascodes (2026-12-25). You
-regenerate both from the last ``signoff run signoff/agc.toml`` with ``make
-vga-plot``.
+five corners, here from the same run. You regenerate both from the last
+``signoff run signoff/agc.toml`` with ``make vga-plot``.
 
-The VGA draws 1.91 mA at tt at both ends of the control range, 1.81 mA at ss and
-2.05 mA at ff, and moves by under 1.1 uA from 1.2 to 2.1 V at every corner
-(``vga_ac`` in ``signoff run signoff/agc.toml`` on the tree of 5439225,
-2026-12-24, with ``ibd`` and ``ibi`` held at their levels in the loop).
+The VGA draws 1.92 mA at tt at both ends of the control range, 1.82 mA at ss and
+2.07 mA at ff, and moves by under 1.2 uA from 1.2 to 2.1 V at every corner
+(``vga_ac`` in the same run, with ``ibi`` held at its level in the loop and the
+detector on a supply of its own).
 
 Offset
 ------

@@ -69,7 +69,7 @@ def test_output_pole_follows_the_load_and_its_capacitance(pole):
     by_hand = 1 / (2 * math.pi * r_load * (LOAD_F + c_node))
     print(f"R_L {r_load:.0f} ohm, node {c_node * 1e15:.1f} fF, pole {pole['loaded_hz'] / 1e6:.1f} MHz simulated, "
           f"{by_hand / 1e6:.1f} MHz by hand, VGA {pole['whole_hz'] / 1e6:.1f} MHz")
-    assert 1500 < r_load < 2500
+    assert 1000 < r_load < 1500
     assert 10e-15 < c_node < 250e-15
     # the source capacitance bypasses part of R_S near the pole and lifts it by about a tenth
     assert pole["loaded_hz"] == pytest.approx(by_hand, rel=0.2)

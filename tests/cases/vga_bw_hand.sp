@@ -45,7 +45,7 @@ op
 let load_ohm = (3.3 - v(lp)) / (-i(vdd_loaded) / 2)
 echo "load_ohm = $&load_ohm"
 
-ac dec 40 1meg 5g
+ac dec 40 1meg 30g
 let loaded = abs(v(lp) - v(ln))
 let bare = abs(v(bp) - v(bn))
 let whole = abs(v(outp) - v(outn))

@@ -2,12 +2,13 @@
 
 NAME = "agc_peak"
 
-# the hold capacitors in a column of their own beside the devices, so that no device edge lies under
-# capm (capm.10); the followers and the reference replica next to them, the zero-signal replicas in
-# three columns after, then V_R's resistors, the long sources and the bias resistors
+# the followers and the reference replica first, beside the input pins, so that the inputs, which load
+# the VGA's output pole, run only across the first channel; the hold capacitors next in a column of
+# their own, so that no device edge lies under capm (capm.10); the zero-signal replicas in three
+# columns after, then V_R's resistors, the long sources and the bias resistors
 NMOS = [
-    ["xhold"],
     ["xfollow", "xref", "xzero1"],
+    ["xhold"],
     ["xzero2", "xzero3", "xzero4"],
     ["xzero5", "xzero6", "xzero7"],
     ["xzero8", "xg2ref"],
@@ -22,3 +23,9 @@ NMOS = [
 PMOS = [
     ["xfeed", "xvr"],
 ]
+
+# the inputs leave on the left, so that the VGA's outputs reach the followers across one gap
+LEFT = ["inp", "inn"]
+
+# the inputs, whose wiring capacitance loads the VGA's output pole
+SIGNALS = ["inp", "inn"]

@@ -50,7 +50,7 @@ The SKY130 kit must be installed as `$PDK_ROOT/sky130A`. The generators refuse a
 | `current_mirror` | wide-swing cascoded mirror, NMOS (`n`) in a p-tap ring or PMOS (`p`) in an n-tap ring, ratio 1:1 or 1:2, common-centroid mirror row, dummies at every row end | W=2 L=1; W=5 L=1; W=10 L=2 with 3 um cascodes; for the VGA also `n4_m`, `p4_m`, `n4_w` (W=10 L=1) and `n2_c` (W=4.6 L=1); for the integrator and the detector `n1_x`, `p1_x` and `n2_x` (W=10 L=5 with 1 um cascodes) |
 | `current_source` | the mirror's output side alone on a gate line `vg` whose reference lies elsewhere, NMOS or PMOS, one output or two in common centroid, dummies at every row end; with its output on `vg` it is a line's reference | 23 cells that the loop takes, fingers of W=2 to 10 L=1, and W=10 L=5 with 1 um cascodes for the detector and the integrator (see the primitives guide) |
 | `diff_pair` | NMOS pair (nfet_g5v0d10v5) of two-finger units placed ABBA, a dummy at each end of each row, inside a p-tap ring | 4 fingers a side W=2 L=0.5; 8 a side W=5 L=0.5; 16 a side W=5 L=1 in two rows; `diff_pair_split`, 4 a side W=7.5 L=0.5 with a source for each side; for the detector `diff_pair_follow`, 4 a side W=10 L=1 with split sources |
-| `resistor_array` | two equal sections of res_high_po segments placed ABBA and joined in series or in parallel, with a dummy at each end, inside a p-tap ring | 4 segments of 0.69x5 um, 8 of 1.41x10 and 12 of 1.41x20, and `resistor_array_pm`, 8 of 1.41x10 in parallel; for the VGA `resistor_array_w`, 4 of 2.85x5, `resistor_array_n`, 4 of 0.35x40, `resistor_array_o`, 4 of 5.73x16, and `resistor_array_d`, 16 of 1.41x5 in parallel; for the detector `resistor_array_r`, 8 of 1.41x31.5 in parallel |
+| `resistor_array` | two equal sections of res_high_po segments placed ABBA and joined in series or in parallel, with a dummy at each end, inside a p-tap ring | 4 segments of 0.69x5 um, 8 of 1.41x10 and 12 of 1.41x20, and `resistor_array_pm`, 8 of 1.41x10 in parallel; for the VGA `resistor_array_w`, 4 of 2.85x5, `resistor_array_n`, 4 of 0.35x40, `resistor_array_o`, 4 of 5.73x17, `resistor_array_q`, 4 of 5.73x9.5, and `resistor_array_d`, 16 of 1.41x0.5 in parallel; for the detector `resistor_array_r`, 8 of 1.41x31.5 in parallel |
 | `mim_array` | two equal sections of cap_mim_m3_1 units in a checkerboard on a common bottom plate, in a ring of dummy units, inside a p-tap ring | 2x2 units of 5x5 um, 4x4 of 5x5 and 6x6 of 8x8; for the integrator `mim_array_i`, 6x6 of 7x7 |
 
 Each cell is named `CELL_s`, `CELL_m` or `CELL_l`; a mirror's name carries its flavour and ratio, as in `current_mirror_p2_m`. You can build one cell with `.venv/bin/python -m groundwork_agc.build diff_pair_m`. A new size is one line in `src/groundwork_agc/cells.py`.
@@ -82,7 +82,7 @@ The loop's blocks are schematics of primitive instances, written from Jinja2 tem
 | `agc_peak` | peak detector: a follower on each VGA output into its own MiM hold capacitor, each hold node discharged through `resistor_array_n` into a zero-signal replica eight times the follower, and a reference replica whose source sits V_R above the zero-signal level |
 | `agc` | the loop: `agc_vga`, `agc_peak` and `agc_integrator`, with one 10 uA reference current from which the VGA's bias block sources 30 uA to the detector and 40 uA to the integrator |
 
-`signoff/agc.toml` lists the blocks, gives the VGA's blocks, `agc_vga`, the detector and the integrator their layouts in `build/gds` (`agc` has `layout = ""` until it is drawn), includes the locked limits in `signoff/agc.limits.toml`, and runs ten benches. The `vga_stage` bench (`benches/vga_stage.sp`), with its post script `groundwork_agc.measure.vga_stage`, prints one stage's range, line error, gains at the ends of Vctrl and at both rails, the largest abs(x) and the supply currents. The `cm_loop` bench is a command, `groundwork_agc.measure.cm_loop`, which opens one stage's common-mode loop between its amplifier and its trim gates in a copy of the stage's netlist, runs `benches/cm_loop.sp` with the next stage as the load, and prints the loop's least phase margin `cm_pm_deg`, its unity-gain frequency `cm_ugf_mhz` and the overshoot `cm_overshoot` of a 20 mV step of `vcm`. The `vga_ac` bench (`benches/vga_ac.sp`), with `groundwork_agc.measure.vga_ac`, prints the whole VGA's gain range, linear-in-dB error, fitted VT and alpha, lowest and highest gain, bandwidth and supply current. The `vga_offset` bench (`benches/vga_offset.sp`) prints the VGA's input-referred offset, which the configuration samples 30 times with mismatch. The benches run in signoff's HSPICE compatibility and start every operating point from `.nodeset` values, because without them each operating point of the VGA falls back to gmin stepping. A planted fault, the control generator's degeneration resistor shorted (`tests/faults/shorted_degeneration.patch`), is rebuilt with `make blocks`. `make vga-plot` writes the VGA's gain against Vctrl at the five corners (`doc/vga_gain.svg`, `doc/vga_gain.csv`) from the last `signoff run signoff/agc.toml`. The `pd_pole` bench (`benches/pd_pole.sp`), with `groundwork_agc.measure.pd_pole`, steps a 20 MHz carrier through six amplitudes into the detector and prints its pole, attack time, slope and output at 125 mV a side, the reference's error against that output, and the largest move of each zero-signal replica. The `offset` bench (`benches/offset.sp`) nulls the integrator's output current with secant searches and prints the move of its null with its hold inputs 150 mV apart and the comparison offset of detector and integrator, which the configuration samples 30 times with mismatch. The `clamp` bench (`benches/clamp.sp`) prints where the integrator's clamp holds `vctrl` without a signal and with a clipped output, with the integrator's transconductance, supply current, current limits into and out of `vctrl` and the capacitance on `vctrl`. The `step` bench (`benches/step.sp`), with `groundwork_agc.measure.step`, drives the closed loop with a 20 MHz carrier, starts it with `vctrl` at 0 V, steps the input up by ten and down again, starts it once more with `vctrl` at vdd, and prints `settle_us`, `settle_strict_us`, `settle_down_us` and `startup_us` from the output envelope per carrier period. Two more planted faults, a hold capacitor four times too large (`tests/faults/hold_cap_4x.patch`, caught by `settling`) and the output of one half of the integrator cut from `vctrl` (`tests/faults/open_integrator_net.patch`, caught by `envelope_residue` and not by `settled_spread`), are rebuilt with `make blocks`. The `envelope` bench (`benches/envelope.sp`), with `groundwork_agc.measure.levels`, steps the loop's input through 12.5, 50 and 200 mV differential peak, 1.5 us each, and prints the settled output at each level (`level_mv`, the mean envelope per carrier period over each level's last ten periods), `spread_db`, the greatest supply current `idd_ma` and `residue_db`, the largest change in dB between the mean of a level's last five periods and the five before; the configuration also samples it 30 times with mismatch. The `thd` bench (`benches/thd.sp`), with `groundwork_agc.measure.thd`, drives the loop at 1 MHz and prints `thd_db` from the harmonics of the last four carrier periods. `make level-plot` writes the settled level against input level at the five corners (`doc/loop_levels.svg`) and the spread of the 30 samples (`doc/loop_spread_mc.svg`) from the last `signoff run signoff/agc.toml`. `groundwork_agc.measure.headroom` reads the operating points of the `vga_stage` circuit with Vctrl at 0, 1.2, 2.1 and 3.3 V and fails on the first mirror or cascode device of the VGA with under 50 mV of Vds - Vdsat; `tests/test_headroom.py` runs it at the five corners. The project's own runner (`groundwork_agc.measure.spice`, behind the tests and `make vga-table`) takes each corner's process, resistor and capacitor choice from `signoff/agc.limits.toml`. The VGA is described in `doc/vga.rst`, the detector in `doc/peak_detector.rst`, the integrator in `doc/integrator.rst` and the closed loop in `doc/loop.rst`.
+`signoff/agc.toml` lists the blocks, gives the VGA's blocks, `agc_vga`, the detector and the integrator their layouts in `build/gds` (`agc` has `layout = ""` until it is drawn), includes the locked limits in `signoff/agc.limits.toml`, and runs ten benches. The `vga_stage` bench (`benches/vga_stage.sp`), with its post script `groundwork_agc.measure.vga_stage`, prints one stage's range, line error, gains at the ends of Vctrl and at both rails, the largest abs(x) and the supply currents. The `cm_loop` bench is a command, `groundwork_agc.measure.cm_loop`, which opens one stage's common-mode loop between its amplifier and its trim gates in a copy of the stage's netlist, runs `benches/cm_loop.sp` with the next stage as the load, and prints the loop's least phase margin `cm_pm_deg`, its unity-gain frequency `cm_ugf_mhz` and the overshoot `cm_overshoot` of a 20 mV step of `vcm`. The `vga_ac` bench (`benches/vga_ac.sp`), with `groundwork_agc.measure.vga_ac`, loads the VGA's outputs with 0.5 pF and the detector, as the loop wires them, and prints the whole VGA's gain range, linear-in-dB error, fitted VT and alpha, lowest and highest gain, bandwidth and supply current. The `vga_offset` bench (`benches/vga_offset.sp`) prints the VGA's input-referred offset, which the configuration samples 30 times with mismatch. The benches run in signoff's HSPICE compatibility and start every operating point from `.nodeset` values, because without them each operating point of the VGA falls back to gmin stepping. A planted fault, the control generator's degeneration resistor shorted (`tests/faults/shorted_degeneration.patch`), is rebuilt with `make blocks`. `make vga-plot` writes the VGA's gain against Vctrl at the five corners (`doc/vga_gain.svg`, `doc/vga_gain.csv`) from the last `signoff run signoff/agc.toml`. The `pd_pole` bench (`benches/pd_pole.sp`), with `groundwork_agc.measure.pd_pole`, steps a 20 MHz carrier through six amplitudes into the detector and prints its pole, attack time, slope and output at 125 mV a side, the reference's error against that output, and the largest move of each zero-signal replica. The `offset` bench (`benches/offset.sp`) nulls the integrator's output current with secant searches and prints the move of its null with its hold inputs 150 mV apart and the comparison offset of detector and integrator, which the configuration samples 30 times with mismatch. The `clamp` bench (`benches/clamp.sp`) prints where the integrator's clamp holds `vctrl` without a signal and with a clipped output, with the integrator's transconductance, supply current, current limits into and out of `vctrl` and the capacitance on `vctrl`. The `step` bench (`benches/step.sp`), with `groundwork_agc.measure.step`, drives the closed loop with a 20 MHz carrier, starts it with `vctrl` at 0 V, steps the input up by ten and down again, starts it once more with `vctrl` at vdd, and prints `settle_us`, `settle_strict_us`, `settle_down_us` and `startup_us` from the output envelope per carrier period. Two more planted faults, a hold capacitor four times too large (`tests/faults/hold_cap_4x.patch`, caught by `settling`) and the output of one half of the integrator cut from `vctrl` (`tests/faults/open_integrator_net.patch`, caught by neither `settled_spread` nor `envelope_residue` since the output stage's resistors were shortened, and listed in `signoff/pending`), are rebuilt with `make blocks`. The `envelope` bench (`benches/envelope.sp`), with `groundwork_agc.measure.levels`, steps the loop's input through 12.5, 50 and 200 mV differential peak, 1.5 us each, and prints the settled output at each level (`level_mv`, the mean envelope per carrier period over each level's last ten periods), `spread_db`, the greatest supply current `idd_ma` and `residue_db`, the largest change in dB between the mean of a level's last five periods and the five before; the configuration also samples it 30 times with mismatch. The `thd` bench (`benches/thd.sp`), with `groundwork_agc.measure.thd`, drives the loop at 1 MHz and prints `thd_db` from the harmonics of the last four carrier periods. `make level-plot` writes the settled level against input level at the five corners (`doc/loop_levels.svg`) and the spread of the 30 samples (`doc/loop_spread_mc.svg`) from the last `signoff run signoff/agc.toml`. `groundwork_agc.measure.headroom` reads the operating points of the `vga_stage` circuit with Vctrl at 0, 1.2, 2.1 and 3.3 V and fails on the first mirror or cascode device of the VGA with under 50 mV of Vds - Vdsat; `tests/test_headroom.py` runs it at the five corners. The project's own runner (`groundwork_agc.measure.spice`, behind the tests and `make vga-table`) takes each corner's process, resistor and capacitor choice from `signoff/agc.limits.toml`. The VGA is described in `doc/vga.rst`, the detector in `doc/peak_detector.rst`, the integrator in `doc/integrator.rst` and the closed loop in `doc/loop.rst`.
 
 ## Documents
 
