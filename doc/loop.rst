@@ -34,9 +34,13 @@ else, and every device in them is an instance of a primitive.
    * - Port
      - Meaning
    * - ``inp``, ``inn``
-     - input, at 1.65 V common mode, 12.5 to 200 mV differential peak
+     - input, at 1.65 V common mode, 12.5 to 200 mV differential peak. The
+       loop's rows are specified with a 20 MHz carrier. A lower carrier raises
+       the settled level, because the hold nodes droop between peaks, so the
+       settled spread grows and ``settled_spread`` can fail at a carrier of a
+       few MHz; at 1 MHz the loop does not regulate (section THD at 1 MHz).
    * - ``outp``, ``outn``
-     - output, about 2.8 V common mode, 0.5 pF on each side
+     - output, about 2.93 V common mode at tt, 0.5 pF on each side
    * - ``vctrl``
      - the control voltage on C_I, brought out for a bench to watch or preset
    * - ``iref``
@@ -159,7 +163,7 @@ script with an error.
 
 As a check on the envelope, the final level of the step down at tt was taken a
 second way from the same waveform (``step.dat`` of the tt run on
-e315bd5, the run named under Figures): the mean over the phase's last 20
+e315bd5, ``signoff run signoff/agc.toml`` of 2026-12-24): the mean over the phase's last 20
 periods of each period's largest less least sample, over two, is 253.32 mV,
 against the post script's 253.69 mV over the last five periods. The difference is the
 phase's tail in the earlier periods and the parabola's refinement of the peaks.
@@ -167,9 +171,11 @@ phase's tail in the earlier periods and the parabola's refinement of the peaks.
 Figures
 -------
 
-The figures come from ``signoff run signoff/agc.toml`` on 2026-12-24 in the tree
-of e315bd5, on the schematic. The row ``settling`` holds ``settle_us`` at 1 us.
-The other three rows are stretch rows.
+The figures come from ``signoff run signoff/agc.toml`` on the tree of d0a706a
+(2026-12-25), on the schematic, and are the loop's current ones; the tables of
+the sections One reference current and Transistor count record earlier trees.
+The row ``settling`` holds ``settle_us`` at 1 us. The other three rows are
+stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -182,48 +188,46 @@ The other three rows are stretch rows.
      - Level at 20, 200 mV in (mV)
      - vctrl at 20, 200 mV in (V)
    * - tt
-     - 0.539
-     - 0.649
-     - 0.647
-     - 0.807 (0.303, 0.807)
-     - 253.7, 231.0
-     - 1.839, 1.458
+     - 0.427
+     - 0.540
+     - 0.618
+     - 0.742 (0.250, 0.742)
+     - 253.0, 230.4
+     - 1.865, 1.488
    * - ss
-     - 0.587
-     - 0.753
-     - 0.820
-     - 0.900 (0.607, 0.900)
-     - 266.2, 246.6
-     - 1.884, 1.452
+     - 0.437
+     - 0.599
+     - 0.785
+     - 0.785 (0.590, 0.785)
+     - 264.7, 243.8
+     - 1.907, 1.481
    * - ff
-     - 0.441
-     - 0.510
-     - 0.495
-     - 0.793 (0.325, 0.793)
-     - 240.2, 216.7
-     - 1.799, 1.471
+     - 0.430
+     - 0.504
+     - 0.468
+     - 0.669 (0.475, 0.669)
+     - 239.6, 216.4
+     - 1.826, 1.499
    * - sf
-     - 0.485
-     - 0.594
-     - 0.658
-     - 0.881 (0.210, 0.881)
-     - 252.9, 230.4
-     - 1.829, 1.450
+     - 0.462
+     - 0.569
+     - 0.621
+     - 0.769 (0.356, 0.769)
+     - 251.7, 229.5
+     - 1.857, 1.480
    * - fs
-     - 0.497
-     - 0.608
-     - 0.635
-     - 0.759 (0.494, 0.759)
-     - 254.2, 233.5
-     - 1.852, 1.470
+     - 0.405
+     - 0.516
+     - 0.610
+     - 0.717 (0.473, 0.717)
+     - 253.2, 231.3
+     - 1.875, 1.498
 
-``settle_us`` holds with 0.41 us of margin at ss, its worst corner, and every
+``settle_us`` holds with 0.54 us of margin at sf, its worst corner, and every
 stretch row holds at every corner. With C_I of 4.78 pF, the first size, the
 step down took 1.10 us at ss and the worst of 30 mismatch samples 1.02 us, and
 C_I was made smaller for it (see Settling in mismatch). Every settled level lies
-inside 200 to 315 mV, which the ``output_level`` row will hold once the
-``envelope`` bench exists. The output's DC at the settled levels is under
-0.07 mV without mismatch.
+inside the 200 to 315 mV of the ``output_level`` row.
 
 The start from 0 V is fast at ff and sf, because the low clamp's followers
 carry ``vctrl`` past their own level in the first 30 ns. Their gate ``gl`` is a
@@ -419,7 +423,7 @@ Planted faults
 capacitor. The detector's pole falls to a quarter, the loop rings after the step
 up, and at every corner its envelope still moves by 0.65 to 12.2 % between the
 last two groups of five periods of the 1.5 us phase, so ``settle_us`` prints
-1.5 us and the row ``settling`` fails (the run named under Figures). The
+1.5 us and the row ``settling`` fails (``signoff run signoff/agc.toml`` on e315bd5, 2026-12-24). The
 smallest drift, 0.65 % at ff, is about three times the 0.2 % that ends a
 phase. The entry catches the fault at every corner. A scratch run of the
 same patch at tt, with the first C_I of 4.78 pF, showed ``vctrl`` falling to
@@ -507,7 +511,9 @@ The loop takes one reference current, and the VGA's bias block sources the
 detector's 30 uA and the integrator's 40 uA from branches of its own (*VGA*,
 section Bias). Every row was run again after that change, with
 ``signoff run signoff/agc.toml`` on the schematic (2026-12-24, on the tree of
-a17ed61 before it was committed), and every binding row holds.
+a17ed61 before it was committed), and every binding row held. The table
+records that tree and is superseded; section Figures gives the current
+settling figures.
 
 .. list-table::
    :header-rows: 1
@@ -632,7 +638,8 @@ Every row was run again on the schematic, at five corners and in 30 samples,
 with ``signoff run signoff/agc.toml`` on the tree of 5439225 before it was
 committed (2026-12-24, 128 core-minutes of user and 2 of system time and 19.9
 minutes of wall time on 8 cores). "Before" is ``.ci/run`` on a clean clone of
-861d341. Every binding row holds.
+861d341. Every binding row held. The table records those two trees and is
+superseded; section Figures gives the current settling figures.
 
 .. list-table::
    :header-rows: 1
