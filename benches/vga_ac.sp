@@ -1,8 +1,9 @@
 vga_ac: gain of the whole VGA against Vctrl at the 20 MHz carrier, its bandwidth and supply current
 * The input sits at 1.65 V common mode with 1 V of differential AC, and each output carries the
-* specification's 0.5 pF and the peak detector, as the loop wires them. An AC analysis at 20 MHz runs at every 10 mV of Vctrl from 1.2 to 2.1 V
-* and echoes "gain VCTRL MAGNITUDE"; the post script fits the law to those lines. The bandwidth is
-* taken at the Vctrl of the highest gain, and the supply current at both ends of the range.
+* specification's 0.5 pF and the peak detector, as the loop wires them. An AC analysis at 20 MHz
+* runs at every 10 mV of Vctrl from 1.2 to 2.1 V and echoes "gain VCTRL MAGNITUDE"; the post script
+* fits the law to those lines. The bandwidth is taken at the Vctrl of the highest gain, and the
+* supply current at both ends of the range.
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u

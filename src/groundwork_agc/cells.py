@@ -29,8 +29,8 @@ def library():
         ResistorArray("resistor_array_pm", segments=8, w=1.41, l=10, join="parallel"),
         ResistorArray("resistor_array_w", segments=4, w=2.85, l=5),
         ResistorArray("resistor_array_n", segments=4, w=0.35, l=40),
-        # output stage tail and degeneration, and its load, short for the output pole with the detector
-        # on the outputs; the short degeneration keeps the gain at the tail's current
+        # output stage tail, degeneration and load, short for the output pole with the detector on
+        # the outputs; the short degeneration keeps the gain at the tail's current
         ResistorArray("resistor_array_o", segments=4, w=5.73, l=16.5),
         ResistorArray("resistor_array_q", segments=4, w=5.73, l=9.5),
         ResistorArray("resistor_array_d", segments=16, w=1.41, l=1, join="parallel"),

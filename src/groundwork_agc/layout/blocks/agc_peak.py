@@ -2,10 +2,10 @@
 
 NAME = "agc_peak"
 
-# the followers and the reference replica first, beside the input pins, so that the inputs, which load
-# the VGA's output pole, run only across the first channel; the hold capacitors next in a column of
-# their own, so that no device edge lies under capm (capm.10); the zero-signal replicas in three
-# columns after, then V_R's resistors, the long sources and the bias resistors
+# The followers and the reference replica stand first, beside the input pins, because the inputs
+# load the VGA's output pole and should cross only one channel. The hold capacitors take the next
+# column on their own, so that no device edge lies under capm (capm.10). The zero-signal replicas
+# follow in three columns, then V_R's resistors, the long sources and the bias resistors.
 NMOS = [
     ["xfollow", "xref", "xzero1"],
     ["xhold"],
