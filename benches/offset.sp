@@ -6,7 +6,7 @@ offset: comparison offset of the detector and integrator, and the integrator wit
 * hold nodes on their way to the integrator finds threshold_mv, the rise of the hold nodes that
 * balances the loop. offset_mv is that threshold less its value at tt without mismatch.
 
-.param cm_out=2.73
+.param cm_out=2.93
 vdd vdd 0 {vdd}
 
 * integrator alone

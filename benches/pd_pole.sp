@@ -4,9 +4,9 @@ pd_pole: pole, attack, slope and output of the peak detector at the target ampli
 * step up for the attack), 131.25 mV, 118.75 mV (a 10 % drop for the pole, and with the level
 * before it the slope at 125 mV) and 250 mV. The post script reads the waveform that wrdata writes
 * and the schedule that the echo lines give. The common mode is that of agc_vga's outputs at tt
-* (2.73 V; 2.64 to 2.81 V over the five corners by the project's runner).
+* (2.93 V; 2.89 to 2.98 V over the five corners by the project's runner).
 
-.param cm_out=2.73 fc=20e6
+.param cm_out=2.93 fc=20e6
 vdd vdd 0 {vdd}
 iib vdd ib 30u
 vcm outcm 0 {cm_out}

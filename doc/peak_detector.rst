@@ -132,15 +132,17 @@ corners (0.485 V/V) the window keeps the settled level within 100 to 157.5 mV a
 side (200 to 315 mV differential) before any mismatch.
 
 The common mode of the carrier matters little. With the carrier at 2.64, 2.73
-and 2.82 V, the span of the VGA's output common mode over its five corners, the
-reference error at tt is +0.34, +0.14 and -0.06 mV (scratch runs of the
-``pd_pole`` schedule with the project's runner on 2026-12-23).
+and 2.82 V the reference error at tt was +0.34, +0.14 and -0.06 mV (scratch
+runs of the ``pd_pole`` schedule with the project's runner on 2026-12-23). The
+benches drive the carrier at 2.93 V, the VGA's output common mode at tt (2.89
+to 2.98 V over the five corners), where the error at tt is -0.28 mV on the
+schematic.
 
 Figures
 -------
 
 The ``pd_pole`` bench drives ``inp`` and ``inn`` in antiphase with a 20 MHz
-carrier at 2.73 V, the common mode of ``agc_vga``'s outputs at tt, and ``outcm``
+carrier at 2.93 V, the common mode of ``agc_vga``'s outputs at tt, and ``outcm``
 with the same DC level. The amplitude steps, at zero crossings of the carrier,
 through none, 62.5, 125, 131.25, 118.75 and 250 mV a side, 0.5 us each. The
 post script ``groundwork_agc.measure.pd_pole`` reads the waveform and prints
@@ -179,7 +181,8 @@ one. The attack is timed on the sliding half-period mean, which puts a floor of
 about 20 ns under it.
 
 The figures at five corners come from ``signoff run signoff/agc.toml`` on
-2026-12-23 (on the schematic).
+2026-12-23 (on the schematic, with the carrier at 2.73 V). The table of section
+Layout gives the current figures on the schematic and after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +372,8 @@ beside the input pins, 2026-12-25).
 With the detector and the integrator drawn, ``pd_pole`` and ``offset`` run on
 their extracted netlists. The table gives each figure on the schematic and
 after extraction (``signoff sim signoff/agc.toml pd_pole --schematic`` and
-``signoff run signoff/agc.toml`` on the same tree).
+``signoff sim signoff/agc.toml pd_pole offset`` on the tree that sets the
+carrier's common mode to 2.93 V, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -381,29 +385,29 @@ after extraction (``signoff sim signoff/agc.toml pd_pole --schematic`` and
      - sf
      - fs
    * - ``ref_error_mv`` (-12 to 15.5)
-     - 0.14 / -1.51
-     - 3.68 / 2.48
-     - -3.32 / -5.59
-     - -0.05 / -1.69
-     - 0.33 / -1.33
+     - -0.28 / -1.94
+     - 3.25 / 2.04
+     - -3.72 / -6.00
+     - -0.45 / -2.10
+     - -0.10 / -1.76
    * - ``replica_move_mv`` (at most 2), worse side
-     - 1.31 / 1.35
-     - 1.22 / 1.25
-     - 1.43 / 1.49
-     - 1.31 / 1.35
-     - 1.30 / 1.34
+     - 1.32 / 1.36
+     - 1.23 / 1.26
+     - 1.44 / 1.50
+     - 1.33 / 1.36
+     - 1.32 / 1.36
    * - pole (MHz), stretch row
-     - 8.11 / 6.81
-     - 7.31 / 6.24
-     - 8.76 / 7.35
-     - 8.13 / 6.89
-     - 8.10 / 6.73
+     - 8.12 / 6.82
+     - 7.31 / 6.25
+     - 8.77 / 7.36
+     - 8.13 / 6.90
+     - 8.10 / 6.74
    * - slope at 125 mV a side (V/V)
-     - 0.506 / 0.520
-     - 0.519 / 0.529
-     - 0.487 / 0.506
-     - 0.508 / 0.522
-     - 0.504 / 0.518
+     - 0.511 / 0.525
+     - 0.524 / 0.534
+     - 0.491 / 0.511
+     - 0.513 / 0.526
+     - 0.509 / 0.523
 
 The rows hold after extraction. The pole falls by about a sixth, because each
 hold node carries 485 (hp) and 478 fF (hn) of wiring after extraction on top of
