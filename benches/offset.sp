@@ -29,7 +29,7 @@ xint_c hp_i hn_i ref vctrl_c ib_i vdd 0 agc_integrator
 
 .control
 * Every vector is made before the first analysis, so it lives in the const plot.
-let threshold_nominal = 39.01
+let threshold_nominal = 39.08
 let previous_in = 0
 let previous_out = 0
 let input = 0

@@ -278,8 +278,8 @@ def test_fine_deck_follows_the_vga_ac_bench():
     changed = [(old, new) for old, new in zip(bench[1:], fine[1:]) if old != new]
     print("lines that differ:", changed)
     assert changed == [
-        ("* specification's 0.5 pF. An AC analysis at 20 MHz runs at every 10 mV of Vctrl from 1.2 to 2.1 V",
-         "* specification's 0.5 pF. An AC analysis at 20 MHz runs at every 2 mV of Vctrl from 1.2 to 2.1 V"),
+        ('* runs at every 10 mV of Vctrl from 1.2 to 2.1 V and echoes "gain VCTRL MAGNITUDE"; the post script',
+         '* runs at every 2 mV of Vctrl from 1.2 to 2.1 V and echoes "gain VCTRL MAGNITUDE"; the post script'),
         ("while point < 2.1005", "while point < 2.1001"),
         ("  let point = point + 0.01", "  let point = point + 0.002"),
     ]
